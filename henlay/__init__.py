@@ -1,0 +1,1 @@
+"""henlay: parameterised IHP SG13G2 analog layout primitives."""

@@ -1,0 +1,102 @@
+"""SG13G2 layers, grid and the design rules the drawers use.
+
+Every number carries the rule name of the kit's DRC rule table (SG13G2 layout rules,
+sections 5.1 to 5.19) so that a drawer's choice can be traced to its rule. All lengths
+are in um; the layout database unit is 1 nm and every drawn edge sits on the 5 nm grid.
+"""
+
+from __future__ import annotations
+
+KIT = "ihp-sg13g2"
+DBU_UM = 0.001          # 1 database unit = 1 nm
+GRID_UM = 0.005         # manufacturing grid (offgrid rule of the kit's deck)
+
+# (GDS layer, datatype) for the layers the drawers write.
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "NWell": (31, 0),
+    "TEXT": (63, 0),
+}
+
+# Design rules, in um, keyed by the kit's rule name.
+RULES = {
+    "Act.a": 0.15,    # min Activ width
+    "Act.b": 0.21,    # min Activ space or notch
+    "Act.c": 0.23,    # min Activ drain/source extension past the gate
+    "Gat.a": 0.13,    # min GatPoly width (and 1.2 V channel length, Gat.a1 / Gat.a2)
+    "Gat.b": 0.18,    # min GatPoly space or notch
+    "Gat.c": 0.18,    # min GatPoly extension over Activ (end cap)
+    "Gat.d": 0.07,    # min GatPoly space to Activ
+    "Cnt.a": 0.16,    # Cont width, min and max
+    "Cnt.b": 0.18,    # min Cont space
+    "Cnt.c": 0.07,    # min Activ enclosure of Cont
+    "Cnt.d": 0.07,    # min GatPoly enclosure of Cont
+    "Cnt.e": 0.14,    # min Cont on GatPoly space to Activ
+    "Cnt.f": 0.11,    # min Cont on Activ space to GatPoly
+    "Cnt.g2": 0.09,   # min pSD overlap of Cont on pSD-Activ
+    "M1.a": 0.16,     # min Metal1 width
+    "M1.b": 0.18,     # min Metal1 space or notch
+    "M1.c1": 0.05,    # min Metal1 endcap enclosure of Cont
+    "M1.e": 0.22,     # min Metal1 space, a line wider than 0.3 um over a 1 um run
+    "V1.a": 0.19,     # Via1 width, min and max
+    "V1.b": 0.22,     # min Via1 space
+    "V1.c": 0.01,     # min Metal1 enclosure of Via1
+    "V1.c1": 0.05,    # min Metal1 endcap enclosure of Via1
+    "M2.a": 0.20,     # min Metal2 width
+    "M2.b": 0.21,     # min Metal2 space or notch
+    "M2.c": 0.005,    # min Metal2 enclosure of Via1
+    "M2.c1": 0.05,    # min Metal2 endcap enclosure of Via1
+    "M2.e": 0.24,     # min Metal2 space, a line wider than 0.39 um over a 1 um run
+    "NW.a": 0.62,     # min NWell width
+    "NW.c": 0.31,     # min NWell enclosure of P+Activ
+    "NW.e": 0.24,     # min NWell enclosure of an NWell tie in N+Activ
+    "NW.f": 0.24,     # min NWell space to a substrate tie in P+Activ
+    "pSD.a": 0.31,    # min pSD width
+    "pSD.c": 0.18,    # min pSD enclosure of P+Activ in NWell
+    "pSD.c1": 0.03,   # min pSD enclosure of P+Activ in PWell
+    "pSD.i": 0.30,    # min pSD enclosure of a PFET gate
+    "pSD.j": 0.30,    # min pSD space to an NFET gate
+    "LU.a": 20.0,     # max space from P+Activ in NWell to an NWell tie
+    "LU.b": 20.0,     # max space from N+Activ in PWell to a substrate tie
+}
+
+# The largest channel length and finger width the drawers accept. These are the
+# library's own bounds (the kit models are characterised to 10 um), not DRC rules.
+MAX_L_UM = 10.0
+MAX_W_UM = 10.0
+
+
+def rule(name: str) -> int:
+    """Value of a design rule in nm; an unknown name is an error, never a default."""
+    try:
+        return round(RULES[name] * 1000)
+    except KeyError:
+        raise KeyError(f"henlay.tech: no design rule named {name!r}") from None
+
+
+GRID_NM = round(GRID_UM / DBU_UM)
+
+
+def to_nm(um: float, what: str = "value") -> int:
+    """A user length in um to nm; a value off the 5 nm grid is refused, naming it."""
+    nm = round(um * 1000)
+    if abs(nm - um * 1000) > 1e-6 or nm % GRID_NM:
+        raise ValueError(f"{what} = {um} um is not on the {GRID_NM} nm grid")
+    return nm
+
+
+def up(nm: float) -> int:
+    """Round a derived length up to the grid (never used on a user parameter)."""
+    n = int(-(-round(nm * 1000) // 1000))
+    return -(-n // GRID_NM) * GRID_NM
