@@ -1,0 +1,125 @@
+"""SPICE/CDL and xschem symbol writers: good input gives the expected text; a missing or
+garbled input fails. xschem itself loads the symbol in batch mode and netlists it."""
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from henlay.cells import mirror_simple as ms
+from henlay.views import spice, xschem
+
+DEV = dict(name="MR", model="sg13_lv_nmos", d="IN", g="IN", s="VSS", b="VSS", w=1.0, l=0.5, ng=2)
+
+
+def test_spice_form_uses_kit_subcircuits_and_total_width():
+    text = spice.subckt("c1", ["IN", "VSS"], [DEV])
+    assert "XMR IN IN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2 m=1" in text
+    assert text.splitlines()[0] == ".subckt c1 IN VSS" and text.rstrip().endswith(".ends c1")
+
+
+def test_cdl_form_uses_m_devices():
+    text = spice.subckt("c1", ["IN", "VSS"], [DEV], form="cdl")
+    assert "MMR IN IN VSS VSS sg13_lv_nmos W=2u L=0.5u ng=2 m=1" in text
+
+
+def test_header_lines_are_comments():
+    text = spice.subckt("c1", ["IN", "VSS"], [DEV], header="made here\n\nline 2")
+    assert text.splitlines()[:3] == ["* made here", "*", "* line 2"]
+
+
+def test_lengths_are_written_exactly():
+    assert spice.um(0.135) == "0.135u" and spice.um(10.0) == "10u" and spice.um(2.5) == "2.5u"
+    with pytest.raises(ValueError):
+        spice.um(0)
+
+
+@pytest.mark.parametrize("name,ports,devs,word", [
+    ("", ["A"], [DEV], "subcircuit name"),
+    ("1c", ["A"], [DEV], "subcircuit name"),
+    ("c", [], [DEV], "no ports"),
+    ("c", ["A", "A"], [DEV], "repeated"),
+    ("c", ["A B"], [DEV], "port"),
+    ("c", ["A"], [], "no devices"),
+    ("c", ["A"], [{k: v for k, v in DEV.items() if k != "l"}], "lacks"),
+    ("c", ["A"], [dict(DEV, model="nfet")], "unknown model"),
+    ("c", ["A"], [dict(DEV, ng=0)], "ng"),
+    ("c", ["A"], [dict(DEV, ng=2.0)], "ng"),
+    ("c", ["A"], [dict(DEV, w=-1.0)], "w ="),
+    ("c", ["A"], [dict(DEV, d="a b")], "d ="),
+    ("c", ["A"], [DEV, DEV], "repeated"),
+])
+def test_spice_writer_refuses_bad_input(name, ports, devs, word):
+    with pytest.raises(ValueError, match=word):
+        spice.subckt(name, ports, devs)
+
+
+def test_spice_writer_refuses_unknown_form():
+    with pytest.raises(ValueError, match="form"):
+        spice.subckt("c", ["A"], [DEV], form="spectre")
+
+
+def test_read_ports():
+    assert spice.read_ports("* x\n.subckt rr_opamp VDD VSS INP INN OUT\n.ends\n") == \
+        ("rr_opamp", ["VDD", "VSS", "INP", "INN", "OUT"])
+    with pytest.raises(ValueError, match="no .subckt"):
+        spice.read_ports("* nothing here\n")
+
+
+def test_symbol_pins_follow_the_port_order():
+    text = xschem.symbol("m1", ["IN", "OUT", "VDD", "VSS"])
+    pins = [ln.split("name=")[1].split()[0] for ln in text.splitlines() if ln.startswith("B 5")]
+    assert pins == ["IN", "OUT", "VDD", "VSS"]
+    assert "type=subcircuit" in text and "../spice/m1.spice" in text
+
+
+@pytest.mark.parametrize("name,ports", [("", ["A"]), ("m", []), ("m", ["A", "A"]), ("m", ["A-B"]), ("m", [3])])
+def test_symbol_writer_refuses_bad_input(name, ports):
+    with pytest.raises(ValueError):
+        xschem.symbol(name, ports)
+
+
+def _xschem_devices():
+    """Folder of xschem's own devices library (lab_pin.sym), next to its binary."""
+    exe = shutil.which("xschem")
+    assert exe, "xschem is not on PATH"
+    lib = Path(exe).resolve().parents[1] / "share" / "xschem" / "xschem_library" / "devices"
+    assert (lib / "lab_pin.sym").is_file(), f"no lab_pin.sym in {lib}"
+    return lib
+
+
+def test_xschem_loads_the_symbol_and_netlists_its_subcircuit(tmp_path):
+    p = ms.Params(type="pmos", units=1, ratio=2)
+    name = "mirror_simple_t"
+    (tmp_path / "views" / "spice").mkdir(parents=True)
+    (tmp_path / "views" / "xschem").mkdir(parents=True)
+    sub = tmp_path / "views" / "spice" / f"{name}.spice"
+    sub.write_text(spice.subckt(name, ms.ports(p), ms.schematic(p)))
+    (tmp_path / "views" / "xschem" / f"{name}.sym").write_text(xschem.symbol(name, ms.ports(p)))
+    # Pin ends as the writer places them: IN left, OUT right, VDD top, VSS bottom.
+    sch = tmp_path / "top.sch"
+    sch.write_text("\n".join([
+        "v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
+        f"C {{{name}.sym}} 0 0 0 0 {{name=x1}}",
+        "C {lab_pin.sym} -140 -20 0 0 {name=l1 lab=A}",
+        "C {lab_pin.sym} 140 -20 0 1 {name=l2 lab=B}",
+        "C {lab_pin.sym} 0 -60 0 0 {name=l3 lab=P}",
+        "C {lab_pin.sym} 0 60 0 0 {name=l4 lab=G}", ""]))
+    home = tmp_path / "home"
+    (home / ".xschem").mkdir(parents=True)
+    env = dict(os.environ, HOME=str(home))
+    libs = f"{tmp_path / 'views' / 'xschem'}:{_xschem_devices()}"
+    out = tmp_path / "net"
+    out.mkdir()
+    # xschem's batch exit status is no verdict (10 on a clean netlist here): the test
+    # judges the netlist it writes.
+    subprocess.run(["xschem", "-q", "-x", "-n", "-s", "--tcl",
+                    f"set XSCHEM_LIBRARY_PATH {libs}; set undo_type memory",
+                    "-o", str(out), "-N", "top.spice", str(sch)],
+                   cwd=tmp_path, env=env, capture_output=True, timeout=120)
+    net = (out / "top.spice").read_text()
+    assert f"x1 A B P G {name}" in net
+    assert f".include {sub.resolve()}" in net
+    assert spice.read_ports(sub.read_text()) == (name, ms.ports(p))
