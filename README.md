@@ -63,6 +63,7 @@ kit's PSP103 OSDI model; Magic and netgen (through signoff); xschem 3.4 in batch
     views/                    committed SPICE and xschem views (generated)
     signoff/                  signoff configurations, the locked table, pending
     docs/review.md            the project's review table of the plan's design review
+    docs/rr_opamp.md          the op-amp's design rules, kept as its parts are built
     doc/design_review.rst     cases of the second review of the plan
 
 ## Primitives
