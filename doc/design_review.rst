@@ -1,45 +1,232 @@
-Design review of the plan: second round
-=======================================
+henlay review table
+===================
 
-Cases found by reading the plan ("henlay: architecture") and the specification's table;
-nothing was simulated in the review. Each case that holds for the plan is entered here
-with what the project did with it. The first round is in the review table
-(docs/review.md, findings DR-1 to DR-11).
+This table holds every finding of the project's reviews. Rows DR-1 to DR-16 come from
+"henlay: design review of the plan", SR-1 and SR-2 from the second round of that review,
+and MR-1 to MR-5 from the circuit review of the simple mirror. A finding is high when a
+binding row, a bench or CI fails. It is medium when a check is weakened or fails only for
+some cases, draws or settings, and low when nothing fails. The last column names the
+test or run that covers the finding now, or the row of signoff/pending that waits for it.
+You close a row only by naming a test or run that exists in the repository and passes,
+and you then remove its pending row.
 
-Case 1: the two 3x tail mirrors can latch at power-up
------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
 
-*Holds for the plan* (architecture, section 6, item 2 and Start-up). Each current switch
-takes a share of its own pair's tail, and that tail also receives three times the other
-switch's current through the other 1:3 mirror. The two mirrors close a loop of gain
-9 a_n a_p, where a_n and a_p are the shares the switches take. Near power-up, the two
-window edges cross: with the ss figures of the plan (Vgs,n 0.28 V, Vsg,p 0.42 V, Vds,sat
-0.1 V) they meet at VDD = 0.90 V. Below that supply, both switches can take more than
-half of their tails at one common mode, so the loop gain passes 2 and the tails run up
-until headroom stops them. The high currents widen the steering range, so the state can
-last up to 1.14 V. A .op can find the normal state instead, and a bench that prints only
-the reference current and the output can read right.
-
-What the project does. The part is not built yet (step 5a). The rule is in the op-amp's
-description (docs/rr_opamp.md, "Input stage"): the two switches never conduct together,
-at any VDD from 0 V up, by an interlock, and sizing shows the loop gain below 1 at every
-corner and supply. The startup bench compares the supply and tail currents after a VDD
-ramp with their .op values at three input common modes (rows startup_idd and
-startup_tails). Pending rows: henlay:interlock, rr_opamp:spec:startup_idd,
-rr_opamp:spec:startup_tails.
-
-Case 2: the startup bench has no limit
---------------------------------------
-
-*Holds for the plan* (architecture, sections 6 to 8). The locked table has no start-up
-row, and the plan's configuration adds none, so a reference that stays in its
-zero-current state after a 1 ms ramp at ss and 1.14 V would print a wrong current and
-output and fail nothing. Every other bench starts from .op, which can converge to the
-live state of the same circuit.
-
-What the project does. signoff/rr_opamp.toml carries four binding rows of its own: the
-reference current after the ramp (5 uA to 20 uA), V(OUT) - V(INP) of the unity-gain buffer
-(-50 mV to 50 mV), and the supply current and each tail current against their .op values
-(within 5 % and 10 %). Each holds at every corner, at 1.14 V and 1.26 V, for the 1 us and
-the 1 ms ramp. They fail today, as the bench does not exist, and stand on the pending list
-(rr_opamp:spec:startup_iref, startup_vout, startup_idd, startup_tails) until it does.
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered now by
+   * - DR-1
+     - Mid-supply lies outside the window where both input pairs conduct (5u/1u pair,
+       ss, 1.14 V, window 0.42 V to 0.52 V), so the binding benches run on one pair,
+       with GBW near 7 MHz and the offset of the nmos pair alone.
+     - high
+     - Sizing tabulates both window edges against VDD/2 per corner and supply and
+       requires mid-supply 50 mV inside at 1.14 V. The dc bench prints both tail
+       currents, and the takeover gm ratio comes from gm/Id tables.
+     - Nothing yet. Pending: henlay:sizing, henlay:bench:dc,
+       rr_opamp:spec:supply_current.
+   * - DR-2
+     - Once the 3x mirror takes over, each active input device carries 2 I_b, and a
+       folding source of 1.5 I_b is left with negative current, so gain, UGF, PM and THD
+       fail.
+     - high
+     - Sizing asserts that every fixed folding source carries at least 2 I_b plus the
+       minimum branch current at every corner. Every branch counts in the supply budget,
+       with 15 % margin to 220 uA at ff and 1.26 V.
+     - Nothing yet. Pending: henlay:sizing, rr_opamp:spec:dc_gain, rr_opamp:spec:thd.
+   * - DR-3
+     - The 5 nm centroid check fails correct cells unless matched rows are
+       mirror-symmetric, and a 1:3 mirror with one reference unit has no common centroid,
+       so CI fails on correct cells.
+     - high
+     - Rows are mirror-symmetric (ABBA), the 3x mirror is drawn 2:6, and sets that cannot
+       be drawn so are refused at build time and kept in the sweep as expected errors.
+       The 5 nm bar stays.
+     - tests/test_mirror_simple.py (every set of 1 to 6 units and ratio 1 to 8 is a
+       palindrome or is refused naming units and ratio, the centroids are equal, 2:6 is
+       drawn). tests/cases/mirror_simple.toml keeps 1:3, 1:1 and 3:1 as expected errors,
+       checked by ``make``. Pending: henlay:check:placement.
+   * - DR-4
+     - The checker cannot name the unlabelled internal nets of cascode mirrors, cannot
+       judge rppd strings by one centroid, and finds no group in ring cells, so the
+       ring-gap fault cannot be caught.
+     - high
+     - LayoutToNetlist names an internal net by the labelled net at the end of its stack,
+       and groups() uses schematic net names. Strings are judged by identical segments,
+       uniform pitch and dummies, and ring cells by the ring rule alone.
+     - Nothing yet. Pending: henlay:check:placement, henlay:cell:mirror_cascode,
+       henlay:cell:rppd_string, henlay:cell:ring_substrate, henlay:fault:ring_gap.
+   * - DR-5
+     - xschem's batch defaults write the netlist under $HOME with the top .subckt
+       commented out, so LVS and every bench fail, and sized variants have no subcircuit
+       or symbol.
+     - high
+     - The schematic is netlisted with ``set top_is_subckt 1``, ``-o views/spice`` and
+       ``-N rr_opamp.spice``. Sizing writes a case file for its variants, built like the
+       sweep, and a unit test reads the first .subckt line.
+     - In part by tests/test_views.py, which netlists a placed symbol in batch mode with
+       a fresh HOME and checks the instance line and the subcircuit's ports. .ci/run
+       makes $HOME/.xschem. Pending: henlay:sizing.
+   * - DR-6
+     - With a floating class-AB pair the off device stays near I_q/2 with or without
+       the minimum-current device, so removing it leaves THD unchanged and the fault is
+       never caught.
+     - medium
+     - A translinear loop sets its minimum current by one device, and the thd bench runs
+       with and without it at tt and ss_wcs, 1.14 V, before any layout. A fault still
+       not caught stays a listed miss, and the design is not weakened.
+     - Nothing yet. Pending: henlay:bench:classab_study,
+       henlay:fault:classab_min_removed.
+   * - DR-7
+     - The output gates move together, so the two Miller arrays add and GBW falls to
+       about 7 MHz if each is sized alone. C1 of about 0.3 pF lowers p2 to about 29 MHz.
+     - high
+     - GBW, pole split and RHP zero use Cc,p + Cc,n and C1, and sizing requires
+       p2 >= 2.5 GBW at the worst corner. The cc_quarter fault quarters both arrays.
+     - Nothing yet. Pending: henlay:sizing, rr_opamp:spec:unity_gain_frequency,
+       rr_opamp:spec:phase_margin, henlay:fault:cc_quarter.
+   * - DR-8
+     - At ff_wcs with the nmos output gate at 0.25 V to 0.35 V, the folding npn reaches
+       Vbc of 0.55 V to 0.65 V and its reverse current loads the summing node, so
+       dc_gain and thd fail.
+     - high
+     - Sizing holds Vbc below 0.45 V at ff_wcs with the nmos output at I_min, by raising
+       that gate or moving the collector one Vgs up. The loop and thd benches print the
+       npn reverse current.
+     - Nothing yet. Pending: henlay:sizing, henlay:bench:loop, henlay:bench:thd.
+   * - DR-9
+     - The offset budget leaves out the folding sinks, which in weak inversion add about
+       10 mV 3 sigma to the 4 mV of the input pairs.
+     - high
+     - Sizing sums (gm_i / gm_in)^2 sigma^2(VT,i) over every device and gives the sinks
+       area or strong inversion. The target is 3 sigma <= 4.9 mV.
+     - Nothing yet. Pending: henlay:sizing, henlay:bench:offset, rr_opamp:spec:offset.
+   * - DR-10
+     - Every bench starts from .op, so a dead start-up passes, and a mismatch sample in
+       the zero-current state reads as hundreds of mV of offset.
+     - high
+     - A startup bench ramps VDD from 0 V in 1 us and in 1 ms with uic at every corner,
+       with bounds on the reference current and the output. The offset bench prints each
+       sample's reference current.
+     - In part by the four start-up rows of signoff/rr_opamp.toml, which stay open until
+       the bench exists. Pending: henlay:bench:startup, henlay:bench:offset.
+   * - DR-11
+     - About 1,650 op-amp runs take CI to about 64 min on 2 cores, past the planned
+       60 min, and steps 5 and 6 are several items each.
+     - medium
+     - The run count is in "henlay: architecture", section 9, and steps 5 and 6 are split
+       into 5a to 5c and 6a to 6d. Corners, samples and faults are never cut to fit.
+     - In part by .ci/run of step 1, which took 1 min 17 s on a clean clone (8 cores,
+       2 LVS workers). Pending: henlay:bench:times.
+   * - DR-12
+     - A failing case added to the sweep makes the build, ``make klvs`` and the
+       primitives target exit non-zero, so every landing fails, although such a case
+       must stay in as a listed miss.
+     - high
+     - A sweep case may carry a ``miss`` key naming its pending row. The tools run and
+       print listed misses, and fail when a listed case passes or an unlisted case fails.
+     - tests/test_sweep.py (a listed case that fails, a listed case that passes, an
+       unlisted case that fails). ``make klvs`` and the primitives sign-off target, which
+       accepts SIGNOFF OPEN.
+   * - DR-13
+     - Reported high, premise wrong. The report had the primitives sign-off past its
+       10 min share at 60 cases, from 33 s a cell with the kit's full DRC deck, but
+       signoff measured 18.4 s for 11 cases on 2 cores with DRC, LVS, PEX and 5 corners.
+     - low
+     - Fix kept. Each step records its time per case on 2 cores, and the sweep keeps its
+       cases at the corners of each parameter range.
+     - The times recorded in each step's closing note ("henlay: architecture",
+       section 9).
+   * - DR-14
+     - One shared mismatch deck instances every cell, and ngspice draws in netlist order
+       under one seed, so a new case or dummy redraws later cells. With 40 samples a
+       limit factor of 1.25 fails about 5 % of redraws per row.
+     - medium
+     - One mismatch deck per cell, with the Pelgrom figure (sqrt 2 for a pair difference)
+       times the chi-square bound for the sample count as the limit. These rows check the
+       model for the cell's area, and the placement checker proves the layout's matching.
+     - Waits for the mirror mends. Pending: henlay:mirror:mismatch_rows.
+   * - DR-15
+     - At ff, 1.14 V and 125 C a constant-gm bias draws 1.3 to 1.5 times its current,
+       so the supply current of about 187 uA grows to between 245 uA and 280 uA against
+       220 uA. A mend would cost margin at 27 C, the only temperature of the table.
+     - medium
+     - The crossings combine process, HBT and passive corners at 27 C and both supplies.
+       Runs at -40 C and 125 C are information only.
+     - Waits for the mirror mends. Pending: henlay:crossings:mirror_simple.
+   * - DR-16
+     - Two contacts across a 0.3 um finger need w >= 0.64 um, so n_min and p_min cannot
+       take two cuts. With dummies off (n_r4_nodummy, p_large_r8_nodummy) the end output
+       units face the end of Activ while the reference faces output units.
+     - medium
+     - Two cuts are required on Via1 and above where the metal allows, and contacts are
+       rated by current. Same neighbours means a gate at equal pitch on both sides, which
+       holds with dummies on. A drawer test covers each rule.
+     - Waits for the mirror mends. Pending: henlay:mirror:drawing_rules.
+   * - SR-1
+     - The two 3x tail mirrors close a loop of gain 9 a_n a_p. With the ss figures the
+       window edges cross at VDD = 0.90 V, below which the loop gain passes 2 and the
+       tails run up into a state that can last to 1.14 V. A .op can still find the
+       normal state.
+     - high
+     - An interlock keeps the two current switches from conducting together at any VDD
+       from 0 V up, and sizing shows the loop gain below 1 at every corner and supply
+       ("rr_opamp: design description", Input stage). The startup bench compares the
+       supply and tail currents after a ramp with their .op values at three common modes.
+     - Nothing yet. Pending: henlay:interlock, rr_opamp:spec:startup_idd,
+       rr_opamp:spec:startup_tails.
+   * - SR-2
+     - The locked table has no start-up row and the plan adds none, so a reference left
+       in its zero-current state after a 1 ms ramp at ss and 1.14 V fails nothing.
+     - high
+     - signoff/rr_opamp.toml adds four binding rows at every corner, both supplies and
+       both ramps. The reference current must lie within 5 uA to 20 uA, V(OUT) - V(INP)
+       within 50 mV, and the supply and tail currents within 5 % and 10 % of their .op
+       values.
+     - The rows exist and stay open until the bench exists. Pending:
+       henlay:bench:startup, rr_opamp:spec:startup_iref, rr_opamp:spec:startup_vout,
+       rr_opamp:spec:startup_idd, rr_opamp:spec:startup_tails.
+   * - MR-1
+     - The reference is diode-connected only at the left end, through an 11.4 um long,
+       0.21 um wide Metal1 jumper with single Via1 cuts, and IN sits on the gate bus, so
+       the reference current flows through the jumper. On mirror_simple_n_wide this
+       gives +0.28 % ratio error, or +0.52 % with the kit's high via resistance.
+     - high
+     - Gate and drain are joined at the IN drains and IN is placed on the drain side.
+       Joins that carry current get two cuts where the metal allows.
+     - Waits for the mirror mends. Pending: henlay:mirror:mends.
+   * - MR-2
+     - Nothing limits the current. The largest accepted set (w 10, l 0.13, units 16,
+       ratio 16) puts about 79 mA on a 0.3 um Metal2 bus with one Via1 a drain, against
+       the kit's 2 mA/um on Metal2 and 0.4 mA a cut.
+     - high
+     - A current parameter with a default from the bench sizes rails, buses and cut
+       counts from the kit's DC limits, kept in tech.py with their source. A set the
+       cell cannot carry is refused, naming the parameter and the limit.
+     - Waits for the mirror mends. Pending: henlay:mirror:mends.
+   * - MR-3
+     - A random draw (nmos, w 6.755 um, l 0.31 um, units 2, ratio 5, dummies on) fails
+       the ratio row at every corner with 0.54 % to 0.58 % error.
+     - medium
+     - The set joins tests/cases/mirror_simple.toml. If it still fails after the mends,
+       it stays as a listed miss.
+     - Waits for the mirror mends. Pending: henlay:mirror:mends.
+   * - MR-4
+     - Reference and output units have drain buses of unequal wiring length (0.7 um and
+       1.25 um), and nothing makes their neighbours equal.
+     - medium
+     - With dummies on, both see a gate at equal pitch on both sides and equal drain
+       wiring. With dummies off the edge units differ, and the cell's page says so. A
+       drawer test covers each rule.
+     - Waits for the mirror mends. Pending: henlay:mirror:mends.
+   * - MR-5
+     - w = inf aborts the whole sweep with an uncaught OverflowError, and w = nan is
+       refused without the parameter's name.
+     - medium
+     - Non-finite numbers are refused naming the parameter, and both sets join the sweep
+       as expected errors.
+     - Waits for the mirror mends. Pending: henlay:mirror:mends.

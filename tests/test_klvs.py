@@ -1,4 +1,6 @@
-"""henlay.check.klvs: the verdict on the deck's log, and real runs of the kit's LVS deck.
+"""Kit LVS check tests.
+
+The verdict on the deck's log, and real runs of the kit's LVS deck.
 
 The real runs need $PDK_ROOT with ihp-sg13g2; without it they fail, as a check that
 can't run must. The whole file took 8.3 s in its second green run, 7.6 s of it in the deck.
@@ -8,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from henlay import build
+from henlay import build, sweep
 from henlay.check import klvs
 
 # Excerpts of the deck's printed log on mirror_simple_n_r2, from the first probe run
@@ -41,8 +43,9 @@ FAIL_LOG = """\
 STATUS_PASS = "24-Dec-2026 20:21:59 | INFO    | | Status           | PASS    |"
 OUTCOME_PASS = "24-Dec-2026 20:21:59 | INFO    | | Outcome          | Comparison mode: PASS (netlists match).   |"
 
-CASE = {"name": "klvs_n_r2", "cell": "mirror_simple",
-        "params": {"type": "nmos", "w": 1.0, "l": 0.5, "units": 1, "ratio": 2}}
+CASE = sweep.Case("klvs_n_r2", "mirror_simple",
+                  {"type": "nmos", "w": 1.0, "l": 0.5, "units": 1, "ratio": 2},
+                  source="tests/test_klvs.py")
 
 
 def test_pass_log_passes():
@@ -103,18 +106,18 @@ def test_no_deck_fails_clearly(monkeypatch, tmp_path):
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
     out = tmp_path_factory.mktemp("klvs")
-    build.build_case(CASE, out, ("gds", "cdl"), "tests/test_klvs.py")
+    build.build_case(CASE, out, ("gds", "cdl"))
     return out
 
 
 def test_drawn_case_matches(drawn):
-    ok, why = klvs.check_case(CASE["name"], drawn)
+    ok, why = klvs.check_case(CASE.name, drawn)
     assert ok, why
-    assert (drawn / "klvs" / CASE["name"] / "run.txt").is_file()
+    assert (drawn / "klvs" / CASE.name / "run.txt").is_file()
 
 
 def test_wrong_width_fails(drawn, tmp_path):
-    name = CASE["name"]
+    name = CASE.name
     good = (drawn / "cdl" / f"{name}.cdl").read_text()
     bad = good.replace("W=2u", "W=2.5u", 1)
     assert bad != good
@@ -125,7 +128,7 @@ def test_wrong_width_fails(drawn, tmp_path):
 
 
 def test_missing_cdl_fails(drawn, tmp_path):
-    name = CASE["name"]
+    name = CASE.name
     # The deck itself, given a netlist that isn't there.
     ok, why = klvs.run_deck(drawn / "gds" / f"{name}.gds", tmp_path / "none.cdl",
                             tmp_path / "run", name)
@@ -138,7 +141,7 @@ def test_missing_cdl_fails(drawn, tmp_path):
 
 
 def test_time_out_fails(drawn, tmp_path):
-    name = CASE["name"]
+    name = CASE.name
     ok, why = klvs.run_deck(drawn / "gds" / f"{name}.gds", drawn / "cdl" / f"{name}.cdl",
                             tmp_path / "run", name, timeout=0.5)
     assert not ok and "timed out" in why
@@ -150,7 +153,7 @@ def test_cli_needs_a_drawn_case(tmp_path, capsys):
                      'params = { units = 3 }\nerror = "no mirror-symmetric row"\n')
     assert klvs.main([str(sweep), "--build", str(tmp_path)]) == 1
     out = capsys.readouterr().out
-    assert "1 refused cases skipped" in out and "klvs: 0 of 0 cases match" in out
+    assert "1 refused cases have no layout" in out
 
 
 def test_cli_fails_a_case_with_no_files(tmp_path, capsys):
@@ -158,4 +161,15 @@ def test_cli_fails_a_case_with_no_files(tmp_path, capsys):
     sweep.write_text('[[case]]\nname = "y"\ncell = "mirror_simple"\nparams = {}\n')
     assert klvs.main([str(sweep), "--build", str(tmp_path)]) == 1
     out = capsys.readouterr().out
-    assert "FAIL y: missing" in out and "klvs: 0 of 1 cases match" in out
+    assert "FAIL y: missing" in out and "klvs: 0 passed, 1 failed, 0 listed misses" in out
+
+
+def test_cli_lists_a_listed_miss_and_passes(tmp_path, capsys):
+    pending = tmp_path / "pending"
+    pending.write_text("henlay:klvs:y   kept as a listed miss\n")
+    sweep_path = tmp_path / "one.toml"
+    sweep_path.write_text('[[case]]\nname = "y"\ncell = "mirror_simple"\nparams = {}\n'
+                          'miss = "henlay:klvs:y"\n')
+    assert klvs.main([str(sweep_path), "--build", str(tmp_path), "--pending", str(pending)]) == 0
+    out = capsys.readouterr().out
+    assert "MISS y: missing" in out and "klvs: 0 passed, 0 failed, 1 listed misses" in out

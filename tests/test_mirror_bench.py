@@ -1,6 +1,8 @@
-"""The mirror bench generator and the primitives' limits: a hand calculation, and the
-generated deck run by ngspice on a linear stand-in whose ratio error and output
-resistance are known in closed form (catches a swapped sign or a factor of 2)."""
+"""Simple mirror bench tests.
+
+The bench generator and its limits: a hand calculation, and the generated deck run by
+ngspice on a linear stand-in whose ratio error and output resistance are known in closed
+form (catches a swapped sign or a factor of 2)."""
 
 import re
 import shutil
@@ -8,9 +10,9 @@ import subprocess
 
 import pytest
 
+from henlay import sweep
 from henlay.benches import mirror_simple as bench
 from henlay.cells import mirror_simple as ms
-from henlay import signoff_config
 
 
 def test_reference_current_and_rout_floor_by_hand():
@@ -18,19 +20,19 @@ def test_reference_current_and_rout_floor_by_hand():
     # floor 1 V / 16 uA = 62.5 kOhm.
     p = ms.Params(type="nmos", w=1.0, l=0.5, units=1, ratio=2)
     assert bench.iref_ua(p) == 8.0
-    assert signoff_config.rout_min_kohm(p) == 62.5
+    assert bench.rout_min_kohm(p) == 62.5
     # pmos 4 fingers x 2 um / 0.5 um = 16 squares x 0.7 uA = 11.2 uA; output 4 x 11.2 =
     # 44.8 uA; floor 3 V / 44.8 uA = 67.0 kOhm.
     p = ms.Params(type="pmos", w=2.0, l=0.5, units=2, ratio=4)
     assert bench.iref_ua(p) == 11.2
-    assert signoff_config.rout_min_kohm(p) == 67.0
+    assert bench.rout_min_kohm(p) == 67.0
     # pmos under 0.5 um takes the 1 V floor.
-    assert signoff_config.va_min_v(ms.Params(type="pmos", l=0.13, w=0.3)) == 1.0
+    assert bench.va_min_v(ms.Params(type="pmos", l=0.13, w=0.3)) == 1.0
 
 
 def test_no_case_no_deck():
     with pytest.raises(ValueError, match="no mirror_simple case"):
-        bench.deck([], "s")
+        bench.deck([])
 
 
 # Linear stand-ins. nmos: IN is 40 kOhm to VSS; OUT sinks ratio x I(IN) through a VCCS and
@@ -55,8 +57,9 @@ ROUT VDD OUT 200k
 def test_deck_measures_a_known_stand_in(tmp_path, kind, ratio):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     name = f"mirror_simple_{kind}_t"
-    case = {"name": name, "params": {"type": kind, "w": 1.0, "l": 0.5, "units": 2, "ratio": ratio}}
-    deck = bench.deck([case], "s")
+    case = sweep.Case(name, "mirror_simple",
+                      {"type": kind, "w": 1.0, "l": 0.5, "units": 2, "ratio": ratio}, source="t")
+    deck = bench.deck([case])
     gm = ratio / 40e3
     body = deck.replace(".control", STANDIN[kind].format(name=name, gm=gm) + "\n.param vdd=1.2\n.control", 1)
     (tmp_path / "b.sp").write_text(body)

@@ -1,4 +1,6 @@
-"""SPICE/CDL and xschem symbol writers: good input gives the expected text; a missing or
+"""View writer tests.
+
+SPICE/CDL and xschem symbol writers: good input gives the expected text; a missing or
 garbled input fails. xschem itself loads the symbol in batch mode and netlists it."""
 
 import os
@@ -6,12 +8,21 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import dataclasses
+
 import pytest
 
-from henlay.cells import mirror_simple as ms
+from henlay import cell as cells
+from henlay.cell import Port
+from henlay.devices.netlist import Mos, um
 from henlay.views import spice, xschem
 
-DEV = dict(name="MR", model="sg13_lv_nmos", d="IN", g="IN", s="VSS", b="VSS", w=1.0, l=0.5, ng=2)
+DEV = Mos("MR", "sg13_lv_nmos", "IN", "IN", "VSS", "VSS", 1.0, 0.5, 2)
+MIRROR = cells.get("mirror_simple")
+
+
+def changed(**values):
+    return dataclasses.replace(DEV, **values)
 
 
 def test_spice_form_uses_kit_subcircuits_and_total_width():
@@ -31,9 +42,9 @@ def test_header_lines_are_comments():
 
 
 def test_lengths_are_written_exactly():
-    assert spice.um(0.135) == "0.135u" and spice.um(10.0) == "10u" and spice.um(2.5) == "2.5u"
+    assert um(0.135) == "0.135u" and um(10.0) == "10u" and um(2.5) == "2.5u"
     with pytest.raises(ValueError):
-        spice.um(0)
+        um(0)
 
 
 @pytest.mark.parametrize("name,ports,devs,word", [
@@ -43,12 +54,13 @@ def test_lengths_are_written_exactly():
     ("c", ["A", "A"], [DEV], "repeated"),
     ("c", ["A B"], [DEV], "port"),
     ("c", ["A"], [], "no devices"),
-    ("c", ["A"], [{k: v for k, v in DEV.items() if k != "l"}], "lacks"),
-    ("c", ["A"], [dict(DEV, model="nfet")], "unknown model"),
-    ("c", ["A"], [dict(DEV, ng=0)], "ng"),
-    ("c", ["A"], [dict(DEV, ng=2.0)], "ng"),
-    ("c", ["A"], [dict(DEV, w=-1.0)], "w ="),
-    ("c", ["A"], [dict(DEV, d="a b")], "d ="),
+    ("c", ["A"], [{"name": "MR"}], "not a device record"),
+    ("c", ["A"], [changed(model="nfet")], "unknown model"),
+    ("c", ["A"], [changed(ng=0)], "ng"),
+    ("c", ["A"], [changed(ng=2.0)], "ng"),
+    ("c", ["A"], [changed(w=-1.0)], "w ="),
+    ("c", ["A"], [changed(w=float("nan"))], "w ="),
+    ("c", ["A"], [changed(d="a b")], "d ="),
     ("c", ["A"], [DEV, DEV], "repeated"),
 ])
 def test_spice_writer_refuses_bad_input(name, ports, devs, word):
@@ -68,14 +80,39 @@ def test_read_ports():
         spice.read_ports("* nothing here\n")
 
 
+PORTS = [Port("IN", "in", "Metal2"), Port("OUT", "out", "Metal2"),
+         Port("VDD", "power", "Metal1"), Port("VSS", "ground", "Metal1")]
+
+
+def pin_ends(text):
+    """Pin name -> centre of its pin box."""
+    ends = {}
+    for line in text.splitlines():
+        if line.startswith("B 5"):
+            x0, y0, x1, y1 = (float(v) for v in line.split()[2:6])
+            ends[line.split("name=")[1].split()[0]] = ((x0 + x1) / 2, (y0 + y1) / 2)
+    return ends
+
+
 def test_symbol_pins_follow_the_port_order():
-    text = xschem.symbol("m1", ["IN", "OUT", "VDD", "VSS"])
+    text = xschem.symbol("m1", PORTS)
     pins = [ln.split("name=")[1].split()[0] for ln in text.splitlines() if ln.startswith("B 5")]
     assert pins == ["IN", "OUT", "VDD", "VSS"]
     assert "type=subcircuit" in text and "../spice/m1.spice" in text
 
 
-@pytest.mark.parametrize("name,ports", [("", ["A"]), ("m", []), ("m", ["A", "A"]), ("m", ["A-B"]), ("m", [3])])
+def test_symbol_sides_follow_the_direction_not_the_name():
+    # A supply named like a signal and a signal named like a supply.
+    ports = [Port("VDD", "in", "Metal2"), Port("IN", "power", "Metal1"),
+             Port("A", "out", "Metal2"), Port("B", "ground", "Metal1")]
+    ends = pin_ends(xschem.symbol("m1", ports))
+    assert ends["VDD"][0] < 0 and ends["A"][0] > 0
+    assert ends["IN"][1] < 0 and ends["B"][1] > 0
+
+
+@pytest.mark.parametrize("name,ports", [
+    ("", PORTS), ("m", []), ("m", PORTS[:1] * 2), ("m", [Port("A-B", "in", "Metal2")]),
+    ("m", ["IN"]), ("m", [Port("A", "sideways", "Metal2")])])
 def test_symbol_writer_refuses_bad_input(name, ports):
     with pytest.raises(ValueError):
         xschem.symbol(name, ports)
@@ -91,13 +128,15 @@ def _xschem_devices():
 
 
 def test_xschem_loads_the_symbol_and_netlists_its_subcircuit(tmp_path):
-    p = ms.Params(type="pmos", units=1, ratio=2)
+    p = MIRROR.Params(type="pmos", units=1, ratio=2)
+    ports = MIRROR.ports(p)
+    names = [port.name for port in ports]
     name = "mirror_simple_t"
     (tmp_path / "views" / "spice").mkdir(parents=True)
     (tmp_path / "views" / "xschem").mkdir(parents=True)
     sub = tmp_path / "views" / "spice" / f"{name}.spice"
-    sub.write_text(spice.subckt(name, ms.ports(p), ms.schematic(p)))
-    (tmp_path / "views" / "xschem" / f"{name}.sym").write_text(xschem.symbol(name, ms.ports(p)))
+    sub.write_text(spice.subckt(name, names, MIRROR.schematic(p)))
+    (tmp_path / "views" / "xschem" / f"{name}.sym").write_text(xschem.symbol(name, ports))
     # Pin ends as the writer places them: IN left, OUT right, VDD top, VSS bottom.
     sch = tmp_path / "top.sch"
     sch.write_text("\n".join([
@@ -122,4 +161,4 @@ def test_xschem_loads_the_symbol_and_netlists_its_subcircuit(tmp_path):
     net = (out / "top.spice").read_text()
     assert f"x1 A B P G {name}" in net
     assert f".include {sub.resolve()}" in net
-    assert spice.read_ports(sub.read_text()) == (name, ms.ports(p))
+    assert spice.read_ports(sub.read_text()) == (name, names)

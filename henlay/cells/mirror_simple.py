@@ -1,139 +1,115 @@
-"""Simple 1:N MOS current mirror in one mirror-symmetric row.
-
-A unit is two fingers sharing one drain (source, gate, drain, gate, source). The
-reference device MR has `units` units, the output MO has `ratio` x `units`. The units are
-placed as a palindrome (ABBA style), so that MR and MO share one centroid; end dummies
-tied to the rail take the edge effects. A set with no palindrome (an even row total with
-an odd unit count on one side, such as 1:1 or 1:3 with one reference unit) is refused.
-
-Ports: nmos IN OUT VSS; pmos IN OUT VDD VSS (VSS only ties the substrate). IN is the
-diode-connected reference (drain and gate), OUT the output drain.
-"""
+"""Simple 1:N MOS current mirror."""
 
 from __future__ import annotations
 
-from dataclasses import dataclass, fields
+from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from henlay import geom
+from henlay.cell import Cell, Port, label, register
 from henlay.devices import mos
+from henlay.devices.netlist import Mos
 
-CELL = "mirror_simple"
 MAX_RATIO = 16
 MAX_UNITS = 16
 
 
 @dataclass(frozen=True)
 class Params:
-    type: str = "nmos"      # nmos or pmos
-    w: float = 1.0          # um per finger
-    l: float = 0.5          # um
-    units: int = 2          # reference units (two fingers each)
-    ratio: int = 1          # output units per reference unit
-    dummies: bool = True    # one dummy finger at each end of the row
+    type: str = "nmos"
+    w: float = 1.0
+    l: float = 0.5
+    units: int = 2
+    ratio: int = 1
+    dummies: bool = True
 
 
-def from_dict(d: dict) -> Params:
-    known = {f.name for f in fields(Params)}
-    extra = set(d) - known
-    if extra:
-        raise ValueError(f"{CELL}: unknown parameter(s) {sorted(extra)}; known: {sorted(known)}")
-    p = Params(**d)
-    check(p)
-    return p
-
-
-def check(p: Params) -> None:
-    mos.check_mos(p.w, p.l, p.type)
-    for name, v, hi in (("units", p.units, MAX_UNITS), ("ratio", p.ratio, MAX_RATIO)):
-        if not isinstance(v, int) or isinstance(v, bool) or v < 1 or v > hi:
-            raise ValueError(f"{name} = {v!r}: must be an integer from 1 to {hi}")
-    if not isinstance(p.dummies, bool):
-        raise ValueError(f"dummies = {p.dummies!r}: must be true or false")
-    arrangement(p)
-
-
-def arrangement(p: Params) -> list:
+def arrangement(params: Params) -> list:
     """Reference (R) and output (O) units as a palindrome, R spread evenly."""
-    n_r, n_o = p.units, p.units * p.ratio
-    total = n_r + n_o
-    if total % 2 == 0 and n_r % 2:
+    count_ref, count_out = params.units, params.units * params.ratio
+    total = count_ref + count_out
+    if total % 2 == 0 and count_ref % 2:
         raise ValueError(
-            f"units = {p.units}, ratio = {p.ratio}: {n_r} reference and {n_o} output units "
-            f"have no mirror-symmetric row (an odd count on a side of an even row total); "
-            f"use an even units")
+            f"units = {params.units}, ratio = {params.ratio}: {count_ref} reference and "
+            f"{count_out} output units have no mirror-symmetric row (an odd count on a side "
+            f"of an even row total); use an even units")
     half = total // 2
-    r_half = n_r // 2
+    ref_half = count_ref // 2
     left = []
-    for i in range(half):
-        # Bresenham: R where the running share of R steps up, centred in each share.
+    for index in range(half):
+        # Place R where its running share steps up, centred in each share.
         placed = left.count("R")
-        want = (2 * (i + 1) * r_half + half) // (2 * half)
-        left.append("R" if want > placed else "O")
+        wanted = (2 * (index + 1) * ref_half + half) // (2 * half)
+        left.append("R" if wanted > placed else "O")
     centre = []
     if total % 2:
-        centre = ["R" if n_r % 2 else "O"]
+        centre = ["R" if count_ref % 2 else "O"]
     return left + centre + left[::-1]
 
 
-def ports(p: Params) -> list:
-    return ["IN", "OUT", "VSS"] if p.type == "nmos" else ["IN", "OUT", "VDD", "VSS"]
+def rail(params: Params) -> str:
+    return "VSS" if params.type == "nmos" else "VDD"
 
 
-def rail(p: Params) -> str:
-    return "VSS" if p.type == "nmos" else "VDD"
+@register
+class MirrorSimple(Cell):
+    name = "mirror_simple"
+    Params = Params
+    about = "1:N MOS current mirror in one mirror-symmetric row"
 
+    def check(self, params: Params) -> None:
+        mos.check_mos(params.w, params.l, params.type)
+        for key, value, high in (("units", params.units, MAX_UNITS),
+                                 ("ratio", params.ratio, MAX_RATIO)):
+            if not isinstance(value, int) or isinstance(value, bool) or not 1 <= value <= high:
+                raise ValueError(f"{key} = {value!r}: must be an integer from 1 to {high}")
+        if not isinstance(params.dummies, bool):
+            raise ValueError(f"dummies = {params.dummies!r}: must be true or false")
+        arrangement(params)
 
-def schematic(p: Params) -> list:
-    """The netlist, from the parameters alone (not from the drawing)."""
-    model = mos.MODELS[p.type]
-    r = rail(p)
-    devs = [
-        dict(name="MR", model=model, d="IN", g="IN", s=r, b=r, w=p.w, l=p.l, ng=2 * p.units),
-        dict(name="MO", model=model, d="OUT", g="IN", s=r, b=r, w=p.w, l=p.l,
-             ng=2 * p.units * p.ratio),
-    ]
-    if p.dummies:
-        for side in "LR":
-            devs.append(dict(name=f"MDUM{side}", model=model, d=r, g=r, s=r, b=r,
-                             w=p.w, l=p.l, ng=1))
-    return devs
+    def ports(self, params: Params) -> list:
+        ports = [Port("IN", "in", "Metal2"), Port("OUT", "out", "Metal2")]
+        if params.type == "pmos":
+            ports.append(Port("VDD", "power", "Metal1"))
+        ports.append(Port("VSS", "ground", "Metal1"))
+        return ports
 
+    def schematic(self, params: Params) -> list:
+        model = mos.MODELS[params.type]
+        net = rail(params)
+        devices = [
+            Mos("MR", model, "IN", "IN", net, net, params.w, params.l, 2 * params.units),
+            Mos("MO", model, "OUT", "IN", net, net, params.w, params.l,
+                2 * params.units * params.ratio),
+        ]
+        if params.dummies:
+            devices += [Mos(name, model, net, net, net, net, params.w, params.l, 1)
+                        for name in mos.DUMMIES]
+        return devices
 
-def groups(p: Params) -> dict:
-    """Matched groups for the placement checker, by device name."""
-    return {"ref_vs_out": ["MR", "MO"]}
+    def groups(self, params: Params) -> dict:
+        return {"ref_vs_out": ["MR", "MO"]}
 
+    def row(self, params: Params) -> mos.Row:
+        net = rail(params)
+        fingers, regions = [], []
+        if params.dummies:
+            fingers.append("")
+            regions.append(net)
+        regions.append(net)
+        for unit in arrangement(params):
+            device = "MR" if unit == "R" else "MO"
+            fingers += [device, device]
+            regions += ["IN" if unit == "R" else "OUT", net]
+        if params.dummies:
+            fingers.append("")
+            regions.append(net)
+        return mos.Row(kind=params.type, w=params.w, l=params.l, fingers=fingers,
+                       regions=regions, gates={"MR": "IN", "MO": "IN"},
+                       devices={"MR": ("IN", net), "MO": ("OUT", net)},
+                       rail=net, substrate="VSS" if params.type == "pmos" else "")
 
-def row(p: Params) -> mos.Row:
-    r = rail(p)
-    fingers, regions = [], []
-    if p.dummies:
-        fingers.append("")
-        regions.append(r)
-    regions.append(r)
-    for u in arrangement(p):
-        dev = "MR" if u == "R" else "MO"
-        fingers += [dev, dev]
-        regions += ["IN" if u == "R" else "OUT", r]
-    if p.dummies:
-        fingers.append("")
-        regions.append(r)
-    return mos.Row(kind=p.type, w=p.w, l=p.l, fingers=fingers, regions=regions,
-                   gates={"MR": "IN", "MO": "IN"},
-                   devices={"MR": ("IN", r), "MO": ("OUT", r)},
-                   rail=r, substrate="VSS" if p.type == "pmos" else "")
-
-
-def draw(p: Params, name: str) -> tuple:
-    """Layout with one top cell `name`, ports labelled on metal."""
-    check(p)
-    ly = kdb.Layout()
-    ly.dbu = 0.001
-    top = ly.create_cell(name)
-    drawn = mos.draw_row(top, row(p))
-    for net in ports(p):
-        metal, b = drawn.buses[net]
-        geom.pin(top, metal, net, b)
-    return ly, drawn
+    def draw(self, top: kdb.Cell, params: Params):
+        drawn = mos.draw_row(top, self.row(params))
+        label(top, drawn, self.ports(params))
+        return drawn

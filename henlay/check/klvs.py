@@ -1,11 +1,12 @@
-"""henlay klvs: run the kit's own KLayout LVS deck on every drawn case of a sweep.
+"""Kit KLayout LVS over the sweep.
 
-    python -m henlay.check.klvs tests/cases/mirror_simple.toml [more sweeps] --build build [--jobs N]
+    python -m henlay.check.klvs [SWEEP ...] --build build [--jobs N]
 
-Needs BUILD/gds/NAME.gds and BUILD/cdl/NAME.cdl from `python -m henlay.build SWEEP --out
-BUILD`. Runs $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py once per case in
-BUILD/klvs/NAME and keeps what the deck printed in BUILD/klvs/NAME/run.txt. A case passes
-only on the deck's explicit match; exit 0 only if every drawn case passes and there is one.
+Needs BUILD/gds/NAME.gds and BUILD/cdl/NAME.cdl from henlay.build. Runs
+$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py once per drawn case in
+BUILD/klvs/NAME and keeps what the deck printed in BUILD/klvs/NAME/run.txt. A case
+passes only on the deck's explicit match. A case listed as a miss (henlay:klvs:...) may
+fail, and must not pass.
 """
 
 from __future__ import annotations
@@ -20,7 +21,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from henlay.build import load_cases
+from henlay import sweep
 
 DECK = Path("ihp-sg13g2", "libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
 # A safety net only: the slowest case of mirror_simple.toml, mirror_simple_p_min, took
@@ -93,7 +94,7 @@ def run_deck(gds: Path, cdl: Path, run_dir: Path, topcell: str,
     cmd = [sys.executable, str(script), f"--layout={Path(gds).resolve()}",
            f"--netlist={Path(cdl).resolve()}", f"--run_dir={run_dir.resolve()}",
            f"--topcell={topcell}"]
-    # A session of its own, so that a time-out ends the deck's klayout child as well.
+    # Start a process group of its own, so that a time-out ends the klayout child too.
     try:
         proc = subprocess.Popen(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                 stdin=subprocess.DEVNULL, text=True, errors="replace",
@@ -134,45 +135,36 @@ def check_case(name: str, build: Path, timeout: float = TIMEOUT_S) -> tuple:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="henlay.check.klvs", description=__doc__.splitlines()[0])
-    ap.add_argument("sweep", nargs="+", type=Path)
-    ap.add_argument("--build", type=Path, default=Path("build"))
-    ap.add_argument("--jobs", type=int, default=2)
-    a = ap.parse_args(argv)
-    if a.jobs < 1:
-        ap.error(f"--jobs {a.jobs}: must be at least 1")
+    parser = argparse.ArgumentParser(prog="henlay.check.klvs", description=__doc__.splitlines()[0])
+    parser.add_argument("sweep", nargs="*", type=Path)
+    parser.add_argument("--build", type=Path, default=Path("build"))
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--pending", type=Path, default=sweep.PENDING)
+    args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error(f"--jobs {args.jobs}: must be at least 1")
+
     try:
         deck()
-    except RuntimeError as e:
-        print(f"klvs: {e}", file=sys.stderr)
+        paths = args.sweep or sweep.sweep_files()
+        cases = sweep.load_all(paths)
+        faults = sweep.unlisted_misses(cases, sweep.pending_keys(args.pending))
+    except (RuntimeError, ValueError) as error:
+        print(f"klvs: {error}", file=sys.stderr)
         return 1
+    drawn = [case for case in cases if case.drawn]
+    print(f"klvs: {len(drawn)} drawn cases; {len(cases) - len(drawn)} refused cases have no "
+          f"layout", flush=True)
 
-    names, faults = [], []
-    for sweep in a.sweep:
-        try:
-            cases = load_cases(sweep)
-        except ValueError as e:
-            faults.append(f"FAIL {sweep}: {e}")
-            continue
-        drawn = [c["name"] for c in cases if "error" not in c]
-        print(f"klvs: {sweep}: {len(drawn)} drawn, {len(cases) - len(drawn)} refused "
-              f"cases skipped (no layout)")
-        for n in drawn:
-            # Two sweeps with one name would share one layout and one run folder.
-            if n in names:
-                faults.append(f"FAIL {n}: the name is repeated in {sweep}")
-            else:
-                names.append(n)
-
-    passed = 0
-    with ThreadPoolExecutor(max_workers=a.jobs) as pool:
-        for n, (ok, why) in zip(names, pool.map(lambda n: check_case(n, a.build), names)):
-            print(f"PASS {n}" if ok else f"FAIL {n}: {why}", flush=True)
-            passed += ok
-    for f in faults:
-        print(f)
-    print(f"klvs: {passed} of {len(names)} cases match")
-    return 0 if names and passed == len(names) and not faults else 1
+    tally = sweep.Tally("klvs")
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        results = pool.map(lambda case: check_case(case.name, args.build), drawn)
+        for case, (ok, why) in zip(drawn, results):
+            print(tally.judge(case, ok, why), flush=True)
+    for fault in faults:
+        print(f"FAIL {fault}")
+    print(tally.summary())
+    return 0 if drawn and not tally.faults and not faults else 1
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""The library's own sg13_lv_nmos / sg13_lv_pmos row drawer.
+"""Own sg13_lv_nmos / sg13_lv_pmos row drawer.
 
 A row is one Activ strip crossed by vertical gate fingers with shared diffusion between
 them. Each finger has its own poly head and Metal1 stub above the row, rising to a
@@ -21,9 +21,11 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from henlay import geom
+from henlay.cell import Drawn
 from henlay.tech import MAX_L_UM, MAX_W_UM, rule, to_nm
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+DUMMIES = ("DUML", "DUMR")
 
 # Derived pitches (nm), each from its rules.
 CONT = rule("Cnt.a")
@@ -84,13 +86,6 @@ class Row:
     substrate: str = ""       # pmos only: net of the ptap under the NWell
 
 
-@dataclass
-class Drawn:
-    devices: list
-    buses: dict               # net -> (metal, box) where a port label may go
-    bbox: kdb.Box = None
-
-
 def _check_row(row: Row) -> None:
     check_mos(row.w, row.l, row.kind)
     n = len(row.fingers)
@@ -135,15 +130,11 @@ def draw_row(cell: kdb.Cell, row: Row) -> Drawn:
     geom.box(cell, "Activ", 0, 0, x_act, w)
 
     # Diffusion contacts, a centred column per region.
-    pitch_c = CONT + rule("Cnt.b")
-    nc = (w - 2 * rule("Cnt.c") + rule("Cnt.b")) // pitch_c
-    span = nc * CONT + (nc - 1) * rule("Cnt.b")
-    y_c0 = ((w - span) // 2) // 5 * 5
+    starts = contact_row(0, w)
     for x in cx:
-        for k in range(nc):
-            y = y_c0 + k * pitch_c
+        for y in starts:
             geom.box(cell, "Cont", x - CONT // 2, y, x + CONT // 2, y + CONT)
-    strip_top = y_c0 + span + rule("M1.c1")
+    strip_top = starts[-1] + CONT + rule("M1.c1")
 
     # Gate fingers with their heads above (active) or below (dummies).
     g_cont_y = w + GATE_CONT_GAP
@@ -255,7 +246,7 @@ def draw_row(cell: kdb.Cell, row: Row) -> Drawn:
         else:
             outer = row.regions[0] if i == 0 else row.regions[n]
             inner = row.regions[1] if i == 0 else row.regions[n - 1]
-            dev = f"DUM{'L' if i == 0 else 'R'}"
+            dev = DUMMIES[0] if i == 0 else DUMMIES[1]
             devices[dev] = Device(dev, inner, row.rail, outer)
         devices[dev].fingers += 1
         devices[dev].xs.append(xc / 2)
@@ -263,11 +254,18 @@ def draw_row(cell: kdb.Cell, row: Row) -> Drawn:
     return Drawn(list(devices.values()), buses, bbox)
 
 
+def contact_row(start: int, end: int) -> list:
+    """Start coordinates of the most contacts that fit between start and end with
+    Cnt.c enclosure at both ends, centred on the grid."""
+    pitch = CONT + rule("Cnt.b")
+    count = (end - start - 2 * rule("Cnt.c") + rule("Cnt.b")) // pitch
+    if count < 1:
+        raise ValueError(f"no contact fits in {end - start} nm")
+    span = count * CONT + (count - 1) * rule("Cnt.b")
+    first = start + ((end - start - span) // 2) // 5 * 5
+    return [first + k * pitch for k in range(count)]
+
+
 def _tie_contacts(cell: kdb.Cell, x0: int, x1: int, y0: int) -> None:
-    pitch_c = CONT + rule("Cnt.b")
-    nc = (x1 - x0 - 2 * rule("Cnt.c") + rule("Cnt.b")) // pitch_c
-    span = nc * CONT + (nc - 1) * rule("Cnt.b")
-    xs = x0 + ((x1 - x0 - span) // 2) // 5 * 5
-    for k in range(nc):
-        x = xs + k * pitch_c
+    for x in contact_row(x0, x1):
         geom.box(cell, "Cont", x, y0 + rule("Cnt.c"), x + CONT, y0 + rule("Cnt.c") + CONT)
