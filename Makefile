@@ -7,7 +7,7 @@ BUILD := build
 JOBS ?= 2
 
 .PHONY: all gds spice cdl xschem config views klvs pytest signoff-primitives \
-	signoff-rr_opamp test pending clean
+	signoff-rr_opamp crossings test pending clean
 
 all: $(VENV)/stamp
 	$(PYTHON) -m henlay.build $(SWEEPS) --out $(BUILD)
@@ -55,6 +55,10 @@ signoff-rr_opamp:
 	mkdir -p $(BUILD)
 	set -o pipefail; signoff run signoff/rr_opamp.toml | tee $(BUILD)/signoff-rr_opamp.txt
 	tail -n 1 $(BUILD)/signoff-rr_opamp.txt | grep -qE '^SIGNOFF (PASS|OPEN)'
+
+# The benches at the crossings the table allows, outside CI; rewrites doc/crossings.md.
+crossings: all
+	$(PYTHON) -m henlay.crossings
 
 pending:
 	@echo "signoff/pending: $$(grep -cvE '^\s*(#|$$)' signoff/pending) open rows"

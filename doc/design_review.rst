@@ -3,8 +3,8 @@ henlay review table
 
 This table holds every finding of the project's reviews. Rows DR-1 to DR-16 come from
 "henlay: design review of the plan", SR-1 and SR-2 from the second round of that review,
-and MR-1 to MR-5 from the circuit review of the simple mirror. A finding is high when a
-binding row, a bench or CI fails. It is medium when a check is weakened or fails only for
+and MR-1 to MR-5 from the circuit review of the simple mirror and a random parameter
+draw. A finding is high when a binding row, a bench or CI fails. It is medium when a check is weakened or fails only for
 some cases, draws or settings, and low when nothing fails. The last column names the
 test or run that covers the finding now, or the row of signoff/pending that waits for it.
 You close a row only by naming a test or run that exists in the repository and passes,
@@ -149,7 +149,9 @@ and you then remove its pending row.
      - One mismatch deck per cell, with the Pelgrom figure (sqrt 2 for a pair difference)
        times the chi-square bound for the sample count as the limit. These rows check the
        model for the cell's area, and the placement checker proves the layout's matching.
-     - Waits for the mirror mends. Pending: henlay:mirror:mismatch_rows.
+     - signoff/primitives.toml: one mismatch deck and one ratio-sigma row per case, 40
+       samples at tt. tests/test_mirror_mismatch.py compares the Pelgrom figure with a Monte
+       Carlo of its own on mirror_simple_n_wide (1.71 % measured, 1.83 % estimated).
    * - DR-15
      - At ff, 1.14 V and 125 C a constant-gm bias draws 1.3 to 1.5 times its current,
        so the supply current of about 187 uA grows to between 245 uA and 280 uA against
@@ -157,7 +159,8 @@ and you then remove its pending row.
      - medium
      - The crossings combine process, HBT and passive corners at 27 C and both supplies.
        Runs at -40 C and 125 C are information only.
-     - Waits for the mirror mends. Pending: henlay:crossings:mirror_simple.
+     - doc/crossings.md, written by ``make crossings`` (outside CI): every mirror row holds
+       at the seven crossings, and at -40 C and 125 C.
    * - DR-16
      - Two contacts across a 0.3 um finger need w >= 0.64 um, so n_min and p_min cannot
        take two cuts. With dummies off (n_r4_nodummy, p_large_r8_nodummy) the end output
@@ -166,7 +169,8 @@ and you then remove its pending row.
      - Two cuts are required on Via1 and above where the metal allows, and contacts are
        rated by current. Same neighbours means a gate at equal pitch on both sides, which
        holds with dummies on. A drawer test covers each rule.
-     - Waits for the mirror mends. Pending: henlay:mirror:drawing_rules.
+     - tests/test_mirror_drawing.py (two or more cuts on every drain, equal neighbours),
+       tests/test_mos.py (contacts rated by current, a case just past the limit).
    * - SR-1
      - The two 3x tail mirrors close a loop of gain 9 a_n a_p. With the ss figures the
        window edges cross at VDD = 0.90 V, below which the loop gain passes 2 and the
@@ -198,7 +202,8 @@ and you then remove its pending row.
      - high
      - Gate and drain are joined at the IN drains and IN is placed on the drain side.
        Joins that carry current get two cuts where the metal allows.
-     - Waits for the mirror mends. Pending: henlay:mirror:mends.
+     - tests/test_mirror_drawing.py (every reference drain sits in the IN bus's Metal2
+       with two or more cuts). Primitives sign-off: n_wide +0.030 %, was +0.30 % to +0.32 %.
    * - MR-2
      - Nothing limits the current. The largest accepted set (w 10, l 0.13, units 16,
        ratio 16) puts about 79 mA on a 0.3 um Metal2 bus with one Via1 a drain, against
@@ -207,14 +212,17 @@ and you then remove its pending row.
      - A current parameter with a default from the bench sizes rails, buses and cut
        counts from the kit's DC limits, kept in tech.py with their source. A set the
        cell cannot carry is refused, naming the parameter and the limit.
-     - Waits for the mirror mends. Pending: henlay:mirror:mends.
+     - tests/test_mos.py (sizes by hand, a case just past each limit, the cut count
+       step). tests/cases/mirror_simple.toml refuses n_largest, n_bus and n_strip and draws
+       n_rated at 0.8 mA.
    * - MR-3
      - A random draw (nmos, w 6.755 um, l 0.31 um, units 2, ratio 5, dummies on) fails
        the ratio row at every corner with 0.54 % to 0.58 % error.
      - medium
      - The set joins tests/cases/mirror_simple.toml. If it still fails after the mends,
        it stays as a listed miss.
-     - Waits for the mirror mends. Pending: henlay:mirror:mends.
+     - mirror_simple_n_draw in tests/cases/mirror_simple.toml: +0.129 % to +0.131 % in
+       the primitives sign-off, was +0.54 % to +0.58 %.
    * - MR-4
      - Reference and output units have drain buses of unequal wiring length (0.7 um and
        1.25 um), and nothing makes their neighbours equal.
@@ -222,11 +230,14 @@ and you then remove its pending row.
      - With dummies on, both see a gate at equal pitch on both sides and equal drain
        wiring. With dummies off the edge units differ, and the cell's page says so. A
        drawer test covers each rule.
-     - Waits for the mirror mends. Pending: henlay:mirror:mends.
+     - tests/test_mirror_drawing.py (equal finger pitch on both sides of every unit with
+       dummies, and the end units without; equal riser length to the IN and OUT buses). The
+       mirror's page in doc/primitives.md describes the no-dummy case.
    * - MR-5
      - w = inf aborts the whole sweep with an uncaught OverflowError, and w = nan is
        refused without the parameter's name.
      - medium
      - Non-finite numbers are refused naming the parameter, and both sets join the sweep
        as expected errors.
-     - Waits for the mirror mends. Pending: henlay:mirror:mends.
+     - tests/test_cells.py (inf, nan and strings refused naming the parameter, for every
+       cell). tests/cases/mirror_simple.toml keeps n_inf and n_nan as expected errors.

@@ -71,6 +71,31 @@ RULES = {
     "LU.b": 20.0,     # max space from N+Activ in PWell to a substrate tie
 }
 
+# DC current limits from the kit's technology LEF (each LAYER's DCCURRENTDENSITY
+# AVERAGE): mA per um of width on the metals, mA per cut on the vias.
+DC_LIMITS = {
+    "Metal1": 1.0,
+    "Metal2": 2.0,
+    "Metal3": 2.0,
+    "Metal4": 2.0,
+    "Metal5": 2.0,
+    "TopMetal1": 15.0,
+    "TopMetal2": 16.0,
+    "Via1": 0.4,
+    "Via2": 0.4,
+    "Via3": 0.4,
+    "Via4": 0.4,
+    "TopVia1": 1.4,
+    "TopVia2": 10.0,
+}
+# The LEF gives no figure for Cont. A contact is rated as a Via1 cut until the kit
+# gives one; the Metal1 strip over a contact column binds first in every drawn case.
+CONT_MA = DC_LIMITS["Via1"]
+
+# The widest bus or strip a primitive draws. Wider lines would bring the 0.6 um spacing
+# of lines above 10 um, so a set that needs more is refused.
+MAX_LINE_UM = 5.0
+
 # The largest channel length and finger width the drawers accept. These are the
 # library's own bounds (the kit models are characterised to 10 um), not DRC rules.
 MAX_L_UM = 10.0

@@ -64,3 +64,40 @@ def test_row_draws_its_devices():
 def test_row_refuses_inconsistent_nets(kw, word):
     with pytest.raises(ValueError, match=word):
         _draw(_row(**kw))
+
+
+def _rated(**kw):
+    base = dict(fingers=["A", "A"], regions=["S", "D", "S"], currents={"D": 0.1, "S": 0.1},
+                finger_ma=0.05)
+    base.update(kw)
+    return mos.rate(_row(**base))
+
+
+def test_rating_by_hand():
+    # 0.8 mA a column: 0.8 um Metal1 strip, two 0.4 mA cuts, 0.4 um Metal2 riser; a
+    # 3.2 mA bus is 1.6 um of Metal2 and a 4 mA tie strip 4 um of Metal1.
+    rating = _rated(finger_ma=0.4, currents={"D": 3.2, "S": 4.0}, l=1.0)
+    assert (rating.strip, rating.cuts, rating.riser) == (800, 2, 400)
+    assert rating.buses == {"D": 1600} and rating.tie == 4000
+    # Small currents keep the least widths.
+    rating = _rated()
+    assert (rating.strip, rating.cuts, rating.riser, rating.buses["D"], rating.tie) == \
+        (mos.STRIP_W, 2, mos.PAD, mos.BUS_W, mos.TIE_H)
+
+
+@pytest.mark.parametrize("inside,past,word", [
+    (dict(currents={"D": 10.0, "S": 0.1}), dict(currents={"D": 10.01, "S": 0.1}), "the D bus"),
+    (dict(currents={"D": 0.1, "S": 5.0}), dict(currents={"D": 0.1, "S": 5.01}), "the S tie strip"),
+    (dict(finger_ma=0.33), dict(finger_ma=0.3325), "only 0.66 um fits at l = 0.5"),
+    (dict(finger_ma=0.2, w=0.3), dict(finger_ma=0.2025, w=0.3), "through 1 contacts"),
+])
+def test_rating_refuses_just_past_each_limit(inside, past, word):
+    _rated(**inside)
+    with pytest.raises(ValueError, match=word) as error:
+        _rated(**past)
+    assert str(error.value).startswith("current: ")
+
+
+def test_cut_count_steps_past_two_cuts_of_current():
+    assert _rated(finger_ma=0.4, l=1.0).cuts == 2
+    assert _rated(finger_ma=0.4025, l=1.0).cuts == 3

@@ -8,28 +8,60 @@ alike.
 
 The reference current sets every mirror at one inversion level whatever its size:
 I_ref = J x W/L of the reference device, J = 2 uA per square (nmos) and 0.7 uA per square
-(pmos), about where the kit's models give Vgs - Vt ~ 0.1 V at tt.
+(pmos), a little above Vgs - Vt = 0.1 V at tt (about 1.2 and 0.6 uA per square there at
+l = 0.13 um). A case with its own current parameter is benched at that current.
 
 Limits, the project's own:
 - Ratio error at equal drain voltages within +-0.5 %. A mirror drawn right has only the
-  error of its extracted wiring and its leakage (at most 0.33 %, mirror_simple_n_wide at
-  ff with 320 uA, in the first primitives sign-off run with parasitics "rc"). A finger
+  error of its extracted wiring and its leakage (at most 0.16 %, mirror_simple_n_rated at
+  ff with 0.8 mA, in the primitives sign-off run after the diode-join mend). A finger
   pair wired to the wrong side moves it by 1/units or more.
 - r_out >= V_A,min / I_out, with V_A,min = 1 V for nmos and for pmos under 0.5 um and 3 V
   for pmos from 0.5 um: the least Early voltage that the op-amp's bias and folding
   budgets take for a plain mirror at Vds ~ Vgs.
+
+Ratio sigma. Each cell has its own mismatch deck, one copy holding OUT at V(IN), so that
+a new case or dummy never redraws another cell's devices. signoff runs it for SAMPLES
+fixed-seed samples at tt and judges the sigma of the ratio error. The kit's mismatch
+library applies four terms to every instance of sg13_lv_nmos and sg13_lv_pmos:
+delvto and factuo (mobility) with sigma A / sqrt(w l m), scaled by the instance's whole
+gate area (ng does not change it), and dw = 4 nm and dl = 2 nm drawn once per instance
+whatever its size. The limit is the Pelgrom figure of the two devices' gate areas,
+
+    sigma = sqrt((gm/Id x A_VT)^2 + A_beta^2) x sqrt(1 / area_ref + 1 / area_out),
+
+with A_VT and A_beta read from the kit's mismatch library and gm/Id of the reference
+device at its current on the kit's tt models, times the chi-square bound of the sample
+sigma for SAMPLES samples (two-sided, 1 in 1000). The dw and dl terms are left out: they
+add about 5 % in quadrature at l = 0.13 um and less above. These rows characterise the
+model at the cell's area; the placement checker proves the layout's matching.
 """
 
 from __future__ import annotations
 
+import math
+import os
+import re
+import tempfile
+from pathlib import Path
+
+from scipy.stats import chi2
+
 from henlay import cell as cells
+from henlay import ngspice
 
 J_SQUARE_UA = {"nmos": 2.0, "pmos": 0.7}
 STEP_V = 0.025
 RATIO_ERROR_PCT = 0.5
+SAMPLES = 40
+CONFIDENCE = 1e-3          # two-sided chance of a sample sigma outside the bound
+GM_STEP = 1.01             # current step of the gm/Id estimate
 
 
 def iref_ua(params) -> float:
+    """The reference current: the cell's current parameter, or J x W/L."""
+    if getattr(params, "current", 0):
+        return float(params.current)
     width_ref = params.w * 2 * params.units
     return float(f"{J_SQUARE_UA[params.type] * width_ref / params.l:.3g}")
 
@@ -86,6 +118,97 @@ def deck(cases: list) -> str:
     return "\n".join(lines) + "\n"
 
 
+def kit_mismatch(kind: str) -> tuple:
+    """(A_VT in V um, A_beta as a fraction um) of the kit's mismatch library."""
+    path = ngspice.kit() / "models" / "sg13g2_moslv_mismatch.lib"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RuntimeError(f"cannot read the kit's mismatch library: {error}") from None
+    values = []
+    for term in ("delvto", "factuo"):
+        match = re.search(rf"^\.param\s+sg13g2_lv_{kind}_{term}_mm\s*=\s*([0-9.eE+-]+)\s*$",
+                          text, re.M)
+        if not match:
+            raise RuntimeError(f"{path}: no sg13g2_lv_{kind}_{term}_mm")
+        values.append(float(match.group(1)))
+    return tuple(values)
+
+
+def chi_square_bound(samples: int = SAMPLES) -> tuple:
+    """(low, high) factors that hold the sample sigma of `samples` draws."""
+    if samples < 2:
+        raise ValueError(f"samples = {samples}: a sigma needs at least 2")
+    free = samples - 1
+    return (math.sqrt(chi2.ppf(CONFIDENCE / 2, free) / free),
+            math.sqrt(chi2.ppf(1 - CONFIDENCE / 2, free) / free))
+
+
+def gate_areas(params) -> tuple:
+    """Gate areas (um^2) of the reference and the output device."""
+    area = params.w * 2 * params.units * params.l
+    return area, area * params.ratio
+
+
+def pelgrom_pct(params, gm_id: float, coefficients: tuple) -> float:
+    """1 sigma of the ratio error (%) by the Pelgrom model of the two devices."""
+    a_vt, a_beta = coefficients
+    reference, output = gate_areas(params)
+    return 100 * math.hypot(gm_id * a_vt, a_beta) * math.sqrt(1 / reference + 1 / output)
+
+
+def gm_over_id(cases: list) -> dict:
+    """gm/Id (1/V) of each case's reference device at its current, kit tt models:
+    ln(GM_STEP) over the diode voltage step when its current steps by GM_STEP."""
+    kind = cells.get("mirror_simple")
+    lines = ["mirror_simple gm/Id of the reference devices", ".lib cornerMOSlv.lib mos_tt"]
+    names = []
+    for index, case in enumerate(cases):
+        params = kind.from_dict(dict(case.params))
+        device = next(item for item in kind.schematic(params) if item.name == "MR")
+        current = iref_ua(params)
+        for step, scale in (("a", 1.0), ("b", GM_STEP)):
+            node = f"d{index}{step}"
+            if params.type == "nmos":
+                lines.append(f"I{node} vdd {node} {current * scale:.6g}u")
+                lines.append(f"X{node} {node} {node} 0 0 {device.model} w={device.w * device.ng:g}u "
+                             f"l={device.l:g}u ng={device.ng}")
+            else:
+                lines.append(f"I{node} {node} 0 {current * scale:.6g}u")
+                lines.append(f"X{node} {node} {node} vdd vdd {device.model} "
+                             f"w={device.w * device.ng:g}u l={device.l:g}u ng={device.ng}")
+        names.append(f"gm_id_{index}")
+    lines += ["Vdd vdd 0 1.2", ".control", "op"]
+    for index, case in enumerate(cases):
+        lines.append(f"let gm_id_{index} = {math.log(GM_STEP):.9g}/abs(v(d{index}b) - v(d{index}a))")
+    lines += [f"print {' '.join(names)}", ".endc", ".end", ""]
+    with tempfile.TemporaryDirectory(prefix="henlay-gm-") as folder:
+        found = ngspice.run("\n".join(lines), Path(folder), names)
+    return {case.name: found[f"gm_id_{index}"][0] for index, case in enumerate(cases)}
+
+
+def mismatch_deck(case, params) -> str:
+    """One cell's mismatch deck: one copy with OUT held at V(IN)."""
+    current = iref_ua(params)
+    nodeset = "0.5" if params.type == "nmos" else "{vdd-0.5}"
+    lines = [
+        f"{case.name} mismatch bench: ratio error of one sample",
+        f"* Generated by henlay/benches/mirror_simple.py from {case.source}; do not edit.",
+        "Vdd vdd 0 {vdd}",
+    ]
+    if params.type == "nmos":
+        lines += [f"Iref vdd in {current}u", f"Xdut in out 0 {case.name}"]
+    else:
+        lines += [f"Iref in 0 {current}u", f"Xdut in out vdd 0 {case.name}"]
+    sign = "-" if params.type == "nmos" else ""
+    lines += ["Vsense out follow 0", "Bfollow follow 0 V=V(in)",
+              f".nodeset v(in)={nodeset}",
+              ".control", "op",
+              f"let ratio_err_pct = 100*({sign}i(vsense)/({params.ratio}*{current}e-6) - 1)",
+              "print ratio_err_pct", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def config(cases: list) -> tuple:
     """(benches, spec rows, deck files) of the drawn cases."""
     kind = cells.get("mirror_simple")
@@ -103,4 +226,23 @@ def config(cases: list) -> tuple:
             min=rout_min_kohm(params), unit="kOhm",
             about=f"{case.name}: r_out at V(OUT) = V(IN), at least {va_min_v(params):g} V / I_out"))
     benches = [dict(name="mirror_simple", deck="signoff/benches/mirror_simple.sp")]
-    return benches, rows, {"mirror_simple.sp": deck(cases)}
+    decks = {"mirror_simple.sp": deck(cases)}
+
+    # Add a mismatch bench and a ratio-sigma row per cell.
+    gm_id = gm_over_id(cases)
+    low, high = chi_square_bound()
+    for case in cases:
+        params = kind.from_dict(dict(case.params))
+        key = short(case.name)
+        sigma = pelgrom_pct(params, gm_id[case.name], kit_mismatch(params.type))
+        bench = f"mismatch_{key}"
+        benches.append(dict(name=bench, deck=f"signoff/benches/mirror_simple_{bench}.sp"))
+        decks[f"mirror_simple_{bench}.sp"] = mismatch_deck(case, params)
+        rows.append(dict(
+            name=f"{key}_ratio_sigma", figure=f"{bench}.ratio_err_pct",
+            min=float(f"{sigma * low:.3g}"), max=float(f"{sigma * high:.3g}"), unit="%",
+            samples=SAMPLES, statistic="sigma",
+            about=f"{case.name}: 1 sigma of the ratio error over {SAMPLES} samples at tt; "
+                  f"Pelgrom {sigma:.3g} % at gm/Id = {gm_id[case.name]:.3g} /V, "
+                  f"times {low:.2f} to {high:.2f}"))
+    return benches, rows, decks

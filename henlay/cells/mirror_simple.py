@@ -2,10 +2,12 @@
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 import klayout.db as kdb
 
+from henlay.benches import mirror_simple as bench
 from henlay.cell import Cell, Port, label, register
 from henlay.devices import mos
 from henlay.devices.netlist import Mos
@@ -22,6 +24,7 @@ class Params:
     units: int = 2
     ratio: int = 1
     dummies: bool = True
+    current: float = 0.0      # reference current, uA; 0 takes the bench's J x W/L
 
 
 def arrangement(params: Params) -> list:
@@ -51,6 +54,11 @@ def rail(params: Params) -> str:
     return "VSS" if params.type == "nmos" else "VDD"
 
 
+def reference_ua(params: Params) -> float:
+    """The reference current the cell is rated for: the parameter, or the bench's."""
+    return bench.iref_ua(params)
+
+
 @register
 class MirrorSimple(Cell):
     name = "mirror_simple"
@@ -65,7 +73,12 @@ class MirrorSimple(Cell):
                 raise ValueError(f"{key} = {value!r}: must be an integer from 1 to {high}")
         if not isinstance(params.dummies, bool):
             raise ValueError(f"dummies = {params.dummies!r}: must be true or false")
+        current = params.current
+        if (not isinstance(current, (int, float)) or isinstance(current, bool)
+                or not math.isfinite(current) or current < 0):
+            raise ValueError(f"current = {current!r}: must be a finite number of uA, at least 0")
         arrangement(params)
+        mos.rate(self.row(params))
 
     def ports(self, params: Params) -> list:
         ports = [Port("IN", "in", "Metal2"), Port("OUT", "out", "Metal2")]
@@ -104,10 +117,14 @@ class MirrorSimple(Cell):
         if params.dummies:
             fingers.append("")
             regions.append(net)
+        reference = reference_ua(params) / 1000
+        output = reference * params.ratio
         return mos.Row(kind=params.type, w=params.w, l=params.l, fingers=fingers,
                        regions=regions, gates={"MR": "IN", "MO": "IN"},
                        devices={"MR": ("IN", net), "MO": ("OUT", net)},
-                       rail=net, substrate="VSS" if params.type == "pmos" else "")
+                       rail=net, substrate="VSS" if params.type == "pmos" else "",
+                       currents={"IN": reference, "OUT": output, net: reference + output},
+                       finger_ma=reference / (2 * params.units))
 
     def draw(self, top: kdb.Cell, params: Params):
         drawn = mos.draw_row(top, self.row(params))

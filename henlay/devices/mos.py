@@ -2,14 +2,18 @@
 
 A row is one Activ strip crossed by vertical gate fingers with shared diffusion between
 them. Each finger has its own poly head and Metal1 stub above the row, rising to a
-horizontal Metal2 gate bus of its net. Each diffusion region has a Metal1 strip that
-falls to a horizontal Metal2 bus of its net below the row, or, when its net is the
-rail, on down to the tie strip (ptap for nmos, ntap in the NWell for pmos) under the
-buses. A net with a gate bus and a diffusion bus (a diode) is joined by a Metal1 jumper
-at the left end. End dummies have their gate head below the row, under their outer
-diffusion strip, so gate, outer diffusion and tie are one rail net: the dummy is off.
+horizontal Metal2 gate bus of its net. Each drain region has a Metal1 strip over its
+contacts with a column of at least two Via1 cuts and a Metal2 riser to its bus. A drain
+whose net is also a gate net (a diode) rises to that gate bus, so gate and drain are
+joined at every such drain. Other drains fall to a bus below the row, placed as far
+below the cuts as the diode bus is above them. Rail regions fall in Metal1 to the tie
+strip (ptap for nmos, ntap in the NWell for pmos) under the buses. End dummies have their
+gate head below the row, under their outer diffusion strip, so gate, outer diffusion and
+tie are one rail net: the dummy is off.
 
-A pmos row also gets a ptap strip under its NWell for the cell's substrate net.
+Strips, cuts, buses and the tie strip are sized from the row's currents and the kit's
+DC limits (henlay.tech.DC_LIMITS). A pmos row also gets a ptap strip under its NWell for
+the cell's substrate net.
 
 All lengths are nm inside this module; parameters are checked in um by check_mos.
 """
@@ -22,7 +26,7 @@ import klayout.db as kdb
 
 from henlay import geom
 from henlay.cell import Drawn
-from henlay.tech import MAX_L_UM, MAX_W_UM, rule, to_nm
+from henlay.tech import CONT_MA, DC_LIMITS, MAX_L_UM, MAX_LINE_UM, MAX_W_UM, rule, to_nm, up
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 DUMMIES = ("DUML", "DUMR")
@@ -40,6 +44,7 @@ GATE_CONT_GAP = 220
 BUS_W = 300                                               # Metal2 bus, >= M2.a, holds a Via1
 BUS_SPACE = 250                                           # >= M2.b and M2.e
 TIE_H = CONT + 2 * rule("Cnt.c")                          # tie Activ height: 300
+WIDE_M1 = 300                                             # a wider Metal1 line takes M1.e
 MIN_W_UM = (CONT + 2 * rule("Cnt.c")) / 1000              # one contact must fit a finger
 
 
@@ -84,6 +89,18 @@ class Row:
     devices: dict             # device name -> (drain net, source net)
     rail: str                 # source rail and bulk tie (VSS for nmos, VDD for pmos)
     substrate: str = ""       # pmos only: net of the ptap under the NWell
+    currents: dict = field(default_factory=dict)   # net -> DC current of its bus, mA
+    finger_ma: float = 0.0    # the largest DC current of one finger, mA
+
+
+@dataclass(frozen=True)
+class Rating:
+    """Line widths (nm) and cut counts that carry the row's currents."""
+    strip: int                # Metal1 strip over each diffusion column
+    cuts: int                 # Via1 cuts from a drain strip to Metal2
+    riser: int                # Metal2 line from a drain's cuts to its bus
+    buses: dict               # net -> Metal2 bus width
+    tie: int                  # Metal1 height of the rail's tie strip
 
 
 def _check_row(row: Row) -> None:
@@ -114,9 +131,48 @@ def _check_row(row: Row) -> None:
         raise ValueError("a pmos row needs a substrate net for its ptap")
 
 
+def _width(current_ma: float, metal: str, least: int, what: str) -> int:
+    """The width (nm) that carries a current on a metal, at least `least`."""
+    need = up(current_ma / DC_LIMITS[metal] * 1000)
+    width = max(least, need)
+    if width > MAX_LINE_UM * 1000:
+        raise ValueError(
+            f"current: {what} carries {current_ma:.3g} mA, which needs {need / 1000:g} um of "
+            f"{metal} at the kit's {DC_LIMITS[metal]:g} mA/um (technology LEF), above the "
+            f"widest line drawn, {MAX_LINE_UM:g} um; lower the current or split the cell")
+    return width
+
+
+def rate(row: Row) -> Rating:
+    """Size strips, cuts, buses and the tie strip from the row's currents; refuse a
+    row that cannot carry them, naming the current and the limit."""
+    pitch = to_nm(row.l, "l") + INNER_REGION
+    region_ma = 2 * row.finger_ma
+    contacts = len(contact_row(0, to_nm(row.w, "w")))
+    if region_ma > contacts * CONT_MA:
+        raise ValueError(
+            f"current: a diffusion column carries {region_ma:.3g} mA through {contacts} "
+            f"contacts, above {CONT_MA:g} mA a contact; use a wider w or a lower current")
+    strip = _width(region_ma, "Metal1", STRIP_W, "a diffusion strip")
+    widest = pitch - (rule("M1.e") if strip > WIDE_M1 else rule("M1.b"))
+    if strip > widest:
+        raise ValueError(
+            f"current: a diffusion strip carries {region_ma:.3g} mA, which needs "
+            f"{strip / 1000:g} um of Metal1 at the kit's {DC_LIMITS['Metal1']:g} mA/um, but "
+            f"only {widest / 1000:g} um fits at l = {row.l} um; use a longer l or a lower "
+            f"current")
+    cuts = max(2, -(-region_ma // DC_LIMITS["Via1"]))
+    riser = _width(region_ma, "Metal2", PAD, "a drain riser")
+    buses = {net: _width(current, "Metal2", BUS_W, f"the {net} bus")
+             for net, current in row.currents.items() if net != row.rail}
+    tie = _width(row.currents.get(row.rail, 0.0), "Metal1", TIE_H, f"the {row.rail} tie strip")
+    return Rating(strip, int(cuts), riser, buses, tie)
+
+
 def draw_row(cell: kdb.Cell, row: Row) -> Drawn:
     """Draw the row at the origin (Activ from y = 0 to w) and return its devices and buses."""
     _check_row(row)
+    rating = rate(row)
     w = to_nm(row.w, "w")
     l = to_nm(row.l, "l")
     n = len(row.fingers)
@@ -135,12 +191,13 @@ def draw_row(cell: kdb.Cell, row: Row) -> Drawn:
         for y in starts:
             geom.box(cell, "Cont", x - CONT // 2, y, x + CONT // 2, y + CONT)
     strip_top = starts[-1] + CONT + rule("M1.c1")
+    strip_bottom = starts[0] - rule("M1.c1")
 
     # Gate fingers with their heads above (active) or below (dummies).
     g_cont_y = w + GATE_CONT_GAP
     head_top = g_cont_y + CONT + rule("Cnt.d")
     gate_nets = []
-    stubs = []                     # (x0, x1, net) of gate stubs
+    stubs = []                     # (x, net) of gate stubs
     for i, dev in enumerate(row.fingers):
         gl = gate_left[i]
         if dev:
@@ -166,57 +223,85 @@ def draw_row(cell: kdb.Cell, row: Row) -> Drawn:
                      max(hx1, gl + l), yc1 + rule("Cnt.d"))
             geom.box(cell, "Cont", cx[outer] - CONT // 2, yc0, cx[outer] + CONT // 2, yc1)
 
-    # Buses: gate nets above, diffusion nets (not the rail) below.
+    # Drain cuts: a column of Via1 cuts on each drain strip, centred on the finger when
+    # it fits under the strip's top, else hanging below the Activ.
+    cut_span = rating.cuts * rule("V1.a") + (rating.cuts - 1) * rule("V1.b")
+    cut_half = cut_span // 2 // 5 * 5
+    pad_half = cut_half + rule("V1.c1")
+    y_cut = (w // 2) // 5 * 5
+    if y_cut + pad_half > strip_top:
+        y_cut = strip_top - pad_half
+    pad_bottom = y_cut - pad_half
+
+    # Order buses: diode nets (gate and drain) first above the row, then other gate
+    # nets above, drain nets below. A diode's drains rise to its gate bus.
     sd_nets = []
     for net in row.regions:
         if net != row.rail and net not in sd_nets:
             sd_nets.append(net)
-    top0 = head_top + 100
-    gate_bus_y = {net: top0 + k * (BUS_W + BUS_SPACE) for k, net in enumerate(gate_nets)}
-    bot0 = -GATE_CONT_GAP - CONT - rule("Cnt.d") - 100 - BUS_W
-    sd_bus_y = {net: bot0 - k * (BUS_W + BUS_SPACE) for k, net in enumerate(sd_nets)}
-    n_bot = len(sd_nets)
-    tie_top = bot0 - (n_bot - 1) * (BUS_W + BUS_SPACE) - 300 if n_bot else bot0 + BUS_W - 300
-    tie_bot = tie_top - TIE_H
+    diodes = [net for net in gate_nets if net in sd_nets]
+    gate_nets = diodes + [net for net in gate_nets if net not in diodes]
+    lower = [net for net in sd_nets if net not in diodes]
+    width = lambda net: rating.buses.get(net, BUS_W)
+    up_y, y = {}, head_top + 100
+    for net in gate_nets:
+        up_y[net] = y
+        y += width(net) + BUS_SPACE
+    # Put the first lower bus as far below the cuts as the first upper bus is above,
+    # so that rising and falling drains have equal wiring.
+    top_bus = y_cut - (up_y[gate_nets[0]] - y_cut)
+    top_bus = min(top_bus, pad_bottom - rule("M2.b"), -GATE_CONT_GAP - CONT - rule("Cnt.d") - 100)
+    down_y, y = {}, top_bus
+    for net in lower:
+        down_y[net] = y - width(net)
+        y -= width(net) + BUS_SPACE
+    lowest = min(list(down_y.values()) + [min(strip_bottom, pad_bottom) - rule("M1.e") + 300])
+    tie_m1_top = lowest - 300
+    tie_bot = tie_m1_top - rating.tie
+    tie_top = tie_bot + TIE_H
 
-    # Diodes: nets with a gate bus and a diffusion bus get a jumper at the left end.
-    joined = [net for net in gate_nets if net in sd_bus_y]
-    jx = [(-(rule("M1.b") + PAD // 2) - k * (PAD + rule("M1.b")), net)
-          for k, net in enumerate(joined)]
-    bus_x0 = min([x - 200 for x, _ in jx] + [cx[0] - 200])
+    bus_x0 = cx[0] - 200
     bus_x1 = cx[-1] + 200
-
-    half = STRIP_W // 2
     buses = {}
-    for net, y in list(gate_bus_y.items()) + list(sd_bus_y.items()):
-        b = geom.box(cell, "Metal2", bus_x0, y, bus_x1, y + BUS_W)
-        buses.setdefault(net, ("Metal2", b))
+    for net, y0 in list(up_y.items()) + list(down_y.items()):
+        shape = geom.box(cell, "Metal2", bus_x0, y0, bus_x1, y0 + width(net))
+        buses.setdefault(net, ("Metal2", shape))
+
+    # Gate stubs up to their buses.
+    half = STRIP_W // 2
     for x, net in stubs:
-        yv = gate_bus_y[net] + BUS_W // 2
-        geom.box(cell, "Metal1", x - half, g_cont_y - rule("M1.c1"), x + half, yv)
-        geom.via1(cell, x, yv)
+        y_via = up_y[net] + BUS_W // 2
+        geom.box(cell, "Metal1", x - half, g_cont_y - rule("M1.c1"), x + half, y_via)
+        geom.via1(cell, x, y_via)
+
+    # Diffusion strips: the rail falls to the tie strip, a drain takes its cuts and a
+    # Metal2 riser to its bus.
+    strip_half = rating.strip // 2 // 5 * 5
+    riser_half = rating.riser // 2 // 5 * 5
     for j, x in enumerate(cx):
         net = row.regions[j]
         if net == row.rail:
-            geom.box(cell, "Metal1", x - half, tie_bot, x + half, strip_top)
+            geom.box(cell, "Metal1", x - strip_half, tie_bot, x + strip_half, strip_top)
+            continue
+        geom.box(cell, "Metal1", x - strip_half, min(strip_bottom, pad_bottom),
+                 x + strip_half, max(strip_top, y_cut + pad_half))
+        for k in range(rating.cuts):
+            y0 = y_cut - cut_half + k * (rule("V1.a") + rule("V1.b"))
+            geom.box(cell, "Via1", x - rule("V1.a") // 2, y0, x + rule("V1.a") // 2,
+                     y0 + rule("V1.a"))
+        if net in up_y:
+            y0, y1 = pad_bottom, up_y[net] + width(net) // 2
         else:
-            yv = sd_bus_y[net] + BUS_W // 2
-            geom.box(cell, "Metal1", x - half, yv, x + half, strip_top)
-            geom.via1(cell, x, yv)
-    for x, net in jx:
-        y0 = sd_bus_y[net] + BUS_W // 2
-        y1 = gate_bus_y[net] + BUS_W // 2
-        geom.box(cell, "Metal1", x - half, y0, x + half, y1)
-        geom.via1(cell, x, y0)
-        geom.via1(cell, x, y1)
+            y0, y1 = down_y[net] + width(net) // 2, y_cut + pad_half
+        geom.box(cell, "Metal2", x - riser_half, y0, x + riser_half, y1)
 
     # Tie strip under the buses, across the row.
     t_x0, t_x1 = 0, x_act
     geom.box(cell, "Activ", t_x0, tie_bot, t_x1, tie_top)
-    tie_m1 = geom.box(cell, "Metal1", t_x0, tie_bot, t_x1, tie_top)
+    tie_m1 = geom.box(cell, "Metal1", t_x0, tie_bot, t_x1, tie_m1_top)
     _tie_contacts(cell, t_x0, t_x1, tie_bot)
     buses[row.rail] = ("Metal1", tie_m1)
-    top = max([y + BUS_W for y in gate_bus_y.values()] + [head_top])
+    top = max([y + width(net) for net, y in up_y.items()] + [head_top])
     if row.kind == "nmos":
         e = rule("pSD.c1")
         geom.box(cell, "pSD", t_x0 - e - 20, tie_bot - e - 20, t_x1 + e + 20, tie_top + e + 20)

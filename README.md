@@ -24,7 +24,9 @@ You need two commands on a fresh machine:
 targets, one per view or check: `make gds`, `make spice`, `make cdl`, `make xschem`,
 `make config` (the primitives' signoff configuration and bench decks), `make views`
 (copies the built SPICE and symbol views and the generated configuration over the
-committed ones), `make klvs`, `make pytest`, `make pending`.
+committed ones), `make klvs`, `make pytest`, `make pending`. `make crossings` runs the
+primitives' benches at the crossings the table allows, outside CI, and rewrites
+doc/crossings.md.
 
 `.ci/run` installs the system packages it needs and calls `make test`.
 
@@ -73,12 +75,16 @@ kit's PSP103 OSDI model; Magic and netgen (through signoff); xschem 3.4 in batch
     henlay/check/klvs.py      the kit's KLayout LVS over the sweeps
     henlay/benches/           one bench generator a primitive, with its limits
     henlay/build.py           sweep files -> GDS and views
+    henlay/ngspice.py         ngspice runs of the project's own, on the kit's models
+    henlay/crossings.py       the crossings run and its page
     henlay/signoff_config.py  sweep files -> signoff/primitives.toml and its decks
     tests/cases/*.toml        the sweeps; refused sets carry their expected error
     views/                    committed SPICE and xschem views (generated)
     signoff/                  signoff configurations, the locked table, pending
     doc/design_review.rst     the review table: each failing case, its fix and its test
     doc/rr_opamp.md           the op-amp's design rules, kept as its parts are built
+    doc/primitives.md         a page per primitive: ports, parameters, measured figures
+    doc/crossings.md          the primitives' figures at the crossings (generated)
 
 ## Adding a primitive
 
@@ -96,7 +102,7 @@ Then run `make views` and commit the regenerated views and configuration.
 
 | cell | status |
 |---|---|
-| mirror_simple | drawn: 1:N nmos or pmos mirror, mirror-symmetric row, end dummies |
+| mirror_simple | drawn: 1:N nmos or pmos mirror, mirror-symmetric row, end dummies, rated for its current |
 | the other ten of the plan | on `signoff/pending` |
 
 A unit of `mirror_simple` is two fingers sharing one drain. The units are placed as a

@@ -1,0 +1,85 @@
+# henlay primitives
+
+Each primitive is a parameterised cell drawn by henlay's own row drawer on the kit's
+layers. You build every case of the sweeps with `make`; each case gives a GDS layout, a
+SPICE subcircuit (views/spice), a CDL netlist for the kit's KLayout LVS deck and an xschem
+symbol (views/xschem). Every figure on this page comes from the primitives sign-off run
+of 24 December 2026 (`make signoff-primitives`, parasitics "rc", five process corners at
+1.2 V and 27 C), unless the table says otherwise.
+
+## mirror_simple
+
+A 1:N current mirror of sg13_lv_nmos or sg13_lv_pmos in one mirror-symmetric row. A unit
+is two fingers sharing one drain. The reference device MR has `units` units and the
+output device MO has `units x ratio` units, placed as a palindrome with the reference
+units spread evenly, so MR and MO share one centroid.
+
+    dummies on, units 2, ratio 1:   DUML | R R | O O | O O | R R | DUMR
+    (each letter is a finger; R = MR, O = MO; | = a shared source on the rail)
+
+### Ports
+
+| port | direction | layer | net |
+|---|---|---|---|
+| IN | in | Metal2 | reference drain and every gate |
+| OUT | out | Metal2 | output drain |
+| VDD | power | Metal1 | pmos only: sources and n-well tie |
+| VSS | ground | Metal1 | nmos sources and substrate tie; pmos substrate tie |
+
+### Parameters
+
+| parameter | default | range |
+|---|---|---|
+| type | nmos | nmos or pmos |
+| w | 1.0 um | 0.3 um to 10 um per finger, on the 5 nm grid |
+| l | 0.5 um | 0.13 um to 10 um |
+| units | 2 | 1 to 16; a set with no palindrome is refused |
+| ratio | 1 | 1 to 16 |
+| dummies | true | one end dummy each side, gate and drain on the rail |
+| current | 0 uA | the reference current the cell is rated for; 0 takes the bench's 2 uA (nmos) or 0.7 uA (pmos) per square |
+
+### Drawing
+
+Every reference drain rises in Metal2 to the IN bus above the row, which also holds the
+gate stubs. Gate and drain are therefore joined at each reference drain, and the
+reference current never flows through a gate jumper. Output drains fall to the OUT bus
+below the row, placed as far below the drain cuts as the IN bus is above them, so both
+devices have the same drain wiring. Every drain takes at least two Via1 cuts.
+
+With dummies on, every unit has a gate at the same pitch on both sides. With dummies off,
+the two end units face the end of the Activ while the inner units face gates, so their
+edges differ and a small systematic error remains.
+
+Strips, buses and the tie strip are sized from the rated current and the kit's DC limits
+(technology LEF): 1 mA/um on Metal1, 2 mA/um on Metal2 and 0.4 mA a Via1 cut. The LEF
+gives no figure for Cont, so a contact is rated as a Via1 cut. A set that needs a line
+wider than 5 um, or a strip wider than fits beside the gate, is refused with a message
+that names `current` and the limit.
+
+### Measured figures
+
+The ratio error is I_out / (ratio x I_ref) - 1 with OUT held at V(IN), over the five
+corners. r_out is the least over the corners. The ratio sigma is the sample sigma of 40
+fixed-seed mismatch samples at tt, against the Pelgrom figure of the two gate areas times
+the chi-square bound for 40 samples. These sigma rows characterise the kit's model at the
+cell's area; the placement checker proves the layout's matching.
+
+| case | type | w / l (um) | units : output | I_ref (uA) | ratio error (%) | r_out min (kOhm) | ratio sigma (%) | sigma limit (%) |
+|---|---|---|---|---|---|---|---|---|
+| n_min | nmos | 0.3 / 0.13 | 2 : 2 | 18.5 | -0.062 to -0.061 | 79.9 (limit 54.1) | 16.8 | 10.6 to 22.8 |
+| n_r2 | nmos | 1 / 0.5 | 1 : 2 | 8 | +0.024 to +0.024 | 93.7 (limit 62.5) | 6.58 | 4.44 to 9.52 |
+| n_r4_nodummy | nmos, no dummies | 1 / 0.5 | 1 : 4 | 8 | +0.000 to +0.000 | 46.9 (limit 31.2) | 6.52 | 4.06 to 8.69 |
+| n_r3 | nmos | 2 / 1 | 2 : 6 | 16 | +0.030 to +0.030 | 35 (limit 20.8) | 2.14 | 1.53 to 3.28 |
+| n_large_r8 | nmos | 5 / 2 | 1 : 8 | 10 | -0.049 to -0.046 | 24.4 (limit 12.5) | 1.35 | 0.904 to 1.94 |
+| n_wide | nmos | 10 / 0.5 | 2 : 2 | 160 | +0.030 to +0.030 | 8.84 (limit 6.25) | 1.9 | 1.18 to 2.53 |
+| p_min | pmos | 0.3 / 0.13 | 2 : 2 | 6.46 | -0.025 to -0.025 | 247 (limit 155) | 11.2 | 6.78 to 14.5 |
+| p_r2 | pmos | 2 / 0.5 | 1 : 2 | 5.6 | +0.009 to +0.009 | 509 (limit 268) | 2.9 | 1.62 to 3.48 |
+| p_r4 | pmos | 2 / 0.5 | 2 : 8 | 11.2 | +0.011 to +0.011 | 127 (limit 67) | 1.95 | 1.01 to 2.16 |
+| p_large_r8_nodummy | pmos, no dummies | 5 / 2 | 1 : 8 | 3.5 | -0.022 to -0.016 | 484 (limit 107) | 0.7 | 0.445 to 0.953 |
+| p_long | pmos | 1 / 8 | 2 : 2 | 0.35 | -0.017 to -0.004 | 9.53e+04 (limit 8570) | 0.816 | 0.486 to 1.04 |
+| n_draw | nmos | 6.755 / 0.31 | 2 : 10 | 174 | +0.129 to +0.131 | 1.51 (limit 1.15) | 2.12 | 1.36 to 2.91 |
+| n_rated | nmos | 10 / 1 | 2 : 8 | 800 | +0.156 to +0.161 | 1.43 (limit 0.312) | 0.417 | 0.268 to 0.574 |
+
+Before the diode join moved to the reference drains, a sign-off run of the earlier
+drawing gave n_draw a ratio error of +0.54 % to +0.58 % and n_wide +0.30 % to +0.32 %. The crossings of
+the table's supplies and passive corners are on the crossings page.
