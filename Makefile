@@ -7,7 +7,7 @@ BUILD := build
 JOBS ?= 2
 
 .PHONY: all gds spice cdl xschem config views klvs pytest signoff-primitives \
-	signoff-rr_opamp crossings test pending clean
+	signoff-rr_opamp crossings check-placement test pending clean
 
 all: $(VENV)/stamp
 	$(PYTHON) -m henlay.build $(SWEEPS) --out $(BUILD)
@@ -41,6 +41,10 @@ views: all
 klvs: all
 	$(PYTHON) -m henlay.check.klvs $(SWEEPS) --build $(BUILD) --jobs $(JOBS)
 
+# The placement checker: every matched group of every drawn case shares one centroid.
+check-placement: gds
+	$(PYTHON) -m henlay.check.placement $(SWEEPS) --build $(BUILD)
+
 pytest: $(VENV)/stamp
 	$(PYTHON) -m pytest tests
 
@@ -64,7 +68,7 @@ pending:
 	@echo "signoff/pending: $$(grep -cvE '^\s*(#|$$)' signoff/pending) open rows"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
-test: pytest klvs signoff-primitives signoff-rr_opamp pending
+test: pytest klvs check-placement signoff-primitives signoff-rr_opamp pending
 
 clean:
 	rm -rf $(BUILD)

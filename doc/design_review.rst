@@ -3,8 +3,8 @@ henlay review table
 
 This table holds every finding of the project's reviews. Rows DR-1 to DR-16 come from
 "henlay: design review of the plan", SR-1 and SR-2 from the second round of that review,
-and MR-1 to MR-5 from the circuit review of the simple mirror and a random parameter
-draw. A finding is high when a binding row, a bench or CI fails. It is medium when a check is weakened or fails only for
+MR-1 to MR-5 from the circuit review of the simple mirror and a random parameter
+draw, and PR-1 to PR-4 from the extracted benches of the matched pairs. A finding is high when a binding row, a bench or CI fails. It is medium when a check is weakened or fails only for
 some cases, draws or settings, and low when nothing fails. The last column names the
 test or run that covers the finding now, or the row of signoff/pending that waits for it.
 You close a row only by naming a test or run that exists in the repository and passes,
@@ -49,7 +49,9 @@ and you then remove its pending row.
      - tests/test_mirror_simple.py (every set of 1 to 6 units and ratio 1 to 8 is a
        palindrome or is refused naming units and ratio, the centroids are equal, 2:6 is
        drawn). tests/cases/mirror_simple.toml keeps 1:3, 1:1 and 3:1 as expected errors,
-       checked by ``make``. Pending: henlay:check:placement.
+       checked by ``make``. ``make check-placement`` judges every drawn case from its
+       GDS; tests/test_placement.py covers unequal centroids in both orders in x and y
+       and a centroid against a hand calculation.
    * - DR-4
      - The checker cannot name the unlabelled internal nets of cascode mirrors, cannot
        judge rppd strings by one centroid, and finds no group in ring cells, so the
@@ -58,8 +60,10 @@ and you then remove its pending row.
      - LayoutToNetlist names an internal net by the labelled net at the end of its stack,
        and groups() uses schematic net names. Strings are judged by identical segments,
        uniform pitch and dummies, and ring cells by the ring rule alone.
-     - Nothing yet. Pending: henlay:check:placement, henlay:cell:mirror_cascode,
-       henlay:cell:rppd_string, henlay:cell:ring_substrate, henlay:fault:ring_gap.
+     - tests/test_placement.py (a device it cannot name, a cell with devices and no
+       group, a group of one, a ring cell without its rule). Pending for the rest:
+       henlay:cell:mirror_cascode, henlay:cell:rppd_string,
+       henlay:cell:ring_substrate, henlay:fault:ring_gap.
    * - DR-5
      - xschem's batch defaults write the netlist under $HOME with the top .subckt
        commented out, so LVS and every bench fail, and sized variants have no subcircuit
@@ -241,3 +245,36 @@ and you then remove its pending row.
        as expected errors.
      - tests/test_cells.py (inf, nan and strings refused naming the parameter, for every
        cell). tests/cases/mirror_simple.toml keeps n_inf and n_nan as expected errors.
+   * - PR-1
+     - pair_interdigitated drawn by units (AA BB BB AA) leaves its two end source regions
+       serving A alone, with half the current through the same strip, so A is less
+       degenerated than B: 119 uV systematic offset on n_wide_nodummy against 87.5 uV.
+     - high
+     - A and B are interleaved finger by finger (ABBA ABBA ...), so every source region
+       lies between one A and one B finger.
+     - signoff/primitives.toml, row pi_n_wide_nodummy_offset: +3.6 uV to +3.8 uV.
+   * - PR-2
+     - pair_centroid's S port on the lower row's bus feeds that row directly and the
+       upper row through a side column, so the rows' source wiring differs and the swap
+       of A and B between rows does not cancel it: -19 uV on n_u4, -37 uV on
+       n_wide_nodummy.
+     - medium
+     - S is joined on both sides and its port is a Metal2 pad at the rows' mirror line.
+     - signoff/primitives.toml, rows pc_*_offset: at most 0.37 uV.
+   * - PR-3
+     - pair_interdigitated's end dummies share DA's diffusion. Their off-state leakage adds
+       to I(DA) and gives a systematic offset that grows at ff, up to 42 uV on n_large
+       (limit 87.5 uV); DA also carries the dummies' junction capacitance. At 125 C,
+       which the table does not hold, the crossings run reads 582 uV on n_large and
+       -67 uV on p_long.
+     - low
+     - None yet. An end dummy whose outer diffusion sits on S, with its gate on the bulk,
+       would be turned off harder; the finger-by-finger order puts a drain at each end.
+     - signoff/primitives.toml, rows pi_*_offset, all within their limits.
+   * - PR-4
+     - The placement checker's fault message holds "centroid", and so does every clean
+       line of a pair_centroid case, so the swapped-fingers fault needs the words
+       "centroid of" to be told apart from a clean run.
+     - low
+     - The fault entry says "centroid of", which only a failing group prints.
+     - signoff's faults check on swapped_fingers, in the primitives sign-off run.

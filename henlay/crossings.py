@@ -56,7 +56,8 @@ def page(rows: list, values: dict, last_line: str, config: str) -> str:
         "on the extracted netlists, and rewrites this page. The table holds 27 C only, so",
         "slow and fast process are crossed at 1.14 V with HBT and passive corners alike",
         "(wcs with ss, bcs with ff), and passives against transistors at 1.14 V and 1.26 V.",
-        "The columns tt_cold (-40 C) and tt_hot (125 C) are information only and gate nothing.",
+        "The columns tt_cold (-40 C) and tt_hot (125 C) are information only and gate nothing,",
+        "so signoff's own verdict below counts them and `make crossings` does not.",
         "",
         "| corner | process | VDD (V) | temp (C) | res, cap, hbt |",
         "|---|---|---|---|---|",
@@ -110,7 +111,7 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
 
     text, _ = signoff_config.config(Path("."), CROSSINGS + INFORMATION,
-                                    "Crossings of the primitives, run outside CI.", rebuilt=False)
+                                    "Crossings of the primitives, run outside CI.", project=False)
     args.out.mkdir(parents=True, exist_ok=True)
     config = args.out / f"{NAME}.toml"
     config.write_text(text)
@@ -129,7 +130,28 @@ def main(argv=None) -> int:
         return 1
     args.doc.write_text(page(rows, values, last, config))
     print(f"henlay.crossings: {len(values)} figures written to {args.doc}")
-    return 0 if last.startswith("SIGNOFF PASS") else 1
+    missed = misses(rows, values)
+    for line in missed:
+        print(f"MISS {line}")
+    print(f"henlay.crossings: {len(missed)} rows missed at the table's crossings "
+          f"(information corners aside)")
+    return 1 if missed else 0
+
+
+def misses(rows: list, values: dict) -> list:
+    """Rows outside their limits, or not measured, at a crossing the table allows."""
+    found = []
+    for row in rows:
+        low, high = row.get("min"), row.get("max")
+        for item in CROSSINGS:
+            value = values.get((row["name"], item["name"]))
+            if value is None:
+                if "samples" not in row:
+                    found.append(f"{row['name']} at {item['name']}: not measured")
+                continue
+            if (low is not None and value < low) or (high is not None and value > high):
+                found.append(f"{row['name']} at {item['name']}: {value:.4g}")
+    return found
 
 
 if __name__ == "__main__":

@@ -21,6 +21,12 @@ from henlay import sweep
 
 CORNERS = [dict(name=process, process=process, vdd=1.2, temp=27)
            for process in ("tt", "ss", "ff", "sf", "fs")]
+# Planted faults: each a patch that signoff applies to a copy, with the check that must
+# catch it and the words it must print.
+FAULTS = [
+    dict(name="swapped_fingers", patch="tests/faults/swapped_fingers.patch",
+         command="make check-placement", says="centroid of"),
+]
 REBUILT = (("views/spice/*.spice", "build/views/spice/*.spice"),
            ("views/xschem/*.sym", "build/views/xschem/*.sym"),
            ("signoff/primitives.toml", "build/config/signoff/primitives.toml"),
@@ -55,8 +61,9 @@ def bench_module(name: str):
                          f"henlay/benches/{name}.py") from None
 
 
-def config(root: Path, corners: list = CORNERS, title: str = "", rebuilt: bool = True) -> tuple:
-    """Text of primitives.toml and {deck file name: text}."""
+def config(root: Path, corners: list = CORNERS, title: str = "", project: bool = True) -> tuple:
+    """Text of primitives.toml and {deck file name: text}. With project False the faults
+    and the rebuilt views are left out (a crossings run)."""
     cases = [case for case in sweep.load_all(sweep.sweep_files(root)) if case.drawn]
     if not cases:
         raise ValueError("no drawn case in the sweep files")
@@ -95,7 +102,9 @@ def config(root: Path, corners: list = CORNERS, title: str = "", rebuilt: bool =
         decks.update(bench_decks)
     for row in rows:
         lines += table("spec", row)
-    for committed, built in REBUILT if rebuilt else ():
+    for fault in FAULTS if project else ():
+        lines += table("fault", fault)
+    for committed, built in REBUILT if project else ():
         lines += table("rebuilt", dict(committed=committed, built=built))
     return "\n".join(lines).rstrip() + "\n", decks
 

@@ -45,3 +45,14 @@ def test_the_corners_cross_as_the_table_allows():
     assert by_name["ss_wcs_114"]["res"] == "wcs" and by_name["ff_bcs_114"]["hbt"] == "bcs"
     assert {item["vdd"] for item in crossings.CROSSINGS} == {1.14, 1.2, 1.26}
     assert {item["temp"] for item in crossings.CROSSINGS} == {27}
+
+
+def test_misses_count_the_table_crossings_only_and_a_missing_value():
+    names = [item["name"] for item in crossings.CROSSINGS + crossings.INFORMATION]
+    values = {("a_ratio", name): 0.1 for name in names}
+    values[("a_ratio", "tt_hot")] = 9.0
+    assert crossings.misses(ROWS[:1], values) == []
+    values[("a_ratio", "ff_wcs_126")] = -0.51
+    del values[("a_ratio", "tt")]
+    assert crossings.misses(ROWS[:1], values) == [
+        "a_ratio at tt: not measured", "a_ratio at ff_wcs_126: -0.51"]

@@ -91,6 +91,7 @@ class Row:
     substrate: str = ""       # pmos only: net of the ptap under the NWell
     currents: dict = field(default_factory=dict)   # net -> DC current of its bus, mA
     finger_ma: float = 0.0    # the largest DC current of one finger, mA
+    dummy_names: tuple = DUMMIES   # left and right end dummy
 
 
 @dataclass(frozen=True)
@@ -241,8 +242,18 @@ def draw_row(cell: kdb.Cell, row: Row) -> Drawn:
             sd_nets.append(net)
     diodes = [net for net in gate_nets if net in sd_nets]
     gate_nets = diodes + [net for net in gate_nets if net not in diodes]
-    lower = [net for net in sd_nets if net not in diodes]
-    width = lambda net: rating.buses.get(net, BUS_W)
+    # Give the largest current the nearest lower bus and Metal2 risers; deeper buses are
+    # reached by Metal1 strips under the nearer ones, with their cuts at the bus.
+    lower = sorted((net for net in sd_nets if net not in diodes),
+                   key=lambda net: -row.currents.get(net, 0.0))
+    deep = set(lower[1:])
+    stack_bus = cut_span + 2 * rule("M2.c")
+    stack_bus = -(-stack_bus // 10) * 10
+
+    def width(net):
+        least = stack_bus if net in deep else BUS_W
+        return max(rating.buses.get(net, BUS_W), least)
+
     up_y, y = {}, head_top + 100
     for net in gate_nets:
         up_y[net] = y
@@ -275,13 +286,21 @@ def draw_row(cell: kdb.Cell, row: Row) -> Drawn:
         geom.via1(cell, x, y_via)
 
     # Diffusion strips: the rail falls to the tie strip, a drain takes its cuts and a
-    # Metal2 riser to its bus.
+    # Metal2 riser to its bus, or falls in Metal1 to a deeper bus.
     strip_half = rating.strip // 2 // 5 * 5
     riser_half = rating.riser // 2 // 5 * 5
     for j, x in enumerate(cx):
         net = row.regions[j]
         if net == row.rail:
             geom.box(cell, "Metal1", x - strip_half, tie_bot, x + strip_half, strip_top)
+            continue
+        if net in deep:
+            y_bus = (down_y[net] + width(net) // 2) // 5 * 5
+            geom.box(cell, "Metal1", x - strip_half, y_bus - pad_half, x + strip_half, strip_top)
+            for k in range(rating.cuts):
+                y0 = y_bus - cut_half + k * (rule("V1.a") + rule("V1.b"))
+                geom.box(cell, "Via1", x - rule("V1.a") // 2, y0, x + rule("V1.a") // 2,
+                         y0 + rule("V1.a"))
             continue
         geom.box(cell, "Metal1", x - strip_half, min(strip_bottom, pad_bottom),
                  x + strip_half, max(strip_top, y_cut + pad_half))
@@ -331,7 +350,7 @@ def draw_row(cell: kdb.Cell, row: Row) -> Drawn:
         else:
             outer = row.regions[0] if i == 0 else row.regions[n]
             inner = row.regions[1] if i == 0 else row.regions[n - 1]
-            dev = DUMMIES[0] if i == 0 else DUMMIES[1]
+            dev = row.dummy_names[0] if i == 0 else row.dummy_names[1]
             devices[dev] = Device(dev, inner, row.rail, outer)
         devices[dev].fingers += 1
         devices[dev].xs.append(xc / 2)

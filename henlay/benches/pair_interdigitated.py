@@ -1,0 +1,17 @@
+"""Interdigitated pair bench.
+
+The benches, limits and their reasons are the matched pairs' own: henlay/benches/pair.py.
+Bench and row names take the prefix "pi".
+"""
+
+from __future__ import annotations
+
+from henlay.benches import pair
+
+CELL = "pair_interdigitated"
+PREFIX = "pi"
+
+
+def config(cases: list) -> tuple:
+    """(benches, spec rows, deck files) of the drawn cases."""
+    return pair.config(cases, CELL, PREFIX)

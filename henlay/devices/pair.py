@@ -1,0 +1,127 @@
+"""Matched MOS pair parts."""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+from henlay.cell import Port
+from henlay.devices import mos
+from henlay.devices.netlist import Mos
+
+MAX_UNITS = 16
+# Bench current density, as the simple mirror's: uA per square of each device.
+J_SQUARE_UA = {"nmos": 2.0, "pmos": 0.7}
+
+
+@dataclass(frozen=True)
+class Params:
+    type: str = "nmos"
+    w: float = 1.0
+    l: float = 0.5
+    units: int = 2
+    dummies: bool = True
+    current: float = 0.0      # drain current of each device, uA; 0 takes J x W/L
+
+
+def bulk(params: Params) -> str:
+    return "VSS" if params.type == "nmos" else "VDD"
+
+
+def drain_ua(params: Params) -> float:
+    """The drain current of each device: the parameter, or J x W/L."""
+    if params.current:
+        return float(params.current)
+    squares = params.w * 2 * params.units / params.l
+    return float(f"{J_SQUARE_UA[params.type] * squares:.3g}")
+
+
+def check(params: Params) -> None:
+    mos.check_mos(params.w, params.l, params.type)
+    units = params.units
+    if not isinstance(units, int) or isinstance(units, bool) or not 1 <= units <= MAX_UNITS:
+        raise ValueError(f"units = {units!r}: must be an integer from 1 to {MAX_UNITS}")
+    if not isinstance(params.dummies, bool):
+        raise ValueError(f"dummies = {params.dummies!r}: must be true or false")
+    current = params.current
+    if (not isinstance(current, (int, float)) or isinstance(current, bool)
+            or not math.isfinite(current) or current < 0):
+        raise ValueError(f"current = {current!r}: must be a finite number of uA, at least 0")
+
+
+def ports(params: Params) -> list:
+    found = [Port("GA", "in", "Metal2"), Port("GB", "in", "Metal2"),
+             Port("DA", "out", "Metal2"), Port("DB", "out", "Metal2"),
+             Port("S", "inout", "Metal2")]
+    if params.type == "pmos":
+        found.append(Port("VDD", "power", "Metal1"))
+    found.append(Port("VSS", "ground", "Metal1"))
+    return found
+
+
+def devices(params: Params) -> list:
+    """MA and MB, each of 2 x units fingers."""
+    model = mos.MODELS[params.type]
+    body = bulk(params)
+    return [Mos("MA", model, "DA", "GA", "S", body, params.w, params.l, 2 * params.units),
+            Mos("MB", model, "DB", "GB", "S", body, params.w, params.l, 2 * params.units)]
+
+
+def unit_pattern(count: int) -> list:
+    """count letters each of A and B as ABBA ABBA ..., cut to length."""
+    cycle = ["A", "B", "B", "A"]
+    return [cycle[index % 4] for index in range(2 * count)]
+
+
+def fingers_of(pattern: list, finger_level: bool) -> list:
+    """Device name per finger: a unit is two fingers sharing a drain."""
+    names = ["MA" if letter == "A" else "MB" for letter in pattern]
+    return names if finger_level else [name for name in names for _ in range(2)]
+
+
+def regions_of(fingers: list) -> list:
+    """Diffusion nets: S between fingers of different devices, a shared drain between
+    two fingers of one device, alternating along the row."""
+    drains = {"MA": "DA", "MB": "DB"}
+    for parity in (0, 1):
+        regions = []
+        for index in range(len(fingers) + 1):
+            if index % 2 == parity:
+                regions.append("S")
+                continue
+            sides = {fingers[k] for k in (index - 1, index) if 0 <= k < len(fingers)}
+            if len(sides) != 1:
+                break
+            regions.append(drains[sides.pop()])
+        else:
+            return regions
+    raise ValueError(f"fingers {fingers} have no source and drain order")
+
+
+def row(params: Params, fingers: list, dummy_names: tuple = mos.DUMMIES) -> mos.Row:
+    body = bulk(params)
+    regions = regions_of(fingers)
+    if params.dummies:
+        fingers = [""] + fingers + [""]
+        regions = [body] + regions + [body]
+    current = drain_ua(params) / 1000
+    return mos.Row(kind=params.type, w=params.w, l=params.l, fingers=fingers, regions=regions,
+                   gates={"MA": "GA", "MB": "GB"},
+                   devices={"MA": ("DA", "S"), "MB": ("DB", "S")}, rail=body,
+                   substrate="VSS" if params.type == "pmos" else "",
+                   currents={"S": 2 * current, "DA": current, "DB": current, body: 0.0},
+                   finger_ma=current / (2 * params.units), dummy_names=dummy_names)
+
+
+def dummies(params: Params, rows: list) -> list:
+    """End dummies of the rows: gate and outer diffusion on the bulk, inner diffusion on
+    the net of the finger beside it."""
+    model = mos.MODELS[params.type]
+    found = []
+    for item in rows:
+        if not params.dummies:
+            continue
+        for name, inner in zip(item.dummy_names, (item.regions[1], item.regions[-2])):
+            found.append(Mos(name, model, inner, item.rail, item.rail, bulk(params),
+                             params.w, params.l, 1))
+    return found

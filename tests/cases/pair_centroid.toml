@@ -1,0 +1,96 @@
+# Sweep of pair_centroid: A and B over two rows, the upper row with A and B swapped, so they share
+# one centroid in x and in y.
+# Both types; minimum, typical and large w and l; 1, 2 and 4 units per device; with
+# and without end dummies. Entries with `error` are sets the drawer must refuse.
+
+[[case]]
+name = "pair_centroid_n_min"
+cell = "pair_centroid"
+params = { type = "nmos", w = 0.3, l = 0.13, units = 1 }
+
+[[case]]
+name = "pair_centroid_n_typical"
+cell = "pair_centroid"
+params = { type = "nmos", w = 1.0, l = 0.5, units = 2 }
+
+[[case]]
+name = "pair_centroid_n_u4"
+cell = "pair_centroid"
+params = { type = "nmos", w = 2.0, l = 0.5, units = 4 }
+
+[[case]]
+name = "pair_centroid_n_large"
+cell = "pair_centroid"
+params = { type = "nmos", w = 5.0, l = 2.0, units = 2 }
+
+[[case]]
+name = "pair_centroid_n_wide_nodummy"
+cell = "pair_centroid"
+params = { type = "nmos", w = 10.0, l = 1.0, units = 2, dummies = false }
+
+[[case]]
+name = "pair_centroid_n_u1_nodummy"
+cell = "pair_centroid"
+params = { type = "nmos", w = 1.0, l = 0.5, units = 1, dummies = false }
+
+[[case]]
+name = "pair_centroid_p_min"
+cell = "pair_centroid"
+params = { type = "pmos", w = 0.3, l = 0.13, units = 1 }
+
+[[case]]
+name = "pair_centroid_p_typical"
+cell = "pair_centroid"
+params = { type = "pmos", w = 2.0, l = 0.5, units = 2 }
+
+[[case]]
+name = "pair_centroid_p_u4"
+cell = "pair_centroid"
+params = { type = "pmos", w = 1.0, l = 1.0, units = 4 }
+
+[[case]]
+name = "pair_centroid_p_long"
+cell = "pair_centroid"
+params = { type = "pmos", w = 1.0, l = 8.0, units = 2 }
+
+[[case]]
+name = "pair_centroid_p_large_nodummy"
+cell = "pair_centroid"
+params = { type = "pmos", w = 5.0, l = 2.0, units = 4, dummies = false }
+
+# Refused sets.
+[[case]]
+name = "pair_centroid_n_u3"
+cell = "pair_centroid"
+params = { type = "nmos", w = 1.0, l = 0.5, units = 3 }
+error = "use 1 or an even count"
+
+[[case]]
+name = "pair_centroid_n_short"
+cell = "pair_centroid"
+params = { type = "nmos", w = 1.0, l = 0.12, units = 2 }
+error = "Gat.a"
+
+[[case]]
+name = "pair_centroid_p_narrow"
+cell = "pair_centroid"
+params = { type = "pmos", w = 0.29, l = 0.5, units = 2 }
+error = "Cnt.c"
+
+[[case]]
+name = "pair_centroid_n_inf"
+cell = "pair_centroid"
+params = { type = "nmos", w = 1.0, l = inf, units = 2 }
+error = "l = inf"
+
+[[case]]
+name = "pair_centroid_n_strip"
+cell = "pair_centroid"
+params = { type = "nmos", w = 10.0, l = 0.13, units = 2 }
+error = "current: a diffusion strip carries"
+
+[[case]]
+name = "pair_centroid_n_units"
+cell = "pair_centroid"
+params = { type = "nmos", w = 1.0, l = 0.5, units = 18 }
+error = "units = 18"

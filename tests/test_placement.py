@@ -1,0 +1,283 @@
+"""Placement check tests.
+
+Real mirror_simple layouts, small rows drawn here with klayout.db (Activ, GatPoly
+fingers, Cont, Metal1 and labels), unreadable files, and the CLI on a one-case sweep.
+"""
+
+import klayout.db as kdb
+import pytest
+
+from henlay import build, sweep
+from henlay import cell as cells
+from henlay.cells.mirror_simple import MirrorSimple
+from henlay.check import placement
+from henlay.devices import mos
+from henlay.devices.netlist import Mos
+from henlay.tech import LAYERS
+
+MIRROR = cells.get("mirror_simple")
+# The schematic the drawn rows are named against: MR (g IN, d IN, s VSS) and
+# MO (g IN, d OUT, s VSS), both in group ref_vs_out, no dummies.
+PARAMS = MIRROR.from_dict({"type": "nmos", "w": 1.0, "l": 0.2, "units": 2, "ratio": 1,
+                           "dummies": False})
+
+# Drawn row geometry (nm): gate i spans x 400 + 600 i to 600 + 600 i, region j is
+# centred at 600 j + 200, Activ from y0 to y0 + 1000.
+L, W, PITCH = 200, 1000, 600
+
+
+def box(top, name, x0, y0, x1, y1):
+    top.shapes(top.layout().layer(*LAYERS[name])).insert(kdb.Box(x0, y0, x1, y1))
+
+
+def tag(top, metal, net, x, y):
+    top.shapes(top.layout().layer(*LAYERS[metal + ".text"])).insert(
+        kdb.Text(net, kdb.Trans(x, y)))
+
+
+def draw_row(top, y0, regions, gates):
+    """One row: a gate net per finger, a net per diffusion region; each region and gate
+    head has its own contact and Metal1 pad with its net's label."""
+    n = len(gates)
+    box(top, "Activ", 0, y0, PITCH * n + 400, y0 + W)
+    for j, net in enumerate(regions):
+        x = PITCH * j + 200
+        box(top, "Cont", x - 80, y0 + 420, x + 80, y0 + 580)
+        box(top, "Metal1", x - 120, y0 + 350, x + 120, y0 + 650)
+        tag(top, "Metal1", net, x, y0 + 500)
+    for i, net in enumerate(gates):
+        x0 = 400 + PITCH * i
+        box(top, "GatPoly", x0, y0 - 180, x0 + L, y0 + W + 500)
+        box(top, "Cont", x0 + 20, y0 + W + 250, x0 + 180, y0 + W + 410)
+        box(top, "Metal1", x0, y0 + W + 200, x0 + L, y0 + W + 460)
+        tag(top, "Metal1", net, x0 + 100, y0 + W + 330)
+
+
+def drawn(path, name, rows):
+    """A GDS of one top cell `name` holding rows given as (y0, regions, gates)."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    for y0, regions, gates in rows:
+        draw_row(top, y0, regions, gates)
+    layout.write(str(path))
+    print("drew", path.name, [regions for _, regions, _ in rows])
+    return path
+
+
+def judged(path, kind=MIRROR, params=PARAMS):
+    report = placement.judge(path.stem, path, kind, params)
+    print("judged", path.stem, "ok" if report.ok else report.faults, report.centroids)
+    return report
+
+
+def real_case(name, **values):
+    params = {"type": "nmos", "w": 1.0, "l": 0.5, "units": 2, "ratio": 1}
+    params.update(values)
+    return sweep.Case(name, "mirror_simple", params, source="tests/test_placement.py")
+
+
+def built(tmp_path, case):
+    print("building", case.name)
+    build.build_case(case, tmp_path, ("gds",))
+    return tmp_path / "gds" / f"{case.name}.gds"
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_a_real_mirror_passes(tmp_path, kind):
+    case = real_case(f"pl_{kind}", type=kind, units=2, ratio=3)
+    built(tmp_path, case)
+    report = placement.check_case(case, tmp_path)
+    print(report.faults, report.centroids, report.dummies, "dummies")
+    assert report.ok and report.dummies == 2
+    centres = report.centroids["ref_vs_out"]
+    assert centres["MR"] == pytest.approx(centres["MO"], abs=placement.TOLERANCE_NM)
+
+
+def test_centroid_matches_a_hand_calculation(tmp_path):
+    case = real_case("pl_hand", w=1.0, l=0.5, units=2, ratio=1)
+    report = judged(built(tmp_path, case), MIRROR, MIRROR.from_dict(case.params))
+    # Row DUML R R O O O O R R DUMR: MR at fingers 1, 2, 7, 8 and MO at 3 to 6 of
+    # equal gates, each centre at END_REGION + i (l + INNER_REGION) + l / 2.
+    l = 500
+    centre = lambda i: mos.END_REGION + i * (l + mos.INNER_REGION) + l / 2
+    hand_mr = sum(centre(i) for i in (1, 2, 7, 8)) / 4
+    hand_mo = sum(centre(i) for i in (3, 4, 5, 6)) / 4
+    print("by hand: MR", hand_mr, "MO", hand_mo, "y", 1000 / 2)
+    assert hand_mr == hand_mo == 340 + 4.5 * 880 + 250
+    assert report.centroids["ref_vs_out"]["MR"] == (hand_mr, 500.0)
+    assert report.centroids["ref_vs_out"]["MO"] == (hand_mo, 500.0)
+
+
+def test_a_balanced_drawn_row_passes(tmp_path):
+    path = drawn(tmp_path / "pl_rooR.gds", "pl_rooR",
+                 [(0, ["VSS", "IN", "VSS", "OUT", "VSS", "OUT", "VSS", "IN", "VSS"], ["IN"] * 8)])
+    report = judged(path)
+    assert report.ok and report.centroids["ref_vs_out"]["MR"] == (2600.0, 500.0)
+
+
+@pytest.mark.parametrize("regions, words", [
+    (["VSS", "IN", "VSS", "OUT", "VSS"], "centroid of MO is 1200 nm right of MR's in x"),
+    (["VSS", "OUT", "VSS", "IN", "VSS"], "centroid of MO is 1200 nm left of MR's in x"),
+])
+def test_unequal_centroids_in_x_fail(tmp_path, regions, words):
+    path = drawn(tmp_path / "pl_x.gds", "pl_x", [(0, regions, ["IN"] * 4)])
+    report = judged(path)
+    assert report.faults == [f"pl_x: group ref_vs_out: {words}"]
+
+
+@pytest.mark.parametrize("out_y, words", [
+    (3000, "centroid of MO is 3000 nm above MR's in y"),
+    (-3000, "centroid of MO is 3000 nm below MR's in y"),
+])
+def test_unequal_centroids_in_y_fail(tmp_path, out_y, words):
+    path = drawn(tmp_path / "pl_y.gds", "pl_y",
+                 [(0, ["VSS", "IN", "VSS"], ["IN"] * 2),
+                  (out_y, ["VSS", "OUT", "VSS"], ["IN"] * 2)])
+    report = judged(path)
+    assert report.faults == [f"pl_y: group ref_vs_out: {words}"]
+
+
+def test_a_device_it_cannot_name_fails(tmp_path):
+    path = drawn(tmp_path / "pl_name.gds", "pl_name",
+                 [(0, ["VSS", "IN", "VSS", "OUT", "VSS", "OUT", "VSS", "IN", "VSS"],
+                   ["IN", "IN", "IN", "OUT", "IN", "IN", "IN", "IN"])])
+    report = judged(path)
+    assert len(report.faults) == 2
+    assert report.faults[0].startswith("pl_name: cannot name NMOS device at 2.3, 0.5 um with "
+                                       "nets gate OUT, drain/source ")
+    assert "centroid of MO is" in report.faults[1]
+
+
+def test_a_shorted_finger_is_a_dummy_not_a_device(tmp_path):
+    path = drawn(tmp_path / "pl_dummy.gds", "pl_dummy",
+                 [(0, ["VSS", "VSS", "IN", "VSS", "OUT", "VSS", "OUT", "VSS", "IN", "VSS", "VSS"],
+                   ["VSS"] + ["IN"] * 8 + ["VSS"])])
+    report = judged(path)
+    assert report.ok and report.dummies == 2
+
+
+class Ungrouped(MirrorSimple):
+    name = "ungrouped"
+
+    def groups(self, params):
+        return {}
+
+
+class Single(MirrorSimple):
+    name = "single"
+
+    def groups(self, params):
+        return {"ref": ["MR"]}
+
+
+class Ring(Ungrouped):
+    name = "ring"
+    ring = True
+
+
+class Twins(MirrorSimple):
+    """MR and MO on the same nets: their fingers cannot be told apart."""
+    name = "twins"
+
+    def schematic(self, params):
+        return [Mos(name, "sg13_lv_nmos", "IN", "IN", "VSS", "VSS", 1.0, 0.2, 4)
+                for name in ("MR", "MO")]
+
+
+@pytest.mark.parametrize("kind, words", [
+    (Ungrouped(), "the cell has devices (MO, MR) and no matched group"),
+    (Single(), "group ref has 1 member(s) (MR): a group of one"),
+    (Twins(), "devices MR, MO have the same nets"),
+    (Ring(), "a ring cell is judged by the ring rule alone, which is not written yet"),
+])
+def test_a_cell_without_a_matched_pair_fails(tmp_path, kind, words):
+    path = drawn(tmp_path / "pl_g.gds", "pl_g",
+                 [(0, ["VSS", "IN", "VSS", "OUT", "VSS", "OUT", "VSS", "IN", "VSS"], ["IN"] * 8)])
+    report = judged(path, kind)
+    assert report.faults and report.faults[0].startswith(f"pl_g: {words}")
+    assert bool(report.notes) == isinstance(kind, Ring)
+
+
+def test_a_member_without_fingers_fails(tmp_path):
+    path = drawn(tmp_path / "pl_half.gds", "pl_half", [(0, ["VSS", "IN", "VSS"], ["IN"] * 2)])
+    report = judged(path)
+    assert report.faults == ["pl_half: group ref_vs_out: member MO has no fingers found in "
+                             "the layout"]
+
+
+def garble(path):
+    good = drawn(path.with_name("good.gds"), "pl_bad", [(0, ["VSS", "IN", "VSS"], ["IN"] * 2)])
+    data = good.read_bytes()
+    path.write_bytes(data[:200] + bytes(range(256)) * 4 + data[1200:])
+
+
+def several_tops(path):
+    layout = kdb.Layout()
+    layout.create_cell("pl_bad")
+    layout.create_cell("other")
+    layout.write(str(path))
+
+
+@pytest.mark.parametrize("make, words", [
+    (lambda path: None, "cannot read"),
+    (lambda path: path.write_bytes(b""), "cannot read"),
+    (lambda path: path.write_bytes(b"not a layout at all\n" * 20), "cannot read"),
+    (garble, "cannot read"),
+    (lambda path: kdb.Layout().write(str(path)), "has no top cell"),
+    (several_tops, "has 2 top cells (other, pl_bad)"),
+])
+def test_a_layout_it_cannot_read_fails(tmp_path, make, words):
+    path = tmp_path / "pl_bad.gds"
+    make(path)
+    report = judged(path)
+    assert len(report.faults) == 1 and words in report.faults[0]
+    assert report.faults[0].startswith("pl_bad: ")
+
+
+def run_cli(tmp_path, capsys, pending_rows, miss=None, gds=None):
+    """The CLI on a one-case sweep of mirror_simple; (exit code, printed lines)."""
+    case = real_case("pl_cli")
+    text = (f'[[case]]\nname = "pl_cli"\ncell = "mirror_simple"\n'
+            f'params = {{ type = "nmos", w = 1.0, l = 0.5, units = 2, ratio = 1 }}\n')
+    if miss:
+        text += f'miss = "{miss}"\n'
+    (tmp_path / "s.toml").write_text(text)
+    (tmp_path / "pending").write_text("".join(f"{row} a reason\n" for row in pending_rows))
+    built(tmp_path / "build", case)
+    if gds:
+        gds(tmp_path / "build" / "gds" / "pl_cli.gds")
+    code = placement.main([str(tmp_path / "s.toml"), "--build", str(tmp_path / "build"),
+                           "--pending", str(tmp_path / "pending")])
+    lines = capsys.readouterr().out.splitlines()
+    print(code, lines)
+    return code, lines
+
+
+def lopsided(path):
+    drawn(path, "pl_cli", [(0, ["VSS", "IN", "VSS", "OUT", "VSS"], ["IN"] * 4)])
+
+
+def test_cli_passes_a_drawn_mirror(tmp_path, capsys):
+    code, lines = run_cli(tmp_path, capsys, ["henlay:check:placement"])
+    assert code == 0 and "PASS pl_cli" in lines
+    assert lines[-1] == "placement: 1 passed, 0 failed, 0 listed misses"
+
+
+def test_cli_keeps_a_listed_miss(tmp_path, capsys):
+    key = "henlay:placement:pl_cli"
+    code, lines = run_cli(tmp_path, capsys, [key], miss=key, gds=lopsided)
+    assert code == 0 and lines[-1] == "placement: 0 passed, 0 failed, 1 listed misses"
+    assert any(line.startswith("MISS pl_cli: group ref_vs_out: centroid of MO is 1200 nm right")
+               for line in lines)
+
+
+@pytest.mark.parametrize("rows, miss, gds, words", [
+    (["henlay:check:placement"], None, lopsided, "FAIL pl_cli: group ref_vs_out: centroid"),
+    (["henlay:placement:pl_cli"], "henlay:placement:pl_cli", None, "remove the row"),
+    (["henlay:check:placement"], "henlay:placement:pl_cli", lopsided, "is not a row of"),
+    (["henlay:check:placement"], None, lambda path: path.unlink(), "cannot read"),
+])
+def test_cli_fails_on_a_fault(tmp_path, capsys, rows, miss, gds, words):
+    code, lines = run_cli(tmp_path, capsys, rows, miss=miss, gds=gds)
+    assert code == 1 and any(line.startswith("FAIL") and words in line for line in lines)

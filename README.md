@@ -17,16 +17,17 @@ You need two commands on a fresh machine:
     make          # makes .venv from requirements.txt, draws every case of the sweeps
                   # (tests/cases/*.toml) and writes its views and the primitives'
                   # signoff configuration to build/
-    make test     # unit tests, the kit's KLayout LVS over every case, signoff on the
-                  # primitives and on rr_opamp, then prints signoff/pending
+    make test     # unit tests, the kit's KLayout LVS and the placement checker over
+                  # every case, signoff on the primitives and on rr_opamp, then prints
+                  # signoff/pending
 
 `make` finds its own interpreter in `.venv`; set `PYTHON=...` to use another one. Other
 targets, one per view or check: `make gds`, `make spice`, `make cdl`, `make xschem`,
 `make config` (the primitives' signoff configuration and bench decks), `make views`
 (copies the built SPICE and symbol views and the generated configuration over the
-committed ones), `make klvs`, `make pytest`, `make pending`. `make crossings` runs the
-primitives' benches at the crossings the table allows, outside CI, and rewrites
-doc/crossings.md.
+committed ones), `make klvs`, `make check-placement`, `make pytest`, `make pending`.
+`make crossings` runs the primitives' benches at the crossings the table allows, outside
+CI, and rewrites doc/crossings.md.
 
 `.ci/run` installs the system packages it needs and calls `make test`.
 
@@ -73,6 +74,9 @@ kit's PSP103 OSDI model; Magic and netgen (through signoff); xschem 3.4 in batch
     henlay/cells/             one primitive a file
     henlay/views/             SPICE/CDL subcircuit writer, xschem symbol writer
     henlay/check/klvs.py      the kit's KLayout LVS over the sweeps
+    henlay/check/placement.py matched groups share one centroid, read from the GDS
+    henlay/devices/pair.py    parts shared by the two matched pairs
+    tests/faults/*.patch      planted faults, applied by signoff to a copy
     henlay/benches/           one bench generator a primitive, with its limits
     henlay/build.py           sweep files -> GDS and views
     henlay/ngspice.py         ngspice runs of the project's own, on the kit's models
@@ -103,7 +107,9 @@ Then run `make views` and commit the regenerated views and configuration.
 | cell | status |
 |---|---|
 | mirror_simple | drawn: 1:N nmos or pmos mirror, mirror-symmetric row, end dummies, rated for its current |
-| the other ten of the plan | on `signoff/pending` |
+| pair_interdigitated | drawn: matched pair with a common source, ABBA finger by finger in one row |
+| pair_centroid | drawn: the same pair over two rows, A and B swapped in the upper row |
+| the other eight of the plan | on `signoff/pending` |
 
 A unit of `mirror_simple` is two fingers sharing one drain. The units are placed as a
 palindrome so that reference and output share one centroid; a set with no palindrome

@@ -7,7 +7,8 @@ each primitive's bench once at the crossings that the specification's table allo
 on the extracted netlists, and rewrites this page. The table holds 27 C only, so
 slow and fast process are crossed at 1.14 V with HBT and passive corners alike
 (wcs with ss, bcs with ff), and passives against transistors at 1.14 V and 1.26 V.
-The columns tt_cold (-40 C) and tt_hot (125 C) are information only and gate nothing.
+The columns tt_cold (-40 C) and tt_hot (125 C) are information only and gate nothing,
+so signoff's own verdict below counts them and `make crossings` does not.
 
 | corner | process | VDD (V) | temp (C) | res, cap, hbt |
 |---|---|---|---|---|
@@ -23,7 +24,7 @@ The columns tt_cold (-40 C) and tt_hot (125 C) are information only and gate not
 
 Run: `signoff run build/crossings/crossings.toml`, whose last line was:
 
-    SIGNOFF PASS crossings: 5 passed; not applicable: lef, rebuilt, goals, faults
+    SIGNOFF FAIL crossings (not signed off): 4 passed; failed: spec; not applicable: lef, rebuilt, goals, faults
 
 | row | limit | tt | ss_wcs_114 | ff_bcs_114 | ss_bcs_114 | ff_wcs_114 | ss_bcs_126 | ff_wcs_126 | tt_cold | tt_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -66,3 +67,49 @@ Run: `signoff run build/crossings/crossings.toml`, whose last line was:
 | p_long_ratio_sigma (%) | 0.486 to 1.04 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
 | n_draw_ratio_sigma (%) | 1.36 to 2.91 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
 | n_rated_ratio_sigma (%) | 0.268 to 0.574 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
+| pc_n_min_offset (uV) | -1990 to 1990 | -2.192e-05 | -1.712e-05 | 3.643e-05 | -1.712e-05 | 3.643e-05 | 2.035e-05 | 3.41e-05 | -2.385e-05 | -4.568e-05 |
+| pc_n_typical_offset (uV) | -392 to 392 | -0.0003276 | -0.0003506 | -0.0003146 | -0.0003506 | -0.0003146 | -0.0003469 | -0.0003256 | -0.0003321 | -0.000351 |
+| pc_n_u4_offset (uV) | -196 to 196 | -0.3576 | -0.3411 | -0.367 | -0.3411 | -0.367 | -0.3437 | -0.3696 | -0.3031 | -0.4439 |
+| pc_n_large_offset (uV) | -87.5 to 87.5 | -0.001698 | -0.001733 | -0.001649 | -0.001733 | -0.001649 | -0.001725 | -0.001643 | -0.001585 | -0.0018 |
+| pc_n_wide_nodummy_offset (uV) | -87.5 to 87.5 | -0.008566 | -0.009062 | -0.008117 | -0.009062 | -0.008117 | -0.009015 | -0.008074 | -0.007541 | -0.009871 |
+| pc_n_u1_nodummy_offset (uV) | -554 to 554 | 8.322e-06 | 6.644e-06 | 7.667e-06 | 6.644e-06 | 7.667e-06 | 3.626e-05 | 4.001e-05 | 9.118e-06 | 1.446e-05 |
+| pc_p_min_offset (uV) | -1120 to 1120 | -3.34e-05 | -2.075e-05 | 1.29e-05 | -2.075e-05 | 1.29e-05 | 2.478e-05 | 1.114e-05 | 3.206e-06 | 1.537e-05 |
+| pc_p_typical_offset (uV) | -157 to 157 | 0.0003113 | 0.0003108 | 0.0003019 | 0.0003108 | 0.0003019 | 0.0002971 | 0.0003066 | 0.0003066 | 0.0003172 |
+| pc_p_u4_offset (uV) | -111 to 111 | 0.005947 | 0.005547 | 0.006458 | 0.005547 | 0.006458 | 0.005497 | 0.006405 | 0.00599 | 0.006181 |
+| pc_p_long_offset (uV) | -55.3 to 55.3 | 1.492e-05 | 6.075e-06 | 1.392e-05 | 6.075e-06 | 1.392e-05 | 1.932e-05 | 6.362e-06 | 2.151e-05 | 2.344e-05 |
+| pc_p_large_nodummy_offset (uV) | -35 to 35 | 0.01753 | 0.01638 | 0.01915 | 0.01638 | 0.01915 | 0.01621 | 0.01894 | 0.01763 | 0.01854 |
+| pc_n_min_offset_sigma (mV) | 12.8 to 27.5 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
+| pc_n_typical_offset_sigma (mV) | 2.53 to 5.42 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
+| pc_n_u4_offset_sigma (mV) | 1.27 to 2.71 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
+| pc_n_large_offset_sigma (mV) | 0.565 to 1.21 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
+| pc_n_wide_nodummy_offset_sigma (mV) | 0.566 to 1.21 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
+| pc_n_u1_nodummy_offset_sigma (mV) | 3.58 to 7.67 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
+| pc_p_min_offset_sigma (mV) | 7.25 to 15.5 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
+| pc_p_typical_offset_sigma (mV) | 1.01 to 2.17 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
+| pc_p_u4_offset_sigma (mV) | 0.715 to 1.53 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
+| pc_p_long_offset_sigma (mV) | 0.357 to 0.766 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
+| pc_p_large_nodummy_offset_sigma (mV) | 0.226 to 0.485 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
+| pi_n_min_offset (uV) | -1990 to 1990 | 5.737 | 5.062 | 6.79 | 5.062 | 6.79 | 5.08 | 6.848 | 4.971 | 14.27 |
+| pi_n_typical_offset (uV) | -392 to 392 | 3.137 | 1.41 | 11.01 | 1.41 | 11.01 | 1.428 | 11.36 | 1.03 | 137.7 |
+| pi_n_u4_offset (uV) | -196 to 196 | 2.357 | 1.331 | 6.438 | 1.331 | 6.438 | 1.346 | 6.633 | 1.037 | 78.19 |
+| pi_n_large_offset (uV) | -87.5 to 87.5 | 13.39 | 4.212 | 41.24 | 4.212 | 41.24 | 4.305 | 42.24 | 0.9609 | 581.6 **miss** |
+| pi_n_wide_nodummy_offset (uV) | -87.5 to 87.5 | 3.684 | 3.556 | 3.766 | 3.556 | 3.766 | 3.579 | 3.788 | 3.202 | 4.445 |
+| pi_n_u1_nodummy_offset (uV) | -554 to 554 | 2.057 | 1.957 | 2.121 | 1.957 | 2.121 | 1.97 | 2.132 | 1.76 | 2.54 |
+| pi_p_min_offset (uV) | -1120 to 1120 | -2.493 | -1.866 | -9.326 | -1.866 | -9.326 | -1.904 | -9.709 | -1.295 | -37.56 |
+| pi_p_typical_offset (uV) | -157 to 157 | -0.2519 | -0.1564 | -0.6873 | -0.1564 | -0.6873 | -0.1561 | -0.6936 | -0.1472 | -15.61 |
+| pi_p_u4_offset (uV) | -111 to 111 | -0.1388 | -0.02927 | -0.3699 | -0.02927 | -0.3699 | -0.02925 | -0.3589 | -0.0201 | -10.36 |
+| pi_p_long_offset (uV) | -55.3 to 55.3 | -0.2946 | -0.07608 | -1.228 | -0.07608 | -1.228 | -0.08259 | -1.305 | -0.07297 | -66.51 **miss** |
+| pi_p_large_nodummy_offset (uV) | -35 to 35 | -0.02152 | -0.02011 | -0.02347 | -0.02011 | -0.02347 | -0.0199 | -0.02321 | -0.02167 | -0.02307 |
+| pi_n_u3_offset (uV) | -320 to 320 | 2.072 | 0.9191 | 7.315 | 0.9191 | 7.315 | 0.9367 | 7.55 | 0.6682 | 91.76 |
+| pi_n_min_offset_sigma (mV) | 12.8 to 27.5 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
+| pi_n_typical_offset_sigma (mV) | 2.53 to 5.42 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
+| pi_n_u4_offset_sigma (mV) | 1.27 to 2.71 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
+| pi_n_large_offset_sigma (mV) | 0.565 to 1.21 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
+| pi_n_wide_nodummy_offset_sigma (mV) | 0.566 to 1.21 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
+| pi_n_u1_nodummy_offset_sigma (mV) | 3.58 to 7.67 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
+| pi_p_min_offset_sigma (mV) | 7.25 to 15.5 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
+| pi_p_typical_offset_sigma (mV) | 1.01 to 2.17 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
+| pi_p_u4_offset_sigma (mV) | 0.715 to 1.53 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
+| pi_p_long_offset_sigma (mV) | 0.357 to 0.766 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
+| pi_p_large_nodummy_offset_sigma (mV) | 0.226 to 0.485 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
+| pi_n_u3_offset_sigma (mV) | 2.07 to 4.43 | missing | missing | missing | missing | missing | missing | missing | missing | missing |

@@ -83,3 +83,122 @@ cell's area; the placement checker proves the layout's matching.
 Before the diode join moved to the reference drains, a sign-off run of the earlier
 drawing gave n_draw a ratio error of +0.54 % to +0.58 % and n_wide +0.30 % to +0.32 %. The crossings of
 the table's supplies and passive corners are on the crossings page.
+
+## pair_interdigitated
+
+A matched pair of sg13_lv_nmos or sg13_lv_pmos, devices MA and MB, with one common
+source S, drawn in one mirror-symmetric row. Its usual use is a differential pair. Each
+device has `2 x units` fingers, interleaved finger by finger as ABBA ABBA ..., so every
+source region lies between one A finger and one B finger and both devices see the same
+source wiring. Drains are shared between two fingers of one device, and the two end
+regions are drains of A.
+
+    units 1:   DUML | A B B A | DUMR        (each letter a finger)
+    units 2:   DUML | A B B A A B B A | DUMR
+    units 3:   DUML | A B B A A B B A A B B A | DUMR
+
+The end dummies share DA's diffusion, so they add a little junction capacitance to DA
+only. A first drawing by units (AA BB BB AA) left the two end source regions serving A
+alone; a Magic RC extraction of that drawing gave n_wide_nodummy a systematic offset of
+119 uV against its 87.5 uV limit. The finger by finger order removes that cause.
+
+### Ports
+
+| port | direction | layer | net |
+|---|---|---|---|
+| GA, GB | in | Metal2 | gates of MA and MB |
+| DA, DB | out | Metal2 | drains of MA and MB |
+| S | inout | Metal2 | common source |
+| VDD | power | Metal1 | pmos only: n-well tie (bulk) |
+| VSS | ground | Metal1 | nmos bulk tie; pmos substrate tie |
+
+### Parameters
+
+| parameter | default | range |
+|---|---|---|
+| type | nmos | nmos or pmos |
+| w | 1.0 um | 0.3 um to 10 um per finger, on the 5 nm grid |
+| l | 0.5 um | 0.13 um to 10 um |
+| units | 2 | 1 to 16 |
+| dummies | true | one end dummy each side, gate and outer diffusion on the bulk |
+| current | 0 uA | drain current of each device the cell is rated for; 0 takes 2 uA (nmos) or 0.7 uA (pmos) per square |
+
+S carries twice the rated current and takes the Metal2 risers to the nearest bus below
+the row. DA and DB fall in Metal1 to deeper buses, each with two or more Via1 cuts at
+the bus.
+
+### Measured figures
+
+The offset is V(GB) - V(GA) at equal drain currents with both drains held at one
+voltage, over the five corners, against +-10 % of the case's Pelgrom sigma. The offset
+sigma is the sample sigma of 40 fixed-seed mismatch samples at tt, against the Pelgrom
+figure of the pair difference times the chi-square bound for 40 samples. The sigma rows
+characterise the kit's model at the cell's area; the placement checker proves the
+layout's matching.
+
+| case | type | w / l (um) | units | I each (uA) | offset (uV) | offset limit (uV) | offset sigma (mV) | sigma limit (mV) |
+|---|---|---|---|---|---|---|---|---|
+| n_min | nmos | 0.3 / 0.13 | 1 | 9.23 | +5.1 to +6.8 | ±1990 | 22.6 | 12.8 to 27.5 |
+| n_typical | nmos | 1 / 0.5 | 2 | 16 | +1.4 to +11 | ±392 | 4.09 | 2.53 to 5.42 |
+| n_u4 | nmos | 2 / 0.5 | 4 | 64 | +1.3 to +6.5 | ±196 | 1.93 | 1.27 to 2.71 |
+| n_large | nmos | 5 / 2 | 2 | 20 | +4.3 to +42 | ±87.5 | 0.943 | 0.565 to 1.21 |
+| n_wide_nodummy | nmos, no dummies | 10 / 1 | 2 | 80 | +3.6 to +3.8 | ±87.5 | 0.93 | 0.566 to 1.21 |
+| n_u1_nodummy | nmos, no dummies | 1 / 0.5 | 1 | 8 | +2 to +2.1 | ±554 | 5.63 | 3.58 to 7.67 |
+| p_min | pmos | 0.3 / 0.13 | 1 | 3.23 | -9.5 to -1.9 | ±1120 | 12.6 | 7.25 to 15.5 |
+| p_typical | pmos | 2 / 0.5 | 2 | 11.2 | -0.69 to -0.16 | ±157 | 1.66 | 1.01 to 2.17 |
+| p_u4 | pmos | 1 / 1 | 4 | 5.6 | -0.39 to -0.029 | ±111 | 1.08 | 0.715 to 1.53 |
+| p_long | pmos | 1 / 8 | 2 | 0.35 | -1.3 to -0.079 | ±55.3 | 0.557 | 0.357 to 0.766 |
+| p_large_nodummy | pmos, no dummies | 5 / 2 | 4 | 14 | -0.023 to -0.02 | ±35 | 0.367 | 0.226 to 0.485 |
+| n_u3 | nmos | 1 / 0.5 | 3 | 24 | +0.93 to +7.4 | ±320 | 2.17 | 2.07 to 4.43 |
+
+The end dummies of the cases with dummies sit on DA. Their off-state leakage adds to
+I(DA) and gives the systematic offset that grows at ff, up to 42 uV on n_large against
+its 87.5 uV limit. The cases without dummies stay within 4 uV.
+
+## pair_centroid
+
+The same pair drawn over two rows for a common centroid in x and in y. The lower row
+holds half of each device's units and the upper row the other half with A and B
+swapped. The upper row is the lower row's mirror image about the gap between them, so
+both rows' gate buses face each other. Metal1 columns at the sides join each net of the
+two rows: GA, S, DA and the bulk tie on the left, GB, DB and (pmos) the substrate tie on
+the right. Each row has its own end dummies (DUML, DUMR below and DUML2, DUMR2 above).
+
+    units 1:   upper  DUML2 | B A | DUMR2
+               lower  DUML  | A B | DUMR
+    units 4:   upper  DUML2 | BB AA AA BB | DUMR2
+               lower  DUML  | AA BB BB AA | DUMR
+
+Ports and parameters are those of pair_interdigitated, except that `units` must be 1 or
+even, since each row holds half of each device's units. Because the upper row swaps A
+and B, any wiring that both rows share equally cancels between A and B. S is joined by a
+column on each side and its port is a Metal2 pad on the left column at the rows' mirror
+line, so both rows see the same source wiring. With the S port on the lower row's bus,
+an earlier drawing gave n_u4 a systematic offset of -19 uV and n_wide_nodummy -37 uV in
+a primitives sign-off run.
+
+### Measured figures
+
+The offset is V(GB) - V(GA) at equal drain currents with both drains held at one
+voltage, over the five corners, against +-10 % of the case's Pelgrom sigma. The offset
+sigma is the sample sigma of 40 fixed-seed mismatch samples at tt, against the Pelgrom
+figure of the pair difference times the chi-square bound for 40 samples. The sigma rows
+characterise the kit's model at the cell's area; the placement checker proves the
+layout's matching.
+
+| case | type | w / l (um) | units | I each (uA) | offset (uV) | offset limit (uV) | offset sigma (mV) | sigma limit (mV) |
+|---|---|---|---|---|---|---|---|---|
+| n_min | nmos | 0.3 / 0.13 | 1 | 9.23 | -2.2e-05 to +8.7e-06 | ±1990 | 17.4 | 12.8 to 27.5 |
+| n_typical | nmos | 1 / 0.5 | 2 | 16 | -3.5e-04 to -3.2e-04 | ±392 | 3.68 | 2.53 to 5.42 |
+| n_u4 | nmos | 2 / 0.5 | 4 | 64 | -0.37 to -0.34 | ±196 | 2.15 | 1.27 to 2.71 |
+| n_large | nmos | 5 / 2 | 2 | 20 | -1.7e-03 to -1.7e-03 | ±87.5 | 0.719 | 0.565 to 1.21 |
+| n_wide_nodummy | nmos, no dummies | 10 / 1 | 2 | 80 | -9.0e-03 to -8.1e-03 | ±87.5 | 0.877 | 0.566 to 1.21 |
+| n_u1_nodummy | nmos, no dummies | 1 / 0.5 | 1 | 8 | -1.2e-05 to +3.0e-05 | ±554 | 6.14 | 3.58 to 7.67 |
+| p_min | pmos | 0.3 / 0.13 | 1 | 3.23 | -3.3e-05 to +1.9e-05 | ±1120 | 8.85 | 7.25 to 15.5 |
+| p_typical | pmos | 2 / 0.5 | 2 | 11.2 | +3.0e-04 to +3.1e-04 | ±157 | 1.84 | 1.01 to 2.17 |
+| p_u4 | pmos | 1 / 1 | 4 | 5.6 | +5.5e-03 to +6.4e-03 | ±111 | 1.36 | 0.715 to 1.53 |
+| p_long | pmos | 1 / 8 | 2 | 0.35 | +1.5e-05 to +3.2e-05 | ±55.3 | 0.655 | 0.357 to 0.766 |
+| p_large_nodummy | pmos, no dummies | 5 / 2 | 4 | 14 | +0.016 to +0.019 | ±35 | 0.363 | 0.226 to 0.485 |
+
+With one unit per device the four end dummies sit two on DA and two on DB, so their
+leakage cancels as well.
