@@ -7,7 +7,7 @@ BUILD := build
 JOBS ?= 2
 
 .PHONY: all gds spice cdl xschem config views klvs pytest signoff-primitives \
-	signoff-rr_opamp crossings check-placement test pending clean
+	signoff-rr_opamp crossings check-placement rules test pending clean
 
 all: $(VENV)/stamp
 	$(PYTHON) -m henlay.build $(SWEEPS) --out $(BUILD)
@@ -45,6 +45,10 @@ klvs: all
 check-placement: gds
 	$(PYTHON) -m henlay.check.placement $(SWEEPS) --build $(BUILD)
 
+# The project's own measure of LU.b and the space beside wide lines, beside the kit's DRC.
+rules: gds
+	$(PYTHON) -m henlay.check.rules $(SWEEPS) --build $(BUILD)
+
 pytest: $(VENV)/stamp
 	$(PYTHON) -m pytest tests
 
@@ -68,7 +72,7 @@ pending:
 	@echo "signoff/pending: $$(grep -cvE '^\s*(#|$$)' signoff/pending) open rows"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
-test: pytest klvs check-placement signoff-primitives signoff-rr_opamp pending
+test: pytest klvs check-placement rules signoff-primitives signoff-rr_opamp pending
 
 clean:
 	rm -rf $(BUILD)

@@ -4,7 +4,8 @@ henlay review table
 This table holds every finding of the project's reviews. Rows DR-1 to DR-16 come from
 "henlay: design review of the plan", SR-1 and SR-2 from the second round of that review,
 MR-1 to MR-5 from the circuit review of the simple mirror and a random parameter
-draw, and PR-1 to PR-4 from the extracted benches of the matched pairs. A finding is high when a binding row, a bench or CI fails. It is medium when a check is weakened or fails only for
+draw, PR-1 to PR-4 from the extracted benches of the matched pairs, and RR-1 to RR-3
+from the guard rings and the project's own rule script. A finding is high when a binding row, a bench or CI fails. It is medium when a check is weakened or fails only for
 some cases, draws or settings, and low when nothing fails. The last column names the
 test or run that covers the finding now, or the row of signoff/pending that waits for it.
 You close a row only by naming a test or run that exists in the repository and passes,
@@ -61,9 +62,10 @@ and you then remove its pending row.
        and groups() uses schematic net names. Strings are judged by identical segments,
        uniform pitch and dummies, and ring cells by the ring rule alone.
      - tests/test_placement.py (a device it cannot name, a cell with devices and no
-       group, a group of one, a ring cell without its rule). Pending for the rest:
-       henlay:cell:mirror_cascode, henlay:cell:rppd_string,
-       henlay:cell:ring_substrate, henlay:fault:ring_gap.
+       group, a group of one; ring cells judged by the ring rule alone: a closed ring,
+       a cut ring, a contact gap one pitch plus 5 nm, two holes, a device outside).
+       signoff's faults check on ring_gap. Pending for the rest:
+       henlay:cell:mirror_cascode, henlay:cell:rppd_string.
    * - DR-5
      - xschem's batch defaults write the netlist under $HOME with the top .subckt
        commented out, so LVS and every bench fail, and sized variants have no subcircuit
@@ -278,3 +280,35 @@ and you then remove its pending row.
      - low
      - The fault entry says "centroid of", which only a failing group prints.
      - signoff's faults check on swapped_fingers, in the primitives sign-off run.
+   * - RR-1
+     - A bare guard ring has no device. The kit's KLayout LVS writes no circuit for it and
+       signoff's LVS refuses a schematic without devices, so neither LVS can judge a
+       ring cell.
+     - medium
+     - None in the tools. The placement checker's ring rule stands in (one closed
+       polygon with one hole, an unbroken contact chain), and every ring inside a MOS
+       cell passes both LVS checks with its cell.
+     - tests/test_placement.py ring cases; pending: primitives:lvs:ring_*,
+       henlay:klvs:ring_cells.
+   * - RR-2
+     - A contact chain placed by side with uniform steps can't be drawn legally when a
+       side's centre length lies between 0.495 um and 0.69 um, or 0.99 um and
+       1.035 um: with steps of 0.345 um to 0.495 um (Cnt.b and Cnt.a + Cnt.b with 5 nm
+       kept for the grid) no step count fits.
+     - low
+     - The ring drawer searches the step count per side and refuses a set with no legal
+       count, naming inner_width or inner_height.
+     - tests/cases/ring_substrate.toml and ring_nwell.toml (too_small refused).
+   * - RR-3
+     - The project's rule script and the kit's LU.b check disagree on shapes just past
+       20 um: the kit passes an N+ polygon when any part of it reaches the ties grown by
+       20 um, grows the ties in 0.5 um octagon steps that reach past 20 um off the axes,
+       and counts a tie without a contact. It passes N+ at 20.005 um in x, in y and on
+       the diagonal, and a box 20.26 um away at about 54 degrees, all of which the
+       script fails.
+     - low
+     - None needed on the drawn cells: no case of the sweeps comes near (worst LU.b
+       distance 16.15 um, mirror_simple_n_rated). The script keeps the stricter reading;
+       a cell where the two disagree stays in the sweep as a listed miss.
+     - tests/test_rules.py (19.995 um and 20.005 um in x, in y and on the diagonal);
+       ``make rules`` over every drawn case.

@@ -31,6 +31,7 @@ def build_case(case: sweep.Case, out: Path, views: tuple) -> None:
     kind = cells.get(case.cell)
     params = kind.from_dict(dict(case.params))
     devices = kind.schematic(params)
+    empty = getattr(kind, "ring", False)
     ports = kind.ports(params)
     names = [port.name for port in ports]
     out = Path(out)
@@ -44,7 +45,7 @@ def build_case(case: sweep.Case, out: Path, views: tuple) -> None:
         folder = out / "views" / "spice"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / f"{case.name}.spice").write_text(
-            spice.subckt(case.name, names, devices, "spice", header(case)))
+            spice.subckt(case.name, names, devices, "spice", header(case), empty))
 
     # Leave shorted dummies out of the CDL: the kit's KLayout deck drops them from the
     # layout side.
@@ -53,7 +54,7 @@ def build_case(case: sweep.Case, out: Path, views: tuple) -> None:
         folder = out / "cdl"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / f"{case.name}.cdl").write_text(
-            spice.subckt(case.name, names, live, "cdl", header(case)))
+            spice.subckt(case.name, names, live, "cdl", header(case), empty))
 
     if "xschem" in views:
         folder = out / "views" / "xschem"

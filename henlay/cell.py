@@ -59,6 +59,11 @@ class Cell:
     def draw(self, top: kdb.Cell, params) -> Drawn:
         raise NotImplementedError
 
+    def ring_kind(self, params) -> str:
+        """The guard ring the cell holds: "", "substrate" or "nwell"."""
+        choice = getattr(params, "ring", "none")
+        return "" if choice == "none" else choice
+
     def from_dict(self, values: dict):
         """Parameters from a sweep entry: unknown keys, wrong types and non-finite
         numbers are refused, naming the parameter."""

@@ -26,6 +26,8 @@ CORNERS = [dict(name=process, process=process, vdd=1.2, temp=27)
 FAULTS = [
     dict(name="swapped_fingers", patch="tests/faults/swapped_fingers.patch",
          command="make check-placement", says="centroid of"),
+    dict(name="ring_gap", patch="tests/faults/ring_gap.patch",
+         command="make check-placement", says="ring open"),
 ]
 REBUILT = (("views/spice/*.spice", "build/views/spice/*.spice"),
            ("views/xschem/*.sym", "build/views/xschem/*.sym"),

@@ -23,6 +23,10 @@ LAYERS = {
     "Metal2": (10, 0),
     "Metal2.pin": (10, 2),
     "Metal2.text": (10, 25),
+    "Metal3": (30, 0),
+    "Metal4": (50, 0),
+    "Metal5": (67, 0),
+    "TopMetal2": (134, 0),
     "pSD": (14, 0),
     "Via1": (19, 0),
     "NWell": (31, 0),
@@ -49,6 +53,11 @@ RULES = {
     "M1.b": 0.18,     # min Metal1 space or notch
     "M1.c1": 0.05,    # min Metal1 endcap enclosure of Cont
     "M1.e": 0.22,     # min Metal1 space, a line wider than 0.3 um over a 1 um run
+    "M1.e_w": 0.30,   # M1.e holds beside a Metal1 line wider than this
+    "M1.e_cr": 1.0,   # M1.e holds over a parallel run longer than this
+    "M1.f": 0.60,     # min Metal1 space, a line wider than 10 um over a 10 um run
+    "M1.f_w": 10.0,   # M1.f holds beside a Metal1 line wider than this
+    "M1.f_cr": 10.0,  # M1.f holds over a parallel run longer than this
     "V1.a": 0.19,     # Via1 width, min and max
     "V1.b": 0.22,     # min Via1 space
     "V1.c": 0.01,     # min Metal1 enclosure of Via1
@@ -58,6 +67,15 @@ RULES = {
     "M2.c": 0.005,    # min Metal2 enclosure of Via1
     "M2.c1": 0.05,    # min Metal2 endcap enclosure of Via1
     "M2.e": 0.24,     # min Metal2 space, a line wider than 0.39 um over a 1 um run
+    "Mn.e": 0.24,     # min Metal2 to Metal5 space (M2.e to M5.e), a wide line over a run
+    "Mn.e_w": 0.39,   # Mn.e holds beside a Metal2 to Metal5 line wider than this
+    "Mn.e_cr": 1.0,   # Mn.e holds over a parallel run longer than this
+    "Mn.f": 0.60,     # min Metal2 to Metal5 space (M2.f to M5.f), a wide line over a run
+    "Mn.f_w": 10.0,   # Mn.f holds beside a Metal2 to Metal5 line wider than this
+    "Mn.f_cr": 10.0,  # Mn.f holds over a parallel run longer than this
+    "TM2.bR": 5.0,    # min TopMetal2 space, a line wider than 5 um over a 50 um run (recommended)
+    "TM2.bR_w": 5.0,  # TM2.bR holds beside a TopMetal2 line wider than this
+    "TM2.bR_cr": 50.0,  # TM2.bR holds over a parallel run longer than this
     "NW.a": 0.62,     # min NWell width
     "NW.c": 0.31,     # min NWell enclosure of P+Activ
     "NW.e": 0.24,     # min NWell enclosure of an NWell tie in N+Activ

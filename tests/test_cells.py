@@ -61,6 +61,9 @@ def test_every_matched_group_names_schematic_devices(case):
     params = kind.from_dict(dict(case.params))
     names = {device.name for device in kind.schematic(params)}
     groups = kind.groups(params)
+    if getattr(kind, "ring", False):
+        assert groups == {} and kind.ring_kind(params) in ("substrate", "nwell")
+        return
     assert groups
     for group, members in groups.items():
         assert len(members) >= 2 and set(members) <= names, group

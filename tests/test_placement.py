@@ -2,6 +2,8 @@
 
 Real mirror_simple layouts, small rows drawn here with klayout.db (Activ, GatPoly
 fingers, Cont, Metal1 and labels), unreadable files, and the CLI on a one-case sweep.
+The ring rule on square ptap and ntap rings drawn here (Activ and Metal1 annulus, pSD or
+an NWell annulus, a contact chain of chosen gaps), alone and around a drawn row.
 """
 
 import klayout.db as kdb
@@ -189,7 +191,7 @@ class Twins(MirrorSimple):
     (Ungrouped(), "the cell has devices (MO, MR) and no matched group"),
     (Single(), "group ref has 1 member(s) (MR): a group of one"),
     (Twins(), "devices MR, MO have the same nets"),
-    (Ring(), "a ring cell is judged by the ring rule alone, which is not written yet"),
+    (Ring(), "a ring cell needs ring_kind(params) to name its ring"),
 ])
 def test_a_cell_without_a_matched_pair_fails(tmp_path, kind, words):
     path = drawn(tmp_path / "pl_g.gds", "pl_g",
@@ -281,3 +283,239 @@ def test_cli_keeps_a_listed_miss(tmp_path, capsys):
 def test_cli_fails_on_a_fault(tmp_path, capsys, rows, miss, gds, words):
     code, lines = run_cli(tmp_path, capsys, rows, miss=miss, gds=gds)
     assert code == 1 and any(line.startswith("FAIL") and words in line for line in lines)
+
+
+# Ring geometry (nm): contact centres on a square centre line from (RING_X, RING_Y),
+# STEP apart for a gap of 180 nm; the band is BAND wide on that line.
+RING_X, RING_Y, STEP, BAND, CONT = -1000, -1500, 340, 500, 160
+ROW = ["IN", "VSS", "OUT", "VSS", "IN"]        # MR, MO, MO, MR: one centroid
+
+
+def side(start, gaps):
+    """Contact centres along one side: the first at `start`, then one after each gap."""
+    centres = [start]
+    for gap in gaps:
+        centres.append(centres[-1] + CONT + gap)
+    return centres
+
+
+def annulus(x0, y0, x1, y1, width):
+    return kdb.Region(kdb.Box(x0, y0, x1, y1)) - kdb.Region(
+        kdb.Box(x0 + width, y0 + width, x1 - width, y1 - width))
+
+
+def draw_ring(top, kind="substrate", across=None, over=None, up=None, x=RING_X, y=RING_Y,
+              cut=(), bar=False):
+    """A closed ring whose bottom side has contact gaps `across`, its top side `over`
+    (of the same length) and its left and right sides `up`; `cut` names the layers cut
+    across the right side, `bar` adds an Activ and Metal1 bar across the hole."""
+    across = across or [180] * 15
+    up = up or [180] * 15
+    xs, ys = side(x, across), side(y, up)
+    tops = side(x, over or across)
+    assert tops[-1] == xs[-1], "the top and bottom sides differ in length"
+    half = BAND // 2
+    band = annulus(xs[0] - half, ys[0] - half, xs[-1] + half, ys[-1] + half, BAND)
+    if bar:
+        middle = (ys[0] + ys[-1]) // 2
+        band += kdb.Region(kdb.Box(xs[0], middle - half, xs[-1], middle + half))
+    gap = kdb.Region(kdb.Box(xs[-1] - half, middle_y(ys) - 250, xs[-1] + half,
+                             middle_y(ys) + 250))
+    layout = top.layout()
+    for name in ("Activ", "Metal1"):
+        shapes = band - gap if name in cut else band
+        top.shapes(layout.layer(*LAYERS[name])).insert(shapes.merged())
+
+    # Cover a substrate ring in pSD, an nwell ring in an NWell annulus.
+    implant = "pSD" if kind == "substrate" else "NWell"
+    reach = 100 if kind == "substrate" else 400
+    cover = annulus(xs[0] - half - reach, ys[0] - half - reach, xs[-1] + half + reach,
+                    ys[-1] + half + reach, BAND + 2 * reach)
+    if bar:
+        cover += band
+    top.shapes(layout.layer(*LAYERS[implant])).insert(cover.merged())
+
+    # Put the contacts on the centre line, one at each corner.
+    centres = [(cx, ys[0]) for cx in xs] + [(cx, ys[-1]) for cx in tops]
+    centres += [(xs[0], cy) for cy in ys[1:-1]] + [(xs[-1], cy) for cy in ys[1:-1]]
+    for cx, cy in centres:
+        box(top, "Cont", cx - CONT // 2, cy - CONT // 2, cx + CONT // 2, cy + CONT // 2)
+    return len(centres)
+
+
+def middle_y(ys):
+    return (ys[0] + ys[-1]) // 2
+
+
+def ring_gds(path, rows=(), **ring):
+    """A GDS of one top cell named after the file: rows as drawn() takes them, and a ring
+    given by draw_ring()'s keywords (none for `ring=None`)."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(path.stem)
+    for y0, regions, gates in rows:
+        draw_row(top, y0, regions, gates)
+    rings = ring.pop("rings", [ring])
+    for each in rings:
+        print("drew ring", path.name, each.get("kind", "substrate"),
+              draw_ring(top, **each), "contacts")
+    layout.write(str(path))
+    return path
+
+
+class RingCell(Ungrouped):
+    name = "ring_cell"
+    ring = True
+
+    def __init__(self, kind="substrate"):
+        self.kind = kind
+
+    def schematic(self, params):
+        return []
+
+    def ring_kind(self, params):
+        return self.kind
+
+
+class Ringed(MirrorSimple):
+    name = "ringed"
+
+    def ring_kind(self, params):
+        return "substrate"
+
+
+def assert_no_open_in_notes(report):
+    assert not any("ring open" in note for note in report.notes)
+
+
+@pytest.mark.parametrize("kind", ["substrate", "nwell"])
+def test_a_closed_ring_cell_passes(tmp_path, kind):
+    path = ring_gds(tmp_path / "pl_ring.gds", kind=kind)
+    report = judged(path, RingCell(kind))
+    print(report.notes)
+    assert report.ok
+    assert any(f"{kind} ring closed around 0 finger(s): one hole, 60 contacts" in note
+               for note in report.notes)
+    assert_no_open_in_notes(report)
+
+
+def test_a_closed_ring_around_a_mirror_passes_both_rules(tmp_path):
+    path = ring_gds(tmp_path / "pl_ringed.gds", rows=[(0, ROW, ["IN"] * 4)])
+    report = judged(path, Ringed())
+    print(report.notes)
+    assert report.ok and set(report.centroids["ref_vs_out"]) == {"MR", "MO"}
+    assert any("substrate ring closed around 4 finger(s)" in note for note in report.notes)
+    assert_no_open_in_notes(report)
+
+
+def test_a_mirror_with_a_ring_still_gets_its_centroid_rule(tmp_path):
+    path = ring_gds(tmp_path / "pl_ringed.gds", rows=[(0, ROW[:3] + ["VSS"], ["IN"] * 3)])
+    report = judged(path, Ringed())
+    assert len(report.faults) == 1 and "centroid of MO is" in report.faults[0]
+
+
+@pytest.mark.parametrize("cut, words", [
+    (("Activ", "Metal1"), "substrate ring open: Activ under pSD outside NWell and Metal1 "
+                          "broken at 3.85, 0.8 to 4.35, 1.3 um"),
+    (("Metal1",), "substrate ring open: Metal1 broken at"),
+    (("Activ",), "substrate ring open: Activ under pSD outside NWell broken at"),
+])
+def test_a_ring_cut_through_fails_open(tmp_path, cut, words):
+    path = ring_gds(tmp_path / "pl_cut.gds", cut=cut)
+    report = judged(path, RingCell())
+    assert len(report.faults) == 1 and report.faults[0].startswith(f"pl_cut: {words}")
+
+
+@pytest.mark.parametrize("gap, ok", [(180, True), (340, True), (345, False)])
+def test_a_contact_gap_longer_than_the_pitch_fails_open(tmp_path, gap, ok):
+    # Give the bottom side one gap of `gap` nm and the top side the same length.
+    across = [180] * 7 + [gap] + [180] * 7
+    over = [180] * 13 + [(gap + 180) // 2, (gap + 180 + 1) // 2]
+    path = ring_gds(tmp_path / "pl_chain.gds", across=across, over=over)
+    report = judged(path, RingCell())
+    assert report.ok == ok
+    if not ok:
+        assert report.faults == [
+            "pl_chain: substrate ring open: contact chain broken: the largest gap between "
+            "neighbouring contacts is 345 nm, more than the 340 nm pitch (Cnt.a + Cnt.b), "
+            "at 1.6325, -1.5 um"]
+    else:
+        assert any(f"widest gap {gap} nm" in note for note in report.notes)
+        assert_no_open_in_notes(report)
+
+
+def test_a_ring_without_contacts_fails_open(tmp_path):
+    path = ring_gds(tmp_path / "pl_bare.gds")
+    layout = kdb.Layout()
+    layout.read(str(path))
+    layout.clear_layer(layout.layer(*LAYERS["Cont"]))
+    layout.write(str(path))
+    report = judged(path, RingCell())
+    assert report.faults == ["pl_bare: substrate ring open: contact chain broken: no Cont "
+                             "lies on the ring"]
+
+
+def test_a_ring_with_two_holes_fails(tmp_path):
+    path = ring_gds(tmp_path / "pl_bar.gds", bar=True)
+    report = judged(path, RingCell())
+    assert len(report.faults) == 1 and "has 2 holes; a ring encloses one area" in \
+        report.faults[0]
+    assert "ring open" not in report.faults[0]
+
+
+def test_two_rings_fail(tmp_path):
+    path = ring_gds(tmp_path / "pl_two.gds", rings=[{}, {"x": 8000}])
+    report = judged(path, RingCell())
+    assert len(report.faults) == 1
+    assert report.faults[0].startswith("pl_two: substrate ring: 2 closed loops of Activ under "
+                                       "pSD outside NWell and Metal1")
+
+
+def test_a_device_outside_the_ring_fails(tmp_path):
+    path = ring_gds(tmp_path / "pl_out.gds", rows=[(0, ROW, ["IN"] * 4)], x=6000)
+    report = judged(path, Ringed())
+    assert report.faults == ["pl_out: substrate ring: NMOS device at 0.5, 0.5 um lies "
+                             "outside the ring (and 3 more)"]
+
+
+@pytest.mark.parametrize("drawn_kind, judged_kind, words", [
+    ("nwell", "substrate", "substrate ring open: no Activ under pSD outside NWell lies "
+                           "under Metal1"),
+    ("substrate", "nwell", "nwell ring open: no Activ in NWell outside pSD lies under "
+                           "Metal1"),
+])
+def test_a_ring_of_the_other_kind_fails_open(tmp_path, drawn_kind, judged_kind, words):
+    path = ring_gds(tmp_path / "pl_kind.gds", kind=drawn_kind)
+    report = judged(path, RingCell(judged_kind))
+    assert report.faults == [f"pl_kind: {words}"]
+
+
+def test_a_ring_cell_with_a_wrong_ring_kind_fails(tmp_path):
+    path = ring_gds(tmp_path / "pl_odd.gds")
+    report = judged(path, RingCell("guard"))
+    assert report.faults == ["pl_odd: ring_kind() gave 'guard'; a ring is '', 'substrate' "
+                             "or 'nwell'"]
+
+
+@pytest.mark.parametrize("make, words", [
+    (lambda path: None, "cannot read"),
+    (garble, "cannot read"),
+    (lambda path: kdb.Layout().write(str(path)), "has no top cell"),
+])
+def test_a_ring_layout_it_cannot_read_fails(tmp_path, make, words):
+    path = tmp_path / "pl_bad.gds"
+    make(path)
+    report = judged(path, RingCell())
+    assert len(report.faults) == 1 and words in report.faults[0]
+    assert report.faults[0].startswith("pl_bad: ")
+
+
+def test_the_largest_of_two_contact_gaps_is_reported(tmp_path):
+    across = [180] * 7 + [400] + [180] * 7
+    over = [180] * 6 + [740] + [180] * 7
+    report = judged(ring_gds(tmp_path / "pl_two_gaps.gds", across=across, over=over),
+                    RingCell())
+    assert report.faults == [
+        "pl_two_gaps: substrate ring open: contact chain broken: the largest gap between "
+        "neighbouring contacts is 740 nm, more than the 340 nm pitch (Cnt.a + Cnt.b), at "
+        "1.49, 3.6 um"]

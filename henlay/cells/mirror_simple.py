@@ -9,7 +9,7 @@ import klayout.db as kdb
 
 from henlay.benches import mirror_simple as bench
 from henlay.cell import Cell, Port, label, register
-from henlay.devices import mos
+from henlay.devices import mos, ring
 from henlay.devices.netlist import Mos
 
 MAX_RATIO = 16
@@ -25,6 +25,7 @@ class Params:
     ratio: int = 1
     dummies: bool = True
     current: float = 0.0      # reference current, uA; 0 takes the bench's J x W/L
+    ring: str = "none"        # enclosing guard ring: none, substrate or nwell (pmos)
 
 
 def arrangement(params: Params) -> list:
@@ -77,6 +78,7 @@ class MirrorSimple(Cell):
         if (not isinstance(current, (int, float)) or isinstance(current, bool)
                 or not math.isfinite(current) or current < 0):
             raise ValueError(f"current = {current!r}: must be a finite number of uA, at least 0")
+        ring.check_choice(params.ring, params.type)
         arrangement(params)
         mos.rate(self.row(params))
 
@@ -129,4 +131,7 @@ class MirrorSimple(Cell):
     def draw(self, top: kdb.Cell, params: Params):
         drawn = mos.draw_row(top, self.row(params))
         label(top, drawn, self.ports(params))
+        if params.ring != "none":
+            ring.enclose(top, params.ring, drawn.buses)
+            drawn.bbox = top.bbox()
         return drawn

@@ -6,7 +6,7 @@ import klayout.db as kdb
 
 from henlay import geom
 from henlay.cell import Cell, Drawn, label, register
-from henlay.devices import mos, pair
+from henlay.devices import mos, pair, ring
 from henlay.devices.mos import Device
 from henlay.tech import DC_LIMITS, rule, up
 
@@ -106,6 +106,9 @@ class PairCentroid(Cell):
         devices = merge(lower.devices, upper.devices)
         drawn = Drawn(devices, buses, extent)
         label(top, drawn, self.ports(params))
+        if params.ring != "none":
+            ring.enclose(top, params.ring, buses)
+            drawn.bbox = top.bbox()
         return drawn
 
 

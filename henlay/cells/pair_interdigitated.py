@@ -5,7 +5,7 @@ from __future__ import annotations
 import klayout.db as kdb
 
 from henlay.cell import Cell, label, register
-from henlay.devices import mos, pair
+from henlay.devices import mos, pair, ring
 
 
 def arrangement(params: pair.Params) -> list:
@@ -39,4 +39,7 @@ class PairInterdigitated(Cell):
     def draw(self, top: kdb.Cell, params: pair.Params):
         drawn = mos.draw_row(top, self.row(params))
         label(top, drawn, self.ports(params))
+        if params.ring != "none":
+            ring.enclose(top, params.ring, drawn.buses)
+            drawn.bbox = top.bbox()
         return drawn

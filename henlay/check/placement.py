@@ -10,6 +10,14 @@ net is a shorted dummy and belongs to no device. For every matched group of the 
 the area-weighted centroid of each member's gate area (GatPoly & Activ) must equal the
 first member's within one grid step, in x and in y. A case listed as a miss
 (henlay:placement:...) may fail, and must not pass.
+
+A cell whose ring_kind(params) names a ring ("substrate" or "nwell") is also judged by
+the ring rule; a ring cell (class attribute ring = True) is judged by it alone. The ring
+is the one merged polygon of Activ & Metal1 with a hole (Activ under pSD outside NWell
+for a substrate ring, Activ in NWell outside pSD for an nwell ring); it has exactly one
+hole, every finger's gate area lies in that hole, and the contacts on the ring, each
+grown by half the contact pitch (Cnt.a + Cnt.b), close a loop around the hole. A ring
+that does not close is reported as "ring open".
 """
 
 from __future__ import annotations
@@ -24,10 +32,16 @@ import klayout.db as kdb
 
 from henlay import cell as cells
 from henlay import sweep
-from henlay.tech import GRID_NM, LAYERS
+from henlay.tech import GRID_NM, LAYERS, rule
 
 # A centroid this far (nm) from the first member's, in x or in y, still counts as equal.
 TOLERANCE_NM = GRID_NM
+
+# The longest edge-to-edge gap (nm) between neighbouring contacts of a ring.
+RING_PITCH_NM = rule("Cnt.a") + rule("Cnt.b")
+RING_KINDS = ("substrate", "nwell")
+TAP_WORDS = {"substrate": "Activ under pSD outside NWell",
+             "nwell": "Activ in NWell outside pSD"}
 
 
 class Unreadable(ValueError):
@@ -44,6 +58,7 @@ class Finger:
     area2: int                 # twice the gate area, nm2
     mx: int                    # 6 x area x centroid x, nm3
     my: int                    # 6 x area x centroid y, nm3
+    gates: kdb.Region = field(default=None, repr=False, compare=False)  # gate area
 
     @property
     def shorted(self) -> bool:
@@ -196,10 +211,11 @@ def extract(layout: kdb.Layout, top: kdb.Cell) -> list:
         for region in l2n.shapes_of_terminal(ref).values():
             shapes += region
         area2 = mx = my = 0
-        for polygon in (shapes & gates).merged().each():
+        area = (shapes & gates).merged()
+        for polygon in area.each():
             parts = moments(polygon)
             area2, mx, my = area2 + parts[0], mx + parts[1], my + parts[2]
-        fingers.append(Finger(kind.name, net("G"), net("D"), net("S"), area2, mx, my))
+        fingers.append(Finger(kind.name, net("G"), net("D"), net("S"), area2, mx, my, area))
     return fingers
 
 
@@ -288,9 +304,188 @@ def judge_groups(report: Report, groups: dict, known: set) -> None:
                             f"{first}'s in y")
 
 
-def ring_rule(report: Report, fingers: list, kind, params) -> None:
-    """The rule a ring cell is judged by instead of centroids; not written yet."""
-    report.fail("a ring cell is judged by the ring rule alone, which is not written yet")
+def ring_kind(kind, params) -> str:
+    """The ring a cell gives: "" (none), "substrate" or "nwell"; no ring_kind() is none."""
+    method = getattr(kind, "ring_kind", None)
+    return "" if method is None else method(params)
+
+
+def span(box: kdb.Box) -> str:
+    return f"{um(box.left)}, {um(box.bottom)} to {um(box.right)}, {um(box.top)} um"
+
+
+def hole_of(polygon: kdb.Polygon, index: int) -> kdb.Region:
+    return kdb.Region(kdb.Polygon(list(polygon.each_point_hole(index))))
+
+
+def ring_layers(layout: kdb.Layout, top: kdb.Cell, ring: str) -> tuple:
+    """(tap Activ of this ring kind, Metal1, Cont) of the flattened top cell."""
+    def shapes(name: str) -> kdb.Region:
+        return kdb.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name])))
+
+    activ, psd, nwell = shapes("Activ"), shapes("pSD"), shapes("NWell")
+    if ring == "substrate":
+        tap = (activ & psd) - nwell
+    else:
+        tap = (activ & nwell) - psd
+    return tap.merged(), shapes("Metal1").merged(), shapes("Cont").merged()
+
+
+def where_open(band: kdb.Region, tap: kdb.Region, metal1: kdb.Region, ring: str) -> str:
+    """Where the Activ and Metal1 band of an open ring is broken, as far as it shows."""
+    words = TAP_WORDS[ring]
+    if band.is_empty():
+        return f"no {words} lies under Metal1"
+
+    # Close the band by growing reaches until a loop appears; the filling is the break.
+    for reach in (50, 100, 200, 400, 800, 1600, 3200):
+        closed = band.sized(reach).sized(-reach).merged()
+        if any(polygon.holes() for polygon in closed.each()):
+            gap = max((closed - band).merged().each(), key=lambda polygon: polygon.area())
+            missing = [name for name, layer in ((words, tap), ("Metal1", metal1))
+                       if not (kdb.Region(gap) - layer).is_empty()]
+            return f"{' and '.join(missing)} broken at {span(gap.bbox())}"
+    largest = max(band.each(), key=lambda polygon: polygon.area())
+    return f"{words} and Metal1 form no closed loop; the largest piece spans {span(largest.bbox())}"
+
+
+class Chain:
+    """The contacts on a ring, in doubled coordinates so that half of any gap is whole.
+
+    Contacts grown by half a gap on every side, within the ring grown by half a pitch,
+    bridge every gap up to that gap; the chain closes when they hold a loop around the
+    core, the part of the hole that contacts grown by half a pitch cannot reach.
+    """
+
+    def __init__(self, loop: kdb.Polygon, cont: kdb.Region):
+        double = kdb.ICplxTrans(2.0)
+        ring = kdb.Region(loop)
+        self.contacts = cont.inside(ring)
+        self.count = self.contacts.count()
+        self.doubled = self.contacts.transformed(double)
+        self.clip = ring.transformed(double).sized(RING_PITCH_NM).merged()
+        self.core = hole_of(loop, 0).transformed(double).sized(-RING_PITCH_NM).merged()
+        self.longest = 2 * max(loop.bbox().width(), loop.bbox().height())
+
+    def grown(self, gap: int) -> kdb.Region:
+        """The contacts bridging every gap up to `gap` nm."""
+        return (self.doubled.sized(gap) & self.clip).merged()
+
+    def closes(self, gap: int) -> bool:
+        return self.encircles(self.grown(gap))
+
+    def encircles(self, chain: kdb.Region) -> bool:
+        return any((self.core - hole_of(polygon, index)).is_empty()
+                   for polygon in chain.each() for index in range(polygon.holes()))
+
+    def widest(self, low: int, high: int) -> int:
+        """The smallest gap in (low, high] that the chain must bridge to close, given
+        that it does not close at `low` and closes at `high`."""
+        while high - low > 1:
+            middle = (low + high) // 2
+            low, high = (low, middle) if self.closes(middle) else (middle, high)
+        return high
+
+    def breaks(self, gap: int) -> list:
+        """The places (x, y nm) where the chain open below `gap` nm is broken."""
+        chain = self.grown(gap - 1)
+        closed = chain.sized(1).sized(-1).merged()
+        if not self.encircles(closed):
+            return []
+        return [(polygon.bbox().center().x / 2, polygon.bbox().center().y / 2)
+                for polygon in (closed - chain).merged().each()]
+
+
+def chain_fault(loop: kdb.Polygon, cont: kdb.Region) -> tuple:
+    """(fault text or "", contact count, widest gap the closed chain bridges or None)."""
+    chain = Chain(loop, cont)
+    if chain.core.is_empty():
+        return (f"its hole is narrower than the {RING_PITCH_NM} nm contact pitch; the "
+                f"contact chain cannot be judged"), chain.count, None
+    broken = "ring open: contact chain broken"
+    if not chain.count:
+        return f"{broken}: no Cont lies on the ring", 0, None
+
+    # Pass a chain that closes across gaps of one pitch, and give its widest gap.
+    if chain.closes(RING_PITCH_NM):
+        widest = 0 if chain.closes(0) else chain.widest(0, RING_PITCH_NM)
+        return "", chain.count, widest
+    if not chain.closes(chain.longest):
+        return f"{broken}: its {chain.count} contacts close no loop around the hole", \
+            chain.count, None
+
+    # Find the widest gap the chain must bridge, and where it lies.
+    gap = chain.widest(RING_PITCH_NM, chain.longest)
+    places = chain.breaks(gap)
+    where = ""
+    if places:
+        more = f" (and {len(places) - 1} more gaps of {gap} nm)" if len(places) > 1 else ""
+        where = f", at {um(places[0][0])}, {um(places[0][1])} um{more}"
+    return (f"{broken}: the largest gap between neighbouring contacts is {gap} nm, more "
+            f"than the {RING_PITCH_NM} nm pitch (Cnt.a + Cnt.b){where}"), chain.count, None
+
+
+def ring_rule(report: Report, fingers: list, kind, params, layout: kdb.Layout,
+              top: kdb.Cell) -> None:
+    """The ring is closed in Activ and Metal1 with one hole, holds every finger and
+    carries an unbroken contact chain."""
+    ring = ring_kind(kind, params)
+    tap, metal1, cont = ring_layers(layout, top, ring)
+    band = (tap & metal1).merged()
+    loops = [polygon for polygon in band.each() if polygon.holes()]
+
+    # Find one closed loop with one hole.
+    if not loops:
+        report.fail(f"{ring} ring open: {where_open(band, tap, metal1, ring)}")
+        return
+    if len(loops) > 1:
+        report.fail(f"{ring} ring: {len(loops)} closed loops of {TAP_WORDS[ring]} and "
+                    f"Metal1 ({'; '.join(span(loop.bbox()) for loop in loops)}); a ring "
+                    f"is one loop")
+        return
+    loop = loops[0]
+    if loop.holes() != 1:
+        report.fail(f"{ring} ring at {span(loop.bbox())} has {loop.holes()} holes; a ring "
+                    f"encloses one area")
+        return
+
+    # Hold every finger's gate area in the hole.
+    hole = hole_of(loop, 0)
+    outside = [finger for finger in fingers
+               if finger.gates is None or finger.gates.is_empty()
+               or not (finger.gates - hole).is_empty()]
+    if outside:
+        first = outside[0]
+        where = "at {}, {} um".format(*map(um, first.centre)) if first.area2 > 0 else \
+            "with no gate area"
+        more = f" (and {len(outside) - 1} more)" if len(outside) > 1 else ""
+        report.fail(f"{ring} ring: {first.kind} device {where} lies outside the ring{more}")
+
+    # Close the contact chain around the hole.
+    fault, count, gap = chain_fault(loop, cont)
+    if fault:
+        report.fail(f"{ring} ring: {fault}" if not fault.startswith("ring open")
+                    else f"{ring} {fault}")
+    if not outside and not fault:
+        widest = f", widest gap {gap} nm" if gap is not None else ""
+        report.notes.append(f"{report.name}: {ring} ring closed around "
+                            f"{len(fingers)} finger(s): one hole, {count} contacts in an "
+                            f"unbroken chain{widest}")
+
+
+def centroid_rule(report: Report, fingers: list, schematic: list, groups: dict) -> None:
+    """Name the fingers and judge each matched group's centroids."""
+    grouped = {member: group for group, members in groups.items() for member in members}
+    name_fingers(report, fingers, schematic, grouped)
+    live = [d.name for d in schematic if not getattr(d, "shorted", False)]
+    if not groups:
+        if report.fingers or live:
+            devices = sorted(report.fingers) or live
+            report.fail(f"the cell has devices ({', '.join(devices)}) and no matched group")
+        else:
+            report.fail("no MOS device and no group: the placement rule has nothing to judge")
+        return
+    judge_groups(report, groups, {d.name for d in schematic})
 
 
 def judge(name: str, gds: Path, kind, params) -> Report:
@@ -309,25 +504,29 @@ def judge(name: str, gds: Path, kind, params) -> Report:
     if not isinstance(groups, dict):
         report.fail(f"groups() gave {type(groups).__name__}, not a table of groups")
         return report
+    ring = ring_kind(kind, params)
+    if ring not in ("",) + RING_KINDS:
+        report.fail(f"ring_kind() gave {ring!r}; a ring is '', 'substrate' or 'nwell'")
+        return report
 
     # Judge a ring cell by the ring rule alone.
-    if not groups and getattr(type(kind), "ring", False) is True:
+    if getattr(kind, "ring", False) is True:
         report.notes.append(f"{name}: ring cell: centroid rule skipped, judged by the ring "
                             f"rule")
-        ring_rule(report, fingers, kind, params)
+        if groups:
+            report.fail(f"a ring cell has matched groups ({', '.join(groups)}); it has no "
+                        f"devices to match")
+        if ring:
+            ring_rule(report, fingers, kind, params, layout, top)
+        else:
+            report.fail("a ring cell needs ring_kind(params) to name its ring "
+                        "('substrate' or 'nwell'); it gave none")
         return report
 
-    grouped = {member: group for group, members in groups.items() for member in members}
-    name_fingers(report, fingers, schematic, grouped)
-    live = [d.name for d in schematic if not getattr(d, "shorted", False)]
-    if not groups:
-        if report.fingers or live:
-            devices = sorted(report.fingers) or live
-            report.fail(f"the cell has devices ({', '.join(devices)}) and no matched group")
-        else:
-            report.fail("no MOS device and no group: the placement rule has nothing to judge")
-        return report
-    judge_groups(report, groups, {d.name for d in schematic})
+    # Judge any other cell by its centroids, and by the ring rule when it has a ring.
+    centroid_rule(report, fingers, schematic, groups)
+    if ring:
+        ring_rule(report, fingers, kind, params, layout, top)
     return report
 
 

@@ -6,7 +6,7 @@ import math
 from dataclasses import dataclass
 
 from henlay.cell import Port
-from henlay.devices import mos
+from henlay.devices import mos, ring
 from henlay.devices.netlist import Mos
 
 MAX_UNITS = 16
@@ -22,6 +22,7 @@ class Params:
     units: int = 2
     dummies: bool = True
     current: float = 0.0      # drain current of each device, uA; 0 takes J x W/L
+    ring: str = "none"        # enclosing guard ring: none, substrate or nwell (pmos)
 
 
 def bulk(params: Params) -> str:
@@ -47,6 +48,7 @@ def check(params: Params) -> None:
     if (not isinstance(current, (int, float)) or isinstance(current, bool)
             or not math.isfinite(current) or current < 0):
         raise ValueError(f"current = {current!r}: must be a finite number of uA, at least 0")
+    ring.check_choice(params.ring, params.type)
 
 
 def ports(params: Params) -> list:

@@ -9,9 +9,11 @@ from henlay.devices.netlist import NAME, Mos
 FORMS = ("spice", "cdl")
 
 
-def subckt(name: str, ports: list, devices: list, form: str = "spice", header: str = "") -> str:
+def subckt(name: str, ports: list, devices: list, form: str = "spice", header: str = "",
+           empty: bool = False) -> str:
     """One .subckt as text. The SPICE form instances the kit's subcircuits (X), the CDL
-    form its devices (M), for the kit's KLayout LVS deck."""
+    form its devices (M), for the kit's KLayout LVS deck. Only a cell without devices,
+    such as a guard ring, passes empty = True."""
     if form not in FORMS:
         raise ValueError(f"form {form!r}: must be 'spice' or 'cdl'")
     if not name or not NAME.match(name):
@@ -23,7 +25,7 @@ def subckt(name: str, ports: list, devices: list, form: str = "spice", header: s
     for port in ports:
         if not NAME.match(str(port)):
             raise ValueError(f"{name}: port {port!r} is not a SPICE name")
-    if not devices:
+    if not devices and not empty:
         raise ValueError(f"{name}: no devices")
     seen = set()
     for device in devices:

@@ -146,3 +146,31 @@ name = "mirror_simple_n_negative_current"
 cell = "mirror_simple"
 params = { type = "nmos", w = 1.0, l = 0.5, units = 2, ratio = 1, current = -5.0 }
 error = "current = -5.0"
+
+# Enclosing guard rings.
+[[case]]
+name = "mirror_simple_n_ring"
+cell = "mirror_simple"
+params = { type = "nmos", w = 2.0, l = 0.5, units = 2, ratio = 2, ring = "substrate" }
+
+[[case]]
+name = "mirror_simple_p_ring_substrate"
+cell = "mirror_simple"
+params = { type = "pmos", w = 2.0, l = 0.5, units = 1, ratio = 2, ring = "substrate" }
+
+[[case]]
+name = "mirror_simple_p_ring_nwell"
+cell = "mirror_simple"
+params = { type = "pmos", w = 1.0, l = 1.0, units = 2, ratio = 1, ring = "nwell" }
+
+[[case]]
+name = "mirror_simple_n_ring_nwell"
+cell = "mirror_simple"
+params = { type = "nmos", w = 2.0, l = 0.5, units = 2, ratio = 2, ring = "nwell" }
+error = "ring = nwell: an nmos cell has no well net"
+
+[[case]]
+name = "mirror_simple_n_ring_unknown"
+cell = "mirror_simple"
+params = { type = "nmos", w = 2.0, l = 0.5, units = 2, ratio = 2, ring = "deep" }
+error = "ring = 'deep'"

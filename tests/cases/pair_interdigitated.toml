@@ -94,3 +94,25 @@ name = "pair_interdigitated_n_units"
 cell = "pair_interdigitated"
 params = { type = "nmos", w = 1.0, l = 0.5, units = 18 }
 error = "units = 18"
+
+# Enclosing guard rings.
+[[case]]
+name = "pair_interdigitated_n_ring"
+cell = "pair_interdigitated"
+params = { type = "nmos", w = 1.0, l = 0.5, units = 2, ring = "substrate" }
+
+[[case]]
+name = "pair_interdigitated_p_ring_nwell"
+cell = "pair_interdigitated"
+params = { type = "pmos", w = 2.0, l = 0.5, units = 2, ring = "nwell" }
+
+[[case]]
+name = "pair_interdigitated_p_ring_substrate"
+cell = "pair_interdigitated"
+params = { type = "pmos", w = 1.0, l = 1.0, units = 2, ring = "substrate" }
+
+[[case]]
+name = "pair_interdigitated_n_ring_nwell"
+cell = "pair_interdigitated"
+params = { type = "nmos", w = 1.0, l = 0.5, units = 2, ring = "nwell" }
+error = "ring = nwell: an nmos cell has no well net"

@@ -1,0 +1,53 @@
+"""Guard ring cell parts."""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+from henlay.cell import Drawn, Port
+from henlay.devices import ring
+from henlay.tech import to_nm
+
+MAX_INNER_UM = 200.0
+MAX_WIDTH_UM = 10.0
+
+
+@dataclass(frozen=True)
+class Params:
+    inner_width: float = 5.0      # um, the hole's Activ edge to Activ edge
+    inner_height: float = 5.0
+    ring_width: float = 0.5
+
+
+def check(params: Params) -> None:
+    for key, high in (("inner_width", MAX_INNER_UM), ("inner_height", MAX_INNER_UM),
+                      ("ring_width", MAX_WIDTH_UM)):
+        value = getattr(params, key)
+        if (not isinstance(value, (int, float)) or isinstance(value, bool)
+                or not math.isfinite(value)):
+            raise ValueError(f"{key} = {value!r}: must be a finite number of um")
+        to_nm(value, key)
+        if not 0 < value <= high:
+            raise ValueError(f"{key} = {value} um: must be above 0 and at most {high} um")
+    ring.check(inner(params), to_nm(params.ring_width, "ring_width"))
+
+
+def inner(params: Params) -> kdb.Box:
+    return kdb.Box(0, 0, to_nm(params.inner_width, "inner_width"),
+                   to_nm(params.inner_height, "inner_height"))
+
+
+def port(kind: str) -> Port:
+    net = ring.NETS[kind]
+    return Port(net, "ground" if kind == "substrate" else "power", "Metal1")
+
+
+def draw(top: kdb.Cell, params: Params, kind: str) -> Drawn:
+    outer = ring.draw(top, inner(params), to_nm(params.ring_width, "ring_width"), kind)
+    width = to_nm(params.ring_width, "ring_width")
+    # Label the ring on its lower side.
+    side = kdb.Box(outer.left, outer.bottom, outer.right, outer.bottom + width)
+    return Drawn([], {ring.NETS[kind]: ("Metal1", side)}, top.bbox())

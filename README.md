@@ -17,15 +17,16 @@ You need two commands on a fresh machine:
     make          # makes .venv from requirements.txt, draws every case of the sweeps
                   # (tests/cases/*.toml) and writes its views and the primitives'
                   # signoff configuration to build/
-    make test     # unit tests, the kit's KLayout LVS and the placement checker over
-                  # every case, signoff on the primitives and on rr_opamp, then prints
-                  # signoff/pending
+    make test     # unit tests, the kit's KLayout LVS, the placement checker and the
+                  # rule script over every case, signoff on the primitives and on
+                  # rr_opamp, then prints signoff/pending
 
 `make` finds its own interpreter in `.venv`; set `PYTHON=...` to use another one. Other
 targets, one per view or check: `make gds`, `make spice`, `make cdl`, `make xschem`,
 `make config` (the primitives' signoff configuration and bench decks), `make views`
 (copies the built SPICE and symbol views and the generated configuration over the
-committed ones), `make klvs`, `make check-placement`, `make pytest`, `make pending`.
+committed ones), `make klvs`, `make check-placement`, `make rules`, `make pytest`,
+`make pending`.
 `make crossings` runs the primitives' benches at the crossings the table allows, outside
 CI, and rewrites doc/crossings.md.
 
@@ -74,7 +75,9 @@ kit's PSP103 OSDI model; Magic and netgen (through signoff); xschem 3.4 in batch
     henlay/cells/             one primitive a file
     henlay/views/             SPICE/CDL subcircuit writer, xschem symbol writer
     henlay/check/klvs.py      the kit's KLayout LVS over the sweeps
-    henlay/check/placement.py matched groups share one centroid, read from the GDS
+    henlay/check/placement.py matched groups share one centroid, rings are closed
+    henlay/check/rules.py     the project's own measure of LU.b and wide-line spacing
+    henlay/devices/ring.py    guard ring drawer
     henlay/devices/pair.py    parts shared by the two matched pairs
     tests/faults/*.patch      planted faults, applied by signoff to a copy
     henlay/benches/           one bench generator a primitive, with its limits
@@ -109,7 +112,12 @@ Then run `make views` and commit the regenerated views and configuration.
 | mirror_simple | drawn: 1:N nmos or pmos mirror, mirror-symmetric row, end dummies, rated for its current |
 | pair_interdigitated | drawn: matched pair with a common source, ABBA finger by finger in one row |
 | pair_centroid | drawn: the same pair over two rows, A and B swapped in the upper row |
-| the other eight of the plan | on `signoff/pending` |
+| ring_substrate | drawn: closed ptap guard ring around an inner box |
+| ring_nwell | drawn: closed ntap guard ring in an n-well annulus |
+| the other six of the plan | on `signoff/pending` |
+
+The MOS primitives take an enclosing guard ring (`ring = "substrate"`, or `"nwell"` for
+pmos), tied to their own VSS or VDD.
 
 A unit of `mirror_simple` is two fingers sharing one drain. The units are placed as a
 palindrome so that reference and output share one centroid; a set with no palindrome

@@ -37,6 +37,7 @@ units spread evenly, so MR and MO share one centroid.
 | ratio | 1 | 1 to 16 |
 | dummies | true | one end dummy each side, gate and drain on the rail |
 | current | 0 uA | the reference current the cell is rated for; 0 takes the bench's 2 uA (nmos) or 0.7 uA (pmos) per square |
+| ring | none | an enclosing guard ring: none, substrate (tied to VSS) or nwell (pmos only, tied to VDD) |
 
 ### Drawing
 
@@ -56,6 +57,13 @@ gives no figure for Cont, so a contact is rated as a Via1 cut. A set that needs 
 wider than 5 um, or a strip wider than fits beside the gate, is refused with a message
 that names `current` and the limit.
 
+### Guard ring
+
+With `ring` set, a closed tie ring 0.5 um wide is drawn 1 um outside everything the cell
+holds, and a Metal1 strap joins it to the cell's own tie: down from the VSS strip for a
+substrate ring, left from the VDD strip for an n-well ring. The ring adds no port. An
+n-well ring needs a well net, so an nmos cell refuses it. The same holds for both pairs.
+
 ### Measured figures
 
 The ratio error is I_out / (ratio x I_ref) - 1 with OUT held at V(IN), over the five
@@ -74,11 +82,14 @@ cell's area; the placement checker proves the layout's matching.
 | n_wide | nmos | 10 / 0.5 | 2 : 2 | 160 | +0.030 to +0.030 | 8.84 (limit 6.25) | 1.9 | 1.18 to 2.53 |
 | p_min | pmos | 0.3 / 0.13 | 2 : 2 | 6.46 | -0.025 to -0.025 | 247 (limit 155) | 11.2 | 6.78 to 14.5 |
 | p_r2 | pmos | 2 / 0.5 | 1 : 2 | 5.6 | +0.009 to +0.009 | 509 (limit 268) | 2.9 | 1.62 to 3.48 |
-| p_r4 | pmos | 2 / 0.5 | 2 : 8 | 11.2 | +0.011 to +0.011 | 127 (limit 67) | 1.95 | 1.01 to 2.16 |
+| p_r4 | pmos | 2 / 0.5 | 2 : 8 | 11.2 | +0.011 to +0.011 | 127 (limit 67) | 1.95 | 1.05 to 2.25 |
 | p_large_r8_nodummy | pmos, no dummies | 5 / 2 | 1 : 8 | 3.5 | -0.022 to -0.016 | 484 (limit 107) | 0.7 | 0.445 to 0.953 |
 | p_long | pmos | 1 / 8 | 2 : 2 | 0.35 | -0.017 to -0.004 | 9.53e+04 (limit 8570) | 0.816 | 0.486 to 1.04 |
 | n_draw | nmos | 6.755 / 0.31 | 2 : 10 | 174 | +0.129 to +0.131 | 1.51 (limit 1.15) | 2.12 | 1.36 to 2.91 |
 | n_rated | nmos | 10 / 1 | 2 : 8 | 800 | +0.156 to +0.161 | 1.43 (limit 0.312) | 0.417 | 0.268 to 0.574 |
+| n_ring | nmos, substrate ring | 2 / 0.5 | 2 : 4 | 32 | +0.025 to +0.025 | 22.6 (limit 15.6) | 3.07 | 2.24 to 4.8 |
+| p_ring_substrate | pmos, substrate ring | 2 / 0.5 | 1 : 2 | 5.6 | +0.009 to +0.009 | 509 (limit 268) | 2.9 | 1.62 to 3.48 |
+| p_ring_nwell | pmos, nwell ring | 1 / 1 | 2 : 2 | 2.8 | -0.002 to -0.001 | 3.23e+03 (limit 1070) | 2.32 | 1.37 to 2.94 |
 
 Before the diode join moved to the reference drains, a sign-off run of the earlier
 drawing gave n_draw a ratio error of +0.54 % to +0.58 % and n_wide +0.30 % to +0.32 %. The crossings of
@@ -122,6 +133,7 @@ alone; a Magic RC extraction of that drawing gave n_wide_nodummy a systematic of
 | units | 2 | 1 to 16 |
 | dummies | true | one end dummy each side, gate and outer diffusion on the bulk |
 | current | 0 uA | drain current of each device the cell is rated for; 0 takes 2 uA (nmos) or 0.7 uA (pmos) per square |
+| ring | none | an enclosing guard ring: none, substrate (tied to VSS) or nwell (pmos only, tied to VDD) |
 
 S carries twice the rated current and takes the Metal2 risers to the nearest bus below
 the row. DA and DB fall in Metal1 to deeper buses, each with two or more Via1 cuts at
@@ -150,6 +162,9 @@ layout's matching.
 | p_long | pmos | 1 / 8 | 2 | 0.35 | -1.3 to -0.079 | ±55.3 | 0.557 | 0.357 to 0.766 |
 | p_large_nodummy | pmos, no dummies | 5 / 2 | 4 | 14 | -0.023 to -0.02 | ±35 | 0.367 | 0.226 to 0.485 |
 | n_u3 | nmos | 1 / 0.5 | 3 | 24 | +0.93 to +7.4 | ±320 | 2.17 | 2.07 to 4.43 |
+| n_ring | nmos, substrate ring | 1 / 0.5 | 2 | 16 | +1.4 to +11 | ±392 | 4.09 | 2.53 to 5.42 |
+| p_ring_nwell | pmos, nwell ring | 2 / 0.5 | 2 | 11.2 | -0.69 to -0.16 | ±157 | 1.66 | 1.01 to 2.17 |
+| p_ring_substrate | pmos, substrate ring | 1 / 1 | 2 | 2.8 | -0.72 to -0.054 | ±157 | 1.7 | 1.01 to 2.17 |
 
 The end dummies of the cases with dummies sit on DA. Their off-state leakage adds to
 I(DA) and gives the systematic offset that grows at ff, up to 42 uV on n_large against
@@ -188,17 +203,84 @@ layout's matching.
 
 | case | type | w / l (um) | units | I each (uA) | offset (uV) | offset limit (uV) | offset sigma (mV) | sigma limit (mV) |
 |---|---|---|---|---|---|---|---|---|
-| n_min | nmos | 0.3 / 0.13 | 1 | 9.23 | -2.2e-05 to +8.7e-06 | ±1990 | 17.4 | 12.8 to 27.5 |
-| n_typical | nmos | 1 / 0.5 | 2 | 16 | -3.5e-04 to -3.2e-04 | ±392 | 3.68 | 2.53 to 5.42 |
+| n_min | nmos | 0.3 / 0.13 | 1 | 9.23 | -2.7e-05 to +1.6e-05 | ±1990 | 17.4 | 12.8 to 27.5 |
+| n_typical | nmos | 1 / 0.5 | 2 | 16 | -3.6e-04 to -3.2e-04 | ±392 | 3.68 | 2.53 to 5.42 |
 | n_u4 | nmos | 2 / 0.5 | 4 | 64 | -0.37 to -0.34 | ±196 | 2.15 | 1.27 to 2.71 |
-| n_large | nmos | 5 / 2 | 2 | 20 | -1.7e-03 to -1.7e-03 | ±87.5 | 0.719 | 0.565 to 1.21 |
+| n_large | nmos | 5 / 2 | 2 | 20 | -1.7e-03 to -1.6e-03 | ±87.5 | 0.719 | 0.565 to 1.21 |
 | n_wide_nodummy | nmos, no dummies | 10 / 1 | 2 | 80 | -9.0e-03 to -8.1e-03 | ±87.5 | 0.877 | 0.566 to 1.21 |
-| n_u1_nodummy | nmos, no dummies | 1 / 0.5 | 1 | 8 | -1.2e-05 to +3.0e-05 | ±554 | 6.14 | 3.58 to 7.67 |
-| p_min | pmos | 0.3 / 0.13 | 1 | 3.23 | -3.3e-05 to +1.9e-05 | ±1120 | 8.85 | 7.25 to 15.5 |
-| p_typical | pmos | 2 / 0.5 | 2 | 11.2 | +3.0e-04 to +3.1e-04 | ±157 | 1.84 | 1.01 to 2.17 |
+| n_u1_nodummy | nmos, no dummies | 1 / 0.5 | 1 | 8 | -9.5e-06 to +3.9e-05 | ±554 | 6.14 | 3.58 to 7.67 |
+| p_min | pmos | 0.3 / 0.13 | 1 | 3.23 | -2.4e-05 to +2.2e-05 | ±1120 | 8.85 | 7.25 to 15.5 |
+| p_typical | pmos | 2 / 0.5 | 2 | 11.2 | +3.1e-04 to +3.2e-04 | ±157 | 1.84 | 1.01 to 2.17 |
 | p_u4 | pmos | 1 / 1 | 4 | 5.6 | +5.5e-03 to +6.4e-03 | ±111 | 1.36 | 0.715 to 1.53 |
-| p_long | pmos | 1 / 8 | 2 | 0.35 | +1.5e-05 to +3.2e-05 | ±55.3 | 0.655 | 0.357 to 0.766 |
+| p_long | pmos | 1 / 8 | 2 | 0.35 | +5.0e-06 to +1.6e-05 | ±55.3 | 0.655 | 0.357 to 0.766 |
 | p_large_nodummy | pmos, no dummies | 5 / 2 | 4 | 14 | +0.016 to +0.019 | ±35 | 0.363 | 0.226 to 0.485 |
+| n_ring | nmos, substrate ring | 1 / 0.5 | 2 | 16 | -3.5e-04 to -3.3e-04 | ±392 | 3.68 | 2.53 to 5.42 |
+| p_ring_nwell | pmos, nwell ring | 2 / 0.5 | 2 | 11.2 | +3.1e-04 to +3.2e-04 | ±157 | 1.84 | 1.01 to 2.17 |
+| p_ring_substrate | pmos, substrate ring | 1 / 1 | 2 | 2.8 | +8.5e-05 to +1.1e-04 | ±157 | 1.39 | 1.01 to 2.17 |
 
 With one unit per device the four end dummies sit two on DA and two on DB, so their
 leakage cancels as well.
+
+## ring_substrate and ring_nwell
+
+A closed tie ring around an inner box, for guarding a block or a primitive. ring_substrate
+is a ptap ring (Activ under pSD, tied to VSS); ring_nwell is an ntap ring (Activ without
+pSD in an NWell annulus, tied to VDD). Activ and Metal1 are one annulus of the ring
+width. Contacts run in up to four parallel chains, each a closed rectangle with steps of
+0.345 um to 0.495 um, so no gap between neighbouring contacts passes Cnt.a + Cnt.b
+(0.34 um). The MOS primitives draw the same ring around themselves when their `ring`
+parameter asks for one.
+
+### Ports
+
+| cell | port | direction | layer |
+|---|---|---|---|
+| ring_substrate | VSS | ground | Metal1 |
+| ring_nwell | VDD | power | Metal1 |
+
+### Parameters
+
+| parameter | default | range |
+|---|---|---|
+| inner_width | 5.0 um | the hole, Activ edge to Activ edge; up to 200 um |
+| inner_height | 5.0 um | up to 200 um |
+| ring_width | 0.5 um | 0.3 um (Cnt.a + 2 x Cnt.c) to 10 um |
+
+A set whose sides can't take a contact chain of legal steps (an inner side of about
+0.5 um or less) is refused, naming the parameter.
+
+### Checks
+
+The placement checker's ring rule proves each ring closed: the merged Activ and Metal1
+of the ring form one polygon with one hole, the hole holds every device of the cell,
+and the contact chain has no gap above 0.34 um. Every ring passes the kit's DRC in the
+primitives sign-off run. A bare ring has no device, so neither signoff's LVS nor the
+kit's KLayout LVS can compare it; both are listed on signoff/pending, and each ring
+inside a MOS cell passes both LVS checks with its cell. The ring's only spec row is its
+drawn area against the area its parameters give.
+
+The contacts and widest gap come from `make check-placement`, the area from the
+primitives sign-off run, both of 24 December 2026.
+
+| case | inner (um) | ring width (um) | contacts | widest gap (nm) | area (um2) | area limit (um2) |
+|---|---|---|---|---|---|---|
+| ring_nwell_min | 1.2 x 1.2 | 0.3 | 16 | 215 | 5.1984 | 5.14642 to 5.25038 |
+| ring_nwell_typical | 5 x 5 | 0.5 | 48 | 300 | 41.99 | 41.5705 to 42.4103 |
+| ring_nwell_wide | 5 x 5 | 2 | 236 | 180 | 89.87 | 88.9717 to 90.7691 |
+| ring_nwell_large | 50 x 40 | 1 | 1122 | 180 | 2229.4 | 2207.06 to 2251.64 |
+| ring_nwell_long_x | 60 x 2 | 0.5 | 258 | 335 | 213.95 | 211.811 to 216.09 |
+| ring_nwell_long_y | 2 x 60 | 0.5 | 258 | 335 | 213.95 | 211.811 to 216.09 |
+| ring_nwell_narrow | 10 x 10 | 0.3 | 84 | 335 | 122.77 | 121.539 to 123.994 |
+| ring_nwell_very_wide | 3 x 3 | 5 | 268 | 180 | 181.71 | 179.893 to 183.528 |
+| ring_nwell_odd | 3.005 x 7.995 | 0.305 | 48 | 330 | 37.203 | 36.831 to 37.5751 |
+| ring_nwell_huge | 200 x 150 | 2 | 5732 | 180 | 31588 | 31272.2 to 31904 |
+| ring_substrate_min | 1.2 x 1.2 | 0.3 | 16 | 215 | 3.61 | 3.5739 to 3.6461 |
+| ring_substrate_typical | 5 x 5 | 0.5 | 48 | 300 | 37.21 | 36.8379 to 37.5821 |
+| ring_substrate_wide | 5 x 5 | 2 | 236 | 180 | 82.81 | 81.9819 to 83.6381 |
+| ring_substrate_large | 50 x 40 | 1 | 1122 | 180 | 2193.4 | 2171.48 to 2215.34 |
+| ring_substrate_long_x | 60 x 2 | 0.5 | 258 | 335 | 189.41 | 187.516 to 191.304 |
+| ring_substrate_long_y | 2 x 60 | 0.5 | 258 | 335 | 189.41 | 187.516 to 191.304 |
+| ring_substrate_narrow | 10 x 10 | 0.3 | 84 | 335 | 114.49 | 113.345 to 115.635 |
+| ring_substrate_very_wide | 3 x 3 | 5 | 268 | 180 | 171.61 | 169.894 to 173.326 |
+| ring_substrate_odd | 3.005 x 7.995 | 0.305 | 48 | 330 | 32.339 | 32.0157 to 32.6625 |
+| ring_substrate_huge | 200 x 150 | 2 | 5732 | 180 | 31452 | 31137.3 to 31766.3 |
