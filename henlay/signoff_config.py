@@ -64,8 +64,9 @@ def bench_module(name: str):
 
 
 def config(root: Path, corners: list = CORNERS, title: str = "", project: bool = True) -> tuple:
-    """Text of primitives.toml and {deck file name: text}. With project False the faults
-    and the rebuilt views are left out (a crossings run)."""
+    """Text of primitives.toml and {deck file name: text}. With project False the faults,
+    the rebuilt views, the mismatch rows and the geometric rows are left out (a crossings
+    run)."""
     cases = [case for case in sweep.load_all(sweep.sweep_files(root)) if case.drawn]
     if not cases:
         raise ValueError("no drawn case in the sweep files")
@@ -85,16 +86,22 @@ def config(root: Path, corners: list = CORNERS, title: str = "", project: bool =
     ]
     for corner in corners:
         lines += table("corner", corner)
-    lines += ["[library]", "cells = ["] + [f'  "{case.name}",' for case in cases] + ["]"]
-    lines += ['layout = "build/gds/{cell}.gds"', 'schematic = "views/spice/{cell}.spice"',
-              'parasitics = "rc"', ""]
+    library = len(lines)
 
-    decks, rows = {}, []
+    decks, rows, benched = {}, [], []
     for name in sorted(registry):
         drawn = [case for case in cases if case.cell == name]
         if not drawn:
             continue
         benches, spec_rows, bench_decks = bench_module(name).config(drawn)
+        if not project:
+            names = {bench["name"] for bench in benches}
+            spec_rows = [row for row in spec_rows if "samples" not in row
+                         and row["figure"].split(".")[0] in names]
+            used = {row["figure"].split(".")[0] for row in spec_rows}
+            benches = [bench for bench in benches if bench["name"] in used]
+        if project or benches:
+            benched += drawn
         for bench in benches:
             lines += table("bench", bench)
         rows += spec_rows
@@ -102,6 +109,10 @@ def config(root: Path, corners: list = CORNERS, title: str = "", project: bool =
         if clash:
             raise ValueError(f"deck file(s) {sorted(clash)} are written twice")
         decks.update(bench_decks)
+    lines[library:library] = (
+        ["[library]", "cells = ["] + [f'  "{case.name}",' for case in benched] + ["]"]
+        + ['layout = "build/gds/{cell}.gds"', 'schematic = "views/spice/{cell}.spice"',
+           'parasitics = "rc"', ""])
     for row in rows:
         lines += table("spec", row)
     for fault in FAULTS if project else ():

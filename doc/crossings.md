@@ -32,7 +32,7 @@ Run: `signoff run build/crossings/crossings.toml`, whose last line was:
 | n_min_rout (kOhm) | >= 54.1 | 85.73 | 93.51 | 79.9 | 93.51 | 79.9 | 93.51 | 79.9 | 90.82 | 80.41 |
 | n_r2_ratio (%) | -0.5 to 0.5 | 0.02387 | 0.02362 | 0.02417 | 0.02362 | 0.02417 | 0.02362 | 0.02417 | 0.02807 | 0.01887 |
 | n_r2_rout (kOhm) | >= 62.5 | 98.61 | 104.2 | 93.73 | 104.2 | 93.73 | 104.2 | 93.73 | 95.47 | 102.8 |
-| n_r4_nodummy_ratio (%) | -0.5 to 0.5 | 0.0004458 | 0.0004937 | 0.0003681 | 0.0004937 | 0.0003681 | 0.0004937 | 0.0003681 | 0.0006276 | 0.0002273 |
+| n_r4_nodummy_ratio (%) | -0.5 to 0.5 | 0.0004458 | 0.0004936 | 0.0003681 | 0.0004936 | 0.0003681 | 0.0004936 | 0.0003681 | 0.0006277 | 0.0002274 |
 | n_r4_nodummy_rout (kOhm) | >= 31.2 | 49.33 | 52.12 | 46.89 | 52.12 | 46.89 | 52.12 | 46.89 | 47.76 | 51.42 |
 | n_r3_ratio (%) | -0.5 to 0.5 | 0.02994 | 0.02966 | 0.03021 | 0.02966 | 0.03021 | 0.02966 | 0.03021 | 0.03637 | 0.02293 |
 | n_r3_rout (kOhm) | >= 20.8 | 36.5 | 38.21 | 34.95 | 38.21 | 34.95 | 38.21 | 34.95 | 34.05 | 39.41 |
@@ -54,62 +54,38 @@ Run: `signoff run build/crossings/crossings.toml`, whose last line was:
 | n_draw_rout (kOhm) | >= 1.15 | 1.59 | 1.686 | 1.514 | 1.686 | 1.514 | 1.686 | 1.514 | 1.583 | 1.601 |
 | n_rated_ratio (%) | -0.5 to 0.5 | 0.1584 | 0.1556 | 0.161 | 0.1556 | 0.161 | 0.1556 | 0.161 | 0.1939 | 0.12 |
 | n_rated_rout (kOhm) | >= 0.312 | 1.538 | 1.651 | 1.43 | 1.651 | 1.43 | 1.651 | 1.43 | 1.349 | 1.766 |
-| n_min_ratio_sigma (%) | 10.6 to 22.8 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
-| n_r2_ratio_sigma (%) | 4.44 to 9.52 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
-| n_r4_nodummy_ratio_sigma (%) | 4.06 to 8.69 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
-| n_r3_ratio_sigma (%) | 1.53 to 3.28 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
-| n_large_r8_ratio_sigma (%) | 0.904 to 1.94 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
-| n_wide_ratio_sigma (%) | 1.18 to 2.53 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
-| p_min_ratio_sigma (%) | 6.78 to 14.5 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
-| p_r2_ratio_sigma (%) | 1.62 to 3.48 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
-| p_r4_ratio_sigma (%) | 1.01 to 2.16 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
-| p_large_r8_nodummy_ratio_sigma (%) | 0.445 to 0.953 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
-| p_long_ratio_sigma (%) | 0.486 to 1.04 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
-| n_draw_ratio_sigma (%) | 1.36 to 2.91 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
-| n_rated_ratio_sigma (%) | 0.268 to 0.574 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
-| pc_n_min_offset (uV) | -1990 to 1990 | -2.192e-05 | -1.712e-05 | 3.643e-05 | -1.712e-05 | 3.643e-05 | 2.035e-05 | 3.41e-05 | -2.385e-05 | -4.568e-05 |
-| pc_n_typical_offset (uV) | -392 to 392 | -0.0003276 | -0.0003506 | -0.0003146 | -0.0003506 | -0.0003146 | -0.0003469 | -0.0003256 | -0.0003321 | -0.000351 |
-| pc_n_u4_offset (uV) | -196 to 196 | -0.3576 | -0.3411 | -0.367 | -0.3411 | -0.367 | -0.3437 | -0.3696 | -0.3031 | -0.4439 |
-| pc_n_large_offset (uV) | -87.5 to 87.5 | -0.001698 | -0.001733 | -0.001649 | -0.001733 | -0.001649 | -0.001725 | -0.001643 | -0.001585 | -0.0018 |
-| pc_n_wide_nodummy_offset (uV) | -87.5 to 87.5 | -0.008566 | -0.009062 | -0.008117 | -0.009062 | -0.008117 | -0.009015 | -0.008074 | -0.007541 | -0.009871 |
-| pc_n_u1_nodummy_offset (uV) | -554 to 554 | 8.322e-06 | 6.644e-06 | 7.667e-06 | 6.644e-06 | 7.667e-06 | 3.626e-05 | 4.001e-05 | 9.118e-06 | 1.446e-05 |
-| pc_p_min_offset (uV) | -1120 to 1120 | -3.34e-05 | -2.075e-05 | 1.29e-05 | -2.075e-05 | 1.29e-05 | 2.478e-05 | 1.114e-05 | 3.206e-06 | 1.537e-05 |
-| pc_p_typical_offset (uV) | -157 to 157 | 0.0003113 | 0.0003108 | 0.0003019 | 0.0003108 | 0.0003019 | 0.0002971 | 0.0003066 | 0.0003066 | 0.0003172 |
-| pc_p_u4_offset (uV) | -111 to 111 | 0.005947 | 0.005547 | 0.006458 | 0.005547 | 0.006458 | 0.005497 | 0.006405 | 0.00599 | 0.006181 |
-| pc_p_long_offset (uV) | -55.3 to 55.3 | 1.492e-05 | 6.075e-06 | 1.392e-05 | 6.075e-06 | 1.392e-05 | 1.932e-05 | 6.362e-06 | 2.151e-05 | 2.344e-05 |
-| pc_p_large_nodummy_offset (uV) | -35 to 35 | 0.01753 | 0.01638 | 0.01915 | 0.01638 | 0.01915 | 0.01621 | 0.01894 | 0.01763 | 0.01854 |
-| pc_n_min_offset_sigma (mV) | 12.8 to 27.5 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
-| pc_n_typical_offset_sigma (mV) | 2.53 to 5.42 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
-| pc_n_u4_offset_sigma (mV) | 1.27 to 2.71 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
-| pc_n_large_offset_sigma (mV) | 0.565 to 1.21 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
-| pc_n_wide_nodummy_offset_sigma (mV) | 0.566 to 1.21 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
-| pc_n_u1_nodummy_offset_sigma (mV) | 3.58 to 7.67 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
-| pc_p_min_offset_sigma (mV) | 7.25 to 15.5 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
-| pc_p_typical_offset_sigma (mV) | 1.01 to 2.17 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
-| pc_p_u4_offset_sigma (mV) | 0.715 to 1.53 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
-| pc_p_long_offset_sigma (mV) | 0.357 to 0.766 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
-| pc_p_large_nodummy_offset_sigma (mV) | 0.226 to 0.485 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
-| pi_n_min_offset (uV) | -1990 to 1990 | 5.737 | 5.062 | 6.79 | 5.062 | 6.79 | 5.08 | 6.848 | 4.971 | 14.27 |
-| pi_n_typical_offset (uV) | -392 to 392 | 3.137 | 1.41 | 11.01 | 1.41 | 11.01 | 1.428 | 11.36 | 1.03 | 137.7 |
+| n_ring_ratio (%) | -0.5 to 0.5 | 0.02513 | 0.02489 | 0.02545 | 0.02489 | 0.02545 | 0.02489 | 0.02545 | 0.02972 | 0.01976 |
+| n_ring_rout (kOhm) | >= 15.6 | 23.65 | 24.9 | 22.59 | 24.9 | 22.59 | 24.9 | 22.59 | 22.77 | 24.83 |
+| p_ring_substrate_ratio (%) | -0.5 to 0.5 | 0.008789 | 0.008779 | 0.008735 | 0.008779 | 0.008735 | 0.008779 | 0.008735 | 0.01013 | 0.007418 |
+| p_ring_substrate_rout (kOhm) | >= 268 | 571.5 | 629 | 508.7 | 629 | 508.7 | 629 | 508.7 | 499.4 | 611 |
+| p_ring_nwell_ratio (%) | -0.5 to 0.5 | -0.001495 | -0.001374 | -0.001744 | -0.001374 | -0.001744 | -0.001374 | -0.001744 | -0.001641 | -0.001346 |
+| p_ring_nwell_rout (kOhm) | >= 1070 | 3721 | 4174 | 3230 | 4174 | 3230 | 4174 | 3230 | 3234 | 3945 |
+| pc_n_min_offset (uV) | -1990 to 1990 | -2.601e-05 | -1.314e-05 | 3.12e-06 | -1.314e-05 | 3.12e-06 | 2.155e-06 | 3.08e-05 | 2.41e-06 | -2.499e-05 |
+| pc_n_typical_offset (uV) | -392 to 392 | -0.0003439 | -0.0003432 | -0.0003195 | -0.0003432 | -0.0003195 | -0.0003503 | -0.0003255 | -0.0003331 | -0.0003498 |
+| pc_n_u4_offset (uV) | -196 to 196 | -0.3576 | -0.341 | -0.367 | -0.341 | -0.367 | -0.3437 | -0.3696 | -0.3032 | -0.4439 |
+| pc_n_large_offset (uV) | -87.5 to 87.5 | -0.00169 | -0.001733 | -0.001644 | -0.001733 | -0.001644 | -0.001723 | -0.001647 | -0.001582 | -0.001814 |
+| pc_n_wide_nodummy_offset (uV) | -87.5 to 87.5 | -0.008565 | -0.009063 | -0.008116 | -0.009063 | -0.008116 | -0.009015 | -0.008072 | -0.007541 | -0.009869 |
+| pc_n_u1_nodummy_offset (uV) | -554 to 554 | 1.207e-05 | 1.449e-05 | 1.221e-05 | 1.449e-05 | 1.221e-05 | -2.96e-06 | -6.598e-06 | 3.015e-05 | 2.481e-05 |
+| pc_p_min_offset (uV) | -1120 to 1120 | -2.328e-05 | 1.437e-05 | -1.177e-05 | 1.437e-05 | -1.177e-05 | -1.888e-05 | 2.421e-05 | 6.73e-06 | 1.219e-05 |
+| pc_p_typical_offset (uV) | -157 to 157 | 0.0003166 | 0.0003092 | 0.0003055 | 0.0003092 | 0.0003055 | 0.0003034 | 0.000312 | 0.0003031 | 0.0003171 |
+| pc_p_u4_offset (uV) | -111 to 111 | 0.005917 | 0.005546 | 0.00645 | 0.005546 | 0.00645 | 0.005495 | 0.006383 | 0.005984 | 0.006187 |
+| pc_p_long_offset (uV) | -55.3 to 55.3 | 1.048e-05 | 2.415e-05 | 7.781e-06 | 2.415e-05 | 7.781e-06 | 3.16e-05 | 1.182e-05 | 3.14e-05 | 1.969e-05 |
+| pc_p_large_nodummy_offset (uV) | -35 to 35 | 0.01753 | 0.01637 | 0.01915 | 0.01637 | 0.01915 | 0.01621 | 0.01894 | 0.01763 | 0.01853 |
+| pc_n_ring_offset (uV) | -392 to 392 | -0.0003433 | -0.0003549 | -0.0003223 | -0.0003549 | -0.0003223 | -0.0003591 | -0.000328 | -0.0003302 | -0.0003462 |
+| pc_p_ring_nwell_offset (uV) | -157 to 157 | 0.000313 | 0.0003138 | 0.0003135 | 0.0003138 | 0.0003135 | 0.0003165 | 0.0003079 | 0.0003019 | 0.000314 |
+| pc_p_ring_substrate_offset (uV) | -157 to 157 | 0.0001054 | 0.0001053 | 0.0001137 | 0.0001053 | 0.0001137 | 0.0001095 | 7.821e-05 | 8.79e-05 | 7.824e-05 |
+| pi_n_min_offset (uV) | -1990 to 1990 | 5.737 | 5.062 | 6.79 | 5.062 | 6.79 | 5.081 | 6.848 | 4.971 | 14.28 |
+| pi_n_typical_offset (uV) | -392 to 392 | 3.136 | 1.41 | 11.01 | 1.41 | 11.01 | 1.427 | 11.36 | 1.03 | 137.7 |
 | pi_n_u4_offset (uV) | -196 to 196 | 2.357 | 1.331 | 6.438 | 1.331 | 6.438 | 1.346 | 6.633 | 1.037 | 78.19 |
 | pi_n_large_offset (uV) | -87.5 to 87.5 | 13.39 | 4.212 | 41.24 | 4.212 | 41.24 | 4.305 | 42.24 | 0.9609 | 581.6 **miss** |
-| pi_n_wide_nodummy_offset (uV) | -87.5 to 87.5 | 3.684 | 3.556 | 3.766 | 3.556 | 3.766 | 3.579 | 3.788 | 3.202 | 4.445 |
-| pi_n_u1_nodummy_offset (uV) | -554 to 554 | 2.057 | 1.957 | 2.121 | 1.957 | 2.121 | 1.97 | 2.132 | 1.76 | 2.54 |
-| pi_p_min_offset (uV) | -1120 to 1120 | -2.493 | -1.866 | -9.326 | -1.866 | -9.326 | -1.904 | -9.709 | -1.295 | -37.56 |
-| pi_p_typical_offset (uV) | -157 to 157 | -0.2519 | -0.1564 | -0.6873 | -0.1564 | -0.6873 | -0.1561 | -0.6936 | -0.1472 | -15.61 |
-| pi_p_u4_offset (uV) | -111 to 111 | -0.1388 | -0.02927 | -0.3699 | -0.02927 | -0.3699 | -0.02925 | -0.3589 | -0.0201 | -10.36 |
-| pi_p_long_offset (uV) | -55.3 to 55.3 | -0.2946 | -0.07608 | -1.228 | -0.07608 | -1.228 | -0.08259 | -1.305 | -0.07297 | -66.51 **miss** |
-| pi_p_large_nodummy_offset (uV) | -35 to 35 | -0.02152 | -0.02011 | -0.02347 | -0.02011 | -0.02347 | -0.0199 | -0.02321 | -0.02167 | -0.02307 |
-| pi_n_u3_offset (uV) | -320 to 320 | 2.072 | 0.9191 | 7.315 | 0.9191 | 7.315 | 0.9367 | 7.55 | 0.6682 | 91.76 |
-| pi_n_min_offset_sigma (mV) | 12.8 to 27.5 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
-| pi_n_typical_offset_sigma (mV) | 2.53 to 5.42 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
-| pi_n_u4_offset_sigma (mV) | 1.27 to 2.71 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
-| pi_n_large_offset_sigma (mV) | 0.565 to 1.21 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
-| pi_n_wide_nodummy_offset_sigma (mV) | 0.566 to 1.21 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
-| pi_n_u1_nodummy_offset_sigma (mV) | 3.58 to 7.67 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
-| pi_p_min_offset_sigma (mV) | 7.25 to 15.5 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
-| pi_p_typical_offset_sigma (mV) | 1.01 to 2.17 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
-| pi_p_u4_offset_sigma (mV) | 0.715 to 1.53 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
-| pi_p_long_offset_sigma (mV) | 0.357 to 0.766 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
-| pi_p_large_nodummy_offset_sigma (mV) | 0.226 to 0.485 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
-| pi_n_u3_offset_sigma (mV) | 2.07 to 4.43 | missing | missing | missing | missing | missing | missing | missing | missing | missing |
+| pi_n_wide_nodummy_offset (uV) | -87.5 to 87.5 | 3.684 | 3.556 | 3.766 | 3.556 | 3.766 | 3.578 | 3.788 | 3.202 | 4.444 |
+| pi_n_u1_nodummy_offset (uV) | -554 to 554 | 2.057 | 1.957 | 2.121 | 1.957 | 2.121 | 1.97 | 2.134 | 1.76 | 2.539 |
+| pi_p_min_offset (uV) | -1120 to 1120 | -2.493 | -1.866 | -9.326 | -1.866 | -9.326 | -1.904 | -9.71 | -1.295 | -37.56 |
+| pi_p_typical_offset (uV) | -157 to 157 | -0.2529 | -0.1564 | -0.687 | -0.1564 | -0.687 | -0.1565 | -0.6917 | -0.1472 | -15.61 |
+| pi_p_u4_offset (uV) | -111 to 111 | -0.08267 | -0.02927 | -0.3682 | -0.02927 | -0.3682 | -0.08381 | -0.3241 | -0.0201 | -10.43 |
+| pi_p_long_offset (uV) | -55.3 to 55.3 | -0.2903 | -0.07608 | -1.239 | -0.07608 | -1.239 | -0.09046 | -1.274 | -0.07297 | -66.55 **miss** |
+| pi_p_large_nodummy_offset (uV) | -35 to 35 | -0.02152 | -0.02011 | -0.02347 | -0.02011 | -0.02347 | -0.0199 | -0.02321 | -0.02167 | -0.02314 |
+| pi_n_u3_offset (uV) | -320 to 320 | 2.057 | 0.9191 | 7.313 | 0.9191 | 7.313 | 0.9207 | 7.534 | 0.6682 | 91.76 |
+| pi_n_ring_offset (uV) | -392 to 392 | 3.133 | 1.41 | 11.01 | 1.41 | 11.01 | 1.428 | 11.35 | 1.03 | 137.7 |
+| pi_p_ring_nwell_offset (uV) | -157 to 157 | -0.2517 | -0.1564 | -0.6872 | -0.1564 | -0.6872 | -0.1561 | -0.6923 | -0.1472 | -15.61 |
+| pi_p_ring_substrate_offset (uV) | -157 to 157 | -0.1637 | -0.05404 | -0.7139 | -0.05404 | -0.7139 | -0.05467 | -0.7236 | -0.03533 | -20.84 |
