@@ -218,9 +218,9 @@ and you then remove its pending row.
      - A current parameter with a default from the bench sizes rails, buses and cut
        counts from the kit's DC limits, kept in tech.py with their source. A set the
        cell cannot carry is refused, naming the parameter and the limit.
-     - tests/test_mos.py (sizes by hand, a case just past each limit, the cut count
-       step). tests/cases/mirror_simple.toml refuses n_largest, n_bus and n_strip and draws
-       n_rated at 0.8 mA.
+     - tests/test_mos.py (sizes against a closed-form calculation, a case just past
+       each limit, the cut count step). tests/cases/mirror_simple.toml refuses
+       n_largest, n_bus and n_strip and draws n_rated at 0.8 mA.
    * - MR-3
      - A random draw (nmos, w 6.755 um, l 0.31 um, units 2, ratio 5, dummies on) fails
        the ratio row at every corner with 0.54 % to 0.58 % error.

@@ -97,11 +97,7 @@ def main(argv=None) -> int:
         parser.error(f"unknown view(s) {unknown}; views are {', '.join(VIEWS)}")
 
     try:
-        paths = args.sweep or sweep.sweep_files()
-        if not paths:
-            raise ValueError(f"no sweep file in {sweep.CASES}")
-        cases = sweep.load_all(paths)
-        faults = sweep.unlisted_misses(cases, sweep.pending_keys(args.pending))
+        paths, cases, faults = sweep.load_checked(args.sweep, args.pending)
     except ValueError as error:
         print(f"henlay.build: {error}", file=sys.stderr)
         return 1

@@ -75,6 +75,17 @@ def load_all(paths: list) -> list:
     return cases
 
 
+def load_checked(paths: list, pending: Path = PENDING) -> tuple:
+    """(paths, cases, faults) of the named sweeps, or of every sweep when none is named;
+    faults are miss keys that are not rows of the pending list. A missing or garbled
+    sweep or pending list raises ValueError."""
+    paths = list(paths) or sweep_files()
+    if not paths:
+        raise ValueError(f"no sweep file in {CASES}")
+    cases = load_all(paths)
+    return paths, cases, unlisted_misses(cases, pending_keys(pending))
+
+
 def pending_keys(path: Path = PENDING) -> set:
     """The keys of signoff/pending; a missing list or a row without a reason fails."""
     try:

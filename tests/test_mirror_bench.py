@@ -15,7 +15,7 @@ from henlay.benches import mirror_simple as bench
 from henlay.cells import mirror_simple as ms
 
 
-def test_reference_current_and_rout_floor_by_hand():
+def test_reference_current_and_rout_floor_in_closed_form():
     # nmos 2 fingers x 1 um / 0.5 um = 4 squares x 2 uA = 8 uA; output 2 x 8 = 16 uA;
     # floor 1 V / 16 uA = 62.5 kOhm.
     p = ms.Params(type="nmos", w=1.0, l=0.5, units=1, ratio=2)

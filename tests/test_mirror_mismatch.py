@@ -1,6 +1,6 @@
 """Simple mirror mismatch tests.
 
-The Pelgrom limit by hand, the kit's coefficients read back, a garbled library, and the
+The Pelgrom limit against a closed-form calculation, the kit's coefficients read back, a garbled library, and the
 estimate against a second simulation: an ngspice Monte Carlo of its own on the kit's
 mismatch models (catches a factor of 2 in area, sqrt 2 or gm/Id).
 """
@@ -22,7 +22,7 @@ SAMPLES = 200
 SEED = 7
 
 
-def test_pelgrom_by_hand():
+def test_pelgrom_in_closed_form():
     # nmos 2 units of 2 x 10 um x 0.5 um: 20 um^2 each side. At gm/Id = 15 /V,
     # A_VT = 3.9 mV um and A_beta = 0.5 % um: hypot(58.5, 5) mV... in fractions
     # hypot(0.0585, 0.005) = 0.05871, x sqrt(2 / 20) = 0.3162 -> 1.857 %.

@@ -73,7 +73,7 @@ def _rated(**kw):
     return mos.rate(_row(**base))
 
 
-def test_rating_by_hand():
+def test_rating_against_a_closed_form_calculation():
     # 0.8 mA a column: 0.8 um Metal1 strip, two 0.4 mA cuts, 0.4 um Metal2 riser; a
     # 3.2 mA bus is 1.6 um of Metal2 and a 4 mA tie strip 4 um of Metal1.
     rating = _rated(finger_ma=0.4, currents={"D": 3.2, "S": 4.0}, l=1.0)

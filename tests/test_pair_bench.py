@@ -1,6 +1,6 @@
 """Matched pair bench tests.
 
-The Pelgrom figure by hand; the generated decks run by ngspice on linear stand-ins with a
+The Pelgrom figure against a closed-form calculation; the generated decks run by ngspice on linear stand-ins with a
 known built-in offset of both signs (catches a swapped sign or a factor of 2 or 1000); the
 Pelgrom estimate against a Monte Carlo of its own on the kit's mismatch models (catches a
 factor of 2 in area, sqrt 2 or gm/Id); no case and garbled cases refused.
@@ -30,7 +30,7 @@ def case_of(cell, key, **params):
     return sweep.Case(f"{cell}_{key}", cell, params, source="t")
 
 
-def test_pelgrom_by_hand():
+def test_pelgrom_in_closed_form():
     # nmos 4 fingers x 1 um x 0.5 um: W L = 2 um^2 a device. At gm/Id = 15 /V, A_VT =
     # 3.9 mV um and A_beta = 0.5 % um: hypot(3.9, 5 / 15) = 3.914 mV um, x sqrt(2 / 2).
     params = pair.Params(type="nmos", w=1.0, l=0.5, units=2)

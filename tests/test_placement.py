@@ -105,7 +105,7 @@ def test_centroid_matches_a_hand_calculation(tmp_path):
     centre = lambda i: mos.END_REGION + i * (l + mos.INNER_REGION) + l / 2
     hand_mr = sum(centre(i) for i in (1, 2, 7, 8)) / 4
     hand_mo = sum(centre(i) for i in (3, 4, 5, 6)) / 4
-    print("by hand: MR", hand_mr, "MO", hand_mo, "y", 1000 / 2)
+    print("from the finger pitch: MR", hand_mr, "MO", hand_mo, "y", 1000 / 2)
     assert hand_mr == hand_mo == 340 + 4.5 * 880 + 250
     assert report.centroids["ref_vs_out"]["MR"] == (hand_mr, 500.0)
     assert report.centroids["ref_vs_out"]["MO"] == (hand_mo, 500.0)

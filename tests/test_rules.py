@@ -63,7 +63,7 @@ def test_lu_b_distance_matches_a_hand_calculation(tmp_path):
     report = judged(drawn(tmp_path / "lu_hand.gds",
                           TIE + nplus(-12000, -16000, -11000, -15000)))
     hand = math.hypot(12.0, 16.0)
-    print("by hand", hand, "um; reported", report.lu_b / 1000, "um at", report.lu_b_where)
+    print("expected", hand, "um; reported", report.lu_b / 1000, "um at", report.lu_b_where)
     assert hand == 20.0 and report.lu_b / 1000 == hand
     assert report.lu_b_where == (-12000, -16000) and report.ok
 

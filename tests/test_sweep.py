@@ -92,3 +92,15 @@ def test_unlisted_miss_keys_are_named():
     case = sweep.Case("m", "mirror_simple", {}, miss=("henlay:build:m", "henlay:klvs:m"))
     assert sweep.unlisted_misses([case], {"henlay:build:m"}) == [
         "m: miss henlay:klvs:m is not a row of signoff/pending"]
+
+
+def test_load_checked_names_unlisted_misses_and_fails_without_sweeps(tmp_path, monkeypatch):
+    pending = tmp_path / "pending"
+    pending.write_text("henlay:build:m   kept as a miss\n")
+    path = sweep_file(tmp_path, "[[case]]\n" + GOOD + 'miss = ["henlay:build:m", "henlay:klvs:m"]\n')
+    paths, cases, faults = sweep.load_checked([path], pending)
+    assert paths == [path] and [case.name for case in cases] == ["m"]
+    assert faults == ["m: miss henlay:klvs:m is not a row of signoff/pending"]
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(ValueError, match="no sweep file"):
+        sweep.load_checked([], pending)

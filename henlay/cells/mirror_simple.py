@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import math
 from dataclasses import dataclass
 
 import klayout.db as kdb
@@ -74,10 +73,7 @@ class MirrorSimple(Cell):
                 raise ValueError(f"{key} = {value!r}: must be an integer from 1 to {high}")
         if not isinstance(params.dummies, bool):
             raise ValueError(f"dummies = {params.dummies!r}: must be true or false")
-        current = params.current
-        if (not isinstance(current, (int, float)) or isinstance(current, bool)
-                or not math.isfinite(current) or current < 0):
-            raise ValueError(f"current = {current!r}: must be a finite number of uA, at least 0")
+        mos.check_current(params.current)
         ring.check_choice(params.ring, params.type)
         arrangement(params)
         mos.rate(self.row(params))

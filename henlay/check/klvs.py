@@ -146,9 +146,7 @@ def main(argv=None) -> int:
 
     try:
         deck()
-        paths = args.sweep or sweep.sweep_files()
-        cases = sweep.load_all(paths)
-        faults = sweep.unlisted_misses(cases, sweep.pending_keys(args.pending))
+        _, cases, faults = sweep.load_checked(args.sweep, args.pending)
     except (RuntimeError, ValueError) as error:
         print(f"klvs: {error}", file=sys.stderr)
         return 1

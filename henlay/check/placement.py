@@ -85,7 +85,7 @@ class Report:
 
     @property
     def why(self) -> str:
-        """The faults without the leading case name, for a Tally line that holds it."""
+        """The faults without the leading case name, as printed after that name."""
         prefix = f"{self.name}: "
         return "; ".join(fault[len(prefix):] if fault.startswith(prefix) else fault
                          for fault in self.faults)
@@ -511,8 +511,8 @@ def judge(name: str, gds: Path, kind, params) -> Report:
 
     # Judge a ring cell by the ring rule alone.
     if getattr(kind, "ring", False) is True:
-        report.notes.append(f"{name}: ring cell: centroid rule skipped, judged by the ring "
-                            f"rule")
+        report.notes.append(f"{name}: ring cell: judged by the ring rule, which takes the "
+                            f"place of the centroid rule")
         if groups:
             report.fail(f"a ring cell has matched groups ({', '.join(groups)}); it has no "
                         f"devices to match")
@@ -537,7 +537,7 @@ def check_case(case: sweep.Case, build: Path) -> Report:
         kind = cells.get(case.cell)
         params = kind.from_dict(dict(case.params))
         return judge(case.name, gds, kind, params)
-    except Exception as error:  # a crash of a cell's protocol is a failure, never a skip
+    except Exception as error:  # a crash of a cell's protocol fails the case
         report = Report(case.name)
         report.fail(f"cannot judge {case.cell}: {type(error).__name__}: {error}")
         return report
@@ -552,11 +552,7 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
 
     try:
-        paths = args.sweep or sweep.sweep_files()
-        if not paths:
-            raise ValueError(f"no sweep file in {sweep.CASES}")
-        cases = sweep.load_all(paths)
-        faults = sweep.unlisted_misses(cases, sweep.pending_keys(args.pending))
+        paths, cases, faults = sweep.load_checked(args.sweep, args.pending)
     except ValueError as error:
         print(f"placement: {error}", file=sys.stderr)
         return 1

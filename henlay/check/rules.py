@@ -319,7 +319,7 @@ def check_case(case: sweep.Case, build: Path) -> Report:
     """The verdict on one drawn case of a sweep, from BUILD/gds/NAME.gds."""
     try:
         return judge(case.name, Path(build) / "gds" / f"{case.name}.gds")
-    except Exception as error:  # a crash is a failure, never a skip
+    except Exception as error:  # a crash fails the case
         report = Report(case.name)
         report.fail(f"cannot check: {type(error).__name__}: {error}")
         return report
@@ -341,11 +341,7 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
 
     try:
-        paths = args.sweep or sweep.sweep_files()
-        if not paths:
-            raise ValueError(f"no sweep file in {sweep.CASES}")
-        cases = sweep.load_all(paths)
-        faults = sweep.unlisted_misses(cases, sweep.pending_keys(args.pending))
+        paths, cases, faults = sweep.load_checked(args.sweep, args.pending)
     except ValueError as error:
         print(f"rules: {error}", file=sys.stderr)
         return 1

@@ -20,6 +20,7 @@ All lengths are nm inside this module; parameters are checked in um by check_mos
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
@@ -65,6 +66,13 @@ def check_mos(w: float, l: float, kind: str = "nmos") -> None:
             f"w = {w} um is below {MIN_W_UM} um: rules Cnt.a + 2 x Cnt.c, one contact per finger")
     if w > MAX_W_UM:
         raise ValueError(f"w = {w} um is above the library's max {MAX_W_UM} um per finger")
+
+
+def check_current(current) -> None:
+    """Refuse a rated current (uA) that is not a finite number of at least 0."""
+    if (not isinstance(current, (int, float)) or isinstance(current, bool)
+            or not math.isfinite(current) or current < 0):
+        raise ValueError(f"current = {current!r}: must be a finite number of uA, at least 0")
 
 
 @dataclass

@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import math
 from dataclasses import dataclass
 
 from henlay.cell import Port
@@ -44,10 +43,7 @@ def check(params: Params) -> None:
         raise ValueError(f"units = {units!r}: must be an integer from 1 to {MAX_UNITS}")
     if not isinstance(params.dummies, bool):
         raise ValueError(f"dummies = {params.dummies!r}: must be true or false")
-    current = params.current
-    if (not isinstance(current, (int, float)) or isinstance(current, bool)
-            or not math.isfinite(current) or current < 0):
-        raise ValueError(f"current = {current!r}: must be a finite number of uA, at least 0")
+    mos.check_current(params.current)
     ring.check_choice(params.ring, params.type)
 
 

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from henlay.cell import Drawn, Port
+from henlay.cell import Cell, Drawn, Port, label
 from henlay.devices import ring
 from henlay.tech import to_nm
 
@@ -51,3 +51,31 @@ def draw(top: kdb.Cell, params: Params, kind: str) -> Drawn:
     # Label the ring on its lower side.
     side = kdb.Box(outer.left, outer.bottom, outer.right, outer.bottom + width)
     return Drawn([], {ring.NETS[kind]: ("Metal1", side)}, top.bbox())
+
+
+class RingCell(Cell):
+    """A bare guard ring: a subclass sets name, about and KIND."""
+
+    Params = Params
+    KIND = ""
+    ring = True
+
+    def check(self, params: Params) -> None:
+        check(params)
+
+    def ports(self, params: Params) -> list:
+        return [port(self.KIND)]
+
+    def schematic(self, params: Params) -> list:
+        return []
+
+    def groups(self, params: Params) -> dict:
+        return {}
+
+    def ring_kind(self, params: Params) -> str:
+        return self.KIND
+
+    def draw(self, top: kdb.Cell, params: Params):
+        drawn = draw(top, params, self.KIND)
+        label(top, drawn, self.ports(params))
+        return drawn
