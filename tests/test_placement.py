@@ -415,10 +415,11 @@ def test_a_mirror_with_a_ring_still_gets_its_centroid_rule(tmp_path):
 
 
 @pytest.mark.parametrize("cut, words", [
-    (("Activ", "Metal1"), "substrate ring open: Activ under pSD outside NWell and Metal1 "
-                          "broken at 3.85, 0.8 to 4.35, 1.3 um"),
+    (("Activ", "Metal1"), "substrate ring open: Activ under pSD without nSD outside NWell "
+                          "and Metal1 broken at 3.85, 0.8 to 4.35, 1.3 um"),
     (("Metal1",), "substrate ring open: Metal1 broken at"),
-    (("Activ",), "substrate ring open: Activ under pSD outside NWell broken at"),
+    (("Activ",), "substrate ring open: Activ under pSD without nSD outside NWell broken "
+                 "at"),
 ])
 def test_a_ring_cut_through_fails_open(tmp_path, cut, words):
     path = ring_gds(tmp_path / "pl_cut.gds", cut=cut)
@@ -468,7 +469,7 @@ def test_two_rings_fail(tmp_path):
     report = judged(path, RingCell())
     assert len(report.faults) == 1
     assert report.faults[0].startswith("pl_two: substrate ring: 2 closed loops of Activ under "
-                                       "pSD outside NWell and Metal1")
+                                       "pSD without nSD outside NWell and Metal1")
 
 
 def test_a_device_outside_the_ring_fails(tmp_path):
@@ -479,8 +480,8 @@ def test_a_device_outside_the_ring_fails(tmp_path):
 
 
 @pytest.mark.parametrize("drawn_kind, judged_kind, words", [
-    ("nwell", "substrate", "substrate ring open: no Activ under pSD outside NWell lies "
-                           "under Metal1"),
+    ("nwell", "substrate", "substrate ring open: no Activ under pSD without nSD outside "
+                           "NWell lies under Metal1"),
     ("substrate", "nwell", "nwell ring open: no Activ in NWell outside pSD lies under "
                            "Metal1"),
 ])
@@ -488,6 +489,49 @@ def test_a_ring_of_the_other_kind_fails_open(tmp_path, drawn_kind, judged_kind, 
     path = ring_gds(tmp_path / "pl_kind.gds", kind=drawn_kind)
     report = judged(path, RingCell(judged_kind))
     assert report.faults == [f"pl_kind: {words}"]
+
+
+def cover_with_nsd(path, box_=None):
+    """Draw nSD over a ring's pSD, or over one box of it."""
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    cover = kdb.Region(top.begin_shapes_rec(layout.layer(*LAYERS["pSD"])))
+    if box_:
+        cover &= kdb.Region(kdb.Box(*box_))
+    top.shapes(layout.layer(*LAYERS["nSD"])).insert(cover)
+    layout.write(str(path))
+    print("drew nSD over", path.name, cover.bbox())
+    return path
+
+
+def test_a_substrate_ring_under_nsd_is_no_tie(tmp_path):
+    # Read Activ under both implants as N+, as the rule script does.
+    path = cover_with_nsd(ring_gds(tmp_path / "pl_nsd.gds"))
+    report = judged(path, RingCell())
+    assert report.faults == ["pl_nsd: substrate ring open: no Activ under pSD without nSD "
+                             "outside NWell lies under Metal1"]
+
+
+def test_nsd_over_one_side_opens_a_substrate_ring(tmp_path):
+    path = cover_with_nsd(ring_gds(tmp_path / "pl_nsd_side.gds"), (3000, 0, 5000, 1000))
+    report = judged(path, RingCell())
+    assert len(report.faults) == 1 and report.faults[0].startswith(
+        "pl_nsd_side: substrate ring open: Activ under pSD without nSD outside NWell broken "
+        "at")
+
+
+def test_nsd_over_an_nwell_ring_keeps_it_a_tie(tmp_path):
+    # In NWell, nSD over Activ without pSD only repeats the default N+.
+    path = ring_gds(tmp_path / "pl_nsd_well.gds", kind="nwell")
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    top.shapes(layout.layer(*LAYERS["nSD"])).insert(top.bbox().enlarged(100, 100))
+    layout.write(str(path))
+    report = judged(path, RingCell("nwell"))
+    assert report.ok and any("nwell ring closed around 0 finger(s)" in note
+                             for note in report.notes)
 
 
 def test_a_ring_cell_with_a_wrong_ring_kind_fails(tmp_path):

@@ -1,7 +1,8 @@
 """Own LU.b and wide-line spacing check tests.
 
 Small layouts drawn here with klayout.db just inside and just past each number, unequal
-line widths, notches, unreadable files, and the CLI on a one-case sweep.
+line widths, notches, jogged bands, the implant readings shared with the placement
+checker, unreadable files, and the CLI on a one-case sweep.
 """
 
 import math
@@ -10,7 +11,7 @@ import klayout.db as kdb
 import pytest
 
 from henlay import build, sweep
-from henlay.check import rules
+from henlay.check import layers, rules
 from henlay.tech import LAYERS
 
 
@@ -147,6 +148,139 @@ def test_a_stub_joined_to_a_wide_line_is_no_space(tmp_path):
     report = judged(drawn(tmp_path / "wl_stub.gds",
                           [("Metal1", 0, 0, 305, 5000), ("Metal1", 305, 2000, 3000, 2160)]))
     assert report.ok and "no space beside them" in report.figures
+
+
+# Bands: a 0.4 um Metal2 line at x 0 to 400 and a neighbour whose left edge steps.
+def stepped(left, right, pieces, layer="Metal2", y=0):
+    """A line from x `left` (its left edge moved by each piece's space) to `right`:
+    pieces are (space from x 400, length) from `y` upwards."""
+    shapes = []
+    for space, length in pieces:
+        shapes.append((layer, left + space, y, right, y + length))
+        y += length
+    return shapes
+
+
+WIDE = [("Metal2", 0, 0, 400, 2000)]
+NARROW = [("Metal2", 100, 0, 400, 2000)]
+
+
+@pytest.mark.parametrize("label, shapes", [
+    ("jog_beside_wide", WIDE + stepped(400, 1035, [(235, 1000), (230, 1000)])),
+    ("jog_beside_wide_swapped", WIDE + stepped(400, 1035, [(230, 1000), (235, 1000)])),
+    ("jog_beside_narrow", NARROW + stepped(400, 1035, [(235, 1000), (230, 1000)])),
+    ("step_of_a_narrow_line", WIDE + stepped(400, 935, [(235, 1000), (230, 1000)])),
+])
+def test_a_jog_does_not_split_a_narrow_band(tmp_path, label, shapes):
+    # Each piece is 1 um long and passes alone; the band runs 2 um at 0.23 to 0.235 um.
+    report = judged(drawn(tmp_path / f"band_{label}.gds", shapes))
+    worst = report.worst_space
+    assert not report.ok and len(report.faults) == 1
+    assert report.faults[0].startswith("M2.e: space 0.23 um beside a Metal2 line wider than "
+                                       "0.39 um over a run of 2 um, above 1 um")
+    assert (worst.space, worst.run) == (230, 2000)
+
+
+@pytest.mark.parametrize("label, pieces, space, run", [
+    ("at_the_space", [(240, 1000), (245, 1000)], None, None),
+    ("run_inside", [(235, 500), (230, 500), (240, 1000)], None, None),
+    ("run_past", [(235, 505), (230, 500), (240, 995)], 230, 1005),
+    ("run_past_swapped", [(230, 505), (235, 500), (240, 995)], 230, 1005),
+])
+def test_a_jogged_band_at_its_limits(tmp_path, label, pieces, space, run):
+    # A band counts only its gaps narrower than 0.24 um, and passes up to a 1 um run.
+    report = judged(drawn(tmp_path / f"band_{label}.gds",
+                          WIDE + stepped(400, 1035, pieces)))
+    assert report.ok == (space is None)
+    if space:
+        assert (report.worst_space.space, report.worst_space.run) == (space, run)
+        assert report.faults[0].startswith(f"M2.e: space {space / 1000:g} um beside a Metal2 "
+                                           f"line wider than 0.39 um over a run of 1.005 um")
+
+
+@pytest.mark.parametrize("order", [(230, 225), (225, 230)])
+def test_the_least_of_two_bands_is_reported(tmp_path, order):
+    lines = [("Metal2", 0, 0, 400, 5000)]
+    lines += stepped(400, 1035, [(order[0] + 5, 1000), (order[0], 1000)])
+    lines += stepped(400, 1035, [(order[1] + 5, 1000), (order[1], 1000)], y=3000)
+    report = judged(drawn(tmp_path / f"band_two_{order[0]}.gds", lines))
+    worst = report.worst_space
+    assert not report.ok and (worst.space, worst.run) == (225, 2000)
+    assert worst.where[1] == (1500 if order[0] == 225 else 4500)
+
+
+def test_kit_deck_misses_two_wide_metal2_lines_the_script_catches(tmp_path):
+    """The kit's DRC deck passes two 0.4 um Metal2 lines 0.23 um apart over 2 um (each
+    line's own wide copy shields the pair); the script fails them on M2.e."""
+    report = judged(drawn(tmp_path / "kit_miss_m2.gds",
+                          [("Metal2", 0, 0, 400, 2000), ("Metal2", 630, 0, 1030, 2000)]))
+    assert report.faults == ["M2.e: space 0.23 um beside a Metal2 line wider than 0.39 um "
+                             "over a run of 2 um, above 1 um, at (0.515, 1) um; needs 0.24 um"]
+
+
+def test_kit_deck_misses_two_wide_metal1_lines_the_script_catches(tmp_path):
+    """The kit's DRC deck passes two 0.5 um Metal1 lines 0.2 um apart over 2 um; the
+    script fails them on M1.e."""
+    report = judged(drawn(tmp_path / "kit_miss_m1.gds",
+                          [("Metal1", 0, 0, 500, 2000), ("Metal1", 700, 0, 1200, 2000)]))
+    assert report.faults == ["M1.e: space 0.2 um beside a Metal1 line wider than 0.3 um "
+                             "over a run of 2 um, above 1 um, at (0.6, 1) um; needs 0.22 um"]
+
+
+@pytest.mark.parametrize("lengths", [(800, 600), (600, 800)])
+def test_a_band_run_is_its_longest_way(lengths):
+    # Edges facing two ways; the upward edge drawn twice over counts once.
+    up = [kdb.Edge(0, 0, 0, lengths[0]), kdb.Edge(0, 100, 0, lengths[0] // 2)]
+    across = [kdb.Edge(0, 0, lengths[1], 0)]
+    run = rules.run_of(kdb.Edges(up + across))
+    print("run", run, "of", lengths)
+    assert run == max(lengths)
+
+
+# Implants: one Activ box under each mix, inside and outside NWell.
+@pytest.mark.parametrize("label, implants, nwell, reading", [
+    ("bare", (), False, "nplus"),
+    ("psd", ("pSD",), False, "substrate_tie"),
+    ("nsd", ("nSD",), False, "nplus"),
+    ("psd_nsd", ("pSD", "nSD"), False, "nplus"),
+    ("well_bare", (), True, "nwell_tie"),
+    ("well_nsd", ("nSD",), True, "nwell_tie"),
+    ("well_psd", ("pSD",), True, None),
+    ("well_psd_nsd", ("pSD", "nSD"), True, None),
+])
+def test_each_implant_mix_reads_as_one_diffusion(tmp_path, label, implants, nwell, reading):
+    shapes = [("Activ", 0, 0, 1000, 1000)] + [(name, -100, -100, 1100, 1100)
+                                              for name in implants]
+    if nwell:
+        shapes.append(("NWell", -500, -500, 1500, 1500))
+    layout = kdb.Layout()
+    layout.read(str(drawn(tmp_path / f"mix_{label}.gds", shapes)))
+    found = layers.diffusions(layout, layout.top_cell())
+    areas = {name: getattr(found, name).area() for name in
+             ("substrate_tie", "nplus", "nwell_tie")}
+    print(label, areas)
+    assert areas == {name: 1000000 if name == reading else 0 for name in areas}
+
+
+def ring(nsd):
+    """A closed substrate ring 0.5 um wide around a 5 um hole, with a contact in each
+    corner, and nSD drawn over its pSD when asked."""
+    shapes = [("Activ", 0, 0, 6000, 500), ("Activ", 0, 5500, 6000, 6000),
+              ("Activ", 0, 500, 500, 5500), ("Activ", 5500, 500, 6000, 5500)]
+    shapes += [("Cont", x, y, x + 160, y + 160) for x in (170, 5670) for y in (170, 5670)]
+    implants = ("pSD", "nSD") if nsd else ("pSD",)
+    return shapes + [(name, -100, -100, 6100, 6100) for name in implants]
+
+
+@pytest.mark.parametrize("nsd", [False, True])
+def test_a_substrate_ring_under_nsd_is_n_plus_and_no_tie(tmp_path, nsd):
+    report = judged(drawn(tmp_path / f"lu_ring_{'nsd' if nsd else 'psd'}.gds", ring(nsd)))
+    if nsd:
+        assert report.lu_b == math.inf and report.faults == [
+            "LU.b: N+ Activ outside NWell (from 0, 0 um) and no substrate tie (pSD Activ "
+            "with a Cont)"]
+    else:
+        assert report.ok and report.lu_b is None and "no N+ outside NWell" in report.figures
 
 
 def garble(path):

@@ -13,11 +13,12 @@ first member's within one grid step, in x and in y. A case listed as a miss
 
 A cell whose ring_kind(params) names a ring ("substrate" or "nwell") is also judged by
 the ring rule; a ring cell (class attribute ring = True) is judged by it alone. The ring
-is the one merged polygon of Activ & Metal1 with a hole (Activ under pSD outside NWell
-for a substrate ring, Activ in NWell outside pSD for an nwell ring); it has exactly one
-hole, every finger's gate area lies in that hole, and the contacts on the ring, each
-grown by half the contact pitch (Cnt.a + Cnt.b), close a loop around the hole. A ring
-that does not close is reported as "ring open".
+is the one merged polygon of tie Activ & Metal1 with a hole (Activ under pSD without nSD
+outside NWell for a substrate ring, Activ in NWell outside pSD for an nwell ring, both
+read by henlay.check.layers as the rule script reads them); it has exactly one hole,
+every finger's gate area lies in that hole, and the contacts on the ring, each grown by
+half the contact pitch (Cnt.a + Cnt.b), close a loop around the hole. A ring that does
+not close is reported as "ring open".
 """
 
 from __future__ import annotations
@@ -32,6 +33,7 @@ import klayout.db as kdb
 
 from henlay import cell as cells
 from henlay import sweep
+from henlay.check.layers import TIE_WORDS, diffusions, region
 from henlay.tech import GRID_NM, LAYERS, rule
 
 # A centroid this far (nm) from the first member's, in x or in y, still counts as equal.
@@ -40,8 +42,6 @@ TOLERANCE_NM = GRID_NM
 # The longest edge-to-edge gap (nm) between neighbouring contacts of a ring.
 RING_PITCH_NM = rule("Cnt.a") + rule("Cnt.b")
 RING_KINDS = ("substrate", "nwell")
-TAP_WORDS = {"substrate": "Activ under pSD outside NWell",
-             "nwell": "Activ in NWell outside pSD"}
 
 
 class Unreadable(ValueError):
@@ -319,21 +319,14 @@ def hole_of(polygon: kdb.Polygon, index: int) -> kdb.Region:
 
 
 def ring_layers(layout: kdb.Layout, top: kdb.Cell, ring: str) -> tuple:
-    """(tap Activ of this ring kind, Metal1, Cont) of the flattened top cell."""
-    def shapes(name: str) -> kdb.Region:
-        return kdb.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name])))
-
-    activ, psd, nwell = shapes("Activ"), shapes("pSD"), shapes("NWell")
-    if ring == "substrate":
-        tap = (activ & psd) - nwell
-    else:
-        tap = (activ & nwell) - psd
-    return tap.merged(), shapes("Metal1").merged(), shapes("Cont").merged()
+    """(tie Activ of this ring kind, Metal1, Cont) of the flattened top cell."""
+    tap = diffusions(layout, top).tie(ring)
+    return tap, region(layout, top, "Metal1"), region(layout, top, "Cont")
 
 
 def where_open(band: kdb.Region, tap: kdb.Region, metal1: kdb.Region, ring: str) -> str:
     """Where the Activ and Metal1 band of an open ring is broken, as far as it shows."""
-    words = TAP_WORDS[ring]
+    words = TIE_WORDS[ring]
     if band.is_empty():
         return f"no {words} lies under Metal1"
 
@@ -439,7 +432,7 @@ def ring_rule(report: Report, fingers: list, kind, params, layout: kdb.Layout,
         report.fail(f"{ring} ring open: {where_open(band, tap, metal1, ring)}")
         return
     if len(loops) > 1:
-        report.fail(f"{ring} ring: {len(loops)} closed loops of {TAP_WORDS[ring]} and "
+        report.fail(f"{ring} ring: {len(loops)} closed loops of {TIE_WORDS[ring]} and "
                     f"Metal1 ({'; '.join(span(loop.bbox()) for loop in loops)}); a ring "
                     f"is one loop")
         return

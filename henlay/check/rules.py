@@ -8,7 +8,8 @@ of it. A case listed as a miss (henlay:rules:...) may fail, and must not pass.
 
 LU.b: an N+ area is Activ outside NWell that is not covered by pSD, or is covered by an
 explicit nSD; a substrate tie is Activ covered by pSD (and no nSD) outside NWell with at
-least one Cont on it. Every N+ point must lie within LU.b of a tie. Whether all N+ lies
+least one Cont on it. Both are read by henlay.check.layers, as the placement checker
+reads its rings. Every N+ point must lie within LU.b of a tie. Whether all N+ lies
 within a distance R of a tie is decided exactly: N+ less the ties and less each tie edge
 swept by R to both sides (KLayout booleans on the nm grid) must lie within R of a tie
 vertex, tested in rational arithmetic at the only points where the distance to the
@@ -19,8 +20,13 @@ Wide-line spacing (M1.e, M1.f, M2.e to M5.e, M2.f to M5.f, TM2.bR): the wide par
 layer is its opening by half the rule's width (the parts wider than that width, as the
 kit's deck derives it). Only the edges of the wide part that lie on the layer's outline
 are checked, against every outline edge of the layer facing them from outside (another
-polygon or a notch), when their parallel run is longer than the rule's run. The smallest
-space found up to 1 um above the rule's space is reported with its rule.
+polygon or a notch). A rule is broken by a band: the union of the gaps narrower than
+the rule's space between a wide edge and the outline it faces (projection metric), so
+a jog in either line does not split it. The band's run is the length of the wide edges
+along it that face one way, overlaps counted once, and it must not exceed the rule's
+run; the space of a band is its least gap. Beside the bands, the smallest space over a
+straight parallel run longer than the rule's run is measured up to 1 um above the rule's
+space, and the smaller of the two is reported with its rule.
 """
 
 from __future__ import annotations
@@ -35,8 +41,9 @@ from pathlib import Path
 import klayout.db as kdb
 
 from henlay import sweep
+from henlay.check.layers import diffusions, region
 from henlay.check.placement import Unreadable, read
-from henlay.tech import LAYERS, rule
+from henlay.tech import rule
 
 # The wide-line rules: (layer, rule name in the kit's report, keys of space, width, run).
 WIDE_RULES = (
@@ -62,6 +69,7 @@ class Space:
     limit: int                 # nm
     space: int = None          # nm, None when no space lies within REACH_NM of the rule
     where: tuple = None        # (x, y) nm, the middle of the smallest space
+    run: int = None            # nm, the parallel run that holds it
 
     @property
     def margin(self) -> int:
@@ -121,24 +129,13 @@ class Report:
         self.faults.append(text)
 
 
-def region(layout: kdb.Layout, top: kdb.Cell, name: str) -> kdb.Region:
-    """The merged shapes of one drawn layer under the top cell, flattened."""
-    found = layout.find_layer(*LAYERS[name])
-    if found is None:
-        return kdb.Region()
-    return kdb.Region(top.begin_shapes_rec(found)).merged()
-
-
 # LU.b: the largest distance from an N+ point to its nearest tie.
 
 def latchup_areas(layout: kdb.Layout, top: kdb.Cell) -> tuple:
-    """(N+ outside NWell, substrate ties with a contact, pSD Activ without one)."""
-    activ = region(layout, top, "Activ") - region(layout, top, "NWell")
-    psd, nsd = region(layout, top, "pSD"), region(layout, top, "nSD")
-    nplus = ((activ - psd) + (activ & nsd)).merged()
-    pplus = (activ & psd) - nsd
-    ties = pplus.overlapping(region(layout, top, "Cont"))
-    return nplus, ties, pplus - ties
+    """(N+ outside NWell, substrate ties with a contact, tie Activ without one)."""
+    found = diffusions(layout, top)
+    ties = found.substrate_tie.overlapping(region(layout, top, "Cont"))
+    return found.nplus, ties, found.substrate_tie - ties
 
 
 def sweeps(ties: kdb.Region, reach: int) -> kdb.Region:
@@ -270,6 +267,49 @@ def check_latchup(report: Report, layout: kdb.Layout, top: kdb.Cell) -> None:
 
 # Wide-line spacing.
 
+def run_of(edges: kdb.Edges) -> int:
+    """The longest total length (nm) of the edges that face one way, overlaps once."""
+    ways = {}
+    for edge in edges.each():
+        step = math.gcd(edge.dx(), edge.dy())
+        ways.setdefault((edge.dx() // step, edge.dy() // step), kdb.Edges()).insert(edge)
+    return max(int(group.merged().length()) for group in ways.values())
+
+
+def bands(beside: kdb.Edges, outline: kdb.Edges, limit: int) -> list:
+    """(run in nm, edge pair of the least gap) of every band of gaps narrower than
+    `limit` beside a wide edge.
+
+    A band is the union of the gaps between each wide edge and the outline it faces, so
+    the pieces a jog makes on either side stay in one band.
+    """
+    pairs = beside.separation_check(outline, limit, False, kdb.Metrics.Projection, 90,
+                                    None, None)
+    found, counted = [], 0
+    for band in pairs.polygons().merged().each():
+        inner = pairs.inside(kdb.Region(band))
+        counted += inner.count()
+        found.append((run_of(inner.first_edges()),
+                      min(inner.each(), key=lambda pair: pair.distance())))
+
+    # Refuse to judge a gap that fell outside every band.
+    if counted < pairs.count():
+        raise RuntimeError(f"{pairs.count() - counted} of {pairs.count()} gaps narrower "
+                           f"than {limit} nm lie in no band")
+    return found
+
+
+def straight(beside: kdb.Edges, outline: kdb.Edges, limit: int, run: int):
+    """(space in nm, its run in nm, edge pair) of the smallest space up to REACH_NM
+    above `limit` over one straight parallel run longer than `run`, or None."""
+    pairs = beside.separation_check(outline, limit + REACH_NM, False,
+                                    kdb.Metrics.Projection, 90, run + 1, None)
+    least = min(pairs.each(), key=lambda pair: pair.distance(), default=None)
+    if least is None:
+        return None
+    return least.distance(), int(least.first.length()), least
+
+
 def check_wide(report: Report, layout: kdb.Layout, top: kdb.Cell) -> None:
     for layer, name, space_key, width_key, run_key in WIDE_RULES:
         metal = region(layout, top, layer)
@@ -284,18 +324,21 @@ def check_wide(report: Report, layout: kdb.Layout, top: kdb.Cell) -> None:
             report.wide_layers.append(layer)
         outline = metal.edges()
         beside = wide.edges() & outline
-        pairs = beside.separation_check(outline, limit + REACH_NM, False, kdb.Metrics.Euclidian,
-                                        90, run + 1, None)
+
+        # Take the smallest of the straight space and the bands too long for the rule.
         found = Space(layer, name, limit)
-        for pair in pairs.each():
-            if found.space is None or pair.distance() < found.space:
+        candidates = [straight(beside, outline, limit, run)]
+        candidates += [(pair.distance(), length, pair)
+                       for length, pair in bands(beside, outline, limit) if length > run]
+        for space, length, pair in filter(None, candidates):
+            if found.space is None or space < found.space:
                 centre = pair.bbox().center()
-                found.space, found.where = pair.distance(), (centre.x, centre.y)
+                found.space, found.run, found.where = space, length, (centre.x, centre.y)
         report.spaces.append(found)
         if found.space is not None and found.space < limit:
-            report.fail("{}: space {} um beside a {} line wider than {} um over a run above "
-                        "{} um, at ({}, {}) um; needs {} um".format(
-                            name, um(found.space), layer, um(width), um(run),
+            report.fail("{}: space {} um beside a {} line wider than {} um over a run of {} "
+                        "um, above {} um, at ({}, {}) um; needs {} um".format(
+                            name, um(found.space), layer, um(width), um(found.run), um(run),
                             *map(um, found.where), um(limit)))
 
 

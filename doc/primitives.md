@@ -284,3 +284,81 @@ primitives sign-off run, both of 24 December 2026.
 | ring_substrate_very_wide | 3 x 3 | 5 | 268 | 180 | 171.61 | 169.894 to 173.326 |
 | ring_substrate_odd | 3.005 x 7.995 | 0.305 | 48 | 330 | 32.339 | 32.0157 to 32.6625 |
 | ring_substrate_huge | 200 x 150 | 2 | 5732 | 180 | 31452 | 31137.3 to 31766.3 |
+
+## Rule script
+
+The rule script measures a few of the kit's rules on every drawn case by its own means.
+It stands beside the kit's DRC deck, which the primitives sign-off run applies, and
+replaces none of it. You run it with `make rules`, which builds the layouts first. A
+case fails on any rule below and on a layout that can't be read.
+
+| rule | layer | space or distance (um) | applies beside a line wider than (um) | over a parallel run longer than (um) |
+|---|---|---|---|---|
+| LU.b | Activ | 20 at most, from any N+ point to a substrate tie | | |
+| M1.e | Metal1 | 0.22 at least | 0.3 | 1.0 |
+| M1.f | Metal1 | 0.60 at least | 10.0 | 10.0 |
+| M2.e to M5.e | Metal2 to Metal5 | 0.24 at least | 0.39 | 1.0 |
+| M2.f to M5.f | Metal2 to Metal5 | 0.60 at least | 10.0 | 10.0 |
+| TM2.bR | TopMetal2 | 5.0 at least (recommended) | 5.0 | 50.0 |
+
+The numbers are those of the SG13G2 Layout Rules (sections 5.16, 5.17 and 5.25 for the
+metals, 7.2.2 for LU.b). LU.b is decided exactly on the nm grid, and the reported
+distance is the farthest N+ point's distance to its nearest tie, rounded up to the nm.
+
+### Wide-line spaces
+
+The wide part of a metal is what remains after an opening by half the rule's width, as
+the kit's deck derives it. A line exactly as wide as the rule's width has no wide part.
+Each edge of the wide part that lies on the metal's outline is paired with every outline
+edge facing it from outside, whether on another line or across a notch of the same one.
+
+A rule is judged on bands rather than on single edge pairs. A band is the union of the
+gaps narrower than the rule's space between a wide edge and the edge it faces, so a jog
+in either line leaves the band whole. Its run is the length of wide edge along the band
+that faces one way, with overlaps counted once, and its space is its least gap. A band
+whose run is longer than the rule's run fails, and its least gap is reported. A gap
+exactly at the rule's space is not part of a band, so it passes.
+
+For a layout that passes, the script also reports the smallest space over a straight
+parallel run longer than the rule's run, up to 1 um above the rule's space, so you can
+see the margin.
+
+The kit's DRC deck, run with its Metal1 and Metal(n) tables on each layout below alone,
+passes every one of them. All have 2 um runs, and the script fails each of them.
+
+| case | kit's DRC deck | rule script |
+|---|---|---|
+| 0.4 um Metal2 line, then a line 0.4 um wide for 1 um and 0.405 um for 1 um, 0.235 um then 0.23 um away | passes | M2.e fails, 0.23 um over a 2 um run |
+| the same jogged line beside a 0.3 um Metal2 line | passes | M2.e fails, 0.23 um over a 2 um run |
+| 0.4 um Metal2 line beside a 0.3 um line with a 5 nm step at 1 um, 0.235 um then 0.23 um away | passes | M2.e fails, 0.23 um over a 2 um run |
+| two 0.4 um Metal2 lines 0.23 um apart | passes | M2.e fails, 0.23 um over a 2 um run |
+| two 0.5 um Metal1 lines 0.2 um apart | passes | M1.e fails, 0.2 um over a 2 um run |
+
+The deck judges each edge pair on its own, so a jog splits the first three into 1 um
+pieces that each pass. The last two are missed because each line's own wide copy
+shields the pair from the deck's check. The same straight 0.23 um space beside a 0.3 um
+Metal2 line is flagged by the deck on M2.e.
+
+### Reading of the layers
+
+Activ is sorted by its implants. As in the kit's derived layers, Activ takes N+ unless
+pSD covers it, and a drawn nSD gives N+ even under pSD. The placement checker reads its
+guard rings from the same function, so a ring that the rule script takes for N+ is an
+open ring to the placement checker.
+
+| Activ under | outside NWell | in NWell |
+|---|---|---|
+| no implant | N+ | n-well tie |
+| nSD | N+ | n-well tie |
+| pSD | substrate tie | P+, no tie |
+| pSD and nSD | N+, no tie | no tie |
+
+A substrate tie counts for LU.b only with a Cont on it. The last row is the mix the kit
+allows only inside an Rhigh resistor. The kit's derived layers count it as a tie as
+well, but here it is a tie of neither kind, so that a ring drawn with nSD over its pSD
+never passes as a tie.
+
+In `make rules` of 25 December 2026 every drawn case passes. The worst LU.b distance
+over the sweeps is 16.15 um (mirror_simple_n_rated), and the smallest wide-line space is
+0.25 um on Metal2 against the 0.24 um of M2.e (pair_centroid_n_min and 28 more cases).
+No case has a band narrower than a rule.
