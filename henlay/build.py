@@ -31,6 +31,7 @@ def build_case(case: sweep.Case, out: Path, views: tuple) -> None:
     kind = cells.get(case.cell)
     params = kind.from_dict(dict(case.params))
     devices = kind.schematic(params)
+    # A bare ring holds only its tie, which SPICE leaves out.
     empty = getattr(kind, "ring", False)
     ports = kind.ports(params)
     names = [port.name for port in ports]
@@ -54,7 +55,7 @@ def build_case(case: sweep.Case, out: Path, views: tuple) -> None:
         folder = out / "cdl"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / f"{case.name}.cdl").write_text(
-            spice.subckt(case.name, names, live, "cdl", header(case), empty))
+            spice.subckt(case.name, names, live, "cdl", header(case)))
 
     if "xschem" in views:
         folder = out / "views" / "xschem"

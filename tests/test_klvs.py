@@ -3,7 +3,8 @@
 The verdict on the deck's log, and real runs of the kit's LVS deck.
 
 The real runs need $PDK_ROOT with ihp-sg13g2; without it they fail, as a check that
-can't run must. The whole file took 8.3 s in its second green run, 7.6 s of it in the deck.
+can't run must. A bare ring is compared as the kit's tie device. The whole file took
+26 s in its first green run with the ring test, 12.6 s of it in the ring's two deck runs.
 """
 
 from pathlib import Path
@@ -45,6 +46,9 @@ OUTCOME_PASS = "24-Dec-2026 20:21:59 | INFO    | | Outcome          | Comparison
 
 CASE = sweep.Case("klvs_n_r2", "mirror_simple",
                   {"type": "nmos", "w": 1.0, "l": 0.5, "units": 1, "ratio": 2},
+                  source="tests/test_klvs.py")
+RING = sweep.Case("klvs_ring", "ring_substrate",
+                  {"inner_width": 5.0, "inner_height": 5.0, "ring_width": 0.5},
                   source="tests/test_klvs.py")
 
 
@@ -173,3 +177,21 @@ def test_cli_lists_a_listed_miss_and_passes(tmp_path, capsys):
     assert klvs.main([str(sweep_path), "--build", str(tmp_path), "--pending", str(pending)]) == 0
     out = capsys.readouterr().out
     assert "MISS y: missing" in out and "klvs: 0 passed, 0 failed, 1 listed misses" in out
+
+
+def test_a_ring_matches_as_its_tie_and_a_wrong_area_fails(tmp_path):
+    name = RING.name
+    build.build_case(RING, tmp_path, ("gds", "cdl"))
+    good = (tmp_path / "cdl" / f"{name}.cdl").read_text()
+    assert "RTIE VSS sub! ptap1 A=11p P=44u" in good
+    ok, why = klvs.check_case(name, tmp_path)
+    print("right area:", why)
+    assert ok, why
+
+    # Give the tie 1 % more area than the ring's Activ.
+    cdl = tmp_path / "wrong" / f"{name}.cdl"
+    cdl.parent.mkdir()
+    cdl.write_text(good.replace("A=11p", "A=11.11p"))
+    ok, why = klvs.run_deck(tmp_path / "gds" / f"{name}.gds", cdl, tmp_path / "run", name)
+    print("wrong area:", why)
+    assert not ok and "do not match" in why

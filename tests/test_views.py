@@ -14,10 +14,11 @@ import pytest
 
 from henlay import cell as cells
 from henlay.cell import Port
-from henlay.devices.netlist import Mos, um
+from henlay.devices.netlist import Mos, Tie, um, um2
 from henlay.views import spice, xschem
 
 DEV = Mos("MR", "sg13_lv_nmos", "IN", "IN", "VSS", "VSS", 1.0, 0.5, 2)
+TIE = Tie("TIE", "ptap1", "VSS", "sub!", 11.0, 44.0)
 MIRROR = cells.get("mirror_simple")
 
 
@@ -43,8 +44,9 @@ def test_header_lines_are_comments():
 
 def test_lengths_are_written_exactly():
     assert um(0.135) == "0.135u" and um(10.0) == "10u" and um(2.5) == "2.5u"
-    with pytest.raises(ValueError):
-        um(0)
+    for value in (0, 0.00001, 0.12345):
+        with pytest.raises(ValueError, match="cannot be written"):
+            um(value)
 
 
 @pytest.mark.parametrize("name,ports,devs,word", [
@@ -66,6 +68,39 @@ def test_lengths_are_written_exactly():
 def test_spice_writer_refuses_bad_input(name, ports, devs, word):
     with pytest.raises(ValueError, match=word):
         spice.subckt(name, ports, devs)
+
+
+def test_a_tie_is_a_cdl_line_and_no_spice_line():
+    assert "RTIE VSS sub! ptap1 A=11p P=44u" in spice.subckt("r", ["VSS"], [TIE], form="cdl")
+    text = spice.subckt("r", ["VSS"], [TIE], empty=True)
+    assert text.splitlines() == [".subckt r VSS", ".ends r"]
+    with pytest.raises(ValueError, match="no devices"):
+        spice.subckt("r", ["VSS"], [TIE])
+    with pytest.raises(ValueError, match="no SPICE line"):
+        TIE.line("spice")
+    text = spice.subckt("c1", ["IN", "VSS"], [DEV, TIE])
+    assert "XMR" in text and "RTIE" not in text
+
+
+def test_areas_are_written_exactly():
+    assert um2(11.0) == "11p" and um2(7.0821) == "7.0821p" and um2(0.000025) == "0.000025p"
+    for value in (0, -1.0, 0.0000001, float("inf"), True):
+        with pytest.raises(ValueError, match="cannot be written"):
+            um2(value)
+
+
+@pytest.mark.parametrize("values,word", [
+    ({"model": "ptap"}, "unknown model"),
+    ({"tie": "V SS"}, "tie ="),
+    ({"well": "sub!!"}, "well ="),
+    ({"a": 0.0}, "a ="),
+    ({"p": float("nan")}, "p ="),
+    ({"a": "11"}, "a ="),
+    ({"name": "1"}, "not a SPICE name"),
+])
+def test_a_bad_tie_is_refused(values, word):
+    with pytest.raises(ValueError, match=word):
+        spice.subckt("r", ["VSS"], [dataclasses.replace(TIE, **values)], form="cdl")
 
 
 def test_spice_writer_refuses_unknown_form():

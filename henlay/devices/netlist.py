@@ -8,16 +8,32 @@ from dataclasses import dataclass
 
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+TIE_MODELS = ("ptap1", "ntap1")
+# The kit's tie labels name the tie's second net: sub! for the substrate, well for an
+# NWell.
+TIE_NET = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*!?$")
+
+
+def decimal(value: float, places: int, what: str) -> str:
+    """A positive value as the shortest decimal of at most `places` places that reads
+    back as the value; anything else is refused, naming what it is."""
+    if (not isinstance(value, (int, float)) or isinstance(value, bool)
+            or not math.isfinite(value) or value <= 0):
+        raise ValueError(f"{what} {value!r} cannot be written")
+    text = f"{value:.{places}f}".rstrip("0").rstrip(".")
+    if not math.isclose(float(text), value, rel_tol=1e-12):
+        raise ValueError(f"{what} {value!r} cannot be written")
+    return text
 
 
 def um(value: float) -> str:
-    """A length in um as the shortest exact decimal with a 'u' suffix."""
-    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
-        raise ValueError(f"length {value!r} um cannot be written")
-    text = f"{value:.4f}".rstrip("0").rstrip(".")
-    if float(text) != round(value, 4) or value <= 0:
-        raise ValueError(f"length {value!r} um cannot be written")
-    return text + "u"
+    """A length in um with a 'u' suffix."""
+    return decimal(value, 4, "length (um)") + "u"
+
+
+def um2(value: float) -> str:
+    """An area in um2 with a 'p' suffix (1 um2 = 1p m2)."""
+    return decimal(value, 6, "area (um2)") + "p"
 
 
 @dataclass(frozen=True)
@@ -69,4 +85,46 @@ class Mos:
         if form == "cdl":
             return (f"M{self.name} {self.d} {self.g} {self.s} {self.b} {self.model} "
                     f"W={total} L={um(self.l)} ng={self.ng} m=1")
+        raise ValueError(f"form {form!r}: must be 'spice' or 'cdl'")
+
+
+@dataclass(frozen=True)
+class Tie:
+    """One kit tie (ptap1 or ntap1) from the tie net to the substrate or well: the tie's
+    Activ area a (um2) and perimeter p (um), holes included."""
+    name: str
+    model: str
+    tie: str
+    well: str
+    a: float
+    p: float
+
+    def check(self) -> None:
+        if not NAME.match(str(self.name)):
+            raise ValueError(f"device name {self.name!r} is not a SPICE name")
+        if self.model not in TIE_MODELS:
+            raise ValueError(f"device {self.name}: unknown model {self.model!r}")
+        for terminal in ("tie", "well"):
+            net = getattr(self, terminal)
+            if not TIE_NET.match(str(net)):
+                raise ValueError(f"device {self.name}: {terminal} = {net!r} is not a net name")
+        for key in ("a", "p"):
+            value = getattr(self, key)
+            if (not isinstance(value, (int, float)) or isinstance(value, bool)
+                    or not math.isfinite(value) or value <= 0):
+                raise ValueError(f"device {self.name}: {key} = {value!r} must be above 0")
+
+    @property
+    def shorted(self) -> bool:
+        return False
+
+    def line(self, form: str) -> str:
+        """The CDL line, read by the kit's KLayout deck as its tie device. A tie has no
+        SPICE line."""
+        self.check()
+        if form == "cdl":
+            return (f"R{self.name} {self.tie} {self.well} {self.model} "
+                    f"A={um2(self.a)} P={um(self.p)}")
+        if form == "spice":
+            raise ValueError(f"device {self.name}: a {self.model} tie has no SPICE line")
         raise ValueError(f"form {form!r}: must be 'spice' or 'cdl'")

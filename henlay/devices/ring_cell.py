@@ -7,12 +7,16 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
+from henlay import geom
 from henlay.cell import Cell, Drawn, Port, label
 from henlay.devices import ring
+from henlay.devices.netlist import Tie
 from henlay.tech import to_nm
 
 MAX_INNER_UM = 200.0
 MAX_WIDTH_UM = 10.0
+# The kit's tie device of each ring kind and the label its KLayout LVS deck looks for.
+TIES = {"substrate": ("ptap1", "sub!"), "nwell": ("ntap1", "well")}
 
 
 @dataclass(frozen=True)
@@ -45,9 +49,33 @@ def port(kind: str) -> Port:
     return Port(net, "ground" if kind == "substrate" else "power", "Metal1")
 
 
-def draw(top: kdb.Cell, params: Params, kind: str) -> Drawn:
-    outer = ring.draw(top, inner(params), to_nm(params.ring_width, "ring_width"), kind)
+def activ(params: Params) -> kdb.Region:
+    """The ring's Activ, which the kit's deck takes as the tie's area and perimeter."""
     width = to_nm(params.ring_width, "ring_width")
+    hole = inner(params)
+    return kdb.Region(hole.enlarged(width, width)) - kdb.Region(hole)
+
+
+def tie(params: Params, kind: str) -> Tie:
+    model, well = TIES[kind]
+    region = activ(params)
+    return Tie("TIE", model, ring.NETS[kind], well, region.area() / 1e6,
+               region.perimeter() / 1e3)
+
+
+def draw(top: kdb.Cell, params: Params, kind: str) -> Drawn:
+    width = to_nm(params.ring_width, "ring_width")
+    outer = ring.draw(top, inner(params), width, kind)
+
+    # Mark the tie as the kit's ptap1 and ntap1 cells do: a Substrate annulus on the
+    # Activ with a sub! text, or a well text inside the NWell.
+    _, text = TIES[kind]
+    if kind == "substrate":
+        ring.annulus(top, "Substrate", outer, width)
+    middle = kdb.Point(outer.left + width // 2 // 5 * 5,
+                       (outer.bottom + outer.top) // 2 // 5 * 5)
+    top.shapes(geom.layer(top.layout(), "TEXT")).insert(kdb.Text(text, kdb.Trans(middle)))
+
     # Label the ring on its lower side.
     side = kdb.Box(outer.left, outer.bottom, outer.right, outer.bottom + width)
     return Drawn([], {ring.NETS[kind]: ("Metal1", side)}, top.bbox())
@@ -67,7 +95,7 @@ class RingCell(Cell):
         return [port(self.KIND)]
 
     def schematic(self, params: Params) -> list:
-        return []
+        return [tie(params, self.KIND)]
 
     def groups(self, params: Params) -> dict:
         return {}

@@ -4,7 +4,7 @@ from __future__ import annotations
 
 import re
 
-from henlay.devices.netlist import NAME, Mos
+from henlay.devices.netlist import NAME, Mos, Tie
 
 FORMS = ("spice", "cdl")
 
@@ -12,8 +12,8 @@ FORMS = ("spice", "cdl")
 def subckt(name: str, ports: list, devices: list, form: str = "spice", header: str = "",
            empty: bool = False) -> str:
     """One .subckt as text. The SPICE form instances the kit's subcircuits (X), the CDL
-    form its devices (M), for the kit's KLayout LVS deck. Only a cell without devices,
-    such as a guard ring, passes empty = True."""
+    form its devices (M, and R for a tie), for the kit's KLayout LVS deck. Only a cell
+    without devices in this form, such as a guard ring in SPICE, passes empty = True."""
     if form not in FORMS:
         raise ValueError(f"form {form!r}: must be 'spice' or 'cdl'")
     if not name or not NAME.match(name):
@@ -25,15 +25,20 @@ def subckt(name: str, ports: list, devices: list, form: str = "spice", header: s
     for port in ports:
         if not NAME.match(str(port)):
             raise ValueError(f"{name}: port {port!r} is not a SPICE name")
-    if not devices and not empty:
-        raise ValueError(f"{name}: no devices")
     seen = set()
     for device in devices:
-        if not isinstance(device, Mos):
+        if not isinstance(device, (Mos, Tie)):
             raise ValueError(f"{name}: {device!r} is not a device record")
         if device.name in seen:
             raise ValueError(f"{name}: device name {device.name} is repeated")
         seen.add(device.name)
+
+    # Leave ties out of SPICE: a tie only joins its net to the substrate or well, which
+    # the kit's MOS models don't hold as a node.
+    if form == "spice":
+        devices = [device for device in devices if not isinstance(device, Tie)]
+    if not devices and not empty:
+        raise ValueError(f"{name}: no devices")
 
     lines = []
     if header:

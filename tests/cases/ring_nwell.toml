@@ -1,61 +1,50 @@
 # Sweep of ring_nwell: minimum, typical and large inner sizes; narrow and wide rings;
-# # square and long. Entries with `error` are sets the drawer must refuse. The kit's
-# KLayout LVS writes no circuit for a layout without devices, so every drawn ring is a
-# listed miss of make klvs.
+# square and long. Entries with `error` are sets the drawer must refuse.
 
 [[case]]
 name = "ring_nwell_min"
 cell = "ring_nwell"
 params = { inner_width = 1.2, inner_height = 1.2, ring_width = 0.3 }
-miss = "henlay:klvs:ring_cells"
 
 [[case]]
 name = "ring_nwell_typical"
 cell = "ring_nwell"
 params = { inner_width = 5.0, inner_height = 5.0, ring_width = 0.5 }
-miss = "henlay:klvs:ring_cells"
 
 [[case]]
 name = "ring_nwell_wide"
 cell = "ring_nwell"
 params = { inner_width = 5.0, inner_height = 5.0, ring_width = 2.0 }
-miss = "henlay:klvs:ring_cells"
 
 [[case]]
 name = "ring_nwell_large"
 cell = "ring_nwell"
 params = { inner_width = 50.0, inner_height = 40.0, ring_width = 1.0 }
-miss = "henlay:klvs:ring_cells"
 
 [[case]]
 name = "ring_nwell_long_x"
 cell = "ring_nwell"
 params = { inner_width = 60.0, inner_height = 2.0, ring_width = 0.5 }
-miss = "henlay:klvs:ring_cells"
 
 [[case]]
 name = "ring_nwell_long_y"
 cell = "ring_nwell"
 params = { inner_width = 2.0, inner_height = 60.0, ring_width = 0.5 }
-miss = "henlay:klvs:ring_cells"
 
 [[case]]
 name = "ring_nwell_narrow"
 cell = "ring_nwell"
 params = { inner_width = 10.0, inner_height = 10.0, ring_width = 0.3 }
-miss = "henlay:klvs:ring_cells"
 
 [[case]]
 name = "ring_nwell_very_wide"
 cell = "ring_nwell"
 params = { inner_width = 3.0, inner_height = 3.0, ring_width = 5.0 }
-miss = "henlay:klvs:ring_cells"
 
 [[case]]
 name = "ring_nwell_odd"
 cell = "ring_nwell"
 params = { inner_width = 3.005, inner_height = 7.995, ring_width = 0.305 }
-miss = "henlay:klvs:ring_cells"
 
 [[case]]
 name = "ring_nwell_huge"
@@ -63,7 +52,6 @@ cell = "ring_nwell"
 params = { inner_width = 200.0, inner_height = 150.0, ring_width = 2.0 }
 
 # Refused sets.
-miss = "henlay:klvs:ring_cells"
 
 [[case]]
 name = "ring_nwell_too_small"

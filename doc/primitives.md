@@ -61,8 +61,9 @@ that names `current` and the limit.
 
 With `ring` set, a closed tie ring 0.5 um wide is drawn 1 um outside everything the cell
 holds, and a Metal1 strap joins it to the cell's own tie: down from the VSS strip for a
-substrate ring, left from the VDD strip for an n-well ring. The ring adds no port. An
-n-well ring needs a well net, so an nmos cell refuses it. The same holds for both pairs.
+substrate ring, left from the VDD strip for an n-well ring. The ring adds no port and,
+unlike a bare ring cell, carries no tie marker. An n-well ring needs a well net, so an
+nmos cell refuses it. The same holds for both pairs.
 
 ### Measured figures
 
@@ -231,6 +232,23 @@ width. Contacts run in up to four parallel chains, each a closed rectangle with 
 (0.34 um). The MOS primitives draw the same ring around themselves when their `ring`
 parameter asks for one.
 
+A bare ring cell also carries the markers that the kit's ptap1 and ntap1 cells draw.
+ring_substrate has a Substrate annulus (40/0) on its Activ and a `sub!` text on TEXT
+(63/0), and ring_nwell has a `well` text on TEXT inside its NWell. The kit's KLayout LVS
+then extracts the ring as one ptap1 or ntap1 device from the ring's net to the substrate
+or well, with the area A and perimeter P of the ring's Activ, hole edges included. For
+an inner box of W x H and a ring width w:
+
+    A = (W + 2w) x (H + 2w) - W x H        P = 4 (W + H) + 8 w
+
+The CDL holds the same device, for example `RTIE VSS sub! ptap1 A=11p P=44u` for the
+5 um x 5 um ring of width 0.5 um. The SPICE view leaves the tie out. The tie only joins
+the ring's net to the substrate or well, which the kit's MOS models do not hold as a
+node, so it would change no simulated figure.
+
+The ring that a MOS primitive draws around itself carries no tie marker. Both LVS
+checks see it as part of the cell's VSS or VDD net, and the cell passes them as it is.
+
 ### Ports
 
 | cell | port | direction | layer |
@@ -254,33 +272,38 @@ A set whose sides can't take a contact chain of legal steps (an inner side of ab
 The placement checker's ring rule proves each ring closed: the merged Activ and Metal1
 of the ring form one polygon with one hole, the hole holds every device of the cell,
 and the contact chain has no gap above 0.34 um. Every ring passes the kit's DRC in the
-primitives sign-off run. A bare ring has no device, so neither signoff's LVS nor the
-kit's KLayout LVS can compare it; both are listed on signoff/pending, and each ring
-inside a MOS cell passes both LVS checks with its cell. The ring's only spec row is its
-drawn area against the area its parameters give.
+primitives sign-off run, and the marked rings passed it again in a DRC-only sign-off run
+of 25 December 2026. `make klvs` compares each bare ring with the kit's KLayout LVS as
+its tie device, and A and P must match the drawn ring (a CDL tie of 11.11p or 11.0001p
+against the drawn 11p fails). signoff's LVS still can't compare a bare ring,
+because it refuses a schematic without devices and takes ptap1 and ntap1 as wires, so
+that row stays on signoff/pending. Each ring inside a MOS cell passes both LVS checks with
+its cell. The ring's only spec row is its drawn area against the area its parameters
+give.
 
-The contacts and widest gap come from `make check-placement`, the area from the
-primitives sign-off run, both of 24 December 2026.
+The contacts and widest gap come from `make check-placement` and the area from the
+primitives sign-off run, both of 24 December 2026. The tie's A and P are those that
+`make klvs` extracted on 25 December 2026, equal in every case to the CDL's.
 
-| case | inner (um) | ring width (um) | contacts | widest gap (nm) | area (um2) | area limit (um2) |
-|---|---|---|---|---|---|---|
-| ring_nwell_min | 1.2 x 1.2 | 0.3 | 16 | 215 | 5.1984 | 5.14642 to 5.25038 |
-| ring_nwell_typical | 5 x 5 | 0.5 | 48 | 300 | 41.99 | 41.5705 to 42.4103 |
-| ring_nwell_wide | 5 x 5 | 2 | 236 | 180 | 89.87 | 88.9717 to 90.7691 |
-| ring_nwell_large | 50 x 40 | 1 | 1122 | 180 | 2229.4 | 2207.06 to 2251.64 |
-| ring_nwell_long_x | 60 x 2 | 0.5 | 258 | 335 | 213.95 | 211.811 to 216.09 |
-| ring_nwell_long_y | 2 x 60 | 0.5 | 258 | 335 | 213.95 | 211.811 to 216.09 |
-| ring_nwell_narrow | 10 x 10 | 0.3 | 84 | 335 | 122.77 | 121.539 to 123.994 |
-| ring_nwell_very_wide | 3 x 3 | 5 | 268 | 180 | 181.71 | 179.893 to 183.528 |
-| ring_nwell_odd | 3.005 x 7.995 | 0.305 | 48 | 330 | 37.203 | 36.831 to 37.5751 |
-| ring_nwell_huge | 200 x 150 | 2 | 5732 | 180 | 31588 | 31272.2 to 31904 |
-| ring_substrate_min | 1.2 x 1.2 | 0.3 | 16 | 215 | 3.61 | 3.5739 to 3.6461 |
-| ring_substrate_typical | 5 x 5 | 0.5 | 48 | 300 | 37.21 | 36.8379 to 37.5821 |
-| ring_substrate_wide | 5 x 5 | 2 | 236 | 180 | 82.81 | 81.9819 to 83.6381 |
-| ring_substrate_large | 50 x 40 | 1 | 1122 | 180 | 2193.4 | 2171.48 to 2215.34 |
-| ring_substrate_long_x | 60 x 2 | 0.5 | 258 | 335 | 189.41 | 187.516 to 191.304 |
-| ring_substrate_long_y | 2 x 60 | 0.5 | 258 | 335 | 189.41 | 187.516 to 191.304 |
-| ring_substrate_narrow | 10 x 10 | 0.3 | 84 | 335 | 114.49 | 113.345 to 115.635 |
-| ring_substrate_very_wide | 3 x 3 | 5 | 268 | 180 | 171.61 | 169.894 to 173.326 |
-| ring_substrate_odd | 3.005 x 7.995 | 0.305 | 48 | 330 | 32.339 | 32.0157 to 32.6625 |
-| ring_substrate_huge | 200 x 150 | 2 | 5732 | 180 | 31452 | 31137.3 to 31766.3 |
+| case | inner (um) | ring width (um) | contacts | widest gap (nm) | area (um2) | area limit (um2) | tie A (um2) | tie P (um) |
+|---|---|---|---|---|---|---|---|---|
+| ring_nwell_min | 1.2 x 1.2 | 0.3 | 16 | 215 | 5.1984 | 5.14642 to 5.25038 | 1.8 | 12 |
+| ring_nwell_typical | 5 x 5 | 0.5 | 48 | 300 | 41.99 | 41.5705 to 42.4103 | 11 | 44 |
+| ring_nwell_wide | 5 x 5 | 2 | 236 | 180 | 89.87 | 88.9717 to 90.7691 | 56 | 56 |
+| ring_nwell_large | 50 x 40 | 1 | 1122 | 180 | 2229.4 | 2207.06 to 2251.64 | 184 | 368 |
+| ring_nwell_long_x | 60 x 2 | 0.5 | 258 | 335 | 213.95 | 211.811 to 216.09 | 63 | 252 |
+| ring_nwell_long_y | 2 x 60 | 0.5 | 258 | 335 | 213.95 | 211.811 to 216.09 | 63 | 252 |
+| ring_nwell_narrow | 10 x 10 | 0.3 | 84 | 335 | 122.77 | 121.539 to 123.994 | 12.36 | 82.4 |
+| ring_nwell_very_wide | 3 x 3 | 5 | 268 | 180 | 181.71 | 179.893 to 183.528 | 160 | 64 |
+| ring_nwell_odd | 3.005 x 7.995 | 0.305 | 48 | 330 | 37.203 | 36.831 to 37.5751 | 7.0821 | 46.44 |
+| ring_nwell_huge | 200 x 150 | 2 | 5732 | 180 | 31588 | 31272.2 to 31904 | 1416 | 1416 |
+| ring_substrate_min | 1.2 x 1.2 | 0.3 | 16 | 215 | 3.61 | 3.5739 to 3.6461 | 1.8 | 12 |
+| ring_substrate_typical | 5 x 5 | 0.5 | 48 | 300 | 37.21 | 36.8379 to 37.5821 | 11 | 44 |
+| ring_substrate_wide | 5 x 5 | 2 | 236 | 180 | 82.81 | 81.9819 to 83.6381 | 56 | 56 |
+| ring_substrate_large | 50 x 40 | 1 | 1122 | 180 | 2193.4 | 2171.48 to 2215.34 | 184 | 368 |
+| ring_substrate_long_x | 60 x 2 | 0.5 | 258 | 335 | 189.41 | 187.516 to 191.304 | 63 | 252 |
+| ring_substrate_long_y | 2 x 60 | 0.5 | 258 | 335 | 189.41 | 187.516 to 191.304 | 63 | 252 |
+| ring_substrate_narrow | 10 x 10 | 0.3 | 84 | 335 | 114.49 | 113.345 to 115.635 | 12.36 | 82.4 |
+| ring_substrate_very_wide | 3 x 3 | 5 | 268 | 180 | 171.61 | 169.894 to 173.326 | 160 | 64 |
+| ring_substrate_odd | 3.005 x 7.995 | 0.305 | 48 | 330 | 32.339 | 32.0157 to 32.6625 | 7.0821 | 46.44 |
+| ring_substrate_huge | 200 x 150 | 2 | 5732 | 180 | 31452 | 31137.3 to 31766.3 | 1416 | 1416 |
