@@ -18,6 +18,19 @@ from henlay import sweep
 from henlay.views import spice, xschem
 
 VIEWS = ("gds", "spice", "cdl", "xschem")
+FOLDERS = {"gds": ("gds", ".gds"), "spice": ("views/spice", ".spice"), "cdl": ("cdl", ".cdl"),
+           "xschem": ("views/xschem", ".sym")}
+
+
+def view_path(out: Path, name: str, view: str) -> Path:
+    """Where a view of a case goes in a build folder."""
+    folder, suffix = FOLDERS[view]
+    return Path(out, folder, name + suffix)
+
+
+def write(path: Path, text: str) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
 
 
 def header(case: sweep.Case) -> str:
@@ -34,33 +47,27 @@ def build_case(case: sweep.Case, out: Path, views: tuple) -> None:
     empty = getattr(kind, "ring", False)
     ports = kind.ports(params)
     names = [port.name for port in ports]
-    out = Path(out)
 
     if "gds" in views:
         layout, _ = kind.layout(params, case.name)
-        (out / "gds").mkdir(parents=True, exist_ok=True)
-        layout.write(str(out / "gds" / f"{case.name}.gds"))
+        path = view_path(out, case.name, "gds")
+        path.parent.mkdir(parents=True, exist_ok=True)
+        layout.write(str(path))
 
     if "spice" in views:
-        folder = out / "views" / "spice"
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / f"{case.name}.spice").write_text(
-            spice.subckt(case.name, names, devices, "spice", header(case), empty))
+        write(view_path(out, case.name, "spice"),
+              spice.subckt(case.name, names, devices, "spice", header(case), empty))
 
     # Leave shorted dummies out of the CDL: the kit's KLayout deck drops them from the
     # layout side.
     if "cdl" in views:
         live = [device for device in devices if not device.shorted]
-        folder = out / "cdl"
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / f"{case.name}.cdl").write_text(
-            spice.subckt(case.name, names, live, "cdl", header(case), empty))
+        write(view_path(out, case.name, "cdl"),
+              spice.subckt(case.name, names, live, "cdl", header(case), empty))
 
     if "xschem" in views:
-        folder = out / "views" / "xschem"
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / f"{case.name}.sym").write_text(
-            xschem.symbol(case.name, ports, f"Case {case.name}."))
+        write(view_path(out, case.name, "xschem"),
+              xschem.symbol(case.name, ports, f"Case {case.name}."))
 
 
 def run(cases: list, out: Path, views: tuple) -> sweep.Tally:

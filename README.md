@@ -12,7 +12,32 @@ MOS devices are drawn by henlay's own drawer, not by the kit's PCells.
 
 ## Commands
 
-You need two commands on a fresh machine:
+You draw one cell with your own parameters like this, once `make .venv/stamp` (or `make`)
+has made `.venv`:
+
+    .venv/bin/python -m henlay draw pair_centroid type=nmos w=2 l=0.5 units=2
+
+The command writes the cell's views to `build/draw` (`--out` names another folder) under
+the name `pair_centroid_nmos_w2_l0p5_units2` (`--name` gives another), runs the kit's
+KLayout LVS and the placement checker on it, and prints one line per step. It exits with
+1 when a check fails or can't run.
+
+| file | holds |
+|---|---|
+| `build/draw/gds/NAME.gds` | the layout |
+| `build/draw/views/spice/NAME.spice` | the SPICE subcircuit |
+| `build/draw/cdl/NAME.cdl` | the CDL netlist for the kit's LVS |
+| `build/draw/views/xschem/NAME.sym` | the xschem symbol |
+| `build/draw/klvs/NAME/run.txt` | the log of the kit's LVS deck |
+
+A value is read as TOML (`w=2`, `dummies=false`, a list such as `[1,2]`), or as a string
+when it is one bare word (`type=nmos`). An unknown cell or parameter, a parameter
+given twice, a garbled value or a set the cell refuses stops the command with exit code 2
+before anything is written. `python -m henlay --help` lists the cells and their defaults.
+A bare ring (`ring_substrate`, `ring_nwell`) fails the LVS step, because the kit's deck
+writes no circuit for a layout without devices.
+
+For the sweeps you need two commands on a fresh machine:
 
     make          # makes .venv from requirements.txt, draws every case of the sweeps
                   # (tests/cases/*.toml) and writes its views and the primitives'
@@ -82,6 +107,7 @@ kit's PSP103 OSDI model; Magic and netgen (through signoff); xschem 3.4 in batch
     tests/faults/*.patch      planted faults, applied by signoff to a copy
     henlay/benches/           one bench generator a primitive, with its limits
     henlay/build.py           sweep files -> GDS and views
+    henlay/draw.py            one cell from the command line (python -m henlay draw)
     henlay/ngspice.py         ngspice runs of the project's own, on the kit's models
     henlay/crossings.py       the crossings run and its page
     henlay/signoff_config.py  sweep files -> signoff/primitives.toml and its decks
