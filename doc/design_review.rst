@@ -5,7 +5,8 @@ This table holds every finding of the project's reviews. Rows DR-1 to DR-16 come
 "henlay: design review of the plan", SR-1 and SR-2 from the second round of that review,
 MR-1 to MR-5 from the circuit review of the simple mirror and a random parameter
 draw, PR-1 to PR-4 from the extracted benches of the matched pairs, and RR-1 to RR-3
-from the guard rings and the project's own rule script. A finding is high when a binding row, a bench or CI fails. It is medium when a check is weakened or fails only for
+from the guard rings and the project's own rule script. The review of the pairs, rings
+and rule script added PR-5, PR-6, MR-6, RR-4 to RR-6 and UR-1, and raised PR-3. A finding is high when a binding row, a bench or CI fails. It is medium when a check is weakened or fails only for
 some cases, draws or settings, and low when nothing fails. The last column names the
 test or run that covers the finding now, or the row of signoff/pending that waits for it.
 You close a row only by naming a test or run that exists in the repository and passes,
@@ -264,15 +265,21 @@ and you then remove its pending row.
      - S is joined on both sides and its port is a Metal2 pad at the rows' mirror line.
      - signoff/primitives.toml, rows pc_*_offset: at most 0.37 uV.
    * - PR-3
-     - pair_interdigitated's end dummies share DA's diffusion. Their off-state leakage adds
-       to I(DA) and gives a systematic offset that grows at ff, up to 42 uV on n_large
-       (limit 87.5 uV); DA also carries the dummies' junction capacitance. At 125 C,
-       which the table does not hold, the crossings run reads 582 uV on n_large and
-       -67 uV on p_long.
-     - low
-     - None yet. An end dummy whose outer diffusion sits on S, with its gate on the bulk,
-       would be turned off harder; the finger-by-finger order puts a drain at each end.
-     - signoff/primitives.toml, rows pi_*_offset, all within their limits.
+     - pair_interdigitated's end dummies shared DA's diffusion, with gate and outer
+       diffusion on the bulk, so V(DA) lay across them and their leakage added to I(DA).
+       nmos, w 10, l 2, one unit at 5 uA a device read +102.5 uV at tt and +326 uV at ff
+       on the servo bench against the cell's 87 uV; w 5, l 2, two units read +108 uV at
+       ff. No sweep case set ``current``, so the benches ran at 2 uA per square and missed
+       it, and n_large read up to +42 uV.
+     - high
+     - Every dummy stands on an island of its own with gate and both diffusions on the
+       bulk, in both pairs (the drawer refuses a dummy with any other net on a
+       diffusion). The mirror's dummies already had both diffusions on the rail. Both
+       pair sweeps hold the two sets above and their pmos counterparts at 5 uA.
+     - tests/test_mos.py (a dummy sharing a drain is refused), tests/test_pair_drawing.py
+       (every dummy of every pair case has all terminals on the bulk). Primitives
+       sign-off: pi_n_bias_w10 -0.060 to -0.058 uV, pi_n_bias_w5 under 0.001 uV,
+       pi_n_large under 0.001 uV.
    * - PR-4
      - The placement checker's fault message holds "centroid", and so does every clean
        line of a pair_centroid case, so the swapped-fingers fault needs the words
@@ -281,15 +288,14 @@ and you then remove its pending row.
      - The fault entry says "centroid of", which only a failing group prints.
      - signoff's faults check on swapped_fingers, in the primitives sign-off run.
    * - RR-1
-     - A bare guard ring has no device. The kit's KLayout LVS writes no circuit for it and
-       signoff's LVS refuses a schematic without devices, so neither LVS can judge a
-       ring cell.
+     - A bare guard ring has no device. signoff's LVS refuses a schematic without
+       devices, so it can't judge a ring cell.
      - medium
-     - None in the tools. The placement checker's ring rule stands in (one closed
-       polygon with one hole, an unbroken contact chain), and every ring inside a MOS
-       cell passes both LVS checks with its cell.
-     - tests/test_placement.py ring cases; pending: primitives:lvs:ring_*,
-       henlay:klvs:ring_cells.
+     - None in signoff. The kit's KLayout LVS compares each bare ring as its tie device
+       (RR-6), the placement checker's ring rule proves it closed, and every ring inside
+       a MOS cell passes both LVS checks with its cell.
+     - ``make klvs`` on every ring case; tests/test_placement.py ring cases; pending:
+       primitives:lvs:ring_*.
    * - RR-2
      - A contact chain placed by side with uniform steps can't be drawn legally when a
        side's centre length lies between 0.495 um and 0.69 um, or 0.99 um and
@@ -312,3 +318,94 @@ and you then remove its pending row.
        a cell where the two disagree stays in the sweep as a listed miss.
      - tests/test_rules.py (19.995 um and 20.005 um in x, in y and on the diagonal);
        ``make rules`` over every drawn case.
+   * - PR-5
+     - In pair_interdigitated_n_typical DA had three drain regions and DB two (1.14 um2
+       against 0.76 um2), the DB strips ran under the DA bus and the GB stubs crossed
+       the GA bus, since DA and GA were always the nearer buses. On the kit's extracted
+       netlist C(DA) was 4.95 fF and C(DB) 3.38 fF, 47 % more on DA.
+     - medium
+     - The one-row pair is drawn as two mirror images about the row's middle: A's heads
+       and GA's bus above, B's below, DB rising and DA falling to buses at equal
+       distances, S on a Metal2 bus over the row. Its fingers stand on ABBA and BAAB
+       islands (AB and BA as well for odd units), so each device has as many end as inner
+       drain regions and the row ends on one drain of each. A first form of this drawing
+       left DA at both ends of odd-unit rows beside the dummies' rail strips and read
+       5.8 % to 26 %, and pair_centroid's nmos cases, with a VSS column beside DA only,
+       read 3 % to 10 %; a dummy island between AB and BA, rail columns where the end
+       dummies' strips would be, and a VSS column on pair_centroid's right side mended
+       both. A drain capacitance row per pair case holds C(DA) / C(DB) - 1 within 2 %.
+     - Primitives sign-off: every pi_*_cdrain and pc_*_cdrain row, worst +1.10 %
+       (pc_p_min), pi_n_typical +0.014 %. tests/test_pair_drawing.py (equal drain
+       diffusion for 1 to 8 units, drains beside a break face alike, buses at mirror
+       distances). tests/test_pair_bench.py (the capacitance deck against stand-ins of
+       known capacitance in both orders).
+   * - PR-6
+     - nmos, w 10, l 2, units 8 at 5000 uA a device was drawn, and the rule script then
+       found N+ 21.35 um from the tie (19.35 um at 4000 uA), because the tie strip sat
+       below every bus.
+     - medium
+     - Every MOS row checks the distance from its far diffusion edge to its tie against
+       LU.b (nmos) or LU.a (pmos) and refuses a set past it, naming ``current``. The
+       one-row pair has a tie above and below the row, so that set is drawn within
+       LU.b; pair_centroid refuses it.
+     - tests/test_pair_drawing.py (the drawer and the rule script agree at 19.35 um,
+       21.35 um is refused, the one-row set is drawn and passes the rule script).
+       tests/cases/pair_centroid.toml keeps n_latchup as an expected error.
+   * - MR-6
+     - Contacts were rated at 0.4 mA, as a Via1 cut, because the technology LEF gives no
+       figure for Cont. The kit's "SG13G2 Process Specification" (section 2.15, Maximum
+       Current Densities, 11 years at 105 C) gives 0.3 mA a contact (JMAXCNT).
+     - medium
+     - Contacts are rated at 0.3 mA, and henlay/tech.py cites the document.
+     - tests/test_mos.py (0.15 mA a finger through one contact drawn, 0.1525 mA refused).
+       tests/cases/mirror_simple.toml keeps n_contact (0.305 mA through one contact) as
+       an expected error.
+   * - RR-4
+     - The rule script judged each wide-line edge pair on its own, so a one-grid jog
+       split a narrow band into 1 um pieces that each passed. It passed three layouts,
+       each 0.235 um then 0.23 um over 2 um, that break M2.e: a 0.4/0.405 um jogged Metal2
+       line beside a 0.4 um line, the same beside a 0.3 um line, and a 0.4 um line beside
+       a 0.3 um line with a 5 nm step. The kit's DRC deck passes all three as well, and
+       also two 0.4 um Metal2 lines at 0.23 um and two 0.5 um Metal1 lines at 0.2 um over
+       2 um, which the script always failed.
+     - medium
+     - The script judges whole bands: the union of the gaps narrower than the rule's
+       space beside a wide edge. A band's run is its wide edge facing one way, and its
+       space is its least gap. No drawn case has such a band.
+     - tests/test_rules.py (test_a_jog_does_not_split_a_narrow_band,
+       test_a_jogged_band_at_its_limits, test_the_least_of_two_bands_is_reported, and the
+       two tests named for what the kit's deck misses); ``make rules`` over every case.
+   * - RR-5
+     - The placement checker took Activ under both pSD and nSD outside NWell as a closed
+       substrate ring, while the rule script counted it as N+ and no tie, so a ring
+       drawn with nSD over its pSD passed the ring rule.
+     - medium
+     - Both checks read substrate ties, N+ Activ and n-well ties from one function
+       (henlay/check/layers.py). Activ under both implants is N+ and no tie. No drawn
+       case has nSD.
+     - tests/test_placement.py (a substrate ring under nSD is open, nSD over one side
+       opens it, nSD over an n-well ring keeps it a tie); tests/test_rules.py (the same
+       ring is N+ without a tie, and each implant mix reads as one diffusion).
+   * - RR-6
+     - The pending list said that the kit's KLayout LVS has nothing to compare for a bare
+       ring. That holds only for an unmarked ring. With the kit's tie markers (a Substrate
+       annulus and a TEXT sub!, or a TEXT well inside the NWell) the deck extracts the
+       ring as ptap1 or ntap1 with the ring's Activ area and perimeter, so all 20 ring
+       cases were listed misses of ``make klvs`` without need.
+     - medium
+     - ring_substrate and ring_nwell draw the kit's markers, and their CDL holds the tie
+       (RTIE VSS sub! ptap1 A=.. P=.., A and P from the drawn Activ). The SPICE view
+       leaves the tie out. Rings inside MOS cells stay unmarked and pass as part of their
+       net.
+     - ``make klvs`` on every ring case (ring_substrate_typical A=11p P=44u);
+       tests/test_klvs.py (the right A passes, an A 1 % larger fails);
+       tests/test_ring_tie.py; the kit's DRC in the primitives sign-off run.
+   * - UR-1
+     - A designer who wants one cell with their own parameters had to write a sweep file
+       and build every case.
+     - low
+     - ``python -m henlay draw CELL key=value ...`` draws one cell, writes its GDS, SPICE,
+       CDL and symbol, runs the kit's LVS and the placement checker on it, and refuses a
+       bad parameter with the cell's own message before anything is written.
+     - tests/test_draw.py (a drawn pair through both checks, refused parameters, value
+       parsing).

@@ -107,9 +107,9 @@ DC_LIMITS = {
     "TopVia1": 1.4,
     "TopVia2": 10.0,
 }
-# The LEF gives no figure for Cont. A contact is rated as a Via1 cut until the kit
-# gives one; the Metal1 strip over a contact column binds first in every drawn case.
-CONT_MA = DC_LIMITS["Via1"]
+# The LEF gives no figure for Cont; "SG13G2 Process Specification", section 2.15
+# (Maximum Current Densities, 11 years at 105 C), gives JMAXCNT, 0.3 mA a contact.
+CONT_MA = 0.3
 
 # The widest bus or strip a primitive draws. Wider lines would bring the 0.6 um spacing
 # of lines above 10 um, so a set that needs more is refused.

@@ -54,8 +54,15 @@ def test_row_draws_its_devices():
 @pytest.mark.parametrize("kw,word", [
     (dict(regions=["S", "D"]), "regions"),
     (dict(regions=["S", "X", "S"]), "drain D"),
-    (dict(fingers=["A", "", "A"], regions=["S", "D", "S", "D"]), "not at a row end"),
-    (dict(fingers=["", "A", "A"], regions=["D", "S", "D", "S"]), "outer diffusion"),
+    (dict(fingers=["A", "", "A"], regions=["S", "D", "S", "D"]), "nor alone on an island"),
+    (dict(fingers=["", "A", "A"], regions=["D", "S", "D", "S"]), "both diffusions"),
+    # A dummy sharing a drain with the row has that drain's voltage across it.
+    (dict(fingers=["", "A", "A"], regions=["S", "D", "S", "D"], devices={"A": ("S", "D")}),
+     "both diffusions"),
+    (dict(fingers=["|", "A", "A"], regions=["S", "S", "D", "S"]), "break must stand"),
+    (dict(fingers=["A", "|", "|", "A"], regions=["S", "D", "S", "D", "S", "D"]),
+     "break must stand"),
+    (dict(fingers=["A", "|", "A"], regions=["S", "D", "S"]), "2 islands"),
     (dict(gates={"A": "S"}), "gate on the rail"),
     (dict(fingers=["B", "B"]), "no terminals"),
     (dict(fingers=[], regions=["S"]), "at least one finger"),
@@ -64,6 +71,44 @@ def test_row_draws_its_devices():
 def test_row_refuses_inconsistent_nets(kw, word):
     with pytest.raises(ValueError, match=word):
         _draw(_row(**kw))
+
+
+def test_a_dummy_on_its_own_island_is_off():
+    row = _row(fingers=["", "|", "A", "A", "|", ""],
+               regions=["S", "S", "S", "D", "S", "S", "S"])
+    drawn = _draw(row)
+    names = {device.name: (device.d, device.g, device.s) for device in drawn.devices}
+    print(names)
+    assert names["DUML"] == names["DUMR"] == ("S", "S", "S")
+
+
+def test_a_dummy_alone_on_a_middle_island_is_drawn():
+    row = _row(fingers=["A", "|", "", "|", "A"], regions=["S", "D", "S", "S", "D", "S"],
+               dummy_names=("DUMC",))
+    names = {device.name: (device.d, device.g, device.s) for device in _draw(row).devices}
+    print(names)
+    assert names["DUMC"] == ("S", "S", "S") and names["A"] == ("D", "G", "S")
+
+
+def test_a_wide_strip_widens_the_break():
+    # A 0.625 um strip beside a break keeps M1.e (0.22 um) to its neighbour across it.
+    assert mos.break_space(mos.STRIP_W) == 210
+    assert mos.break_space(625) == 625 + 220 - 300
+    # At 0.3 um a strip is not wide yet (M1.b); 5 nm more takes M1.e.
+    assert mos.break_space(300) == 210 and mos.break_space(305) == 305 + 220 - 300
+
+
+def test_a_break_leaves_an_activ_gap_of_act_b():
+    import klayout.db as kdb
+    from henlay.tech import LAYERS, rule
+    ly = kdb.Layout()
+    top = ly.create_cell("t")
+    mos.draw_row(top, _row(fingers=["A", "|", "A"], regions=["S", "D", "D", "S"]))
+    activ = kdb.Region(top.begin_shapes_rec(ly.layer(*LAYERS["Activ"]))).merged()
+    row = sorted((box.left, box.right) for box in (p.bbox() for p in activ.each())
+                 if box.bottom == 0)
+    print(row)
+    assert len(row) == 2 and row[1][0] - row[0][1] == rule("Act.b")
 
 
 def _rated(**kw):
@@ -89,7 +134,7 @@ def test_rating_against_a_closed_form_calculation():
     (dict(currents={"D": 10.0, "S": 0.1}), dict(currents={"D": 10.01, "S": 0.1}), "the D bus"),
     (dict(currents={"D": 0.1, "S": 5.0}), dict(currents={"D": 0.1, "S": 5.01}), "the S tie strip"),
     (dict(finger_ma=0.33), dict(finger_ma=0.3325), "only 0.66 um fits at l = 0.5"),
-    (dict(finger_ma=0.2, w=0.3), dict(finger_ma=0.2025, w=0.3), "through 1 contacts"),
+    (dict(finger_ma=0.15, w=0.3), dict(finger_ma=0.1525, w=0.3), "through 1 contacts"),
 ])
 def test_rating_refuses_just_past_each_limit(inside, past, word):
     _rated(**inside)

@@ -48,9 +48,12 @@ def test_config_names_files_and_limits():
         case = case_of(cell, "n_typical", type="nmos", w=1.0, l=0.5, units=2)
         print(f"config of {case.name}")
         benches, rows, decks = module.config([case])
-        assert [item["name"] for item in benches] == [cell, f"{prefix}_mismatch_n_typical"]
-        assert sorted(decks) == [f"{cell}.sp", f"{cell}_mismatch_n_typical.sp"]
-        offset, spread = rows
+        assert [item["name"] for item in benches] == [cell, f"{prefix}_cap",
+                                                      f"{prefix}_mismatch_n_typical"]
+        assert sorted(decks) == [f"{cell}.sp", f"{cell}_cap.sp", f"{cell}_mismatch_n_typical.sp"]
+        offset, capacitance, spread = rows
+        assert capacitance["figure"] == f"{prefix}_cap.n_typical_cdrain_pct"
+        assert capacitance["max"] == -capacitance["min"] == bench.CAP_LIMIT_PCT
         assert offset["figure"] == f"{cell}.n_typical_offset_uv"
         assert spread["figure"] == f"{prefix}_mismatch_n_typical.offset_mv"
         assert spread["samples"] == ROW_SAMPLES and spread["statistic"] == "sigma"
@@ -116,6 +119,41 @@ def test_deck_measures_known_stand_ins(tmp_path):
         assert found[0] == pytest.approx(OFFSETS_MV[kind, sign], rel=1e-3)
 
 
+# Stand-ins with a known drain capacitance each, in both orders.
+CAP_STANDIN = {
+    "nmos": """.subckt {name} GA GB DA DB S VSS
+Ca DA VSS {ca}
+Cb DB VSS {cb}
+Rs S VSS 1e5
+.ends {name}""",
+    "pmos": """.subckt {name} GA GB DA DB S VDD VSS
+Ca DA VDD {ca}
+Cb DB VSS {cb}
+Rs VDD S 1e5
+.ends {name}""",
+}
+CAPS_FF = {"n_more_a": ("nmos", 5.0, 4.0), "n_more_b": ("nmos", 4.0, 5.0),
+           "p_more_a": ("pmos", 3.3, 3.0), "p_more_b": ("pmos", 3.0, 3.3)}
+
+
+def test_cap_deck_measures_known_stand_ins(tmp_path):
+    cell = "pair_interdigitated"
+    cases = [case_of(cell, key, type=kind, w=1.0, l=0.5, units=2)
+             for key, (kind, _, _) in CAPS_FF.items()]
+    deck = bench.cap_deck(cell, cases)
+    models = "\n".join(CAP_STANDIN[kind].format(name=f"{cell}_{key}", ca=f"{ca}f", cb=f"{cb}f")
+                       for key, (kind, ca, cb) in CAPS_FF.items())
+    body = deck.replace(".control", models + "\n.param vdd=1.2\n.control", 1)
+    names = [f"{key}_cdrain_pct" for key in CAPS_FF]
+    print(f"running the capacitance deck on {len(cases)} stand-ins")
+    found = ngspice.run(body, tmp_path, names)
+    for key, (kind, ca, cb) in CAPS_FF.items():
+        value = found[f"{key}_cdrain_pct"][0]
+        hand = 100 * (ca / cb - 1)
+        print(f"{key}: {value:.4f} %, from {ca} fF and {cb} fF {hand:.4f} %")
+        assert value == pytest.approx(hand, rel=1e-4)
+
+
 def test_pelgrom_estimate_agrees_with_a_monte_carlo_of_its_own(tmp_path):
     cell = "pair_centroid"
     case = next(case for case in sweep.load_all(sweep.sweep_files(ROOT))
@@ -164,6 +202,8 @@ def test_no_case_fails():
             module.config([])
         with pytest.raises(ValueError, match=f"no {module.CELL} case"):
             bench.deck(module.CELL, [])
+        with pytest.raises(ValueError, match=f"no {module.CELL} case"):
+            bench.cap_deck(module.CELL, [])
 
 
 @pytest.mark.parametrize("params,match", [

@@ -1,62 +1,4 @@
-"""Matched pair benches and limits.
-
-Shared by pair_interdigitated and pair_centroid; each cell's bench module calls config()
-with its name and a two-letter prefix that keeps its bench and row names apart.
-
-Systematic offset. One deck per cell holds one copy of each case. An ideal tail source
-draws 2 x I from S (nmos: S to ground; pmos: VDD to S), I = drain_ua(params) of each
-device. DA and DB are held at one fixed voltage through 0 V sense sources, GA at a fixed
-common mode, and a servo drives GB until I(DA) = I(DB):
-
-    V(GB) = V(GA) +- SERVO_SPAN_V x tanh(SERVO_GAIN / SERVO_SPAN_V x (I(DA) - I(DB)) / I)
-
-(+ for nmos, - for pmos: negative feedback). Its slope is SERVO_GAIN (1000 V per unit of
-relative current imbalance), which leaves an error of 1 / (SERVO_GAIN x gm/Id) of the
-offset, under 5e-4 at gm/Id above 2 /V. The bound of +-0.3 V holds the gate off a false
-solution a few volts past the rail, where gate-induced drain leakage turns the device back
-on; an unbounded servo landed there in up to a quarter of the mismatch samples of a case.
-The offset is V(GB) - V(GA) at equal drain currents, printed in uV.
-
-Bias. nmos: GA at VDD/2 + 0.25 V, drains at VDD/2 + 0.35 V; pmos: GA at VDD/2 - 0.25 V,
-drains at VDD/2 - 0.35 V. The drains sit 0.1 V beyond the gate, so every device is in
-saturation at every corner. On the kit's corners at VDD = 1.2 V this keeps S at least
-0.17 V above VSS (nmos_min at ss) and 0.2 V below VDD (pmos_min at ss), room for a real
-tail device's Vdsat, and never lets the ideal tail push S past a rail and forward-bias the
-source junction.
-
-Limits, the project's own:
-- Systematic offset within +-10 % of the case's Pelgrom offset sigma (below), at every
-  corner after extraction. The schematic is symmetric and gives 0 (under 10 uV where end
-  dummies leak into one drain only); a pair drawn right adds the IR drop of its extracted
-  source wiring that its placement does not cancel, I x delta R_S. That matters only next
-  to the pair's random offset: 10 % of sigma raises the failures of a +-3 sigma offset
-  budget from 0.270 % to 0.284 %. Both cells cancel the source drop by placement: the
-  one-row cell puts every source region between one A and one B finger, and the two-row
-  cell swaps A and B between rows with S fed at their mirror line. What remains is the
-  drain wiring and, where end dummies share DA's diffusion, their off-state leakage
-  (under 5 % of sigma in the primitives sign-off run). A wiring fault is far outside the
-  limit: one finger of A on DB or GB, or one source region left off, shifts the current
-  share by 1 / (2 units) or more, an offset near 1 / (units x gm/Id), 5 to 70 sigma over
-  the sweep; a source strap of a different width in A and B adds I x delta R_S.
-- Offset sigma, over SAMPLES mismatch samples at tt: the Pelgrom figure of the pair,
-
-      sigma(Vos) = sqrt(2) x sqrt(A_VT^2 + (A_beta / (gm/Id))^2) / sqrt(W L),
-
-  W = 2 units x w the whole width of one device, times the chi-square bound of the sample
-  sigma for SAMPLES samples (two-sided, 1 in 1000). The kit draws delvto and factuo per
-  instance with sigma A / sqrt(w l m), w the instance's whole width; MA and MB are one
-  instance each, so each carries A_VT / sqrt(W L) of threshold and A_beta / sqrt(W L)
-  of relative current, which a gate step of (A_beta / sqrt(W L)) / (gm/Id) undoes, and
-  the two devices' draws add in quadrature (sqrt 2). A_VT and A_beta come from the
-  kit's mismatch library; gm/Id is MA's at I and at the bench's bias on the kit's tt
-  models. The kit's dw = 4 nm and dl = 2 nm are drawn once per instance whatever its
-  size and are left out of the estimate: they add a few % in quadrature at l = 0.13 um
-  and less above. These rows characterise the model at the pair's area; the placement
-  checker proves the layout's matching.
-
-Each cell has one mismatch deck per case, so that a new case never redraws another
-case's samples; a .nodeset on S and GB starts every sample at the servo's own solution.
-"""
+"""Matched pair benches and limits."""
 
 from __future__ import annotations
 
@@ -75,6 +17,9 @@ GATE_SHIFT_V = 0.25        # gate common mode from VDD / 2, up for nmos, down fo
 DRAIN_SHIFT_V = 0.35       # drains from VDD / 2, beyond the gate
 VGS_GUESS_V = 0.45         # |Vgs| of the .nodeset on S
 OFFSET_LIMIT = 0.1         # systematic offset limit as a fraction of sigma(Vos)
+CAP_LIMIT_PCT = 2.0        # drain capacitance of A against B
+CAP_FREQUENCY_HZ = 1e6     # frequency of the drain capacitance run
+SOURCE_CAP = "1u"          # holds S at AC ground under the ideal tail
 GM_STEP_V = 0.001          # gate step each side of the bias for gm/Id
 VDD_V = 1.2                # supply of the gm/Id run; signoff's corners all take 1.2 V
 
@@ -178,6 +123,54 @@ def mismatch_deck(cell: str, case, params) -> str:
     return "\n".join(lines) + "\n"
 
 
+def cap_lines(case, params, tag: str, drive: str) -> list:
+    """One copy of the capacitance bench: gates at the common mode, S at AC ground under
+    its tail, both drains held at one voltage and one of them driven by 1 V AC."""
+    current = pair.drain_ua(params)
+    letter = params.type[0]
+    gate, drain = f"g{letter}", f"d{letter}"
+    ac = {"a": (" ac 1", ""), "b": ("", " ac 1")}[drive]
+    node = f"{tag}_{drive}"
+    lines = [f"Va_{node} da_{node} {drain} 0{ac[0]}", f"Vb_{node} db_{node} {drain} 0{ac[1]}"]
+    if params.type == "nmos":
+        lines = [f"X{node} {gate} {gate} da_{node} db_{node} s_{node} 0 {case.name}",
+                 f"Itail_{node} s_{node} 0 {2 * current:.6g}u",
+                 f"Cs_{node} s_{node} 0 {SOURCE_CAP}"] + lines
+    else:
+        lines = [f"X{node} {gate} {gate} da_{node} db_{node} s_{node} vdd 0 {case.name}",
+                 f"Itail_{node} vdd s_{node} {2 * current:.6g}u",
+                 f"Cs_{node} s_{node} vdd {SOURCE_CAP}"] + lines
+    return lines
+
+
+def cap_deck(cell: str, cases: list) -> str:
+    """The drain capacitance deck of a cell's drawn cases: C(DA) / C(DB) - 1 in %."""
+    if not cases:
+        raise ValueError(f"no {cell} case to bench")
+    found = [(case, params_of(cell, case)) for case in cases]
+    sources = sorted({case.source for case in cases})
+    omega = f"{2 * math.pi * CAP_FREQUENCY_HZ:.9g}"
+    lines = [
+        f"{cell} capacitance bench: drain capacitance of A against B",
+        f"* Generated by henlay/benches/pair.py from {', '.join(sources)}; do not edit.",
+        f"* Two copies per cell, one drain driven by 1 V AC at {CAP_FREQUENCY_HZ:g} Hz each.",
+    ]
+    lines += supplies({params.type for _, params in found})
+    lets, names = [], []
+    for case, params in found:
+        key = short(cell, case.name)
+        lines.append(f"* {key}: {params.type}, I = {pair.drain_ua(params):g} uA per device")
+        for drive in ("a", "b"):
+            lines += cap_lines(case, params, key, drive)
+        lets += [f"let {key}_ca = -imag(i(va_{key}_a))/{omega}",
+                 f"let {key}_cb = -imag(i(vb_{key}_b))/{omega}",
+                 f"let {key}_cdrain_pct = 100*({key}_ca/{key}_cb - 1)"]
+        names.append(f"{key}_cdrain_pct")
+    lines += [".control", f"ac lin 1 {CAP_FREQUENCY_HZ:g} {CAP_FREQUENCY_HZ:g}"] + lets
+    lines += [f"print {' '.join(names)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def sigma_vos_mv(params, gm_id: float, coefficients: tuple) -> float:
     """1 sigma of the pair's input offset (mV) by the Pelgrom model."""
     a_vt, a_beta = coefficients
@@ -251,6 +244,17 @@ def config(cases: list, cell: str, prefix: str) -> tuple:
             about=f"{case.name}: V(GB) - V(GA) at equal drain currents, "
                   f"I = {pair.drain_ua(params):g} uA each; within "
                   f"{OFFSET_LIMIT * 100:g} % of sigma(Vos) = {sigma[case.name]:.3g} mV"))
+
+    # Add the capacitance bench and a drain capacitance row per case.
+    benches.append(dict(name=f"{prefix}_cap", deck=f"signoff/benches/{cell}_cap.sp"))
+    decks[f"{cell}_cap.sp"] = cap_deck(cell, cases)
+    for case, params in found:
+        key = short(cell, case.name)
+        rows.append(dict(
+            name=f"{prefix}_{key}_cdrain", figure=f"{prefix}_cap.{key}_cdrain_pct",
+            min=-CAP_LIMIT_PCT, max=CAP_LIMIT_PCT, unit="%",
+            about=f"{case.name}: C(DA) / C(DB) - 1 at {CAP_FREQUENCY_HZ / 1e6:g} MHz, gates "
+                  f"and the other drain at AC ground, within {CAP_LIMIT_PCT:g} %"))
 
     # Add a mismatch bench and an offset-sigma row per case.
     low, high = chi_square_bound()

@@ -41,14 +41,14 @@ class PairCentroid(Cell):
             raise ValueError(f"units = {params.units}: two rows of a unit count above 1 "
                              f"hold half the units each; use 1 or an even count")
         for item in self.rows(params):
-            mos.rate(item)
+            mos.check_row(item)
 
     def ports(self, params: pair.Params) -> list:
         return pair.ports(params)
 
     def rows(self, params: pair.Params) -> list:
         lower, upper = arrangement(params)
-        return [pair.row(params, lower), pair.row(params, upper, DUMMIES_TOP)]
+        return [pair.row(params, [lower]), pair.row(params, [upper], DUMMIES_TOP)]
 
     def schematic(self, params: pair.Params) -> list:
         return pair.devices(params) + pair.dummies(params, self.rows(params))
@@ -78,7 +78,9 @@ class PairCentroid(Cell):
         inner_left = min(lower.bbox.left, 0)
         inner_right = lower.bbox.right
         left = ["GA", "S", "DA", pair.bulk(params)]
-        right = ["GB", "S", "DB"] + (["VSS"] if params.type == "pmos" else [])
+        # Give both drains' columns a rail column beyond them: the bulk on the left, VSS
+        # (the substrate of a pmos pair) on the right.
+        right = ["GB", "S", "DB", "VSS"]
         currents = {"S": 2 * current, "DA": current, "DB": current}
         extent = kdb.Box(lower.bbox)
         extent += upper.bbox.transformed(flip)

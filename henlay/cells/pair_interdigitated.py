@@ -5,13 +5,15 @@ from __future__ import annotations
 import klayout.db as kdb
 
 from henlay.cell import Cell, label, register
-from henlay.devices import mos, pair, ring
+from henlay.devices import mos, pair, ring, split_row
+
+# Heads of B lie below the row, those of A above: each side is the other's mirror.
+BELOW = {"MB"}
 
 
 def arrangement(params: pair.Params) -> list:
-    """Device per finger, ABBA ABBA ... finger by finger. Every source region then lies
-    between one A and one B finger, so both devices see the same source wiring."""
-    return pair.fingers_of(pair.unit_pattern(2 * params.units), finger_level=True)
+    """Device per finger of each island of the row."""
+    return [pair.fingers_of(island, finger_level=True) for island in pair.blocks(params.units)]
 
 
 @register
@@ -22,7 +24,7 @@ class PairInterdigitated(Cell):
 
     def check(self, params: pair.Params) -> None:
         pair.check(params)
-        mos.rate(self.row(params))
+        split_row.check(self.row(params), BELOW)
 
     def ports(self, params: pair.Params) -> list:
         return pair.ports(params)
@@ -37,7 +39,7 @@ class PairInterdigitated(Cell):
         return {"a_vs_b": ["MA", "MB"]}
 
     def draw(self, top: kdb.Cell, params: pair.Params):
-        drawn = mos.draw_row(top, self.row(params))
+        drawn = split_row.draw(top, self.row(params), BELOW)
         label(top, drawn, self.ports(params))
         if params.ring != "none":
             ring.enclose(top, params.ring, drawn.buses)

@@ -1,22 +1,4 @@
-"""Own sg13_lv_nmos / sg13_lv_pmos row drawer.
-
-A row is one Activ strip crossed by vertical gate fingers with shared diffusion between
-them. Each finger has its own poly head and Metal1 stub above the row, rising to a
-horizontal Metal2 gate bus of its net. Each drain region has a Metal1 strip over its
-contacts with a column of at least two Via1 cuts and a Metal2 riser to its bus. A drain
-whose net is also a gate net (a diode) rises to that gate bus, so gate and drain are
-joined at every such drain. Other drains fall to a bus below the row, placed as far
-below the cuts as the diode bus is above them. Rail regions fall in Metal1 to the tie
-strip (ptap for nmos, ntap in the NWell for pmos) under the buses. End dummies have their
-gate head below the row, under their outer diffusion strip, so gate, outer diffusion and
-tie are one rail net: the dummy is off.
-
-Strips, cuts, buses and the tie strip are sized from the row's currents and the kit's
-DC limits (henlay.tech.DC_LIMITS). A pmos row also gets a ptap strip under its NWell for
-the cell's substrate net.
-
-All lengths are nm inside this module; parameters are checked in um by check_mos.
-"""
+"""Own sg13_lv_nmos / sg13_lv_pmos row drawer."""
 
 from __future__ import annotations
 
@@ -31,6 +13,8 @@ from henlay.tech import CONT_MA, DC_LIMITS, MAX_L_UM, MAX_LINE_UM, MAX_W_UM, rul
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 DUMMIES = ("DUML", "DUMR")
+# A diffusion break between two islands of a row.
+BREAK = "|"
 
 # Derived pitches (nm), each from its rules.
 CONT = rule("Cnt.a")
@@ -99,7 +83,7 @@ class Row:
     substrate: str = ""       # pmos only: net of the ptap under the NWell
     currents: dict = field(default_factory=dict)   # net -> DC current of its bus, mA
     finger_ma: float = 0.0    # the largest DC current of one finger, mA
-    dummy_names: tuple = DUMMIES   # left and right end dummy
+    dummy_names: tuple = DUMMIES   # name of each dummy, left to right
 
 
 @dataclass(frozen=True)
@@ -112,32 +96,106 @@ class Rating:
     tie: int                  # Metal1 height of the rail's tie strip
 
 
-def _check_row(row: Row) -> None:
-    check_mos(row.w, row.l, row.kind)
-    n = len(row.fingers)
-    if n == 0:
-        raise ValueError("a row needs at least one finger")
-    if len(row.regions) != n + 1:
-        raise ValueError(f"{n} fingers need {n + 1} diffusion regions, got {len(row.regions)}")
-    for i, dev in enumerate(row.fingers):
-        left, right = row.regions[i], row.regions[i + 1]
-        if dev == "":
-            if i not in (0, n - 1):
-                raise ValueError(f"dummy finger {i} is not at a row end")
-            outer = left if i == 0 else right
-            if outer != row.rail:
-                raise ValueError(f"dummy finger {i}: outer diffusion must be the rail {row.rail}")
+@dataclass
+class Plan:
+    """Where a row's fingers and diffusion regions lie in x (nm)."""
+    gates: list               # left edge of each finger, breaks left out
+    centres: list             # contact column centre of each region
+    islands: list             # (x0, x1) of each Activ island
+    sides: list               # (left, right) region index of each finger
+
+    @property
+    def extent(self) -> int:
+        return self.islands[-1][1]
+
+
+def plan(fingers: list, l: int, spacing: int = None) -> Plan:
+    """Place fingers at one pitch within an island, islands `spacing` apart (Act.b by
+    default)."""
+    spacing = rule("Act.b") if spacing is None else spacing
+    found = Plan([], [], [], [])
+    start = x = 0
+    first = True
+    for name in list(fingers) + [BREAK]:
+        if name == BREAK:
+            found.centres.append(x + rule("Cnt.f") + CONT // 2)
+            end = x + END_REGION
+            found.islands.append((start, end))
+            start = x = end + spacing
+            first = True
             continue
-        if dev not in row.devices or dev not in row.gates:
-            raise ValueError(f"finger {i}: device {dev!r} has no terminals")
-        d, s = row.devices[dev]
-        if {left, right} != {d, s}:
-            raise ValueError(f"finger {i} of {dev}: regions {left}/{right} are not its drain {d} "
-                             f"and source {s}")
-        if row.gates[dev] == row.rail:
-            raise ValueError(f"device {dev}: a gate on the rail is drawn only as an end dummy")
+        if first:
+            found.centres.append(start + rule("Cnt.c") + CONT // 2)
+            left = start + END_REGION
+        else:
+            found.centres.append(x + rule("Cnt.f") + CONT // 2)
+            left = x + INNER_REGION
+        index = len(found.centres) - 1
+        found.gates.append(left)
+        found.sides.append((index, index + 1))
+        x = left + l
+        first = False
+    return found
+
+
+def check_nets(row: Row) -> None:
+    check_mos(row.w, row.l, row.kind)
+    fingers = [name for name in row.fingers if name != BREAK]
+    if not fingers:
+        raise ValueError("a row needs at least one finger")
+    if row.fingers[0] == BREAK or row.fingers[-1] == BREAK or any(
+            a == b == BREAK for a, b in zip(row.fingers, row.fingers[1:])):
+        raise ValueError("a diffusion break must stand between two fingers")
+    islands = row.fingers.count(BREAK) + 1
+    if len(row.regions) != len(fingers) + islands:
+        raise ValueError(f"{len(fingers)} fingers in {islands} islands need "
+                         f"{len(fingers) + islands} diffusion regions, got {len(row.regions)}")
+    layout = plan(row.fingers, to_nm(row.l, "l"))
+    last = len(fingers) - 1
+    alone = island_members(row.fingers)
+    if fingers.count("") > len(row.dummy_names):
+        raise ValueError(f"{fingers.count('')} dummies need as many names, got "
+                         f"{len(row.dummy_names)}")
+    for index, (device, (left, right)) in enumerate(zip(fingers, layout.sides)):
+        nets = (row.regions[left], row.regions[right])
+        if device == "":
+            if index not in (0, last) and alone[index] != 1:
+                raise ValueError(f"dummy finger {index} is neither at a row end nor alone on "
+                                 f"an island")
+            if nets != (row.rail, row.rail):
+                raise ValueError(f"dummy finger {index}: both diffusions must be the rail "
+                                 f"{row.rail}, so that no voltage lies across it; got "
+                                 f"{nets[0]}/{nets[1]}")
+            continue
+        if device not in row.devices or device not in row.gates:
+            raise ValueError(f"finger {index}: device {device!r} has no terminals")
+        drain, source = row.devices[device]
+        if set(nets) != {drain, source}:
+            raise ValueError(f"finger {index} of {device}: regions {nets[0]}/{nets[1]} are "
+                             f"not its drain {drain} and source {source}")
+        if row.gates[device] == row.rail:
+            raise ValueError(f"device {device}: a gate on the rail is drawn only as an end dummy")
     if row.kind == "pmos" and not row.substrate:
         raise ValueError("a pmos row needs a substrate net for its ptap")
+
+
+def island_members(fingers: list) -> list:
+    """The number of fingers on the island of each finger, breaks left out."""
+    counts, current = [], []
+    for name in list(fingers) + [BREAK]:
+        if name == BREAK:
+            counts += [len(current)] * len(current)
+            current = []
+        else:
+            current.append(name)
+    return counts
+
+
+def break_space(strip: int) -> int:
+    """The Activ space between islands that keeps the strips beside a break apart."""
+    space = rule("M1.e") if strip > WIDE_M1 else rule("M1.b")
+    edge = rule("Cnt.c") + CONT // 2
+    return max(rule("Act.b"), strip + space - 2 * edge)
 
 
 def _width(current_ma: float, metal: str, least: int, what: str) -> int:
@@ -161,7 +219,8 @@ def rate(row: Row) -> Rating:
     if region_ma > contacts * CONT_MA:
         raise ValueError(
             f"current: a diffusion column carries {region_ma:.3g} mA through {contacts} "
-            f"contacts, above {CONT_MA:g} mA a contact; use a wider w or a lower current")
+            f"contacts, above the kit's {CONT_MA:g} mA a contact (JMAXCNT); use a wider w or a "
+            f"lower current")
     strip = _width(region_ma, "Metal1", STRIP_W, "a diffusion strip")
     widest = pitch - (rule("M1.e") if strip > WIDE_M1 else rule("M1.b"))
     if strip > widest:
@@ -180,60 +239,33 @@ def rate(row: Row) -> Rating:
 
 def draw_row(cell: kdb.Cell, row: Row) -> Drawn:
     """Draw the row at the origin (Activ from y = 0 to w) and return its devices and buses."""
-    _check_row(row)
+    check_nets(row)
     rating = rate(row)
     w = to_nm(row.w, "w")
     l = to_nm(row.l, "l")
-    n = len(row.fingers)
-    pitch = l + INNER_REGION
-    gate_left = [END_REGION + i * pitch for i in range(n)]
-    x_act = END_REGION + n * l + (n - 1) * INNER_REGION + END_REGION
-    # Contact centre x of each diffusion region.
-    cx = [gate_left[0] - rule("Cnt.f") - CONT // 2]
-    cx += [gate_left[i] + l + rule("Cnt.f") + CONT // 2 for i in range(n)]
+    fingers = [name for name in row.fingers if name != BREAK]
+    layout = plan(row.fingers, l, break_space(rating.strip))
+    cx = layout.centres
+    x_act = layout.extent
+    strip_bottom, strip_top = diffusion(cell, layout, w)
 
-    geom.box(cell, "Activ", 0, 0, x_act, w)
-
-    # Diffusion contacts, a centred column per region.
-    starts = contact_row(0, w)
-    for x in cx:
-        for y in starts:
-            geom.box(cell, "Cont", x - CONT // 2, y, x + CONT // 2, y + CONT)
-    strip_top = starts[-1] + CONT + rule("M1.c1")
-    strip_bottom = starts[0] - rule("M1.c1")
-
-    # Gate fingers with their heads above (active) or below (dummies).
+    # Draw gate fingers with their heads above, dummies' below.
     g_cont_y = w + GATE_CONT_GAP
     head_top = g_cont_y + CONT + rule("Cnt.d")
     gate_nets = []
-    stubs = []                     # (x, net) of gate stubs
-    for i, dev in enumerate(row.fingers):
-        gl = gate_left[i]
-        if dev:
-            geom.box(cell, "GatPoly", gl, -rule("Gat.c"), gl + l, head_top)
-            hx0 = gl - (HEAD - l) // 2 // 5 * 5 if l < HEAD else gl
-            hw = max(l, HEAD)
-            geom.box(cell, "GatPoly", hx0, g_cont_y - rule("Cnt.d"), hx0 + hw, head_top)
-            c0 = hx0 + (hw - CONT) // 2 // 5 * 5
-            geom.box(cell, "Cont", c0, g_cont_y, c0 + CONT, g_cont_y + CONT)
-            net = row.gates[dev]
+    stubs = []
+    for index, (device, left) in enumerate(zip(fingers, layout.gates)):
+        if device:
+            net = row.gates[device]
             if net not in gate_nets:
                 gate_nets.append(net)
-            stubs.append((c0 + CONT // 2, net))
+            stubs.append((gate(cell, left, l, w, g_cont_y, True), net))
         else:
-            # Dummy: head under the outer region's strip, which is the rail.
-            outer = 0 if i == 0 else n
-            yc1 = -GATE_CONT_GAP
-            yc0 = yc1 - CONT
-            hx0 = cx[outer] - CONT // 2 - rule("Cnt.d")
-            hx1 = cx[outer] + CONT // 2 + rule("Cnt.d")
-            geom.box(cell, "GatPoly", gl, yc0 - rule("Cnt.d"), gl + l, w + rule("Gat.c"))
-            geom.box(cell, "GatPoly", min(hx0, gl), yc0 - rule("Cnt.d"),
-                     max(hx1, gl + l), yc1 + rule("Cnt.d"))
-            geom.box(cell, "Cont", cx[outer] - CONT // 2, yc0, cx[outer] + CONT // 2, yc1)
+            side = layout.sides[index]
+            dummy_gate(cell, left, l, w, cx[side[1] if index == len(fingers) - 1 else side[0]])
 
-    # Drain cuts: a column of Via1 cuts on each drain strip, centred on the finger when
-    # it fits under the strip's top, else hanging below the Activ.
+    # Place the drain cuts: centred on the finger when they fit under the strip's top,
+    # else hanging below the Activ.
     cut_span = rating.cuts * rule("V1.a") + (rating.cuts - 1) * rule("V1.b")
     cut_half = cut_span // 2 // 5 * 5
     pad_half = cut_half + rule("V1.c1")
@@ -277,7 +309,7 @@ def draw_row(cell: kdb.Cell, row: Row) -> Drawn:
     lowest = min(list(down_y.values()) + [min(strip_bottom, pad_bottom) - rule("M1.e") + 300])
     tie_m1_top = lowest - 300
     tie_bot = tie_m1_top - rating.tie
-    tie_top = tie_bot + TIE_H
+    latchup(row, w - (tie_bot + TIE_H))
 
     bus_x0 = cx[0] - 200
     bus_x1 = cx[-1] + 200
@@ -286,84 +318,161 @@ def draw_row(cell: kdb.Cell, row: Row) -> Drawn:
         shape = geom.box(cell, "Metal2", bus_x0, y0, bus_x1, y0 + width(net))
         buses.setdefault(net, ("Metal2", shape))
 
-    # Gate stubs up to their buses.
-    half = STRIP_W // 2
+    # Join the gate stubs to their buses.
     for x, net in stubs:
-        y_via = up_y[net] + BUS_W // 2
-        geom.box(cell, "Metal1", x - half, g_cont_y - rule("M1.c1"), x + half, y_via)
-        geom.via1(cell, x, y_via)
+        stub(cell, x, g_cont_y - rule("M1.c1"), up_y[net] + BUS_W // 2)
 
-    # Diffusion strips: the rail falls to the tie strip, a drain takes its cuts and a
-    # Metal2 riser to its bus, or falls in Metal1 to a deeper bus.
+    # Drop the rail to the tie strip; give a drain its cuts and a Metal2 riser to its
+    # bus, or a Metal1 strip under the nearer buses to a deeper one.
     strip_half = rating.strip // 2 // 5 * 5
     riser_half = rating.riser // 2 // 5 * 5
-    for j, x in enumerate(cx):
-        net = row.regions[j]
+    for index, x in enumerate(cx):
+        net = row.regions[index]
         if net == row.rail:
             geom.box(cell, "Metal1", x - strip_half, tie_bot, x + strip_half, strip_top)
             continue
         if net in deep:
             y_bus = (down_y[net] + width(net) // 2) // 5 * 5
             geom.box(cell, "Metal1", x - strip_half, y_bus - pad_half, x + strip_half, strip_top)
-            for k in range(rating.cuts):
-                y0 = y_bus - cut_half + k * (rule("V1.a") + rule("V1.b"))
-                geom.box(cell, "Via1", x - rule("V1.a") // 2, y0, x + rule("V1.a") // 2,
-                         y0 + rule("V1.a"))
+            cut_column(cell, x, y_bus, rating.cuts)
             continue
         geom.box(cell, "Metal1", x - strip_half, min(strip_bottom, pad_bottom),
                  x + strip_half, max(strip_top, y_cut + pad_half))
-        for k in range(rating.cuts):
-            y0 = y_cut - cut_half + k * (rule("V1.a") + rule("V1.b"))
-            geom.box(cell, "Via1", x - rule("V1.a") // 2, y0, x + rule("V1.a") // 2,
-                     y0 + rule("V1.a"))
+        cut_column(cell, x, y_cut, rating.cuts)
         if net in up_y:
             y0, y1 = pad_bottom, up_y[net] + width(net) // 2
         else:
             y0, y1 = down_y[net] + width(net) // 2, y_cut + pad_half
         geom.box(cell, "Metal2", x - riser_half, y0, x + riser_half, y1)
 
-    # Tie strip under the buses, across the row.
-    t_x0, t_x1 = 0, x_act
-    geom.box(cell, "Activ", t_x0, tie_bot, t_x1, tie_top)
-    tie_m1 = geom.box(cell, "Metal1", t_x0, tie_bot, t_x1, tie_m1_top)
-    _tie_contacts(cell, t_x0, t_x1, tie_bot)
-    buses[row.rail] = ("Metal1", tie_m1)
+    # Draw the tie strip under the buses, and the implants and well.
+    buses[row.rail] = ("Metal1", tie(cell, 0, x_act, tie_bot, rating.tie))
     top = max([y + width(net) for net, y in up_y.items()] + [head_top])
     if row.kind == "nmos":
-        e = rule("pSD.c1")
-        geom.box(cell, "pSD", t_x0 - e - 20, tie_bot - e - 20, t_x1 + e + 20, tie_top + e + 20)
-        bottom = tie_bot - e - 20
+        bottom = tie_implant(cell, 0, x_act, tie_bot)
     else:
-        # P+ row in its pSD, N+ tie and row in one NWell, then the ptap outside it.
-        e = rule("pSD.i")
-        geom.box(cell, "pSD", -rule("pSD.c"), -e, x_act + rule("pSD.c"), w + e)
-        nw_bot = tie_bot - rule("NW.e")
-        geom.box(cell, "NWell", -rule("NW.c"), nw_bot, x_act + rule("NW.c"), w + rule("NW.c"))
-        sub_top = nw_bot - rule("NW.f")
-        sub_bot = sub_top - TIE_H
-        geom.box(cell, "Activ", t_x0, sub_bot, t_x1, sub_top)
-        sub_m1 = geom.box(cell, "Metal1", t_x0, sub_bot, t_x1, sub_top)
-        _tie_contacts(cell, t_x0, t_x1, sub_bot)
-        e1 = rule("pSD.c1") + 20
-        geom.box(cell, "pSD", t_x0 - e1, sub_bot - e1, t_x1 + e1, sub_top + e1)
-        buses[row.substrate] = ("Metal1", sub_m1)
-        bottom = sub_bot - e1
+        well_bottom = tie_bot - rule("NW.e")
+        pmos_implant(cell, x_act, w, well_bottom, w + rule("NW.c"))
+        sub_bot = well_bottom - rule("NW.f") - TIE_H
+        buses[row.substrate] = ("Metal1", tie(cell, 0, x_act, sub_bot, TIE_H))
+        bottom = tie_implant(cell, 0, x_act, sub_bot)
 
-    devices = {}
-    for i, dev in enumerate(row.fingers):
-        xc = gate_left[i] * 2 + l          # twice the finger centre: stays an integer
-        if dev:
-            d, s = row.devices[dev]
-            devices.setdefault(dev, Device(dev, d, row.gates[dev], s))
-        else:
-            outer = row.regions[0] if i == 0 else row.regions[n]
-            inner = row.regions[1] if i == 0 else row.regions[n - 1]
-            dev = row.dummy_names[0] if i == 0 else row.dummy_names[1]
-            devices[dev] = Device(dev, inner, row.rail, outer)
-        devices[dev].fingers += 1
-        devices[dev].xs.append(xc / 2)
     bbox = kdb.Box(min(bus_x0, -rule("NW.c")), bottom, max(bus_x1, x_act + rule("NW.c")), top)
-    return Drawn(list(devices.values()), buses, bbox)
+    return Drawn(drawn_devices(row, layout, l), buses, bbox)
+
+
+def drawn_devices(row: Row, layout: Plan, l: int) -> list:
+    """The row's devices with their finger counts and centres; dummies by their names."""
+    fingers = [name for name in row.fingers if name != BREAK]
+    devices, names = {}, iter(row.dummy_names)
+    for device, left in zip(fingers, layout.gates):
+        centre = left * 2 + l          # twice the finger centre: stays an integer
+        if device:
+            drain, source = row.devices[device]
+            devices.setdefault(device, Device(device, drain, row.gates[device], source))
+        else:
+            device = next(names)
+            devices[device] = Device(device, row.rail, row.rail, row.rail)
+        devices[device].fingers += 1
+        devices[device].xs.append(centre / 2)
+    return list(devices.values())
+
+
+def check_row(row: Row) -> None:
+    """Refuse a row the drawer can't draw, by drawing it into a scratch layout."""
+    scratch = kdb.Layout()
+    draw_row(scratch.create_cell("check"), row)
+
+
+def latchup(row: Row, reach: int) -> None:
+    """Refuse a row whose far diffusion edge lies beyond LU.b (nmos, N+ outside a well)
+    or LU.a (pmos, P+ in the well) of its tie."""
+    name = "LU.b" if row.kind == "nmos" else "LU.a"
+    if reach > rule(name):
+        raise ValueError(
+            f"current: the row's far edge lies {reach / 1000:g} um from its tie, above "
+            f"{name} {rule(name) / 1000:g} um; the buses that the rated current needs push "
+            f"the tie away, so lower the current or w")
+
+
+def diffusion(cell: kdb.Cell, layout: Plan, w: int) -> tuple:
+    """Activ islands and a centred contact column per region; the strips' (bottom, top)."""
+    for x0, x1 in layout.islands:
+        geom.box(cell, "Activ", x0, 0, x1, w)
+    starts = contact_row(0, w)
+    for x in layout.centres:
+        for y in starts:
+            geom.box(cell, "Cont", x - CONT // 2, y, x + CONT // 2, y + CONT)
+    return starts[0] - rule("M1.c1"), starts[-1] + CONT + rule("M1.c1")
+
+
+def gate(cell: kdb.Cell, left: int, l: int, w: int, contact_y: int, above: bool) -> int:
+    """A gate finger with its contact head above or below the Activ, the contact's
+    bottom at contact_y; returns the contact's centre x."""
+    head_bottom = contact_y - rule("Cnt.d")
+    head_top = contact_y + CONT + rule("Cnt.d")
+    if above:
+        geom.box(cell, "GatPoly", left, -rule("Gat.c"), left + l, head_top)
+    else:
+        geom.box(cell, "GatPoly", left, head_bottom, left + l, w + rule("Gat.c"))
+    head_x = left - (HEAD - l) // 2 // 5 * 5 if l < HEAD else left
+    head_w = max(l, HEAD)
+    geom.box(cell, "GatPoly", head_x, head_bottom, head_x + head_w, head_top)
+    contact_x = head_x + (head_w - CONT) // 2 // 5 * 5
+    geom.box(cell, "Cont", contact_x, contact_y, contact_x + CONT, contact_y + CONT)
+    return contact_x + CONT // 2
+
+
+def dummy_gate(cell: kdb.Cell, left: int, l: int, w: int, outer: int) -> None:
+    """A dummy finger whose head lies below the row under its outer region's strip."""
+    top = -GATE_CONT_GAP
+    bottom = top - CONT
+    head_x0 = outer - CONT // 2 - rule("Cnt.d")
+    head_x1 = outer + CONT // 2 + rule("Cnt.d")
+    geom.box(cell, "GatPoly", left, bottom - rule("Cnt.d"), left + l, w + rule("Gat.c"))
+    geom.box(cell, "GatPoly", min(head_x0, left), bottom - rule("Cnt.d"),
+             max(head_x1, left + l), top + rule("Cnt.d"))
+    geom.box(cell, "Cont", outer - CONT // 2, bottom, outer + CONT // 2, top)
+
+
+def stub(cell: kdb.Cell, x: int, start: int, via_y: int) -> None:
+    """A Metal1 gate stub from a head contact to a Via1 at via_y."""
+    half = STRIP_W // 2
+    geom.box(cell, "Metal1", x - half, min(start, via_y), x + half, max(start, via_y))
+    geom.via1(cell, x, via_y)
+
+
+def cut_column(cell: kdb.Cell, x: int, centre: int, count: int) -> None:
+    """A column of Via1 cuts centred at (x, centre)."""
+    span = count * rule("V1.a") + (count - 1) * rule("V1.b")
+    first = centre - span // 2 // 5 * 5
+    for index in range(count):
+        y0 = first + index * (rule("V1.a") + rule("V1.b"))
+        geom.box(cell, "Via1", x - rule("V1.a") // 2, y0, x + rule("V1.a") // 2,
+                 y0 + rule("V1.a"))
+
+
+def tie(cell: kdb.Cell, x0: int, x1: int, bottom: int, height: int) -> kdb.Box:
+    """A tie strip: Activ of TIE_H at its bottom with a contact row, under Metal1 of the
+    given height; returns the Metal1 box."""
+    geom.box(cell, "Activ", x0, bottom, x1, bottom + TIE_H)
+    metal = geom.box(cell, "Metal1", x0, bottom, x1, bottom + height)
+    tie_contacts(cell, x0, x1, bottom)
+    return metal
+
+
+def tie_implant(cell: kdb.Cell, x0: int, x1: int, bottom: int) -> int:
+    """pSD over a ptap strip; returns the implant's bottom."""
+    grow = rule("pSD.c1") + 20
+    geom.box(cell, "pSD", x0 - grow, bottom - grow, x1 + grow, bottom + TIE_H + grow)
+    return bottom - grow
+
+
+def pmos_implant(cell: kdb.Cell, x_act: int, w: int, well_bottom: int, well_top: int) -> None:
+    """pSD over a pmos row and the NWell around the row and its ntap."""
+    grow = rule("pSD.i")
+    geom.box(cell, "pSD", -rule("pSD.c"), -grow, x_act + rule("pSD.c"), w + grow)
+    geom.box(cell, "NWell", -rule("NW.c"), well_bottom, x_act + rule("NW.c"), well_top)
 
 
 def contact_row(start: int, end: int) -> list:
@@ -378,6 +487,6 @@ def contact_row(start: int, end: int) -> list:
     return [first + k * pitch for k in range(count)]
 
 
-def _tie_contacts(cell: kdb.Cell, x0: int, x1: int, y0: int) -> None:
+def tie_contacts(cell: kdb.Cell, x0: int, x1: int, y0: int) -> None:
     for x in contact_row(x0, x1):
         geom.box(cell, "Cont", x, y0 + rule("Cnt.c"), x + CONT, y0 + rule("Cnt.c") + CONT)

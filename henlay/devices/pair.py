@@ -73,7 +73,7 @@ def unit_pattern(count: int) -> list:
 
 def fingers_of(pattern: list, finger_level: bool) -> list:
     """Device name per finger: a unit is two fingers sharing a drain."""
-    names = ["MA" if letter == "A" else "MB" for letter in pattern]
+    names = [{"A": "MA", "B": "MB", "": ""}[letter] for letter in pattern]
     return names if finger_level else [name for name in names for _ in range(2)]
 
 
@@ -96,30 +96,49 @@ def regions_of(fingers: list) -> list:
     raise ValueError(f"fingers {fingers} have no source and drain order")
 
 
-def row(params: Params, fingers: list, dummy_names: tuple = mos.DUMMIES) -> mos.Row:
+def blocks(units: int) -> list:
+    """Islands of a one-row pair: ABBA and BAAB in turn, with AB and BA after the first
+    when units is odd, and a dummy island between AB and BA for one unit. Each device
+    then has as many end as inner drain regions, the row ends on DA and on DB, and the
+    drains beside a break face a drain of their own net, a dummy, or each other alike."""
+    if units == 1:
+        return [["A", "B"], [""], ["B", "A"]]
+    found = [["A", "B", "B", "A"], ["B", "A", "A", "B"]] * (units // 2)
+    if units % 2:
+        found[1:1] = [["A", "B"], ["B", "A"]]
+    return found
+
+
+def row(params: Params, islands: list, ends: tuple = mos.DUMMIES) -> mos.Row:
+    """The row of some islands of device names ("" a dummy island of its own); end
+    dummies stand on islands of their own as well, gate and both diffusions on the bulk,
+    so that no voltage lies across them."""
     body = bulk(params)
-    regions = regions_of(fingers)
+    fingers, regions = [], []
+    for island in islands:
+        if fingers:
+            fingers.append(mos.BREAK)
+        fingers += island
+        regions += [body, body] if island == [""] else regions_of(island)
+    names = tuple(f"DUM{index + 1}" for index in range(fingers.count("")))
+    if len(names) == 1:
+        names = ("DUMC",)
     if params.dummies:
-        fingers = [""] + fingers + [""]
-        regions = [body] + regions + [body]
+        fingers = ["", mos.BREAK] + fingers + [mos.BREAK, ""]
+        regions = [body, body] + regions + [body, body]
+        names = (ends[0],) + names + (ends[1],)
     current = drain_ua(params) / 1000
     return mos.Row(kind=params.type, w=params.w, l=params.l, fingers=fingers, regions=regions,
                    gates={"MA": "GA", "MB": "GB"},
                    devices={"MA": ("DA", "S"), "MB": ("DB", "S")}, rail=body,
                    substrate="VSS" if params.type == "pmos" else "",
                    currents={"S": 2 * current, "DA": current, "DB": current, body: 0.0},
-                   finger_ma=current / (2 * params.units), dummy_names=dummy_names)
+                   finger_ma=current / (2 * params.units), dummy_names=names)
 
 
 def dummies(params: Params, rows: list) -> list:
-    """End dummies of the rows: gate and outer diffusion on the bulk, inner diffusion on
-    the net of the finger beside it."""
+    """End dummies of the rows, every terminal on the bulk."""
     model = mos.MODELS[params.type]
-    found = []
-    for item in rows:
-        if not params.dummies:
-            continue
-        for name, inner in zip(item.dummy_names, (item.regions[1], item.regions[-2])):
-            found.append(Mos(name, model, inner, item.rail, item.rail, bulk(params),
-                             params.w, params.l, 1))
-    return found
+    body = bulk(params)
+    return [Mos(name, model, body, body, body, body, params.w, params.l, 1)
+            for item in rows for name in item.dummy_names]

@@ -129,6 +129,13 @@ cell = "mirror_simple"
 params = { type = "nmos", w = 10.0, l = 0.13, units = 2, ratio = 1 }
 error = "only 0.29 um fits at l = 0.13 um"
 
+# 0.61 mA a reference column through one contact, just past the kit's 0.3 mA a contact.
+[[case]]
+name = "mirror_simple_n_contact"
+cell = "mirror_simple"
+params = { type = "nmos", w = 0.3, l = 0.5, units = 2, ratio = 1, current = 610.0 }
+error = "above the kit's 0.3 mA a contact"
+
 [[case]]
 name = "mirror_simple_n_inf"
 cell = "mirror_simple"

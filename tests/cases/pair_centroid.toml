@@ -116,3 +116,32 @@ name = "pair_centroid_n_ring_nwell"
 cell = "pair_centroid"
 params = { type = "nmos", w = 1.0, l = 0.5, units = 2, ring = "nwell" }
 error = "ring = nwell: an nmos cell has no well net"
+
+# Op-amp bias currents: 5 uA a device, where end dummies that shared a drain leaked
+# (review table, PR-3).
+[[case]]
+name = "pair_centroid_n_bias_w10"
+cell = "pair_centroid"
+params = { type = "nmos", w = 10.0, l = 2.0, units = 1, current = 5.0 }
+
+[[case]]
+name = "pair_centroid_n_bias_w5"
+cell = "pair_centroid"
+params = { type = "nmos", w = 5.0, l = 2.0, units = 2, current = 5.0 }
+
+[[case]]
+name = "pair_centroid_p_bias_w10"
+cell = "pair_centroid"
+params = { type = "pmos", w = 10.0, l = 2.0, units = 1, current = 5.0 }
+
+[[case]]
+name = "pair_centroid_p_bias_w5"
+cell = "pair_centroid"
+params = { type = "pmos", w = 5.0, l = 2.0, units = 2, current = 5.0 }
+
+# A row whose buses push its tie beyond LU.b (review table, PR-6).
+[[case]]
+name = "pair_centroid_n_latchup"
+cell = "pair_centroid"
+params = { type = "nmos", w = 10.0, l = 2.0, units = 8, current = 5000.0 }
+error = "above LU.b 20 um"

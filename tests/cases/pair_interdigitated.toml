@@ -116,3 +116,25 @@ name = "pair_interdigitated_n_ring_nwell"
 cell = "pair_interdigitated"
 params = { type = "nmos", w = 1.0, l = 0.5, units = 2, ring = "nwell" }
 error = "ring = nwell: an nmos cell has no well net"
+
+# Op-amp bias currents: 5 uA a device, where end dummies that shared a drain leaked
+# (review table, PR-3).
+[[case]]
+name = "pair_interdigitated_n_bias_w10"
+cell = "pair_interdigitated"
+params = { type = "nmos", w = 10.0, l = 2.0, units = 1, current = 5.0 }
+
+[[case]]
+name = "pair_interdigitated_n_bias_w5"
+cell = "pair_interdigitated"
+params = { type = "nmos", w = 5.0, l = 2.0, units = 2, current = 5.0 }
+
+[[case]]
+name = "pair_interdigitated_p_bias_w10"
+cell = "pair_interdigitated"
+params = { type = "pmos", w = 10.0, l = 2.0, units = 1, current = 5.0 }
+
+[[case]]
+name = "pair_interdigitated_p_bias_w5"
+cell = "pair_interdigitated"
+params = { type = "pmos", w = 5.0, l = 2.0, units = 2, current = 5.0 }

@@ -34,8 +34,8 @@ A value is read as TOML (`w=2`, `dummies=false`, a list such as `[1,2]`), or as 
 when it is one bare word (`type=nmos`). An unknown cell or parameter, a parameter
 given twice, a garbled value or a set the cell refuses stops the command with exit code 2
 before anything is written. `python -m henlay --help` lists the cells and their defaults.
-A bare ring (`ring_substrate`, `ring_nwell`) fails the LVS step, because the kit's deck
-writes no circuit for a layout without devices.
+A bare ring (`ring_substrate`, `ring_nwell`) is compared as the tie device that the kit's
+deck extracts from its markers (ptap1 or ntap1, with the ring's Activ area and perimeter).
 
 For the sweeps you need two commands on a fresh machine:
 
@@ -96,12 +96,14 @@ kit's PSP103 OSDI model; Magic and netgen (through signoff); xschem 3.4 in batch
     henlay/cell.py            the cell protocol and the registry of cells
     henlay/sweep.py           sweep files, listed misses and the pending list
     henlay/devices/mos.py     own sg13_lv_nmos / sg13_lv_pmos row drawer
+    henlay/devices/split_row.py  the two-sided row of the one-row pair
     henlay/devices/netlist.py device records and their SPICE and CDL lines
     henlay/cells/             one primitive a file
     henlay/views/             SPICE/CDL subcircuit writer, xschem symbol writer
     henlay/check/klvs.py      the kit's KLayout LVS over the sweeps
     henlay/check/placement.py matched groups share one centroid, rings are closed
     henlay/check/rules.py     the project's own measure of LU.b and wide-line spacing
+    henlay/check/layers.py    ties and N+ Activ, read alike by both checks
     henlay/devices/ring.py    guard ring drawer
     henlay/devices/pair.py    parts shared by the two matched pairs
     tests/faults/*.patch      planted faults, applied by signoff to a copy
@@ -136,7 +138,7 @@ Then run `make views` and commit the regenerated views and configuration.
 | cell | status |
 |---|---|
 | mirror_simple | drawn: 1:N nmos or pmos mirror, mirror-symmetric row, end dummies, rated for its current |
-| pair_interdigitated | drawn: matched pair with a common source, ABBA finger by finger in one row |
+| pair_interdigitated | drawn: matched pair with a common source in one row of ABBA and BAAB islands, its two sides mirror images |
 | pair_centroid | drawn: the same pair over two rows, A and B swapped in the upper row |
 | ring_substrate | drawn: closed ptap guard ring around an inner box |
 | ring_nwell | drawn: closed ntap guard ring in an n-well annulus |

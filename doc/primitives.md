@@ -53,8 +53,10 @@ edges differ and a small systematic error remains.
 
 Strips, buses and the tie strip are sized from the rated current and the kit's DC limits
 (technology LEF): 1 mA/um on Metal1, 2 mA/um on Metal2 and 0.4 mA a Via1 cut. The LEF
-gives no figure for Cont, so a contact is rated as a Via1 cut. A set that needs a line
-wider than 5 um, or a strip wider than fits beside the gate, is refused with a message
+gives no figure for Cont, so contacts take the 0.3 mA of the kit's "SG13G2 Process
+Specification" (section 2.15). A set that needs a line wider than 5 um, a strip wider
+than fits beside the gate, more current than its contacts carry, or buses that push the
+tie beyond LU.b (nmos) or LU.a (pmos) of the row's far edge, is refused with a message
 that names `current` and the limit.
 
 ### Guard ring
@@ -99,20 +101,31 @@ the table's supplies and passive corners are on the crossings page.
 ## pair_interdigitated
 
 A matched pair of sg13_lv_nmos or sg13_lv_pmos, devices MA and MB, with one common
-source S, drawn in one mirror-symmetric row. Its usual use is a differential pair. Each
-device has `2 x units` fingers, interleaved finger by finger as ABBA ABBA ..., so every
-source region lies between one A finger and one B finger and both devices see the same
-source wiring. Drains are shared between two fingers of one device, and the two end
-regions are drains of A.
+source S, drawn in one row. Its usual use is a differential pair. Each device has
+`2 x units` fingers. The row is cut into Activ islands of four fingers, ABBA and BAAB in
+turn, and a one-row pair with an odd unit count takes an AB and a BA island after the
+first one. Every source region lies between one A finger and one B finger, each device
+has as many drain regions at an island's end as inside one, and the row ends on a drain
+of each device.
 
-    units 1:   DUML | A B B A | DUMR        (each letter a finger)
-    units 2:   DUML | A B B A A B B A | DUMR
-    units 3:   DUML | A B B A A B B A A B B A | DUMR
+    units 1:   DUML ‖ A B ‖ DUMC ‖ B A ‖ DUMR
+    units 2:   DUML ‖ A B B A ‖ B A A B ‖ DUMR
+    units 3:   DUML ‖ A B B A ‖ A B ‖ B A ‖ B A A B ‖ DUMR
+    (each letter is a finger; ‖ is a diffusion break)
 
-The end dummies share DA's diffusion, so they add a little junction capacitance to DA
-only. A first drawing by units (AA BB BB AA) left the two end source regions serving A
-alone; a Magic RC extraction of that drawing gave n_wide_nodummy a systematic offset of
-119 uV against its 87.5 uV limit. The finger by finger order removes that cause.
+The two sides of the row are mirror images. A's gate heads lie above the row and B's
+below it. GA's bus is the first above the row and GB's the first below, at the same
+distance. DB's drains rise in Metal1 under the GA bus to the DB bus, and DA's fall under
+the GB bus to the DA bus, each as far from the row as the other. S stays in the row: its
+strips take their Via1 cuts at the row's middle and join a Metal2 bus that runs over the
+row. A tie strip runs above and below, the two joined at the row's ends, so no point of
+the row lies farther than half the row's height plus its buses from a tie.
+
+Every dummy stands on an island of its own, with its gate and both diffusions on the
+bulk, so no voltage lies across it and it carries no current. With one unit a dummy
+island also stands between the AB and BA islands, so that each device's drains face a
+dummy strip at a break. Without end dummies a Metal1 rail column takes the place of each
+end dummy's inner strip.
 
 ### Ports
 
@@ -120,9 +133,9 @@ alone; a Magic RC extraction of that drawing gave n_wide_nodummy a systematic of
 |---|---|---|---|
 | GA, GB | in | Metal2 | gates of MA and MB |
 | DA, DB | out | Metal2 | drains of MA and MB |
-| S | inout | Metal2 | common source |
-| VDD | power | Metal1 | pmos only: n-well tie (bulk) |
-| VSS | ground | Metal1 | nmos bulk tie; pmos substrate tie |
+| S | inout | Metal2 | common source, on the bus over the row |
+| VDD | power | Metal1 | pmos only: n-well ties (bulk) |
+| VSS | ground | Metal1 | nmos bulk ties; pmos substrate tie |
 
 ### Parameters
 
@@ -132,95 +145,128 @@ alone; a Magic RC extraction of that drawing gave n_wide_nodummy a systematic of
 | w | 1.0 um | 0.3 um to 10 um per finger, on the 5 nm grid |
 | l | 0.5 um | 0.13 um to 10 um |
 | units | 2 | 1 to 16 |
-| dummies | true | one end dummy each side, gate and outer diffusion on the bulk |
+| dummies | true | one end dummy each side, on an island of its own, every terminal on the bulk |
 | current | 0 uA | drain current of each device the cell is rated for; 0 takes 2 uA (nmos) or 0.7 uA (pmos) per square |
 | ring | none | an enclosing guard ring: none, substrate (tied to VSS) or nwell (pmos only, tied to VDD) |
 
-S carries twice the rated current and takes the Metal2 risers to the nearest bus below
-the row. DA and DB fall in Metal1 to deeper buses, each with two or more Via1 cuts at
-the bus.
+S carries twice the rated current. A break widens where the strips beside it are rated
+wider, so that they keep M1.b (M1.e beside a strip wider than 0.3 um). A set whose buses
+push the ties beyond LU.b (nmos) or LU.a (pmos) of the row's middle is refused, naming
+`current`.
+
+### Benches and limits
+
+Every limit below is the project's own, held at every corner after Magic RC extraction.
+
+| row | bench | limit | reason |
+|---|---|---|---|
+| offset | ideal tail of 2 I from S; both drains held at VDD/2 + 0.35 V (nmos) or VDD/2 - 0.35 V (pmos); GA at VDD/2 + 0.25 V (nmos) or VDD/2 - 0.25 V (pmos); a servo drives GB until I(DA) = I(DB) | within 10 % of the case's Pelgrom sigma | A pair drawn right has only the IR drop of its wiring that its placement does not cancel. 10 % of sigma raises the failures of a +-3 sigma offset budget from 0.270 % to 0.284 %. A finger of A on DB or GB, or a source region left off, shifts the current share by 1 / (2 units) or more, an offset of 5 to 70 sigma over the sweep. |
+| offset sigma | the same bench, 40 fixed-seed mismatch samples at tt, one deck per case | the Pelgrom figure times 0.646 to 1.384 | The chi-square bound of a sample sigma of 40 samples at 1 in 1000, two-sided. |
+| drain capacitance | gates at the common mode, S held at AC ground under its tail, both drains at one voltage and one of them driven by 1 V AC at 1 MHz; C = -Im(I) / omega | C(DA) / C(DB) - 1 within 2 % | Over the sweep a pair drawn as mirror images reads under 1.2 % (pair_centroid_p_min). A drain beside a rail strip that the other drain lacks read 3 % to 26 %, and the first bus order 47 %. |
+
+The servo's gate step is `V(GA) +- 0.3 V x tanh(1000 / 0.3 x (I(DA) - I(DB)) / I)`: a slope
+of 1000 V per unit of relative imbalance, which leaves 1 / (1000 gm/Id) of the offset
+unread. Its bound of 0.3 V keeps the gate off a false solution a few volts past the rail,
+where gate-induced drain leakage turns the device back on. The drains sit 0.1 V beyond
+the gate, so every device is in saturation at every corner, and S stays at least 0.17 V
+from a rail at 1.2 V.
+
+The Pelgrom figure of the pair is
+
+    sigma(Vos) = sqrt(2) x sqrt(A_VT^2 + (A_beta / (gm/Id))^2) / sqrt(W L),
+
+with W = 2 units x w the whole width of one device, A_VT and A_beta from the kit's
+mismatch library, and gm/Id of MA at the bench's bias on the kit's tt models. The kit
+draws delvto and factuo per instance with sigma A / sqrt(w l m), so each device carries
+A_VT / sqrt(W L) of threshold and A_beta / sqrt(W L) of relative current. Its dw (4 nm)
+and dl (2 nm) are drawn once per instance and are left out, which costs a few % at
+l = 0.13 um. The sigma rows characterise the kit's model at the pair's area; the
+placement checker proves the layout's matching.
 
 ### Measured figures
 
-The offset is V(GB) - V(GA) at equal drain currents with both drains held at one
-voltage, over the five corners, against +-10 % of the case's Pelgrom sigma. The offset
-sigma is the sample sigma of 40 fixed-seed mismatch samples at tt, against the Pelgrom
-figure of the pair difference times the chi-square bound for 40 samples. The sigma rows
-characterise the kit's model at the cell's area; the placement checker proves the
-layout's matching.
+From the primitives sign-off run of 25 December 2026 (parasitics "rc", five process
+corners at 1.2 V and 27 C); offset and capacitance over the five corners.
 
-| case | type | w / l (um) | units | I each (uA) | offset (uV) | offset limit (uV) | offset sigma (mV) | sigma limit (mV) |
-|---|---|---|---|---|---|---|---|---|
-| n_min | nmos | 0.3 / 0.13 | 1 | 9.23 | +5.1 to +6.8 | ±1990 | 22.6 | 12.8 to 27.5 |
-| n_typical | nmos | 1 / 0.5 | 2 | 16 | +1.4 to +11 | ±392 | 4.09 | 2.53 to 5.42 |
-| n_u4 | nmos | 2 / 0.5 | 4 | 64 | +1.3 to +6.5 | ±196 | 1.93 | 1.27 to 2.71 |
-| n_large | nmos | 5 / 2 | 2 | 20 | +4.3 to +42 | ±87.5 | 0.943 | 0.565 to 1.21 |
-| n_wide_nodummy | nmos, no dummies | 10 / 1 | 2 | 80 | +3.6 to +3.8 | ±87.5 | 0.93 | 0.566 to 1.21 |
-| n_u1_nodummy | nmos, no dummies | 1 / 0.5 | 1 | 8 | +2 to +2.1 | ±554 | 5.63 | 3.58 to 7.67 |
-| p_min | pmos | 0.3 / 0.13 | 1 | 3.23 | -9.5 to -1.9 | ±1120 | 12.6 | 7.25 to 15.5 |
-| p_typical | pmos | 2 / 0.5 | 2 | 11.2 | -0.69 to -0.16 | ±157 | 1.66 | 1.01 to 2.17 |
-| p_u4 | pmos | 1 / 1 | 4 | 5.6 | -0.39 to -0.029 | ±111 | 1.08 | 0.715 to 1.53 |
-| p_long | pmos | 1 / 8 | 2 | 0.35 | -1.3 to -0.079 | ±55.3 | 0.557 | 0.357 to 0.766 |
-| p_large_nodummy | pmos, no dummies | 5 / 2 | 4 | 14 | -0.023 to -0.02 | ±35 | 0.367 | 0.226 to 0.485 |
-| n_u3 | nmos | 1 / 0.5 | 3 | 24 | +0.93 to +7.4 | ±320 | 2.17 | 2.07 to 4.43 |
-| n_ring | nmos, substrate ring | 1 / 0.5 | 2 | 16 | +1.4 to +11 | ±392 | 4.09 | 2.53 to 5.42 |
-| p_ring_nwell | pmos, nwell ring | 2 / 0.5 | 2 | 11.2 | -0.69 to -0.16 | ±157 | 1.66 | 1.01 to 2.17 |
-| p_ring_substrate | pmos, substrate ring | 1 / 1 | 2 | 2.8 | -0.72 to -0.054 | ±157 | 1.7 | 1.01 to 2.17 |
+| case | type | w / l (um) | units | I each (uA) | offset (uV) | offset limit (uV) | offset sigma (mV) | sigma limit (mV) | C(DA) / C(DB) - 1 (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| n_min | nmos | 0.3 / 0.13 | 1 | 9.23 | -0.0381 to -0.032 | ±1990 | 19.9 | 12.8 to 27.5 | +0.0363 to +0.0364 |
+| n_typical | nmos | 1 / 0.5 | 2 | 16 | -4.3e-05 to +1.6e-06 | ±392 | 4.32 | 2.53 to 5.42 | +0.0142 to +0.0143 |
+| n_u4 | nmos | 2 / 0.5 | 4 | 64 | +2.7e-04 to +2.9e-04 | ±196 | 1.59 | 1.27 to 2.71 | +6.8e-03 to +7.0e-03 |
+| n_large | nmos | 5 / 2 | 2 | 20 | +7.0e-04 to +7.4e-04 | ±87.5 | 0.802 | 0.565 to 1.21 | +7.3e-03 to +7.4e-03 |
+| n_wide_nodummy | nmos, no dummies | 10 / 1 | 2 | 80 | +0.0103 to +0.0109 | ±87.5 | 1.05 | 0.566 to 1.21 | +2.4e-05 to +2.6e-05 |
+| n_u1_nodummy | nmos, no dummies | 1 / 0.5 | 1 | 8 | -0.0461 to -0.0425 | ±554 | 5.05 | 3.58 to 7.67 | -0.275 to -0.271 |
+| p_min | pmos | 0.3 / 0.13 | 1 | 3.23 | +0.0117 to +0.0126 | ±1120 | 12.2 | 7.25 to 15.5 | +0.336 to +0.338 |
+| p_typical | pmos | 2 / 0.5 | 2 | 11.2 | -3.9e-05 to +8.5e-06 | ±157 | 1.74 | 1.01 to 2.17 | +0.188 to +0.191 |
+| p_u4 | pmos | 1 / 1 | 4 | 5.6 | -1.9e-05 to -1.2e-06 | ±111 | 0.958 | 0.715 to 1.53 | +0.301 to +0.304 |
+| p_long | pmos | 1 / 8 | 2 | 0.35 | -6.8e-04 to +1.4e-03 | ±55.3 | 0.65 | 0.357 to 0.766 | +0.495 to +0.497 |
+| p_large_nodummy | pmos, no dummies | 5 / 2 | 4 | 14 | -3.3e-05 to -2.8e-05 | ±35 | 0.373 | 0.226 to 0.485 | +0.152 to +0.155 |
+| n_u3 | nmos | 1 / 0.5 | 3 | 24 | -0.0767 to -0.0708 | ±320 | 2.93 | 2.07 to 4.43 | +0.0112 to +0.0113 |
+| n_ring | nmos, substrate ring | 1 / 0.5 | 2 | 16 | -4.3e-05 to +3.7e-05 | ±392 | 4.32 | 2.53 to 5.42 | +0.119 to +0.12 |
+| p_ring_nwell | pmos, nwell ring | 2 / 0.5 | 2 | 11.2 | -4.3e-05 to +5.2e-05 | ±157 | 1.74 | 1.01 to 2.17 | +0.135 to +0.137 |
+| p_ring_substrate | pmos, substrate ring | 1 / 1 | 2 | 2.8 | -2.2e-05 to +5.6e-05 | ±157 | 1.6 | 1.01 to 2.17 | +0.241 to +0.243 |
+| n_bias_w10 | nmos | 10 / 2 | 1 | 5 | -0.0597 to -0.0576 | ±87.3 | 0.761 | 0.564 to 1.21 | +0.013 to +0.0134 |
+| n_bias_w5 | nmos | 5 / 2 | 2 | 5 | +1.6e-04 to +2.7e-04 | ±87.4 | 0.796 | 0.564 to 1.21 | +7.3e-03 to +7.4e-03 |
+| p_bias_w10 | pmos | 10 / 2 | 1 | 5 | +5.3e-03 to +6.2e-03 | ±49.5 | 0.436 | 0.319 to 0.685 | +0.141 to +0.145 |
+| p_bias_w5 | pmos | 5 / 2 | 2 | 5 | -4.9e-05 to +2.5e-05 | ±49.4 | 0.463 | 0.319 to 0.684 | +0.187 to +0.19 |
 
-The end dummies of the cases with dummies sit on DA. Their off-state leakage adds to
-I(DA) and gives the systematic offset that grows at ff, up to 42 uV on n_large against
-its 87.5 uV limit. The cases without dummies stay within 4 uV.
+Before this drawing the end dummies shared DA's diffusion and leaked into it: a probe
+of nmos, w 10, l 2, one unit at 5 uA read +102.5 uV at tt and +326 uV at ff against
+87 uV, and n_large read up to +42 uV. In n_typical DA had three drain regions to DB's
+two, and the DB strips ran under the DA bus: C(DA) was 4.95 fF against C(DB) 3.38 fF.
+The bias cases at 5 uA a device now read under 0.1 uV and the capacitances agree within
+0.5 %.
 
 ## pair_centroid
 
 The same pair drawn over two rows for a common centroid in x and in y. The lower row
 holds half of each device's units and the upper row the other half with A and B
 swapped. The upper row is the lower row's mirror image about the gap between them, so
-both rows' gate buses face each other. Metal1 columns at the sides join each net of the
-two rows: GA, S, DA and the bulk tie on the left, GB, DB and (pmos) the substrate tie on
-the right. Each row has its own end dummies (DUML, DUMR below and DUML2, DUMR2 above).
+both rows' gate buses face each other, and the upper row's buses come in the swapped
+order, so any wiring that both rows share equally cancels between A and B. Metal1
+columns at the sides join each net of the two rows: GA, S, DA and the bulk tie on the
+left, GB, S, DB and VSS on the right, so each drain's column has a rail column beyond it.
+S is joined by a column on each side and its port is a Metal2 pad on the left column at
+the rows' mirror line, so both rows see the same source wiring. Each row's end dummies
+(DUML and DUMR below, DUML2 and DUMR2 above) stand on islands of their own with every
+terminal on the bulk.
 
-    units 1:   upper  DUML2 | B A | DUMR2
-               lower  DUML  | A B | DUMR
-    units 4:   upper  DUML2 | BB AA AA BB | DUMR2
-               lower  DUML  | AA BB BB AA | DUMR
+    units 1:   upper  DUML2 ‖ B A ‖ DUMR2
+               lower  DUML  ‖ A B ‖ DUMR
+    units 4:   upper  DUML2 ‖ BB AA AA BB ‖ DUMR2
+               lower  DUML  ‖ AA BB BB AA ‖ DUMR
 
-Ports and parameters are those of pair_interdigitated, except that `units` must be 1 or
-even, since each row holds half of each device's units. Because the upper row swaps A
-and B, any wiring that both rows share equally cancels between A and B. S is joined by a
-column on each side and its port is a Metal2 pad on the left column at the rows' mirror
-line, so both rows see the same source wiring. With the S port on the lower row's bus,
-an earlier drawing gave n_u4 a systematic offset of -19 uV and n_wide_nodummy -37 uV in
-a primitives sign-off run.
+Ports, parameters, benches and limits are those of pair_interdigitated, except that
+`units` must be 1 or even, since each row holds half of each device's units, and each
+row has one tie, on its outer side. With the S port on the lower row's bus, an earlier
+drawing gave n_u4 a systematic offset of -19 uV and n_wide_nodummy -37 uV. Before the VSS
+column joined the right side of an nmos pair, DA alone had a rail column beside it and
+C(DA) read 3 % to 10 % above C(DB).
 
 ### Measured figures
 
-The offset is V(GB) - V(GA) at equal drain currents with both drains held at one
-voltage, over the five corners, against +-10 % of the case's Pelgrom sigma. The offset
-sigma is the sample sigma of 40 fixed-seed mismatch samples at tt, against the Pelgrom
-figure of the pair difference times the chi-square bound for 40 samples. The sigma rows
-characterise the kit's model at the cell's area; the placement checker proves the
-layout's matching.
+From the same sign-off run.
 
-| case | type | w / l (um) | units | I each (uA) | offset (uV) | offset limit (uV) | offset sigma (mV) | sigma limit (mV) |
-|---|---|---|---|---|---|---|---|---|
-| n_min | nmos | 0.3 / 0.13 | 1 | 9.23 | -2.7e-05 to +1.6e-05 | ±1990 | 17.4 | 12.8 to 27.5 |
-| n_typical | nmos | 1 / 0.5 | 2 | 16 | -3.6e-04 to -3.2e-04 | ±392 | 3.68 | 2.53 to 5.42 |
-| n_u4 | nmos | 2 / 0.5 | 4 | 64 | -0.37 to -0.34 | ±196 | 2.15 | 1.27 to 2.71 |
-| n_large | nmos | 5 / 2 | 2 | 20 | -1.7e-03 to -1.6e-03 | ±87.5 | 0.719 | 0.565 to 1.21 |
-| n_wide_nodummy | nmos, no dummies | 10 / 1 | 2 | 80 | -9.0e-03 to -8.1e-03 | ±87.5 | 0.877 | 0.566 to 1.21 |
-| n_u1_nodummy | nmos, no dummies | 1 / 0.5 | 1 | 8 | -9.5e-06 to +3.9e-05 | ±554 | 6.14 | 3.58 to 7.67 |
-| p_min | pmos | 0.3 / 0.13 | 1 | 3.23 | -2.4e-05 to +2.2e-05 | ±1120 | 8.85 | 7.25 to 15.5 |
-| p_typical | pmos | 2 / 0.5 | 2 | 11.2 | +3.1e-04 to +3.2e-04 | ±157 | 1.84 | 1.01 to 2.17 |
-| p_u4 | pmos | 1 / 1 | 4 | 5.6 | +5.5e-03 to +6.4e-03 | ±111 | 1.36 | 0.715 to 1.53 |
-| p_long | pmos | 1 / 8 | 2 | 0.35 | +5.0e-06 to +1.6e-05 | ±55.3 | 0.655 | 0.357 to 0.766 |
-| p_large_nodummy | pmos, no dummies | 5 / 2 | 4 | 14 | +0.016 to +0.019 | ±35 | 0.363 | 0.226 to 0.485 |
-| n_ring | nmos, substrate ring | 1 / 0.5 | 2 | 16 | -3.5e-04 to -3.3e-04 | ±392 | 3.68 | 2.53 to 5.42 |
-| p_ring_nwell | pmos, nwell ring | 2 / 0.5 | 2 | 11.2 | +3.1e-04 to +3.2e-04 | ±157 | 1.84 | 1.01 to 2.17 |
-| p_ring_substrate | pmos, substrate ring | 1 / 1 | 2 | 2.8 | +8.5e-05 to +1.1e-04 | ±157 | 1.39 | 1.01 to 2.17 |
-
-With one unit per device the four end dummies sit two on DA and two on DB, so their
-leakage cancels as well.
+| case | type | w / l (um) | units | I each (uA) | offset (uV) | offset limit (uV) | offset sigma (mV) | sigma limit (mV) | C(DA) / C(DB) - 1 (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| n_min | nmos | 0.3 / 0.13 | 1 | 9.23 | -4.2e-06 to +3.8e-05 | ±1990 | 20.7 | 12.8 to 27.5 | +0.0648 to +0.0649 |
+| n_typical | nmos | 1 / 0.5 | 2 | 16 | -3.8e-04 to -3.3e-04 | ±392 | 3.82 | 2.53 to 5.42 | +0.0416 to +0.0417 |
+| n_u4 | nmos | 2 / 0.5 | 4 | 64 | -0.367 to -0.341 | ±196 | 2.04 | 1.27 to 2.71 | +0.0314 to +0.0324 |
+| n_large | nmos | 5 / 2 | 2 | 20 | -2.4e-04 to -1.7e-04 | ±87.5 | 0.893 | 0.565 to 1.21 | +0.0184 to +0.0186 |
+| n_wide_nodummy | nmos, no dummies | 10 / 1 | 2 | 80 | -9.0e-03 to -8.1e-03 | ±87.5 | 0.877 | 0.566 to 1.21 | +0.0182 to +0.0184 |
+| n_u1_nodummy | nmos, no dummies | 1 / 0.5 | 1 | 8 | +2.4e-06 to +3.0e-05 | ±554 | 6.14 | 3.58 to 7.67 | +0.204 to +0.206 |
+| p_min | pmos | 0.3 / 0.13 | 1 | 3.23 | -4.5e-05 to +1.4e-05 | ±1120 | 11.5 | 7.25 to 15.5 | +1.1 to +1.1 |
+| p_typical | pmos | 2 / 0.5 | 2 | 11.2 | -3.7e-04 to -3.6e-04 | ±157 | 1.47 | 1.01 to 2.17 | +0.579 to +0.582 |
+| p_u4 | pmos | 1 / 1 | 4 | 5.6 | +5.5e-03 to +6.4e-03 | ±111 | 1.11 | 0.715 to 1.53 | +0.405 to +0.407 |
+| p_long | pmos | 1 / 8 | 2 | 0.35 | +1.7e-06 to +2.1e-05 | ±55.3 | 0.577 | 0.357 to 0.766 | +0.19 to +0.191 |
+| p_large_nodummy | pmos, no dummies | 5 / 2 | 4 | 14 | +0.0163 to +0.019 | ±35 | 0.363 | 0.226 to 0.485 | +0.195 to +0.196 |
+| n_ring | nmos, substrate ring | 1 / 0.5 | 2 | 16 | -3.8e-04 to -3.5e-04 | ±392 | 3.82 | 2.53 to 5.42 | -0.027 to -0.027 |
+| p_ring_nwell | pmos, nwell ring | 2 / 0.5 | 2 | 11.2 | -3.7e-04 to -3.6e-04 | ±157 | 1.47 | 1.01 to 2.17 | +0.577 to +0.58 |
+| p_ring_substrate | pmos, substrate ring | 1 / 1 | 2 | 2.8 | +9.4e-05 to +1.2e-04 | ±157 | 1.37 | 1.01 to 2.17 | +0.612 to +0.614 |
+| n_bias_w10 | nmos | 10 / 2 | 1 | 5 | -9.4e-06 to +2.1e-06 | ±87.3 | 0.843 | 0.564 to 1.21 | +0.0141 to +0.0144 |
+| n_bias_w5 | nmos | 5 / 2 | 2 | 5 | -1.7e-04 to -1.5e-04 | ±87.4 | 0.892 | 0.564 to 1.21 | +0.0166 to +0.0167 |
+| p_bias_w10 | pmos | 10 / 2 | 1 | 5 | -6.0e-06 to +4.0e-06 | ±49.5 | 0.535 | 0.319 to 0.685 | +0.244 to +0.249 |
+| p_bias_w5 | pmos | 5 / 2 | 2 | 5 | +2.6e-04 to +2.7e-04 | ±49.4 | 0.512 | 0.319 to 0.684 | +0.284 to +0.285 |
 
 ## ring_substrate and ring_nwell
 
