@@ -6,7 +6,8 @@ This table holds every finding of the project's reviews. Rows DR-1 to DR-16 come
 MR-1 to MR-5 from the circuit review of the simple mirror and a random parameter
 draw, PR-1 to PR-4 from the extracted benches of the matched pairs, and RR-1 to RR-3
 from the guard rings and the project's own rule script. The review of the pairs, rings
-and rule script added PR-5, PR-6, MR-6, RR-4 to RR-6 and UR-1, and raised PR-3. A finding is high when a binding row, a bench or CI fails. It is medium when a check is weakened or fails only for
+and rule script added PR-5, PR-6, MR-6, RR-4 to RR-6 and UR-1, and raised PR-3. The
+cascode mirrors' benches added MR-7 to MR-10. A finding is high when a binding row, a bench or CI fails. It is medium when a check is weakened or fails only for
 some cases, draws or settings, and low when nothing fails. The last column names the
 test or run that covers the finding now, or the row of signoff/pending that waits for it.
 You close a row only by naming a test or run that exists in the repository and passes,
@@ -65,8 +66,10 @@ and you then remove its pending row.
      - tests/test_placement.py (a device it cannot name, a cell with devices and no
        group, a group of one; ring cells judged by the ring rule alone: a closed ring,
        a cut ring, a contact gap one pitch plus 5 nm, two holes, a device outside).
-       signoff's faults check on ring_gap. Pending for the rest:
-       henlay:cell:mirror_cascode, henlay:cell:rppd_string.
+       signoff's faults check on ring_gap. The cascode mirrors' NR and NO are named
+       along their stacks: tests/test_placement.py (both orders, a net in two pieces, an
+       unnameable net, every drawn cascode form) and ``make check-placement`` on every
+       cascode case. Pending for the rest: henlay:cell:rppd_string.
    * - DR-5
      - xschem's batch defaults write the netlist under $HOME with the top .subckt
        commented out, so LVS and every bench fail, and sized variants have no subcircuit
@@ -409,3 +412,49 @@ and you then remove its pending row.
        bad parameter with the cell's own message before anything is written.
      - tests/test_draw.py (a drawn pair through both checks, refused parameters, value
        parsing).
+   * - MR-7
+     - The compliance of a cascode mirror, the least output voltage at which its current
+       is within 1 % of its mid-swing value, is set by its r_out slope once I_out r_out
+       falls below about 100 V: the low-voltage form at w 1 um, l 0.5 um read 0.49 V at
+       tt, with r_out 2.2 MOhm at 16 uA, far above the 0.35 V the op-amp's folded
+       branch needs.
+     - medium
+     - The typical case of the low-voltage form is the op-amp's long-channel set (w 2 um,
+       l 2 um, cascode l 1 um), held at 0.35 V at every corner. Every other case is held
+       at its hand figure plus 0.1 V: the knee (the mirror drain plus 0.15 V behind a
+       fixed cascode gate, the drain itself behind the amplifier) or the point where the
+       r_out slope alone costs 1 %, whichever is farther from the rail, from an
+       operating point at tt.
+     - Primitives sign-off, rows mc_*_compliance and mrc_*_compliance.
+       tests/test_cascode_bench.py (compliance of stand-ins against the hand solution,
+       nmos and pmos).
+   * - MR-8
+     - The regulated cascode's amplifier at the reference's current density leaves the
+       output mirror's drain below V(IN), since the amplifier's drain sits two gate
+       voltages up: -0.99 % ratio error on n_typical and -1.77 % on n_min at tt against
+       0.5 %.
+     - medium
+     - The bench feeds IBIAS with the current that holds V(NO) within 1 mV of V(IN) at
+       tt, found by a search on the schematic from the density's current, as a block
+       would size its bias.
+     - tests/test_cascode_bench.py (the searched bias holds V(NO) at V(IN)); rows
+       mrc_*_ratio of the primitives sign-off.
+   * - MR-9
+     - The first compliance bench swept the output of every case in one deck, so each
+       DC point solved every copy of every cell: on the extracted netlists a corner took
+       about 6 minutes for the eleven regulated cases.
+     - medium
+     - Each case has a compliance deck of its own (two copies) and a settling deck of
+       its own, so a sweep solves one cell.
+     - The primitives sign-off's spec time, given in each step's closing note.
+   * - MR-10
+     - The first settling bench returned OUT to a voltage that tracked V(IN), so the
+       reference step stepped the return as well: a critically damped stand-in read 18 %
+       overshoot. The sense source sat beyond the load, so the load's RC hid the cell's
+       ringing (a stand-in of 37 % read 17 %).
+     - medium
+     - OUT returns to a fixed share of VDD through 10 kOhm, with the 1 pF load beyond the
+       sense source, which reads the cell's own output current.
+     - tests/test_cascode_bench.py (second-order stand-ins of 37.2 % and 0 % overshoot
+       read within 1.5 %).
+

@@ -10,6 +10,7 @@ import pytest
 
 from henlay import cell as cells
 from henlay.cells import mirror_simple as ms
+from henlay.devices import mirror
 from henlay.tech import LAYERS
 
 MIRROR = cells.get("mirror_simple")
@@ -26,9 +27,9 @@ def test_arrangement_is_a_palindrome_with_the_right_counts(units, ratio):
     drawable = not (total % 2 == 0 and units % 2)
     if not drawable:
         with pytest.raises(ValueError, match="no mirror-symmetric row"):
-            ms.arrangement(params)
+            mirror.arrangement(params)
         return
-    units_row = ms.arrangement(params)
+    units_row = mirror.arrangement(params)
     assert units_row == units_row[::-1]
     assert units_row.count("R") == units and units_row.count("O") == units * ratio
 
@@ -41,13 +42,13 @@ def test_dr3_sets_are_refused_naming_units_and_ratio(units, ratio):
 
 
 def test_three_times_mirror_is_drawn_2_to_6():
-    units_row = ms.arrangement(P(units=2, ratio=3))
+    units_row = mirror.arrangement(P(units=2, ratio=3))
     assert units_row == units_row[::-1] and units_row.count("R") == 2
 
 
 def test_reference_units_are_spread():
     # 2:2 is ABBA-like: the reference is not bunched in the middle.
-    assert ms.arrangement(P(units=2, ratio=1)) == ["R", "O", "O", "R"]
+    assert mirror.arrangement(P(units=2, ratio=1)) == ["R", "O", "O", "R"]
 
 
 @pytest.mark.parametrize("name,bad", [

@@ -1,6 +1,5 @@
 """Matched pair drawing rules."""
 
-import klayout.db as kdb
 import pytest
 
 from henlay import cell as cells
@@ -31,9 +30,8 @@ def test_no_dummy_has_a_voltage_across_it(case):
 
 
 def diffusion(row):
-    """Drain diffusion width (nm, per um of w) of each net, and the nets beside each
-    break, from the row's plan."""
-    widths, beside = {}, []
+    """Drain diffusion width (nm, per um of w) of each net, from the row's plan."""
+    widths = {}
     fingers = [name for name in row.fingers if name != BREAK]
     layout = mos.plan(row.fingers, 500)
     ends = {index for start, end in layout.islands for index, x in enumerate(layout.centres)

@@ -563,3 +563,96 @@ def test_the_largest_of_two_contact_gaps_is_reported(tmp_path):
         "pl_two_gaps: substrate ring open: contact chain broken: the largest gap between "
         "neighbouring contacts is 740 nm, more than the 340 nm pitch (Cnt.a + Cnt.b), at "
         "1.49, 3.6 um"]
+
+
+# Internal nets named along their stacks: the cascode mirrors' NR and NO carry no label.
+
+def finger(gate, drain, source):
+    return placement.Finger("NMOS", gate, drain, source, 2, 0, 0)
+
+
+def stack_schematic():
+    return [Mos("MR", "sg13_lv_nmos", "NR", "IN", "VSS", "VSS", 1.0, 0.5, 2),
+            Mos("MO", "sg13_lv_nmos", "NO", "IN", "VSS", "VSS", 1.0, 0.5, 2),
+            Mos("MCR", "sg13_lv_nmos", "IN", "VB", "NR", "VSS", 1.0, 0.5, 2),
+            Mos("MCO", "sg13_lv_nmos", "OUT", "VB", "NO", "VSS", 1.0, 0.5, 2)]
+
+
+@pytest.mark.parametrize("order", ["cascodes first", "mirrors first"])
+def test_internal_nets_are_named_along_their_stacks(order):
+    fingers = [finger("IN", "$1", "VSS"), finger("IN", "$2", "VSS"),
+               finger("VB", "IN", "$1"), finger("VB", "OUT", "$2")]
+    if order == "cascodes first":
+        fingers = fingers[2:] + fingers[:2]
+    report = placement.Report("t")
+    names = placement.internal_names(report, fingers, stack_schematic())
+    print(order, names, report.faults)
+    assert names == {"$1": "NR", "$2": "NO"} and report.ok
+
+
+def test_a_net_in_two_pieces_fails():
+    # NR's column cut: the two cascode fingers of MCR sit on two unlabelled pieces.
+    fingers = [finger("VB", "IN", "$1"), finger("VB", "IN", "$3"),
+               finger("IN", "$1", "VSS"), finger("VB", "OUT", "$2"), finger("IN", "$2", "VSS")]
+    report = placement.Report("t")
+    placement.internal_names(report, fingers, stack_schematic())
+    print(report.faults)
+    assert any("NR is in two pieces" in fault for fault in report.faults)
+
+
+def test_an_unnameable_internal_net_is_reported():
+    # Both mirror devices' drains on one unlabelled net fit no schematic device alone.
+    fingers = [finger("IN", "$1", "VSS"), finger("IN", "$1", "VSS")]
+    report = placement.Report("t")
+    placement.name_fingers(report, fingers, stack_schematic(), {"MR": "mirror", "MO": "mirror"})
+    print(report.faults)
+    assert any("cannot name" in fault for fault in report.faults)
+
+
+@pytest.mark.parametrize("cell, values", [
+    ("mirror_cascode", dict(form="low_voltage")),
+    ("mirror_cascode", dict(form="stacked", type="pmos", ratio=2, units=1)),
+    ("mirror_regcascode", dict(ratio=4, units=1)),
+])
+def test_a_drawn_cascode_mirror_passes_by_its_internal_nets(tmp_path, cell, values):
+    case = sweep.Case("t_cascode", cell, values, source="tests/test_placement.py")
+    build.build_case(case, tmp_path, ("gds",))
+    kind = cells.get(cell)
+    params = kind.from_dict(values)
+    report = placement.judge("t_cascode", tmp_path / "gds" / "t_cascode.gds", kind, params)
+    print(cell, values, report.faults, report.centroids)
+    assert report.ok and set(report.centroids) == set(kind.groups(params))
+
+
+class SwappedCascodes(cells.get("mirror_cascode").__class__):
+    """A schematic whose cascodes sit on each other's mirror drains."""
+
+    def schematic(self, params):
+        devices = super().schematic(params)
+        swap = {"NR": "NO", "NO": "NR"}
+        return [Mos(d.name, d.model, d.d, d.g, swap.get(d.s, d.s), d.b, d.w, d.l, d.ng)
+                if d.name in ("MCR", "MCO") else d for d in devices]
+
+
+class MiswiredGate(cells.get("mirror_cascode").__class__):
+    """A schematic whose output cascode takes IN on its gate, as in the stacked form."""
+
+    def schematic(self, params):
+        return [Mos(d.name, d.model, d.d, "IN", d.s, d.b, d.w, d.l, d.ng)
+                if d.name == "MCO" else d for d in super().schematic(params)]
+
+
+@pytest.mark.parametrize("kind, ok", [(SwappedCascodes(), True), (MiswiredGate(), False)],
+                         ids=["internal nets relabelled", "output cascode gate on IN"])
+def test_a_cascode_schematic_against_its_layout(tmp_path, kind, ok):
+    # Swapping the unlabelled NR and NO gives the same circuit under other names, and
+    # the checker names it so; a gate on another labelled net can't be named.
+    values = dict(form="low_voltage")
+    case = sweep.Case("t_schematic", "mirror_cascode", values, source="tests/test_placement.py")
+    build.build_case(case, tmp_path, ("gds",))
+    report = placement.judge("t_schematic", tmp_path / "gds" / "t_schematic.gds", kind,
+                             kind.from_dict(values))
+    print(report.faults)
+    assert report.ok == ok
+    if not ok:
+        assert any("cannot name" in fault for fault in report.faults)

@@ -1,46 +1,8 @@
-"""Simple mirror bench and limits.
-
-Each cell gets three copies in one deck, so one .op per corner measures them all. Copy 1
-holds OUT at V(IN), so the ratio error is the layout's and the devices', not channel
-length modulation. Copies 2 and 3 hold OUT at V(IN) +25 mV and -25 mV, and
-r_out = 50 mV / (I_out(+) - I_out(-)) for a sinking (nmos) and a sourcing (pmos) output
-alike.
-
-The reference current sets every mirror at one inversion level whatever its size:
-I_ref = J x W/L of the reference device, J = 2 uA per square (nmos) and 0.7 uA per square
-(pmos), a little above Vgs - Vt = 0.1 V at tt (about 1.2 and 0.6 uA per square there at
-l = 0.13 um). A case with its own current parameter is benched at that current.
-
-Limits, the project's own:
-- Ratio error at equal drain voltages within +-0.5 %. A mirror drawn right has only the
-  error of its extracted wiring and its leakage (at most 0.16 %, mirror_simple_n_rated at
-  ff with 0.8 mA, in the primitives sign-off run after the diode-join mend). A finger
-  pair wired to the wrong side moves it by 1/units or more.
-- r_out >= V_A,min / I_out, with V_A,min = 1 V for nmos and for pmos under 0.5 um and 3 V
-  for pmos from 0.5 um: the least Early voltage that the op-amp's bias and folding
-  budgets take for a plain mirror at Vds ~ Vgs.
-
-Ratio sigma. Each cell has its own mismatch deck, one copy holding OUT at V(IN), so that
-a new case or dummy never redraws another cell's devices. signoff runs it for SAMPLES
-fixed-seed samples at tt and judges the sigma of the ratio error. The kit's mismatch
-library applies four terms to every instance of sg13_lv_nmos and sg13_lv_pmos:
-delvto and factuo (mobility) with sigma A / sqrt(w l m), scaled by the instance's whole
-gate area (ng does not change it), and dw = 4 nm and dl = 2 nm drawn once per instance
-whatever its size. The limit is the Pelgrom figure of the two devices' gate areas,
-
-    sigma = sqrt((gm/Id x A_VT)^2 + A_beta^2) x sqrt(1 / area_ref + 1 / area_out),
-
-with A_VT and A_beta read from the kit's mismatch library and gm/Id of the reference
-device at its current on the kit's tt models, times the chi-square bound of the sample
-sigma for SAMPLES samples (two-sided, 1 in 1000). The dw and dl terms are left out: they
-add about 5 % in quadrature at l = 0.13 um and less above. These rows characterise the
-model at the cell's area; the placement checker proves the layout's matching.
-"""
+"""Simple mirror bench and limits."""
 
 from __future__ import annotations
 
 import math
-import os
 import re
 import tempfile
 from pathlib import Path
@@ -157,11 +119,11 @@ def pelgrom_pct(params, gm_id: float, coefficients: tuple) -> float:
     return 100 * math.hypot(gm_id * a_vt, a_beta) * math.sqrt(1 / reference + 1 / output)
 
 
-def gm_over_id(cases: list) -> dict:
+def gm_over_id(cases: list, cell: str = "mirror_simple") -> dict:
     """gm/Id (1/V) of each case's reference device at its current, kit tt models:
     ln(GM_STEP) over the diode voltage step when its current steps by GM_STEP."""
-    kind = cells.get("mirror_simple")
-    lines = ["mirror_simple gm/Id of the reference devices", ".lib cornerMOSlv.lib mos_tt"]
+    kind = cells.get(cell)
+    lines = [f"{cell} gm/Id of the reference devices", ".lib cornerMOSlv.lib mos_tt"]
     names = []
     for index, case in enumerate(cases):
         params = kind.from_dict(dict(case.params))

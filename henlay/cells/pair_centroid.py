@@ -4,16 +4,12 @@ from __future__ import annotations
 
 import klayout.db as kdb
 
-from henlay import geom
 from henlay.cell import Cell, Drawn, label, register
-from henlay.devices import mos, pair, ring
+from henlay.devices import columns, mos, pair, ring
+from henlay.devices.columns import COLUMN_SPACE
 from henlay.devices.mos import Device
-from henlay.tech import DC_LIMITS, rule, up
 
 ROW_GAP = 400               # between the two rows' gate buses
-COLUMN_SPACE = 400          # between joining columns, and from the rows
-CUT_PAIR = 2 * rule("V1.a") + rule("V1.b")
-COLUMN_W = CUT_PAIR + 2 * rule("V1.c")          # two cuts side by side: 620
 DUMMIES_TOP = ("DUML2", "DUMR2")
 
 
@@ -87,7 +83,7 @@ class PairCentroid(Cell):
         edge = {"left": inner_left, "right": inner_right}
         for side, nets in (("left", left), ("right", right)):
             for net in nets:
-                width = max(COLUMN_W, up(currents.get(net, 0.0) / DC_LIMITS["Metal1"] * 1000))
+                width = columns.width(currents.get(net, 0.0))
                 if side == "left":
                     x1 = edge["left"] - COLUMN_SPACE
                     x0 = x1 - width
@@ -96,7 +92,8 @@ class PairCentroid(Cell):
                     x0 = edge["right"] + COLUMN_SPACE
                     x1 = x0 + width
                     edge["right"] = x1
-                box = join(top, lower.buses[net], upper_buses[net], x0, x1, side)
+                box = columns.join(top, [lower.buses[net], upper_buses[net]], x0, x1, side,
+                                   columns.cuts(currents.get(net, 0.0)))
                 extent += box
                 if net == "S" and side == "left":
                     source_column = box
@@ -104,7 +101,7 @@ class PairCentroid(Cell):
         # Feed S at the mirror line, so that both rows see the same source wiring and
         # A and B, swapped between the rows, see the same sum of it.
         buses = dict(lower.buses)
-        buses["S"] = ("Metal2", tap(top, source_column, shift // 2))
+        buses["S"] = ("Metal2", columns.tap(top, source_column, shift // 2))
         devices = merge(lower.devices, upper.devices)
         drawn = Drawn(devices, buses, extent)
         label(top, drawn, self.ports(params))
@@ -112,50 +109,6 @@ class PairCentroid(Cell):
             ring.enclose(top, params.ring, buses)
             drawn.bbox = top.bbox()
         return drawn
-
-
-def join(top: kdb.Cell, first: tuple, second: tuple, x0: int, x1: int, side: str) -> kdb.Box:
-    """A Metal1 column from x0 to x1 joining two shapes of one net: Metal1 strips meet it
-    directly, Metal2 buses are stretched to it and take two Via1 cuts."""
-    (metal, one), (_, two) = first, second
-    ys = []
-    for shape in (one, two):
-        middle = (shape.bottom + shape.top) // 2 // 5 * 5
-        ys.append(middle)
-        if metal == "Metal1":
-            if side == "left":
-                geom.box(top, "Metal1", x0, shape.bottom, shape.left, shape.top)
-            else:
-                geom.box(top, "Metal1", shape.right, shape.bottom, x1, shape.top)
-            continue
-        # Stretch the bus past the column by the Metal2 end cap of a cut.
-        reach = rule("M2.c1") - rule("V1.c")
-        if side == "left":
-            geom.box(top, "Metal2", x0 - reach, shape.bottom, shape.left + 1, shape.top)
-        else:
-            geom.box(top, "Metal2", shape.right - 1, shape.bottom, x1 + reach, shape.top)
-        half = rule("V1.a") // 2
-        first_cut = x0 + rule("V1.c")
-        for cut in (first_cut, first_cut + rule("V1.a") + rule("V1.b")):
-            geom.box(top, "Via1", cut, middle - half, cut + rule("V1.a"), middle + half)
-    low, high = min(ys), max(ys)
-    cap = rule("V1.a") // 2 + rule("V1.c1")
-    if metal == "Metal1":
-        low, high = min(one.bottom, two.bottom), max(one.top, two.top)
-        cap = 0
-    return geom.box(top, "Metal1", x0, low - cap, x1, high + cap)
-
-
-def tap(top: kdb.Cell, column: kdb.Box, y: int) -> kdb.Box:
-    """A Metal2 pad with two Via1 cuts across a Metal1 column at height y."""
-    y = y // 5 * 5
-    half = rule("V1.a") // 2
-    first_cut = column.left + rule("V1.c")
-    for cut in (first_cut, first_cut + rule("V1.a") + rule("V1.b")):
-        geom.box(top, "Via1", cut, y - half, cut + rule("V1.a"), y + half)
-    reach = rule("M2.c1") - rule("V1.c")
-    return geom.box(top, "Metal2", column.left - reach, y - half - rule("M2.c1"),
-                    column.right + reach, y + half + rule("M2.c1"))
 
 
 def merge(*groups) -> list:

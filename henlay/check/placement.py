@@ -24,6 +24,7 @@ not close is reported as "ring open".
 from __future__ import annotations
 
 import argparse
+import dataclasses
 import sys
 from dataclasses import dataclass, field
 from fractions import Fraction
@@ -227,8 +228,65 @@ def nm_text(nm: float) -> str:
     return f"{abs(nm):.1f}".rstrip("0").rstrip(".")
 
 
+def unlabelled(net: str) -> bool:
+    return net.startswith("$")
+
+
+def internal_names(report: Report, fingers: list, schematic: list) -> dict:
+    """Name the unlabelled nets: a finger whose labelled nets fit one schematic device
+    alone gives its unlabelled nets that device's nets there, and each name found lets
+    more fingers fit, along the series stacks."""
+    devices = [device for device in schematic
+               if None not in (getattr(device, key, None) for key in ("g", "d", "s"))
+               and not getattr(device, "shorted", False)]
+    names, told = {}, set()
+
+    def fits(value: str, net: str, binding: dict) -> bool:
+        value = names.get(value, value)
+        if not unlabelled(value):
+            return value == net
+        return binding.setdefault(value, net) == net
+
+    changed = True
+    while changed:
+        changed = False
+        for finger in fingers:
+            if finger.shorted:
+                continue
+            terminals = (finger.gate, finger.drain, finger.source)
+            if not any(unlabelled(names.get(net, net)) for net in terminals):
+                continue
+            found = []
+            for device in devices:
+                for drain, source in ((device.d, device.s), (device.s, device.d)):
+                    binding = {}
+                    if (fits(finger.gate, device.g, binding)
+                            and fits(finger.drain, drain, binding)
+                            and fits(finger.source, source, binding)):
+                        found.append((device.name, tuple(sorted(binding.items()))))
+            if len({name for name, _ in found}) != 1 or len(set(found)) != 1:
+                continue
+            for net, name in found[0][1]:
+                if net in names:
+                    continue
+                taken = [other for other, value in names.items() if value == name]
+                if taken and (net, name) not in told:
+                    told.add((net, name))
+                    report.fail(f"the schematic net {name} is in two pieces in the layout "
+                                f"({taken[0]} and {net})")
+                names[net] = name
+                changed = True
+    return names
+
+
 def name_fingers(report: Report, fingers: list, schematic: list, grouped: dict) -> None:
-    """Sort fingers to schematic devices by (gate, {drain, source}); faults for the rest."""
+    """Sort fingers to schematic devices by (gate, {drain, source}), unlabelled nets
+    named along their stacks; faults for the rest."""
+    names = internal_names(report, fingers, schematic)
+    fingers = [dataclasses.replace(finger, gate=names.get(finger.gate, finger.gate),
+                                   drain=names.get(finger.drain, finger.drain),
+                                   source=names.get(finger.source, finger.source))
+               for finger in fingers]
     by_nets = {}
     for device in schematic:
         terminals = [getattr(device, key, None) for key in ("g", "d", "s")]

@@ -33,23 +33,26 @@ WIDE_M1 = 300                                             # a wider Metal1 line 
 MIN_W_UM = (CONT + 2 * rule("Cnt.c")) / 1000              # one contact must fit a finger
 
 
-def check_mos(w: float, l: float, kind: str = "nmos") -> None:
+def check_mos(w: float, l: float, kind: str = "nmos", names: tuple = ("w", "l")) -> None:
     """Refuse a finger that the drawer can't draw legally, naming parameter and rule."""
     if kind not in MODELS:
         raise ValueError(f"type = {kind!r}: must be one of {sorted(MODELS)}")
-    for name, v in (("w", w), ("l", l)):
+    width, length = names
+    for name, v in ((width, w), (length, l)):
         if not isinstance(v, (int, float)) or isinstance(v, bool):
             raise ValueError(f"{name} = {v!r}: must be a number in um")
         to_nm(v, name)
     if l < rule("Gat.a") / 1000:
-        raise ValueError(f"l = {l} um is below rule Gat.a1/Gat.a2 (min {rule('Gat.a') / 1000} um)")
+        raise ValueError(f"{length} = {l} um is below rule Gat.a1/Gat.a2 "
+                         f"(min {rule('Gat.a') / 1000} um)")
     if l > MAX_L_UM:
-        raise ValueError(f"l = {l} um is above the library's max {MAX_L_UM} um")
+        raise ValueError(f"{length} = {l} um is above the library's max {MAX_L_UM} um")
     if w < MIN_W_UM:
         raise ValueError(
-            f"w = {w} um is below {MIN_W_UM} um: rules Cnt.a + 2 x Cnt.c, one contact per finger")
+            f"{width} = {w} um is below {MIN_W_UM} um: rules Cnt.a + 2 x Cnt.c, one contact "
+            f"per finger")
     if w > MAX_W_UM:
-        raise ValueError(f"w = {w} um is above the library's max {MAX_W_UM} um per finger")
+        raise ValueError(f"{width} = {w} um is above the library's max {MAX_W_UM} um per finger")
 
 
 def check_current(current) -> None:

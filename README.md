@@ -105,6 +105,9 @@ kit's PSP103 OSDI model; Magic and netgen (through signoff); xschem 3.4 in batch
     henlay/check/rules.py     the project's own measure of LU.b and wide-line spacing
     henlay/check/layers.py    ties and N+ Activ, read alike by both checks
     henlay/devices/ring.py    guard ring drawer
+    henlay/devices/mirror.py  parts shared by the three mirrors (palindrome, rows, rating)
+    henlay/devices/stack.py   rows stacked and joined by side columns
+    henlay/devices/columns.py the side columns that join rows, rated for their current
     henlay/devices/pair.py    parts shared by the two matched pairs
     tests/faults/*.patch      planted faults, applied by signoff to a copy
     henlay/benches/           one bench generator a primitive, with its limits
@@ -138,11 +141,13 @@ Then run `make views` and commit the regenerated views and configuration.
 | cell | status |
 |---|---|
 | mirror_simple | drawn: 1:N nmos or pmos mirror, mirror-symmetric row, end dummies, rated for its current |
+| mirror_cascode | drawn: the mirror under a cascode row, low-voltage (cascode gates on VB) or stacked |
+| mirror_regcascode | drawn: the mirror with its output cascode held by a local amplifier biased through IBIAS |
 | pair_interdigitated | drawn: matched pair with a common source in one row of ABBA and BAAB islands, its two sides mirror images |
 | pair_centroid | drawn: the same pair over two rows, A and B swapped in the upper row |
 | ring_substrate | drawn: closed ptap guard ring around an inner box |
 | ring_nwell | drawn: closed ntap guard ring in an n-well annulus |
-| the other six of the plan | on `signoff/pending` |
+| the other four of the plan | on `signoff/pending` |
 
 The MOS primitives take an enclosing guard ring (`ring = "substrate"`, or `"nwell"` for
 pmos), tied to their own VSS or VDD.

@@ -67,6 +67,29 @@ substrate ring, left from the VDD strip for an n-well ring. The ring adds no por
 unlike a bare ring cell, carries no tie marker. An n-well ring needs a well net, so an
 nmos cell refuses it. The same holds for both pairs.
 
+### Benches and limits
+
+Every limit below is the project's own, held at every corner after Magic RC extraction.
+The reference current is the cell's `current`, or 2 uA (nmos) and 0.7 uA (pmos) per
+square of the reference device, a little above Vgs - Vt = 0.1 V at tt, so every mirror
+of the sweep runs at one inversion level whatever its size.
+
+| row | bench | limit | reason |
+|---|---|---|---|
+| ratio error | I_ref into IN; OUT held at V(IN) | within 0.5 % | A mirror drawn right has only the error of its extracted wiring and its leakage (0.16 % at most, n_rated at ff with 0.8 mA). A finger pair wired to the wrong side moves it by 1 / units or more. |
+| r_out | OUT held at V(IN) + 25 mV and - 25 mV; r_out = 50 mV / (I_out(+) - I_out(-)) | at least V_A,min / I_out | V_A,min is 1 V for nmos and for pmos under 0.5 um, 3 V for pmos from 0.5 um: the least Early voltage that the op-amp's bias and folding budgets take for a plain mirror at Vds about Vgs. |
+| ratio sigma | OUT held at V(IN), 40 fixed-seed mismatch samples at tt, one deck per case | the Pelgrom figure times 0.646 to 1.384 | The chi-square bound of a sample sigma of 40 samples at 1 in 1000, two-sided. |
+
+The Pelgrom figure of the ratio error is
+
+    sigma = sqrt((gm/Id x A_VT)^2 + A_beta^2) x sqrt(1 / area_ref + 1 / area_out),
+
+with A_VT and A_beta from the kit's mismatch library and gm/Id of the reference device at
+its current on the kit's tt models. The kit applies delvto and factuo with sigma
+A / sqrt(w l m) over an instance's whole gate area, and dw (4 nm) and dl (2 nm) once per
+instance whatever its size; those two are left out, which costs about 5 % at l = 0.13 um
+and less above.
+
 ### Measured figures
 
 The ratio error is I_out / (ratio x I_ref) - 1 with OUT held at V(IN), over the five
@@ -97,6 +120,185 @@ cell's area; the placement checker proves the layout's matching.
 Before the diode join moved to the reference drains, a sign-off run of the earlier
 drawing gave n_draw a ratio error of +0.54 % to +0.58 % and n_wide +0.30 % to +0.32 %. The crossings of
 the table's supplies and passive corners are on the crossings page.
+
+## mirror_cascode
+
+A 1:N current mirror of sg13_lv_nmos or sg13_lv_pmos with a cascode device on each side,
+drawn in two rows. The lower row is the simple mirror's row, MR and MO in the same
+palindrome with end dummies. The upper row holds the cascodes MCR and MCO in the same
+order, drawn as the lower row's mirror image so that both rows' gate buses face each
+other and each row's tie is on the outer side. A run of units of one side shares its
+sources in the upper row, and a diffusion break stands where the side changes.
+
+    units 2, ratio 1:   upper  DUML2 ‖ C C ‖ D D D D ‖ C C ‖ DUMR2
+                        lower  DUML  | R R | O O | O O | R R | DUMR
+    (each letter is a finger; R = MR, O = MO, C = MCR, D = MCO; | is a shared source on
+    the rail, ‖ a diffusion break)
+
+Two forms are drawn. In the low-voltage form (`form = "low_voltage"`) the cascode gates
+are the port VB, and both mirror gates join IN, the reference cascode's drain, so the
+output holds down to about two saturation voltages from the rail. In the stacked form
+(`form = "stacked"`) the reference side is two diode-connected devices in series: the
+mirror gates join NR and the cascode gates join IN, so the cell needs no bias.
+
+| device | low-voltage form (d, g, s) | stacked form (d, g, s) |
+|---|---|---|
+| MR | NR, IN, rail | NR, NR, rail |
+| MO | NO, IN, rail | NO, NR, rail |
+| MCR | IN, VB, NR | IN, IN, NR |
+| MCO | OUT, VB, NO | OUT, IN, NO |
+
+NR and NO are internal nets without a label. Metal1 columns at the sides join each net
+that both rows hold: the rails innermost (VSS on both sides for nmos, VDD on the left and
+VSS on the right for pmos), then NR and, in the low-voltage form, IN on the left and NO
+on the right. Each column and each join is rated for its current, with two Via1 cuts
+at least.
+
+### Ports
+
+| port | direction | layer | net |
+|---|---|---|---|
+| IN | in | Metal2 | reference current in, the reference cascode's drain |
+| OUT | out | Metal2 | output cascode's drain |
+| VB | in | Metal2 | low-voltage form only: the cascode gates |
+| VDD | power | Metal1 | pmos only: sources and n-well ties |
+| VSS | ground | Metal1 | nmos sources and substrate ties; pmos substrate ties |
+
+### Parameters
+
+| parameter | default | range |
+|---|---|---|
+| type, w, l, units, ratio, dummies, current, ring | as mirror_simple | as mirror_simple |
+| cascode_w | 1.0 um | 0.3 um to 10 um per finger of MCR and MCO |
+| cascode_l | 0.5 um | 0.13 um to 10 um |
+| form | low_voltage | low_voltage or stacked |
+
+### Benches and limits
+
+Every limit below is the project's own, held at every corner after Magic RC extraction.
+The reference current is the simple mirror's (the cell's `current`, or 2 uA (nmos) and
+0.7 uA (pmos) per square of MR). In the low-voltage form VB follows V(IN) 0.2 V further
+from the rail, which holds the mirror drains about 0.17 V from it. The middle of the
+swing is halfway from V(IN) to the far rail.
+
+| row | bench | limit | reason |
+|---|---|---|---|
+| ratio error | I_ref into IN; OUT held at V(IN) | within 0.5 % | As the simple mirror's: the cascode holds the mirror drains at one voltage, so only wiring and leakage remain. |
+| r_out | AC at 1 Hz on OUT at the middle of the swing | at least 10 x the simple mirror's least r_out at the same current | The cascode multiplies the mirror's r_o by its gain gm r_o, 15 or more at the sweep's lengths. |
+| compliance | OUT swept rail to rail in 0.5 % steps of VDD beside a copy at the middle of the swing; the least voltage from the rail where I_out reaches 99 % of the middle's | the hand figure plus 0.1 V; 0.35 V for the low-voltage typical case, at every corner | The hand figure, from operating points at tt and ss, is the knee (the mirror drain plus 0.15 V, where a cascode with a fixed gate carries 99 %), or the point where the r_out slope from the middle of the swing at 1.26 V alone costs 1 %, whichever is farther. The 0.1 V covers the corners' spread of a gate voltage and the hand figure's error. |
+| ratio sigma | OUT held as for the ratio error, 40 fixed-seed mismatch samples at tt, one deck per case | the Pelgrom figure of MR and MO times 0.646 to 1.384 | As the simple mirror's. |
+
+
+### Measured figures
+
+From the primitives sign-off run of 25 December 2026 (parasitics "rc", five process
+corners at 1.2 V and 27 C); ratio error and compliance over the five corners, r_out the
+least of them.
+
+| case | type, w / l, cascode w / l (um) | units : output | ratio error (%) | r_out least (MOhm) | r_out limit (MOhm) | compliance (V) | compliance limit (V) | ratio sigma (%) | sigma limit (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| n_lv_typical | nmos, 2 / 2, 2 / 1 | 2 : 2 | -0.002 to -0.001 | 7.61 | 1.25 | 0.292 to 0.317 | 0.35 | 1.93 | 1.34 to 2.87 |
+| n_lv_short | nmos, 1 / 0.5, 1 / 0.5 | 2 : 2 | -0.021 to -0.020 | 2.21 | 0.625 | 0.468 to 0.518 | 0.6 | 4.31 | 3.63 to 7.77 |
+| n_st_typical | nmos, 2 / 2, 2 / 1 | 2 : 2 | -0.002 to -0.002 | 9.15 | 1.25 | 0.372 to 0.451 | 0.624 | 1.77 | 1.34 to 2.87 |
+| n_lv_min | nmos, 0.3 / 0.13, 0.3 / 0.13 | 2 : 2 | -0.066 to -0.065 | 0.961 | 0.541 | 0.713 to 0.759 | 0.878 | 12.3 | 10.6 to 22.8 |
+| n_st_min | nmos, 0.3 / 0.13, 0.3 / 0.13 | 2 : 2 | -0.065 to -0.064 | 1.62 | 0.541 | 0.897 to 0.991 | 1.07 | 14.3 | 10.6 to 22.8 |
+| n_lv_r2 | nmos, 1 / 0.5, 1 / 0.5 | 1 : 2 | +0.015 to +0.015 | 2.21 | 0.625 | 0.468 to 0.518 | 0.6 | 5.35 | 4.44 to 9.52 |
+| n_st_r4_nodummy | nmos, 2 / 1, 2 / 0.5, no dummies | 1 : 4 | -0.022 to -0.020 | 1.55 | 0.312 | 0.509 to 0.597 | 0.65 | 3.52 | 2.1 to 4.49 |
+| n_lv_large | nmos, 5 / 2, 5 / 1 | 2 : 4 | -0.007 to -0.007 | 1.5 | 0.25 | 0.292 to 0.316 | 0.458 | 1.03 | 0.738 to 1.58 |
+| n_lv_bias | nmos, 2 / 1, 2 / 0.5 | 2 : 2 | -0.004 to -0.004 | 4.3 | 1.25 | 0.431 to 0.484 | 0.56 | 3.24 | 2.35 to 5.03 |
+| p_lv_typical | pmos, 2 / 0.5, 2 / 0.5 | 2 : 2 | -0.007 to -0.006 | 17.9 | 2.68 | 0.276 to 0.283 | 0.427 | 1.71 | 1.28 to 2.74 |
+| p_st_r2 | pmos, 2 / 0.5, 2 / 0.5 | 1 : 2 | +0.008 to +0.009 | 64.8 | 2.68 | 0.430 to 0.509 | 0.774 | 2.47 | 1.62 to 3.48 |
+| p_lv_r4 | pmos, 1 / 1, 1 / 0.5 | 2 : 8 | -0.003 to -0.002 | 46.1 | 2.68 | 0.230 to 0.234 | 0.452 | 1.67 | 1.09 to 2.33 |
+| p_st_large_nodummy | pmos, 5 / 2, 5 / 1, no dummies | 2 : 2 | -0.000 to +0.002 | 490 | 4.29 | 0.321 to 0.382 | 0.759 | 0.458 | 0.419 to 0.899 |
+| n_lv_ring | nmos, 1 / 0.5, 1 / 0.5, substrate ring | 2 : 2 | -0.023 to -0.023 | 2.21 | 0.625 | 0.468 to 0.518 | 0.6 | 4.31 | 3.63 to 7.77 |
+| p_lv_ring_nwell | pmos, 2 / 0.5, 2 / 0.5, nwell ring | 2 : 2 | -0.007 to -0.006 | 17.9 | 2.68 | 0.276 to 0.283 | 0.427 | 1.71 | 1.33 to 2.84 |
+| p_st_ring_substrate | pmos, 2 / 0.5, 2 / 0.5, substrate ring | 1 : 2 | +0.008 to +0.009 | 64.8 | 2.68 | 0.430 to 0.509 | 0.774 | 2.47 | 1.62 to 3.48 |
+
+The r_out of n_lv_typical by hand from its operating point at tt, (gm + gmb + gds_c) /
+(gds_c gds_m) + 1 / gds_m, is 7.71 MOhm against the bench's 7.70 MOhm (tests/test_cascode_bench.py).
+The crossings' figures are on the crossings page.
+
+## mirror_regcascode
+
+A 1:N mirror whose output cascode's gate is driven by a local amplifier MA that senses
+the output mirror device's drain, so the output resistance rises by the amplifier's gain
+(the regulated cascode of the Rincon survey, section II.III). The reference MR is
+diode-connected on IN. MA's load current comes in through the port IBIAS, so the block
+that uses the cell chooses its bias. Three rows are drawn: the mirror row (MR and MO in
+the simple mirror's palindrome), the output cascode row (MCO alone, its units sharing
+their sources) drawn as a mirror image above it, and the amplifier row (MA of two
+fingers with end dummies) on top.
+
+| device | d | g | s |
+|---|---|---|---|
+| MR | IN | IN | rail |
+| MO | NO | IN | rail |
+| MCO | OUT | IBIAS | NO |
+| MA | IBIAS | NO | rail |
+
+MA holds NO at its own gate-source voltage. When that equals V(IN), the mirror's two
+drains sit at one voltage and the ratio is the devices' alone. The bench therefore feeds
+IBIAS with the current that puts V(NO) within 1 mV of V(IN) at tt, found by a search from
+the reference's current density in MA's two fingers. The cell is rated for that density.
+
+### Ports
+
+| port | direction | layer | net |
+|---|---|---|---|
+| IN | in | Metal2 | reference current in |
+| OUT | out | Metal2 | output cascode's drain |
+| IBIAS | in | Metal2 | the amplifier's load current, the output cascode's gate |
+| VDD | power | Metal1 | pmos only: sources and n-well ties |
+| VSS | ground | Metal1 | nmos sources and substrate ties; pmos substrate ties |
+
+### Parameters
+
+| parameter | default | range |
+|---|---|---|
+| type, w, l, units, ratio, dummies, current, ring | as mirror_simple | as mirror_simple |
+| cascode_w, cascode_l | 1.0 um, 0.5 um | as w and l, for MCO |
+| amplifier_w, amplifier_l | 1.0 um, 0.5 um | as w and l, for MA's two fingers |
+
+### Benches and limits
+
+Every limit below is the project's own, held at every corner after Magic RC extraction.
+The reference current is the simple mirror's (the cell's `current`, or 2 uA (nmos) and
+0.7 uA (pmos) per square of MR). In the low-voltage form VB follows V(IN) 0.2 V further
+from the rail, which holds the mirror drains about 0.17 V from it. The middle of the
+swing is halfway from V(IN) to the far rail.
+
+| row | bench | limit | reason |
+|---|---|---|---|
+| ratio error | I_ref into IN; OUT held at V(IN) (regulated form: at the middle of the swing, since the amplifier holds the mirror drain at V(IN)) | within 0.5 % | As the simple mirror's: the cascode holds the mirror drains at one voltage, so only wiring and leakage remain. |
+| r_out | AC at 1 Hz on OUT at the middle of the swing | at least 100 x the simple mirror's least r_out at the same current | The amplifier multiplies the cascode's r_out once more by its own gain, 10 or more. |
+| compliance | OUT swept rail to rail in 0.5 % steps of VDD beside a copy at the middle of the swing; the least voltage from the rail where I_out reaches 99 % of the middle's | the hand figure plus 0.1 V | The hand figure, from operating points at tt and ss, is the knee (the mirror drain itself, since the amplifier drives its cascode's gate towards the far rail), or the point where the r_out slope from the middle of the swing at 1.26 V alone costs 1 %, whichever is farther. The 0.1 V covers the corners' spread of a gate voltage and the hand figure's error. |
+| ratio sigma | OUT held as for the ratio error, 40 fixed-seed mismatch samples at tt, one deck per case | the Pelgrom figure of MR and MO times 0.646 to 1.384 | As the simple mirror's. |
+| overshoot | I_ref steps by 10 % in 1 ns; OUT drives 1 pF and returns to 2/3 VDD (nmos) or 1/3 VDD (pmos) through 10 kOhm; the cell's own output current is read over 1 us | 10 % at most | The amplifier and the cascode close a loop; 10 % overshoot is a phase margin of about 60 deg. |
+
+
+### Measured figures
+
+From the primitives sign-off run of 25 December 2026 (parasitics "rc", five process
+corners at 1.2 V and 27 C); ratio error and compliance over the five corners, r_out the
+least of them.
+
+| case | type, w / l, cascode w / l (um) | units : output | ratio error (%) | r_out least (MOhm) | r_out limit (MOhm) | compliance (V) | compliance limit (V) | ratio sigma (%) | sigma limit (%) | overshoot, worst (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| n_typical | nmos, 1 / 0.5, 1 / 0.5 | 2 : 2 | -0.080 to +0.064 | 64.1 | 6.25 | 0.330 to 0.430 | 0.539 | 5.73 | 3.63 to 7.77 | 3.6 |
+| n_min | nmos, 0.3 / 0.13, 0.3 / 0.13 | 2 : 2 | -0.079 to -0.009 | 26.3 | 5.41 | 0.530 to 0.655 | 0.761 | 16.3 | 10.6 to 22.8 | 5.7 |
+| n_r2 | nmos, 1 / 0.5, 1 / 0.5 | 1 : 2 | -0.051 to +0.094 | 64 | 6.25 | 0.330 to 0.430 | 0.539 | 6.62 | 4.44 to 9.52 | 1.7 |
+| n_r4_nodummy | nmos, 2 / 1, 2 / 0.5, no dummies | 1 : 4 | -0.081 to +0.039 | 39.2 | 3.12 | 0.291 to 0.377 | 0.491 | 2.85 | 2.1 to 4.49 | 0.00058 |
+| n_large | nmos, 5 / 2, 5 / 1 | 2 : 4 | -0.031 to +0.051 | 54 | 2.5 | 0.261 to 0.334 | 0.45 | 0.97 | 0.738 to 1.58 | 0.038 |
+| p_typical | pmos, 2 / 0.5, 2 / 0.5 | 2 : 2 | -0.000 to -0.000 | 5e+03 | 26.8 | 0.394 to 0.464 | 0.623 | 1.72 | 1.33 to 2.84 | 7.4 |
+| p_r2 | pmos, 2 / 0.5, 2 / 0.5 | 1 : 2 | +0.006 to +0.006 | 4.99e+03 | 26.8 | 0.394 to 0.464 | 0.623 | 2.26 | 1.62 to 3.48 | 2.5 |
+| p_r4 | pmos, 1 / 1, 1 / 0.5 | 2 : 8 | +0.002 to +0.003 | 1.47e+04 | 26.8 | 0.373 to 0.413 | 0.607 | 1.27 | 1.09 to 2.33 | 2.2e-05 |
+| p_large_nodummy | pmos, 5 / 2, 5 / 1, no dummies | 2 : 2 | +0.010 to +0.011 | 2.94e+04 | 42.9 | 0.404 to 0.433 | 0.608 | 0.531 | 0.419 to 0.899 | 2.7 |
+| n_ring | nmos, 1 / 0.5, 1 / 0.5, substrate ring | 2 : 2 | -0.084 to +0.059 | 64.1 | 6.25 | 0.330 to 0.430 | 0.539 | 5.73 | 3.63 to 7.77 | 3.6 |
+| p_ring_nwell | pmos, 2 / 0.5, 2 / 0.5, nwell ring | 2 : 2 | -0.000 to -0.000 | 5e+03 | 26.8 | 0.394 to 0.464 | 0.623 | 1.72 | 1.33 to 2.84 | 7.4 |
+
+The searched bias is 9.9 uA for n_typical against 8 uA at the reference's density, and
+5.9 uA against 5.6 uA for p_typical. The r_out of n_typical by hand, the cascode's r_out
+times 1 + gm_a / gds_a, is 81.7 MOhm against the bench's 67.9 MOhm at tt.
 
 ## pair_interdigitated
 
