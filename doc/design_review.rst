@@ -7,7 +7,8 @@ MR-1 to MR-5 from the circuit review of the simple mirror and a random parameter
 draw, PR-1 to PR-4 from the extracted benches of the matched pairs, and RR-1 to RR-3
 from the guard rings and the project's own rule script. The review of the pairs, rings
 and rule script added PR-5, PR-6, MR-6, RR-4 to RR-6 and UR-1, and raised PR-3. The
-cascode mirrors' benches added MR-7 to MR-10. A finding is high when a binding row, a bench or CI fails. It is medium when a check is weakened or fails only for
+cascode mirrors' benches added MR-7 to MR-10, and the npn13G2 cells BR-1 to BR-5 and
+SC-1. A finding is high when a binding row, a bench or CI fails. It is medium when a check is weakened or fails only for
 some cases, draws or settings, and low when nothing fails. The last column names the
 test or run that covers the finding now, or the row of signoff/pending that waits for it.
 You close a row only by naming a test or run that exists in the repository and passes,
@@ -457,4 +458,60 @@ and you then remove its pending row.
        sense source, which reads the cell's own output current.
      - tests/test_cascode_bench.py (second-order stand-ins of 37.2 % and 0 % overshoot
        read within 1.5 %).
+   * - BR-1
+     - The kit's npn13G2 PCell draws a p+ Activ ring around each device without a contact,
+       and the kit's LVS finds the device only inside such a tie's hole (its npn marker is
+       TRANS within the holes of the ptap). Left as drawn, the ring ties nothing, and two
+       devices placed apart waste a ring's width each.
+     - medium
+     - henlay draws contacts and Metal1 on each device's ring and places the devices so
+       that neighbours share a ring side: every device stands in its own substrate tie on
+       VSS.
+     - ``make klvs`` and signoff's LVS on every npn case; tests/test_kit.py (the pins and
+       emitter windows of the kit cell).
+   * - BR-2
+     - A dummy npn13G2 with collector, base, emitter and substrate on one net made ngspice
+       fail to converge in 6 of 200 mismatch samples of npn_pair_se_nx1, and the servo of
+       the first shared-emitter bench failed in 1 to 3 of 40 extracted samples.
+     - high
+     - The dummies are left out of the SPICE and CDL netlists (both LVS checks drop such a
+       shorted device on the layout side), and the shared-emitter bench reads the Vbe
+       offset as kT/q ln(I_A / I_B) with both bases at one voltage, exact for exponential
+       devices, with the currents held to 1 ppm.
+     - tests/test_bipolar_bench.py (200 samples converge and agree with the hand sigma;
+       stand-ins of +1.2 mV and -0.7 mV read within 0.2 %). Rows np_*_offset_sigma of the
+       primitives sign-off, every sample.
+   * - BR-3
+     - Two risers of one net landing on a bus 0.71 um apart (the reference collector and
+       base of npn_mirror) put their pads 10 nm apart and their Via2 rows 0.11 um apart,
+       against M3.b and V2.b, in ten npn_mirror cases.
+     - medium
+     - Risers closer than a pad and Vn.b share one row of cuts and a Metal3 bar at the
+       bus.
+     - The kit's DRC in the primitives sign-off run, every npn case.
+   * - BR-4
+     - The placement checker's ring rule took the npn13G2 devices' own tie rings for a
+       second ring and failed every npn cell with an enclosing ring ("2 closed loops").
+     - medium
+     - Loops inside the hole of the one loop around all others are ties that devices bring
+       with them; two rings side by side still fail.
+     - tests/test_placement.py (an npn pair in a ring passes, its cut ring fails, two
+       rings side by side fail).
+   * - BR-5
+     - The kit's HBT mismatch library draws one area factor of sigma 10 % for each
+       npn13G2 instance whatever its Nx, so a side of two devices averages two draws and
+       Nx does not narrow the offset.
+     - low
+     - The pair's hand figure is sqrt(2) kT/q x 10 % / sqrt(2 units), the mirror's
+       10 % x sqrt(1 / units + 1 / (units ratio)); each side is written as that many
+       instances, so each draws its own factor.
+     - tests/test_bipolar_bench.py (the figures in closed form; Monte Carlos of 200
+       samples: 2.61 mV against 2.585 mV, 9.95 % against 10.0 %).
+   * - SC-1
+     - ``make views`` copied back a bench deck that the configuration no longer generated
+       (mirror_regcascode_step.sp, from the first settling bench), since the generator
+       never emptied its folder, so CI's rebuilt check failed on a clean clone.
+     - medium
+     - henlay/signoff_config.py removes the decks of an earlier run before it writes.
+     - signoff's rebuilt check on a clean clone.
 

@@ -14,7 +14,7 @@ import sys
 from pathlib import Path
 
 from henlay import cell as cells
-from henlay import sweep
+from henlay import kit, sweep
 from henlay.views import spice, xschem
 
 VIEWS = ("gds", "spice", "cdl", "xschem")
@@ -75,6 +75,8 @@ def run(cases: list, out: Path, views: tuple) -> sweep.Tally:
     """Build every case and judge it: a drawn case must draw, a refused one must be
     refused with its message."""
     tally = sweep.Tally("build")
+    if "gds" in views:
+        export(cases, out)
     for case in cases:
         try:
             build_case(case, out, views)
@@ -90,6 +92,20 @@ def run(cases: list, out: Path, views: tuple) -> sweep.Tally:
             why = f"refused with {refusal!r}, expected a message with {case.error!r}"
         print(tally.judge(case, ok, why), flush=True)
     return tally
+
+
+def export(cases: list, out: Path) -> None:
+    """Export every kit PCell variant the drawable cases place, in one KLayout process,
+    into OUT/kit, where the drawers read them."""
+    kit.FOLDER = Path(out) / "kit"
+    variants = []
+    for case in cases:
+        try:
+            kind = cells.get(case.cell)
+            variants += kind.kit_variants(kind.from_dict(dict(case.params)))
+        except (ValueError, TypeError):
+            continue
+    kit.ensure(variants)
 
 
 def main(argv=None) -> int:
@@ -111,7 +127,11 @@ def main(argv=None) -> int:
         return 1
 
     print(f"henlay.build: {len(cases)} cases from {len(paths)} sweep files", flush=True)
-    tally = run(cases, args.out, views)
+    try:
+        tally = run(cases, args.out, views)
+    except kit.ExportError as error:
+        print(f"henlay.build: {error}", file=sys.stderr)
+        return 1
     for fault in faults:
         print(f"FAIL {fault}")
     print(f"henlay.{tally.summary()}")

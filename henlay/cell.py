@@ -43,6 +43,8 @@ class Cell:
     name = ""
     Params = None
     about = ""
+    parasitics = "rc"          # signoff's extraction; "c" where Magic's R extraction fails
+    devices = "mos"            # the kit's device family: "mos" or "hbt", for the corners
 
     def check(self, params) -> None:
         """Refuse a set that the drawer can't draw, naming the parameter."""
@@ -58,6 +60,10 @@ class Cell:
 
     def draw(self, top: kdb.Cell, params) -> Drawn:
         raise NotImplementedError
+
+    def kit_variants(self, params) -> list:
+        """The kit PCell variants (henlay.kit.Variant) the drawing places."""
+        return []
 
     def ring_kind(self, params) -> str:
         """The guard ring the cell holds: "", "substrate" or "nwell"."""

@@ -105,11 +105,13 @@ def draw(case: sweep.Case, out: Path) -> int:
     shown = ", ".join(f"{key} = {text_of(value)}" for key, value in case.params.items())
     print(f"draw {name}: {case.cell} ({shown or 'defaults'})", flush=True)
 
-    # Write the views
+    # Write the views, the kit's PCells first
     for view in build.VIEWS:
         try:
+            if view == "gds":
+                build.export([case], out)
             build.build_case(case, out, (view,))
-        except (OSError, ValueError) as error:
+        except (OSError, ValueError, RuntimeError) as error:
             print(f"{view:9} FAIL {error}")
             print(f"draw {name}: FAIL ({view})")
             return 1

@@ -19,8 +19,17 @@ from pathlib import Path
 from henlay import cell as cells
 from henlay import sweep
 
-CORNERS = [dict(name=process, process=process, vdd=1.2, temp=27)
-           for process in ("tt", "ss", "ff", "sf", "fs")]
+MOS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
+HBT_CORNERS = ("tt", "hbt_bcs", "hbt_wcs")
+CORNERS = ([dict(name=process, process=process, vdd=1.2, temp=27) for process in MOS_CORNERS]
+           + [dict(name=f"hbt_{hbt}", process="tt", hbt=hbt, vdd=1.2, temp=27)
+              for hbt in ("bcs", "wcs")])
+# The corners each kind of cell is judged at: a MOS cell's figures don't move with the
+# HBT corner, nor an npn cell's with the MOS corner.
+JUDGED = {"mos": (MOS_CORNERS, "the cell holds no npn13G2, so the HBT corners move "
+                               "nothing of it"),
+          "hbt": (HBT_CORNERS, "the cell holds npn13G2 devices and no MOS, so the MOS "
+                               "corners move nothing of it")}
 # Planted faults: each a patch that signoff applies to a copy, with the check that must
 # catch it and the words it must print.
 FAULTS = [
@@ -94,6 +103,11 @@ def config(root: Path, corners: list = CORNERS, title: str = "", project: bool =
         if not drawn:
             continue
         benches, spec_rows, bench_decks = bench_module(name).config(drawn)
+        corner_names, reason = JUDGED[getattr(registry[name], "devices", "mos")]
+        if project:
+            for row in spec_rows:
+                if "samples" not in row:
+                    row.update(corners=list(corner_names), reason=reason)
         if not project:
             names = {bench["name"] for bench in benches}
             spec_rows = [row for row in spec_rows if "samples" not in row
@@ -113,6 +127,11 @@ def config(root: Path, corners: list = CORNERS, title: str = "", project: bool =
         ["[library]", "cells = ["] + [f'  "{case.name}",' for case in benched] + ["]"]
         + ['layout = "build/gds/{cell}.gds"', 'schematic = "views/spice/{cell}.spice"',
            'parasitics = "rc"', ""])
+    # Give a cell whose extraction takes parasitics "c" its own entry.
+    for case in benched:
+        kind = registry[case.cell]
+        if kind.parasitics != "rc":
+            lines += table("cell", dict(name=case.name, parasitics=kind.parasitics))
     for row in rows:
         lines += table("spec", row)
     for fault in FAULTS if project else ():
@@ -120,6 +139,18 @@ def config(root: Path, corners: list = CORNERS, title: str = "", project: bool =
     for committed, built in REBUILT if project else ():
         lines += table("rebuilt", dict(committed=committed, built=built))
     return "\n".join(lines).rstrip() + "\n", decks
+
+
+def write(folder: Path, text: str, decks: dict) -> Path:
+    """Write primitives.toml and the decks into folder, first clearing the decks of an
+    earlier run, so that a deck no longer generated isn't copied on."""
+    (folder / "benches").mkdir(parents=True, exist_ok=True)
+    for stale in (folder / "benches").glob("*.sp"):
+        stale.unlink()
+    (folder / "primitives.toml").write_text(text)
+    for name, deck in decks.items():
+        (folder / "benches" / name).write_text(deck)
+    return folder
 
 
 def main(argv=None) -> int:
@@ -134,11 +165,7 @@ def main(argv=None) -> int:
         print(f"henlay.signoff_config: {error}", file=sys.stderr)
         return 1
 
-    folder = args.out / "signoff"
-    (folder / "benches").mkdir(parents=True, exist_ok=True)
-    (folder / "primitives.toml").write_text(text)
-    for name, deck in decks.items():
-        (folder / "benches" / name).write_text(deck)
+    folder = write(args.out / "signoff", text, decks)
     print(f"henlay.signoff_config: {len(decks)} decks and primitives.toml in {folder}")
     return 0
 

@@ -23,7 +23,9 @@ LAYERS = {
     "Metal2": (10, 0),
     "Metal2.pin": (10, 2),
     "Metal2.text": (10, 25),
+    "Via2": (29, 0),
     "Metal3": (30, 0),
+    "Via3": (49, 0),
     "Metal4": (50, 0),
     "Metal5": (67, 0),
     "TopMetal2": (134, 0),
@@ -32,6 +34,8 @@ LAYERS = {
     "NWell": (31, 0),
     "Substrate": (40, 0),
     "TEXT": (63, 0),
+    "EmWind": (33, 0),
+    "TRANS": (26, 0),
 }
 
 # Design rules, in um, keyed by the kit's rule name.
@@ -74,6 +78,15 @@ RULES = {
     "Mn.f": 0.60,     # min Metal2 to Metal5 space (M2.f to M5.f), a wide line over a run
     "Mn.f_w": 10.0,   # Mn.f holds beside a Metal2 to Metal5 line wider than this
     "Mn.f_cr": 10.0,  # Mn.f holds over a parallel run longer than this
+    "Mn.a": 0.20,     # min Metal2 to Metal5 width
+    "Mn.b": 0.21,     # min Metal2 to Metal5 space or notch
+    "Mn.c": 0.005,    # min Metal(n) enclosure of Via(n-1)
+    "Mn.c1": 0.05,    # min Metal(n) endcap enclosure of Via(n-1)
+    "Mn.d": 0.144,    # min Metal2 to Metal5 area, um2
+    "Vn.a": 0.19,     # Via2 to Via4 width, min and max
+    "Vn.b": 0.22,     # min Via2 to Via4 space
+    "Vn.c": 0.005,    # min Metal(n) enclosure of Via(n)
+    "Vn.c1": 0.05,    # min Metal(n) endcap enclosure of Via(n)
     "TM2.bR": 5.0,    # min TopMetal2 space, a line wider than 5 um over a 50 um run (recommended)
     "TM2.bR_w": 5.0,  # TM2.bR holds beside a TopMetal2 line wider than this
     "TM2.bR_cr": 50.0,  # TM2.bR holds over a parallel run longer than this

@@ -1,7 +1,7 @@
 """Tests over every registered cell.
 
-Each cell: its drawing holds the MOS devices of its schematic with the same nets, fingers
-and sizes; every port is labelled once on its record's layer; unknown keys, wrong types and
+Each cell: its drawing holds the devices of its schematic with the same nets and
+fingers; every port is labelled once on its record's layer; unknown keys, wrong types and
 non-finite numbers are refused naming the key; it has drawn sweep cases and a bench module.
 """
 
@@ -13,7 +13,7 @@ import pytest
 
 from henlay import cell as cells
 from henlay import sweep
-from henlay.devices.netlist import Mos
+from henlay.devices.netlist import Mos, Npn
 from henlay.tech import LAYERS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -40,6 +40,10 @@ def test_drawing_matches_the_schematic(case):
                for device in drawn.devices}
     schematic = {device.name: (device.ng, device.d, device.g, device.s)
                  for device in kind.schematic(params) if isinstance(device, Mos)}
+    # An npn counts its devices, and its dummies stand in the drawing unnamed.
+    schematic.update({device.name: (device.count, device.d, device.g, device.s)
+                      for device in kind.schematic(params)
+                      if isinstance(device, Npn) and not device.shorted})
     assert drawing == schematic
 
 

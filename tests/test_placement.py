@@ -656,3 +656,82 @@ def test_a_cascode_schematic_against_its_layout(tmp_path, kind, ok):
     assert report.ok == ok
     if not ok:
         assert any("cannot name" in fault for fault in report.faults)
+
+
+# npn13G2 devices, judged by the centroid of their emitter windows.
+
+NPN_PAIR = cells.get("npn_pair")
+
+
+class Reordered(NPN_PAIR.__class__):
+    """An npn pair drawn in the order given instead of ABBA."""
+
+    def __init__(self, order, left_dummy=None):
+        self.order, self.left_dummy = order, left_dummy
+
+    def row(self, params):
+        found = super().row(params)
+        places = ["QA" if letter == "A" else "QB" for letter in self.order]
+        found.devices = [self.left_dummy or ""] + places + [""]
+        return found
+
+
+def judged_npn(tmp_path, kind, values, name="t_npn"):
+    params = kind.from_dict(values)
+    layout, _ = kind.layout(params, name)
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
+    report = placement.judge(name, path, kind, params)
+    print(name, report.faults, report.centroids)
+    return report
+
+
+@pytest.mark.parametrize("order, words", [("AABB", "right of QA's"), ("BBAA", "left of QA's")])
+def test_npn_centroids_unequal_in_both_orders_fail(tmp_path, order, words):
+    report = judged_npn(tmp_path, Reordered(order), dict(nx=1, units=1))
+    assert not report.ok and any(f"centroid of QB is" in fault and words in fault
+                                 for fault in report.faults)
+
+
+def test_a_dummy_wired_as_a_device_is_counted(tmp_path):
+    # The left dummy on A's nets adds an A device at the row's end: the checker must
+    # count it and find A's centroid moved.
+    report = judged_npn(tmp_path, Reordered("ABBA", left_dummy="QA"), dict(nx=1, units=1))
+    assert not report.ok and any("centroid of QB" in fault for fault in report.faults)
+
+
+def test_npn_centroid_matches_a_hand_calculation(tmp_path):
+    # Devices at places 0 to 5 (dummies at the ends), pitch = ring width less one side
+    # (6.3 um - 0.5 um), each emitter window centred 3.15 um in from its ring's left edge
+    # and 3.13 um up from its bottom: A at places 1 and 4.
+    report = judged_npn(tmp_path, NPN_PAIR, dict(nx=1, units=1))
+    pitch, inset_x, inset_y = 5800, 3150, 3130
+    hand = ((1 * pitch + inset_x + 4 * pitch + inset_x) / 2, inset_y)
+    print("hand", hand, "checker", report.centroids["a_vs_b"]["QA"])
+    assert report.ok and report.centroids["a_vs_b"]["QA"] == pytest.approx(hand, abs=1)
+
+
+def test_an_npn_pair_in_a_ring_passes_with_its_device_rings_inside(tmp_path):
+    # Each npn13G2 brings its own tie ring; they lie in the enclosing ring's hole.
+    report = judged_npn(tmp_path, NPN_PAIR, dict(nx=1, units=1, ring="substrate"))
+    assert report.ok and any("ring closed" in note for note in report.notes)
+
+
+class CutNpnRing(NPN_PAIR.__class__):
+    """An npn pair whose enclosing ring is cut on its left side."""
+
+    def draw(self, top, params):
+        drawn = super().draw(top, params)
+        box = top.bbox()
+        cut = kdb.Box(box.left - 10, box.center().y - 200, box.left + 2000, box.center().y + 200)
+        for name in ("Activ", "Metal1"):
+            index = top.layout().layer(*LAYERS[name])
+            region = kdb.Region(top.shapes(index)) - kdb.Region(cut)
+            top.shapes(index).clear()
+            top.shapes(index).insert(region)
+        return drawn
+
+
+def test_a_cut_ring_around_npn_devices_fails(tmp_path):
+    report = judged_npn(tmp_path, CutNpnRing(), dict(nx=1, units=1, ring="substrate"))
+    assert not report.ok

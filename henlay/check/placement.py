@@ -157,6 +157,7 @@ def extract(layout: kdb.Layout, top: kdb.Cell) -> list:
 
     activ, poly, cont = drawn("Activ"), drawn("GatPoly"), drawn("Cont")
     metal1, via1, metal2 = drawn("Metal1"), drawn("Via1"), drawn("Metal2")
+    via2, metal3 = drawn("Via2"), drawn("Metal3")
     nwell = drawn("NWell")
     text1 = l2n.make_text_layer(layout.layer(*LAYERS["Metal1.text"]), "Metal1.text")
     text2 = l2n.make_text_layer(layout.layer(*LAYERS["Metal2.text"]), "Metal2.text")
@@ -182,12 +183,12 @@ def extract(layout: kdb.Layout, top: kdb.Cell) -> list:
                         {"SD": derived["psd"], "G": derived["pgate"], "P": poly, "W": nwell})
 
     # Connect S/D and poly through Cont to Metal1, Via1 and Metal2, and name by labels.
-    for layer in (derived["nsd"], derived["psd"], poly, cont, metal1, via1, metal2,
-                  derived["nbulk"], nwell):
+    for layer in (derived["nsd"], derived["psd"], poly, cont, metal1, via1, metal2, via2,
+                  metal3, derived["nbulk"], nwell):
         l2n.connect(layer)
     for a, b in ((derived["nsd"], cont), (derived["psd"], cont), (poly, cont),
-                 (cont, metal1), (metal1, via1), (via1, metal2),
-                 (metal1, text1), (metal2, text2)):
+                 (cont, metal1), (metal1, via1), (via1, metal2), (metal2, via2),
+                 (via2, metal3), (metal1, text1), (metal2, text2)):
         l2n.connect(a, b)
     l2n.extract_netlist()
     errors = [entry.message for entry in l2n.each_log_entry()
@@ -217,7 +218,35 @@ def extract(layout: kdb.Layout, top: kdb.Cell) -> list:
             parts = moments(polygon)
             area2, mx, my = area2 + parts[0], mx + parts[1], my + parts[2]
         fingers.append(Finger(kind.name, net("G"), net("D"), net("S"), area2, mx, my, area))
-    return fingers
+    return fingers + npn_devices(layout, top, l2n, {"Metal1": metal1, "Metal2": metal2})
+
+
+def npn_devices(layout: kdb.Layout, top: kdb.Cell, l2n, metals: dict) -> list:
+    """Every npn13G2 of the top cell, one a TRANS polygon, as a Finger of kind NPN: its
+    base as the gate, its collector as the drain and its emitter as the source, named by
+    the nets under the kit cell's own C, B and E labels; its area is its emitter
+    windows'."""
+    trans = kdb.Region(top.begin_shapes_rec(layout.layer(*LAYERS["TRANS"]))).merged()
+    windows = kdb.Region(top.begin_shapes_rec(layout.layer(*LAYERS["EmWind"]))).merged()
+    labels = []
+    for shape in top.each_shape(layout.layer(*LAYERS["TEXT"])):
+        if shape.is_text() and shape.text.string in ("C", "B", "E"):
+            labels.append((shape.text.string, shape.text.trans.disp.to_p()))
+    found = []
+    for polygon in trans.each():
+        here = {name: point for name, point in labels if polygon.inside(point)}
+        nets = {}
+        for name, metal in (("C", "Metal1"), ("B", "Metal1"), ("E", "Metal2")):
+            net = l2n.probe_net(metals[metal], here[name]) if name in here else None
+            nets[name] = net.expanded_name() if net else f"(no {name} of the npn at " \
+                f"{um(polygon.bbox().center().x)}, {um(polygon.bbox().center().y)} um)"
+        area = (windows & kdb.Region(polygon)).merged()
+        area2 = mx = my = 0
+        for part in area.each():
+            moment = moments(part)
+            area2, mx, my = area2 + moment[0], mx + moment[1], my + moment[2]
+        found.append(Finger("NPN", nets["B"], nets["C"], nets["E"], area2, mx, my, area))
+    return found
 
 
 def um(nm: float) -> str:
@@ -489,12 +518,17 @@ def ring_rule(report: Report, fingers: list, kind, params, layout: kdb.Layout,
     if not loops:
         report.fail(f"{ring} ring open: {where_open(band, tap, metal1, ring)}")
         return
-    if len(loops) > 1:
+    # Take the loop around all others; loops inside its hole are the ties that devices
+    # bring with them, such as an npn13G2's ring.
+    outer = [loop for loop in loops
+             if all(other is loop or other.bbox().inside(hole_of(loop, 0).bbox())
+                    for other in loops)]
+    if len(loops) > 1 and len(outer) != 1:
         report.fail(f"{ring} ring: {len(loops)} closed loops of {TIE_WORDS[ring]} and "
                     f"Metal1 ({'; '.join(span(loop.bbox()) for loop in loops)}); a ring "
                     f"is one loop")
         return
-    loop = loops[0]
+    loop = outer[0] if len(loops) > 1 else loops[0]
     if loop.holes() != 1:
         report.fail(f"{ring} ring at {span(loop.bbox())} has {loop.holes()} holes; a ring "
                     f"encloses one area")

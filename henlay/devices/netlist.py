@@ -128,3 +128,68 @@ class Tie:
         if form == "spice":
             raise ValueError(f"device {self.name}: a {self.model} tie has no SPICE line")
         raise ValueError(f"form {form!r}: must be 'spice' or 'cdl'")
+
+
+NPN_MODELS = ("npn13G2",)
+
+
+@dataclass(frozen=True)
+class Npn:
+    """`count` kit npn13G2 devices of nx emitters in parallel, written as that many
+    instances, each with its own mismatch; the substrate terminal on sub."""
+    name: str
+    model: str
+    c: str
+    b: str
+    e: str
+    sub: str
+    nx: int
+    count: int = 1
+
+    # The base is the control terminal and the collector and emitter the two ends, as a
+    # MOS device's gate, drain and source, for the placement checker.
+    @property
+    def g(self) -> str:
+        return self.b
+
+    @property
+    def d(self) -> str:
+        return self.c
+
+    @property
+    def s(self) -> str:
+        return self.e
+
+    def check(self) -> None:
+        if not NAME.match(str(self.name)):
+            raise ValueError(f"device name {self.name!r} is not a SPICE name")
+        if self.model not in NPN_MODELS:
+            raise ValueError(f"device {self.name}: unknown model {self.model!r}")
+        for terminal in ("c", "b", "e", "sub"):
+            net = getattr(self, terminal)
+            if not NAME.match(str(net)):
+                raise ValueError(f"device {self.name}: {terminal} = {net!r} is not a net name")
+        for key in ("nx", "count"):
+            value = getattr(self, key)
+            if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+                raise ValueError(f"device {self.name}: {key} = {value!r} must be a positive "
+                                 f"integer")
+
+    @property
+    def shorted(self) -> bool:
+        """Collector, base and emitter on one net: a tied-off dummy."""
+        return len({self.c, self.b, self.e}) == 1
+
+    def line(self, form: str) -> str:
+        """The instance line: 'spice' (X, the kit's subcircuit, as its xschem symbol
+        writes it) or 'cdl' (Q with the emitter the kit's LVS extracts)."""
+        self.check()
+        pins = f"{self.c} {self.b} {self.e} {self.sub}"
+        names = [self.name] if self.count == 1 else [f"{self.name}_{index + 1}"
+                                                     for index in range(self.count)]
+        if form == "spice":
+            return "\n".join(f"X{name} {pins} {self.model} Nx={self.nx}" for name in names)
+        if form == "cdl":
+            return "\n".join(f"Q{name} {pins} {self.model} le=0.9u we=0.07u Nx={self.nx} m=1"
+                             for name in names)
+        raise ValueError(f"form {form!r}: must be 'spice' or 'cdl'")

@@ -106,6 +106,8 @@ kit's PSP103 OSDI model; Magic and netgen (through signoff); xschem 3.4 in batch
     henlay/check/layers.py    ties and N+ Activ, read alike by both checks
     henlay/devices/ring.py    guard ring drawer
     henlay/devices/mirror.py  parts shared by the three mirrors (palindrome, rows, rating)
+    henlay/devices/npn.py     the npn13G2 row: shared device rings, risers, buses
+    henlay/kit/               kit PCell variants made in one KLayout process, cached in build/kit
     henlay/devices/stack.py   rows stacked and joined by side columns
     henlay/devices/columns.py the side columns that join rows, rated for their current
     henlay/devices/pair.py    parts shared by the two matched pairs
@@ -143,11 +145,13 @@ Then run `make views` and commit the regenerated views and configuration.
 | mirror_simple | drawn: 1:N nmos or pmos mirror, mirror-symmetric row, end dummies, rated for its current |
 | mirror_cascode | drawn: the mirror under a cascode row, low-voltage (cascode gates on VB) or stacked |
 | mirror_regcascode | drawn: the mirror with its output cascode held by a local amplifier biased through IBIAS |
+| npn_pair | drawn: matched npn13G2 pair in ABBA groups, shared emitter or shared base, each device in its own tie ring |
+| npn_mirror | drawn: 1:N npn13G2 mirror in a palindrome, diode-connected at the IN bus |
 | pair_interdigitated | drawn: matched pair with a common source in one row of ABBA and BAAB islands, its two sides mirror images |
 | pair_centroid | drawn: the same pair over two rows, A and B swapped in the upper row |
 | ring_substrate | drawn: closed ptap guard ring around an inner box |
 | ring_nwell | drawn: closed ntap guard ring in an n-well annulus |
-| the other four of the plan | on `signoff/pending` |
+| rppd_string, cmim_array | on `signoff/pending` |
 
 The MOS primitives take an enclosing guard ring (`ring = "substrate"`, or `"nwell"` for
 pmos), tied to their own VSS or VDD.

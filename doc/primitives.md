@@ -470,6 +470,164 @@ From the same sign-off run.
 | p_bias_w10 | pmos | 10 / 2 | 1 | 5 | -6.0e-06 to +4.0e-06 | ±49.5 | 0.535 | 0.319 to 0.685 | +0.244 to +0.249 |
 | p_bias_w5 | pmos | 5 / 2 | 2 | 5 | +2.6e-04 to +2.7e-04 | ±49.4 | 0.512 | 0.319 to 0.684 | +0.284 to +0.285 |
 
+## Kit devices
+
+The kit's npn13G2, rppd and cap_cmim are drawn by the kit's own PCells (library SG13_dev),
+which run only inside the KLayout binary. henlay asks for each variant it needs, a device
+and its parameters, and `henlay.kit` makes every variant a build lacks in one KLayout
+process (`klayout -zz` with the kit on KLAYOUT_PATH; a start costs about 3 s) and writes
+it to `build/kit/NAME.gds` as one cell named for its device and parameters, for example
+`npn13G2__Nx_2__le_0p9u__we_0p07u`. A later build reads the file and starts no process.
+The drawers copy the variant's cell into their layout once and place it as an instance.
+Nothing of `build/kit` is committed.
+
+| case | what happens |
+|---|---|
+| a variant already in `build/kit` | read from the file |
+| a missing variant | made with every other missing one in one KLayout process |
+| KLayout not on PATH, or no KLayout set-up of the kit under PDK_ROOT | the build fails, naming it |
+| KLayout exits with an error | the build fails with the last lines of its log (`build/kit/export.log`) |
+| a file missing, empty or holding a cell of another name | the build fails, naming the file, and the file is removed |
+| an npn13G2 with Nx outside 1 to 10, or le and we other than 0.9 um and 0.07 um | refused, naming the parameter: the PCell takes 1 to 10 emitters, and the kit's LVS extracts only a 0.07 um by 0.9 um emitter |
+
+## npn_pair
+
+A matched pair of npn13G2 devices A and B, each side 2 x `units` devices of `nx` emitters,
+in one row of ABBA groups with a dummy device at each end. Every device keeps the tie
+ring its PCell draws; henlay puts contacts and Metal1 on it, and neighbouring devices
+share a ring side, so each device stands in its own substrate tie on VSS. The pins rise
+in Metal3 risers, collector, emitter and base each in a column of its own where a riser
+passes another pin, to Metal2 buses over and under the row. A dummy's collector, base
+and emitter are strapped to its ring in Metal1, so it never conducts.
+
+    units 1:   DUM ‖ A ‖ B ‖ B ‖ A ‖ DUM        (each letter an npn13G2 of nx emitters)
+
+Two forms are drawn. The shared-emitter form is a differential pair: one Metal2 strip
+joins the emitter pins of every live device. The shared-base form is the op-amp's
+common-base folding pair: A's emitter bus is the first over the row and B's the first
+under it, at equal distances.
+
+| form | over the row, nearest first | under the row, nearest first | joined in the row |
+|---|---|---|---|
+| shared_emitter | CA, CB | BB, BA | E |
+| shared_base | EA, CA, CB | EB, B | |
+
+### Ports
+
+| port | direction | layer | form |
+|---|---|---|---|
+| CA, CB | out | Metal2 | both: collectors |
+| BA, BB | in | Metal2 | shared_emitter: bases |
+| E | inout | Metal2 | shared_emitter: emitters |
+| EA, EB | in | Metal2 | shared_base: emitters |
+| B | in | Metal2 | shared_base: bases |
+| VSS | ground | Metal1 | the device rings (substrate) |
+
+### Parameters
+
+| parameter | default | range |
+|---|---|---|
+| nx | 1 | 1 to 10 emitters a device |
+| units | 1 | 1 to 8 ABBA groups |
+| form | shared_emitter | shared_emitter or shared_base |
+| dummies | true | one dummy device at each end |
+| current | 0 uA | collector current of each side; 0 takes 10 uA an emitter |
+| ring | none | none or substrate (an enclosing ring tied to VSS) |
+
+A device may carry 3 mA a um2 of emitter (the PCell's Iarea), 0.189 mA an emitter; a set
+past it is refused, naming `current`. Risers, buses and cut counts are rated from the
+kit's DC limits as on the MOS cells.
+
+### Benches and limits
+
+The npn rows run at tt and at the HBT corners hbt_bcs and hbt_wcs (MOS tt), since the cell
+holds no MOS device, on netlists extracted with parasitics "c": Magic's resistance
+extraction can fail on a cell without MOS devices. The systematic rows therefore see the
+wiring's capacitance and not its resistance, and read zero; the placement checker proves
+the layout's matching. Every limit is the project's own.
+
+| row | bench | limit | reason |
+|---|---|---|---|
+| offset | shared emitter: both bases at 0.9 V, an ideal tail of 2 I, collectors held at VDD, offset kT/q ln(I_A / I_B); shared base: base at 0.8 V, each emitter pulled by I, offset V(EA) - V(EB); currents held to 1 ppm | within 10 % of the hand sigma | As the MOS pairs': 10 % of sigma raises the failures of a 3 sigma budget from 0.270 % to 0.284 %. |
+| offset sigma | the same bench, 40 fixed-seed samples of the kit's HBT mismatch library at tt | sqrt(2) kT/q x 10 % / sqrt(2 units), times 0.646 to 1.384 | The library draws an area factor of sigma 10 % for each instance whatever its Nx; each side averages its 2 x units instances. The chi-square bound of 40 samples at 1 in 1000. |
+
+### Measured figures
+
+From the primitives sign-off run of 25 December 2026; offset over tt, hbt_bcs and
+hbt_wcs.
+
+| case | form | nx | devices a side | current a side (uA) | offset (uV) | offset limit (uV) | offset sigma (mV) | sigma limit (mV) |
+|---|---|---|---|---|---|---|---|---|
+| se_nx1 | shared_emitter | 1 | 2 | 20 | -8.98e-09 to +5.61e-09 | ±259 | 2.51 | 1.67 to 3.58 |
+| se_nx2 | shared_emitter | 2 | 2 | 40 | -4.05e-09 to +1.95e-08 | ±259 | 2.09 | 1.67 to 3.58 |
+| se_nx10 | shared_emitter | 10 | 2 | 200 | -6.3e-09 to +1.52e-08 | ±259 | 2.51 | 1.67 to 3.58 |
+| se_u2 | shared_emitter | 1 | 4 | 40 | -1.12e-08 to +4.49e-09 | ±183 | 1.73 | 1.18 to 2.53 |
+| se_u4 | shared_emitter | 1 | 8 | 80 | -1.12e-09 to +5.49e-09 | ±129 | 1.48 | 0.835 to 1.79 |
+| se_nodummy | shared_emitter, no dummies | 2 | 4 | 80 | -1.22e-08 to +3.47e-09 | ±183 | 1.73 | 1.18 to 2.53 |
+| sb_nx1 | shared_base | 1 | 2 | 20 | -6.94e-11 to +1.83e-09 | ±259 | 2.6 | 1.67 to 3.58 |
+| sb_nx2_u2 | shared_base | 2 | 4 | 80 | -9.99e-10 to +3.47e-10 | ±183 | 1.79 | 1.18 to 2.53 |
+| sb_nx10 | shared_base | 10 | 2 | 200 | -5.97e-10 to +1.11e-10 | ±259 | 2.59 | 1.67 to 3.58 |
+| sb_bias | shared_base | 1 | 4 | 10 | -4.12e-09 to -2.65e-09 | ±183 | 1.78 | 1.18 to 2.53 |
+| se_ring | shared_emitter, substrate ring | 1 | 2 | 20 | -1.02e-08 to +2.76e-09 | ±259 | 2.51 | 1.67 to 3.58 |
+| sb_ring | shared_base, substrate ring | 2 | 2 | 40 | -2.41e-09 to +4.3e-10 | ±259 | 2.16 | 1.67 to 3.58 |
+
+A Monte Carlo of 200 samples of se_nx1 on the schematic read 2.61 mV against the hand
+figure's 2.585 mV (tests/test_bipolar_bench.py).
+
+## npn_mirror
+
+A 1:N mirror of npn13G2 devices in the simple mirror's palindrome, with a dummy device at
+each end. The reference devices QR are diode-connected at the IN bus under the row: their
+collectors and every base rise there, so the reference current never flows through a
+base riser. The output devices' collectors rise to the OUT bus over the row. Every
+emitter is strapped to its device's ring, which is VSS. The cell has no base-current
+helper: two base-emitter drops, about 1.5 V, don't fit in the 1.14 V supply of the
+op-amp, so a helper would need a supply of 1.8 V or more.
+
+| port | direction | layer | net |
+|---|---|---|---|
+| IN | in | Metal2 | reference current, reference collectors and every base |
+| OUT | out | Metal2 | output collectors |
+| VSS | ground | Metal1 | emitters and device rings |
+
+Parameters: `nx` (1 to 10), `units` (reference devices), `ratio` (1 to 16), `dummies`,
+`current` (the reference current; 0 takes 10 uA an emitter) and `ring`, as on npn_pair.
+The emitters return through the rings' 0.5 um Metal1, so a set whose emitters carry more
+than 0.5 mA is refused, naming `current`.
+
+### Benches and limits
+
+| row | bench | limit | reason |
+|---|---|---|---|
+| ratio error | I_ref into IN, OUT held at V(IN) | from -(N + 1) / beta - 0.5 % to +0.5 %, beta at hbt_wcs from an .op of the case | A BJT mirror loses (N + 1) / beta of its output to the base currents; 0.5 % beyond that is the MOS mirrors' margin for wiring and leakage. |
+| ratio sigma | the same bench, 40 fixed-seed samples at tt | 10 % x sqrt(1 / units + 1 / (units ratio)), times 0.646 to 1.384 | The library's area factor per instance over both sides. |
+
+### Measured figures
+
+From the same sign-off run; ratio error over tt, hbt_bcs and hbt_wcs.
+
+| case | nx | units : output | I_ref (uA) | ratio error (%) | ratio limit (%) | ratio sigma (%) | sigma limit (%) |
+|---|---|---|---|---|---|---|---|
+| nx1 | 1 | 2 : 2 | 20 | -0.468 to -0.143 | -0.97 to 0.5 | 10.3 | 6.46 to 13.8 |
+| nx2 | 2 | 2 : 2 | 40 | -0.468 to -0.143 | -0.97 to 0.5 | 8.36 | 6.46 to 13.8 |
+| nx10 | 10 | 2 : 2 | 200 | -0.468 to -0.143 | -0.97 to 0.5 | 9.22 | 6.46 to 13.8 |
+| r2 | 1 | 1 : 2 | 10 | -0.700 to -0.215 | -1.2 to 0.5 | 10.9 | 7.91 to 17 |
+| r4 | 1 | 2 : 8 | 20 | -1.161 to -0.357 | -1.67 to 0.5 | 9.91 | 5.11 to 10.9 |
+| r3 | 1 | 2 : 6 | 20 | -0.931 to -0.286 | -1.44 to 0.5 | 8.9 | 5.27 to 11.3 |
+| nodummy, no dummies | 2 | 1 : 4 | 20 | -1.161 to -0.357 | -1.67 to 0.5 | 9.04 | 7.22 to 15.5 |
+| u4 | 1 | 4 : 4 | 40 | -0.468 to -0.143 | -0.97 to 0.5 | 6.68 | 4.57 to 9.79 |
+| bias | 1 | 2 : 2 | 8 | -0.485 to -0.149 | -0.988 to 0.5 | 10.3 | 6.46 to 13.8 |
+| ring, substrate ring | 1 | 2 : 4 | 20 | -0.700 to -0.215 | -1.2 to 0.5 | 7.75 | 5.59 to 12 |
+
+The base-current part against its hand figure, r4 at hbt_typ on the schematic: -0.659 %
+simulated against -(N + 1) / beta = -0.664 % at beta 753 (tests/test_bipolar_bench.py).
+A Monte Carlo of 200 samples of nx1 read 9.95 % against the hand figure's 10.0 %.
+
+In both cells the dummies' terminals all sit on VSS. They are left out of the SPICE and
+CDL netlists: both LVS checks drop a device shorted that way on the layout side, and
+ngspice failed to converge in a few of 200 mismatch samples with such a dummy in the
+netlist.
+
 ## ring_substrate and ring_nwell
 
 A closed tie ring around an inner box, for guarding a block or a primitive. ring_substrate
