@@ -15,7 +15,7 @@ from henlay.tech import DBU_UM
 
 # Port directions: signals left (in) and right (out, inout), supplies top and bottom.
 DIRECTIONS = ("in", "out", "inout", "power", "ground")
-PORT_LAYERS = ("Metal1", "Metal2")
+PORT_LAYERS = ("Metal1", "Metal2", "Metal5", "TopMetal1")
 
 
 @dataclass(frozen=True)
@@ -44,7 +44,7 @@ class Cell:
     Params = None
     about = ""
     parasitics = "rc"          # signoff's extraction; "c" where Magic's R extraction fails
-    devices = "mos"            # the kit's device family: "mos" or "hbt", for the corners
+    devices = "mos"            # the kit's device family for the corners: mos, hbt or passive
 
     def check(self, params) -> None:
         """Refuse a set that the drawer can't draw, naming the parameter."""

@@ -21,15 +21,21 @@ from henlay import sweep
 
 MOS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 HBT_CORNERS = ("tt", "hbt_bcs", "hbt_wcs")
+PASSIVE_CORNERS = ("tt", "passive_bcs", "passive_wcs")
 CORNERS = ([dict(name=process, process=process, vdd=1.2, temp=27) for process in MOS_CORNERS]
            + [dict(name=f"hbt_{hbt}", process="tt", hbt=hbt, vdd=1.2, temp=27)
-              for hbt in ("bcs", "wcs")])
+              for hbt in ("bcs", "wcs")]
+           + [dict(name=f"passive_{side}", process="tt", res=side, cap=side, vdd=1.2, temp=27)
+              for side in ("bcs", "wcs")])
 # The corners each kind of cell is judged at: a MOS cell's figures don't move with the
-# HBT corner, nor an npn cell's with the MOS corner.
+# HBT or passive corners, nor an npn cell's or a passive cell's with the MOS corner.
 JUDGED = {"mos": (MOS_CORNERS, "the cell holds no npn13G2, so the HBT corners move "
                                "nothing of it"),
           "hbt": (HBT_CORNERS, "the cell holds npn13G2 devices and no MOS, so the MOS "
-                               "corners move nothing of it")}
+                               "corners move nothing of it"),
+          "passive": (PASSIVE_CORNERS, "the cell holds resistors or capacitors alone, so "
+                                       "only the kit's resistor and capacitor corners move "
+                                       "it")}
 # Planted faults: each a patch that signoff applies to a copy, with the check that must
 # catch it and the words it must print.
 FAULTS = [

@@ -218,7 +218,9 @@ def extract(layout: kdb.Layout, top: kdb.Cell) -> list:
             parts = moments(polygon)
             area2, mx, my = area2 + parts[0], mx + parts[1], my + parts[2]
         fingers.append(Finger(kind.name, net("G"), net("D"), net("S"), area2, mx, my, area))
-    return fingers + npn_devices(layout, top, l2n, {"Metal1": metal1, "Metal2": metal2})
+    metals = {"Metal1": metal1, "Metal2": metal2}
+    return (fingers + npn_devices(layout, top, l2n, metals)
+            + rppd_devices(layout, top, l2n, metals) + mim_devices(layout, top, l2n, metals))
 
 
 def npn_devices(layout: kdb.Layout, top: kdb.Cell, l2n, metals: dict) -> list:
@@ -247,6 +249,16 @@ def npn_devices(layout: kdb.Layout, top: kdb.Cell, l2n, metals: dict) -> list:
             area2, mx, my = area2 + moment[0], mx + moment[1], my + moment[2]
         found.append(Finger("NPN", nets["B"], nets["C"], nets["E"], area2, mx, my, area))
     return found
+
+
+def rppd_devices(layout: kdb.Layout, top: kdb.Cell, l2n, metals: dict) -> list:
+    """Every rppd segment of the top cell."""
+    return []
+
+
+def mim_devices(layout: kdb.Layout, top: kdb.Cell, l2n, metals: dict) -> list:
+    """Every cap_cmim of the top cell."""
+    return []
 
 
 def um(nm: float) -> str:

@@ -193,3 +193,86 @@ class Npn:
             return "\n".join(f"Q{name} {pins} {self.model} le=0.9u we=0.07u Nx={self.nx} m=1"
                              for name in names)
         raise ValueError(f"form {form!r}: must be 'spice' or 'cdl'")
+
+
+def repeated(name: str, count: int) -> list:
+    """Instance names of `count` devices in parallel, each its own instance."""
+    return [name] if count == 1 else [f"{name}_{index + 1}" for index in range(count)]
+
+
+def check_record(record, nets: tuple, sizes: tuple) -> None:
+    if not NAME.match(str(record.name)):
+        raise ValueError(f"device name {record.name!r} is not a SPICE name")
+    for terminal in nets:
+        net = getattr(record, terminal)
+        if not NAME.match(str(net)):
+            raise ValueError(f"device {record.name}: {terminal} = {net!r} is not a net name")
+    for key in sizes:
+        value = getattr(record, key)
+        if (not isinstance(value, (int, float)) or isinstance(value, bool)
+                or not math.isfinite(value) or value <= 0):
+            raise ValueError(f"device {record.name}: {key} = {value!r} must be a length > 0 um")
+    if not isinstance(record.count, int) or isinstance(record.count, bool) or record.count < 1:
+        raise ValueError(f"device {record.name}: count = {record.count!r} must be a positive "
+                         f"integer")
+
+
+@dataclass(frozen=True)
+class Rppd:
+    """`count` kit rppd resistors of w by l (um) in parallel, from a to b, body on sub."""
+    name: str
+    a: str
+    b: str
+    sub: str
+    w: float
+    l: float
+    count: int = 1
+
+    def check(self) -> None:
+        check_record(self, ("a", "b", "sub"), ("w", "l"))
+
+    @property
+    def shorted(self) -> bool:
+        return self.a == self.b
+
+    def line(self, form: str) -> str:
+        """'spice' (X, the kit's subcircuit, as its xschem symbol writes it) or 'cdl' (R
+        with its body node, as the kit's KLayout deck reads it)."""
+        self.check()
+        size = f"w={um(self.w)} l={um(self.l)}"
+        pins = f"{self.a} {self.b} {self.sub}"
+        if form == "spice":
+            return "\n".join(f"X{name} {pins} rppd {size} m=1 b=0"
+                             for name in repeated(self.name, self.count))
+        if form == "cdl":
+            return "\n".join(f"R{name} {pins} rppd {size} b=0 m=1"
+                             for name in repeated(self.name, self.count))
+        raise ValueError(f"form {form!r}: must be 'spice' or 'cdl'")
+
+
+@dataclass(frozen=True)
+class Cmim:
+    """`count` kit cap_cmim capacitors of w by l (um) in parallel; plus is the top plate."""
+    name: str
+    plus: str
+    minus: str
+    w: float
+    l: float
+    count: int = 1
+
+    def check(self) -> None:
+        check_record(self, ("plus", "minus"), ("w", "l"))
+
+    @property
+    def shorted(self) -> bool:
+        return self.plus == self.minus
+
+    def line(self, form: str) -> str:
+        """'spice' (X, the kit's subcircuit) or 'cdl' (C, top plate first)."""
+        self.check()
+        size = f"w={um(self.w)} l={um(self.l)} m=1"
+        letter = {"spice": "X", "cdl": "C"}.get(form)
+        if letter is None:
+            raise ValueError(f"form {form!r}: must be 'spice' or 'cdl'")
+        return "\n".join(f"{letter}{name} {self.plus} {self.minus} cap_cmim {size}"
+                         for name in repeated(self.name, self.count))

@@ -56,6 +56,49 @@ def npn13g2(nx: int, le: str = NPN_EMITTER["le"], we: str = NPN_EMITTER["we"]) -
     return Variant("npn13G2", tuple(sorted({"Nx": nx, "le": le, "we": we}.items())))
 
 
+# The kit's rppd and cap_cmim PCells: their least sizes (the kit's tech parameters
+# rppd_minW, rppd_minL, rppd_minPS, cmim_minLW) and the largest MIM (cmim_maxC 8 pF at
+# 1.5 fF/um2).
+RPPD_MIN_UM = {"w": 0.5, "l": 0.5, "ps": 0.18}
+CMIM_MIN_UM = 1.14
+CMIM_MAX_UM2 = 5333.0
+
+
+def length(value: float, name: str, least: float) -> str:
+    """A length in um as a PCell string; off the 5 nm grid or under its least, refused."""
+    if not isinstance(value, (int, float)) or isinstance(value, bool):
+        raise ValueError(f"{name} = {value!r}: must be a number of um")
+    nm = round(value * 1000)
+    if abs(nm - value * 1000) > 1e-6 or nm % 5:
+        raise ValueError(f"{name} = {value} um is not on the 5 nm grid")
+    if value < least:
+        raise ValueError(f"{name} = {value} um is below the kit's least {least:g} um")
+    return f"{nm / 1000:g}u"
+
+
+def rppd(w: float, l: float, b: int = 0, ps: float = 0.18) -> Variant:
+    """An rppd of width w and segment length l with b bends. The PCell draws an even
+    number of bends with a poly space of 0.4 um or more broken, so that set is refused."""
+    values = {"w": length(w, "w", RPPD_MIN_UM["w"]), "l": length(l, "l", RPPD_MIN_UM["l"]),
+              "ps": length(ps, "ps", RPPD_MIN_UM["ps"])}
+    if not isinstance(b, int) or isinstance(b, bool) or b < 0:
+        raise ValueError(f"b = {b!r}: bends must be an integer of 0 or more")
+    if b and b % 2 == 0 and ps >= 0.4:
+        raise ValueError(f"b = {b}: the kit's rppd PCell draws an even number of bends with "
+                         f"ps = {ps} um (0.4 um or more) broken")
+    values["b"] = b
+    return Variant("rppd", tuple(sorted(values.items())))
+
+
+def cmim(w: float, l: float) -> Variant:
+    """A cap_cmim of w by l; under the kit's least side or above its largest MIM, refused."""
+    values = {"w": length(w, "w", CMIM_MIN_UM), "l": length(l, "l", CMIM_MIN_UM)}
+    if w * l > CMIM_MAX_UM2:
+        raise ValueError(f"w = {w} um, l = {l} um: {w * l:g} um2 is above the kit's largest "
+                         f"cap_cmim, {CMIM_MAX_UM2:g} um2 (8 pF)")
+    return Variant("cmim", tuple(sorted(values.items())))
+
+
 def klayout() -> str:
     found = shutil.which("klayout")
     if not found:

@@ -4,7 +4,7 @@ from __future__ import annotations
 
 import re
 
-from henlay.devices.netlist import NAME, Mos, Npn, Tie
+from henlay.devices.netlist import NAME, Cmim, Mos, Npn, Rppd, Tie
 
 FORMS = ("spice", "cdl")
 
@@ -27,7 +27,7 @@ def subckt(name: str, ports: list, devices: list, form: str = "spice", header: s
             raise ValueError(f"{name}: port {port!r} is not a SPICE name")
     seen = set()
     for device in devices:
-        if not isinstance(device, (Mos, Npn, Tie)):
+        if not isinstance(device, (Cmim, Mos, Npn, Rppd, Tie)):
             raise ValueError(f"{name}: {device!r} is not a device record")
         if device.name in seen:
             raise ValueError(f"{name}: device name {device.name} is repeated")
