@@ -7,8 +7,8 @@ MR-1 to MR-5 from the circuit review of the simple mirror and a random parameter
 draw, PR-1 to PR-4 from the extracted benches of the matched pairs, and RR-1 to RR-3
 from the guard rings and the project's own rule script. The review of the pairs, rings
 and rule script added PR-5, PR-6, MR-6, RR-4 to RR-6 and UR-1, and raised PR-3. The
-cascode mirrors' benches added MR-7 to MR-10, and the npn13G2 cells BR-1 to BR-5 and
-SC-1. A finding is high when a binding row, a bench or CI fails. It is medium when a check is weakened or fails only for
+cascode mirrors' benches added MR-7 to MR-10, the npn13G2 cells BR-1 to BR-5 and
+SC-1, and the rppd string RS-1 to RS-5. A finding is high when a binding row, a bench or CI fails. It is medium when a check is weakened or fails only for
 some cases, draws or settings, and low when nothing fails. The last column names the
 test or run that covers the finding now, or the row of signoff/pending that waits for it.
 You close a row only by naming a test or run that exists in the repository and passes,
@@ -514,4 +514,53 @@ and you then remove its pending row.
      - medium
      - henlay/signoff_config.py removes the decks of an earlier run before it writes.
      - signoff's rebuilt check on a clean clone.
-
+   * - RS-1
+     - The kit's rppd subcircuit passes W = w + 6 nm to an r3_cmc model whose own xw adds
+       6 nm more, so a simulated segment is 12 nm wider than drawn where the
+       specification's DWRPPD gives 6 nm: a string reads 0.76 % under its hand figure at
+       w = 0.5 um, l = 0.5 um and 0.58 % at w = 1 um.
+     - low
+     - The hand figure keeps the specification's figures; the resistance rows hold it
+       within 1.5 %, which this offset leaves room in and a factor of 2 would not pass.
+     - tests/test_rppd_bench.py (the hand figures against simulation at res_typ) and the
+       resistance rows of the primitives sign-off run.
+   * - RS-2
+     - With parasitics "rc" Magic adds each rppd head's contact (15 ohm, its tech's pc,
+       as RCM1PPLY of the specification's section 2.14) and Via1 cuts (9 ohm each, as
+       RVIA1), and gives the device postsim = 1, which takes back only rqrc / w (4.5
+       ohm um) of RCRPPD. The specification's attachment A.ae puts a resistor's contact
+       plug under 1 ohm, inside RCRPPD. Against parasitics "c", "rc" read min +5.51 %,
+       tap_min +5.55 %, current (2 x 2 um) +3.43 % and the strings of 10 um segments
+       +0.23 % to +0.83 %; the resistance rows of min, tap_min and current then fail at
+       1.5 %. The tap ratio errors stay within 0.052 % either way.
+     - medium
+     - rppd_string is signed off with parasitics "c", as signoff's notes advise for a cell
+       without MOS devices, so its resistance rows hold the devices alone. The page of
+       rppd_string gives the "rc" figures and tells you to take segments of 10 um or
+       longer where the absolute value matters within 1 %.
+     - A run of signoff on the twelve rppd cases with parasitics "rc" (figures above).
+   * - RS-3
+     - The kit's resistor mismatch library draws each count of standard deviations as
+       gauss(1, 1), of mean 1, so every mismatch sample sits one sigma off its typical
+       value on average.
+     - low
+     - The mismatch rows judge spreads and ratios alone (sigma, sigma over mean); the
+       resistance rows take the typical and corner libraries.
+     - tests/test_rppd_bench.py (Monte Carlos of 200 samples: tap sigma 2.616 % against
+       2.601 %, resistance sigma 2.21 % against 2.25 %).
+   * - RS-4
+     - The placement checker could not name the inner nets of a string: every segment
+       shows the same body "gate", so a segment beside a named one also fit that one
+       backwards, and each string of three or more segments failed "cannot name".
+     - medium
+     - Where several devices fit, those that would give a net a name the layout already
+       holds are dropped; a net in two pieces is still reported.
+     - tests/test_rppd_string.py and tests/test_placement.py (stacks named along their
+       nets, a net in two pieces fails).
+   * - RS-5
+     - The kit's rppd PCell draws the segments of a bent rppd overlapping when l is under
+       w (b = 2 and 3 at l = 0.5 um with w = 1 and 2 um).
+     - low
+     - The exporter refuses a bent rppd with l under w, naming l; the string draws its
+       segments without bends.
+     - tests/test_kit.py (the refused sets and those just inside them).

@@ -23,7 +23,8 @@ def kit() -> Path:
 
 
 def spiceinit() -> str:
-    """One thread, the kit's model folder on the source path and its PSP103 models."""
+    """One thread, the kit's model folder on the source path, its PSP103 models and the
+    r3_cmc model of its resistors."""
     folder = kit()
     return "\n".join([
         "* ngspice start-up for henlay's own runs",
@@ -31,6 +32,7 @@ def spiceinit() -> str:
         f"setcs sourcepath = ( $sourcepath {folder / 'models'} )",
         f"osdi '{folder / 'osdi' / 'psp103.osdi'}'",
         f"osdi '{folder / 'osdi' / 'psp103_nqs.osdi'}'",
+        f"osdi '{folder / 'osdi' / 'r3_cmc.osdi'}'",
         ""])
 
 

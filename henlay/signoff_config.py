@@ -110,9 +110,17 @@ def config(root: Path, corners: list = CORNERS, title: str = "", project: bool =
             continue
         benches, spec_rows, bench_decks = bench_module(name).config(drawn)
         corner_names, reason = JUDGED[getattr(registry[name], "devices", "mos")]
+        # Keep a row meant for one run alone (only = "project" or "crossings"); a row
+        # that names its own corners keeps them.
+        scope = "project" if project else "crossings"
+        for row in spec_rows:
+            if row.get("only", scope) not in ("project", "crossings"):
+                raise ValueError(f"row {row['name']}: only = {row['only']!r} is neither "
+                                 f"project nor crossings")
+        spec_rows = [row for row in spec_rows if row.pop("only", scope) == scope]
         if project:
             for row in spec_rows:
-                if "samples" not in row:
+                if "samples" not in row and "corners" not in row:
                     row.update(corners=list(corner_names), reason=reason)
         if not project:
             names = {bench["name"] for bench in benches}

@@ -69,6 +69,15 @@ def test_every_matched_group_names_schematic_devices(case):
     if getattr(kind, "ring", False):
         assert groups == {} and kind.ring_kind(params) in ("substrate", "nwell")
         return
+    # A string's groups are its sections, each a list of segments; a plain string has
+    # none and is judged by the string rule.
+    if getattr(kind, "placement", "centroid") == "string":
+        sections = kind.sections(params)
+        assert bool(groups) == (len(sections) > 1)
+        assert all(set(devices) <= names for devices in sections.values())
+        names |= set(sections)
+        if not groups:
+            return
     assert groups
     for group, members in groups.items():
         assert len(members) >= 2 and set(members) <= names, group

@@ -99,3 +99,23 @@ def test_a_missing_kit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(kit.ExportError, match="no KLayout set-up"):
         kit.ensure([kit.npn13g2(5)], tmp_path)
+
+
+@pytest.mark.parametrize("values, words", [
+    (dict(w=0.495, l=2.0), "w = 0.495 um is below the kit's least 0.5 um"),
+    (dict(w=0.5, l=0.495), "l = 0.495 um is below"),
+    (dict(w=0.5, l=2.0, ps=0.175), "ps = 0.175 um is below"),
+    (dict(w=0.5, l=2.0025), "not on the 5 nm grid"),
+    (dict(w=0.5, l=2.0, b=2, ps=0.4), "b = 2"),
+    (dict(w=1.0, l=0.995, b=3), "l = 0.995 um: the kit's rppd PCell draws the segments"),
+    (dict(w=0.5, l=2.0, b=-1), "b = -1"),
+])
+def test_an_rppd_the_kit_draws_broken_is_refused(values, words):
+    with pytest.raises(ValueError, match=words):
+        kit.rppd(**values)
+
+
+@pytest.mark.parametrize("values", [dict(w=0.5, l=0.5), dict(w=0.5, l=2.0, b=2, ps=0.395),
+                                    dict(w=1.0, l=1.0, b=3), dict(w=0.5, l=2.0, b=3, ps=0.4)])
+def test_an_rppd_just_inside_the_limits_is_drawn(values):
+    assert kit.rppd(**values).device == "rppd"

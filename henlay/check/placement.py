@@ -35,6 +35,7 @@ import klayout.db as kdb
 from henlay import cell as cells
 from henlay import sweep
 from henlay.check.layers import TIE_WORDS, diffusions, region
+from henlay.devices.netlist import BODY
 from henlay.tech import GRID_NM, LAYERS, rule
 
 # A centroid this far (nm) from the first member's, in x or in y, still counts as equal.
@@ -63,6 +64,9 @@ class Finger:
 
     @property
     def shorted(self) -> bool:
+        """Every terminal on one net; a two-terminal device's two ends on one net."""
+        if self.gate == BODY:
+            return self.drain == self.source
         return self.gate == self.drain == self.source
 
     @property
@@ -155,15 +159,23 @@ def extract(layout: kdb.Layout, top: kdb.Cell) -> list:
     def drawn(name: str):
         return l2n.make_layer(layout.layer(*LAYERS[name]), name)
 
-    activ, poly, cont = drawn("Activ"), drawn("GatPoly"), drawn("Cont")
+    activ, gatpoly, cont = drawn("Activ"), drawn("GatPoly"), drawn("Cont")
     metal1, via1, metal2 = drawn("Metal1"), drawn("Via1"), drawn("Metal2")
     via2, metal3 = drawn("Via2"), drawn("Metal3")
     nwell = drawn("NWell")
+    salblock, psd, polyres = drawn("SalBlock"), drawn("pSD"), drawn("PolyRes")
     text1 = l2n.make_text_layer(layout.layer(*LAYERS["Metal1.text"]), "Metal1.text")
     text2 = l2n.make_text_layer(layout.layer(*LAYERS["Metal2.text"]), "Metal2.text")
 
-    # Split Activ by NWell: pmos inside, nmos outside.
+    # Read rppd bodies as the kit's PCell draws them, PolyRes under SalBlock and pSD
+    # between GatPoly heads, and keep them out of the poly that conducts, so that a
+    # resistor's two heads are two nets.
     derived = {}
+    derived["rppd_body"] = (polyres & salblock & psd).merged()
+    poly = gatpoly - derived["rppd_body"]
+    l2n.register(poly, "poly")
+
+    # Split Activ by NWell: pmos inside, nmos outside.
     derived["pactiv"] = activ & nwell
     derived["nactiv"] = activ - nwell
     derived["pgate"] = poly & derived["pactiv"]
@@ -218,7 +230,8 @@ def extract(layout: kdb.Layout, top: kdb.Cell) -> list:
             parts = moments(polygon)
             area2, mx, my = area2 + parts[0], mx + parts[1], my + parts[2]
         fingers.append(Finger(kind.name, net("G"), net("D"), net("S"), area2, mx, my, area))
-    metals = {"Metal1": metal1, "Metal2": metal2}
+    metals = {"Metal1": metal1, "Metal2": metal2, "poly": poly,
+              "rppd_body": derived["rppd_body"]}
     return (fingers + npn_devices(layout, top, l2n, metals)
             + rppd_devices(layout, top, l2n, metals) + mim_devices(layout, top, l2n, metals))
 
@@ -252,8 +265,26 @@ def npn_devices(layout: kdb.Layout, top: kdb.Cell, l2n, metals: dict) -> list:
 
 
 def rppd_devices(layout: kdb.Layout, top: kdb.Cell, l2n, metals: dict) -> list:
-    """Every rppd segment of the top cell."""
-    return []
+    """Every rppd segment of the top cell, one a body polygon, as a Finger of kind RPPD:
+    its two heads as the drain and source, named by the nets of the poly beside the
+    body, and its body area as the area. The body stands in for the gate."""
+    found = []
+    for body in metals["rppd_body"].each():
+        box = body.bbox()
+        where = f"at {um(box.center().x)}, {um(box.center().y)} um"
+        touching = metals["poly"].interacting(kdb.Region(body).sized(1))
+        heads = sorted(touching.each(), key=lambda head: (head.bbox().center().y,
+                                                          head.bbox().center().x))
+        nets = []
+        for head in heads:
+            net = l2n.probe_net(metals["poly"], head.bbox().center())
+            nets.append(net.expanded_name() if net else f"(open head of the rppd {where})")
+        if len(nets) != 2:
+            nets = [f"({len(nets)} heads on the rppd {where})"] * 2
+        area2, mx, my = moments(body)
+        found.append(Finger("RPPD", BODY, nets[0], nets[1], area2, mx, my,
+                            kdb.Region(body)))
+    return found
 
 
 def mim_devices(layout: kdb.Layout, top: kdb.Cell, l2n, metals: dict) -> list:
@@ -281,6 +312,8 @@ def internal_names(report: Report, fingers: list, schematic: list) -> dict:
                if None not in (getattr(device, key, None) for key in ("g", "d", "s"))
                and not getattr(device, "shorted", False)]
     names, told = {}, set()
+    labelled = {net for finger in fingers for net in (finger.gate, finger.drain, finger.source)
+                if not unlabelled(net)}
 
     def fits(value: str, net: str, binding: dict) -> bool:
         value = names.get(value, value)
@@ -305,6 +338,13 @@ def internal_names(report: Report, fingers: list, schematic: list) -> dict:
                             and fits(finger.drain, drain, binding)
                             and fits(finger.source, source, binding)):
                         found.append((device.name, tuple(sorted(binding.items()))))
+            # Where several devices fit, drop those that would give a net a name the
+            # layout already holds: two-terminal devices share their body "gate", so
+            # a segment beside a named one also fits that one, backwards.
+            if len(set(found)) > 1:
+                held = labelled | set(names.values())
+                clean = [item for item in found if not any(name in held for _, name in item[1])]
+                found = clean or found
             if len({name for name, _ in found}) != 1 or len(set(found)) != 1:
                 continue
             for net, name in found[0][1]:
@@ -585,6 +625,85 @@ def centroid_rule(report: Report, fingers: list, schematic: list, groups: dict) 
     judge_groups(report, groups, {d.name for d in schematic})
 
 
+def string_rule(report: Report, fingers: list, kind, params) -> None:
+    """A string's segments: identical rectangular bodies in one row at one pitch, and a
+    shorted dummy at each end and nowhere else, or none where the cell asks for none."""
+    others = sorted({finger.kind for finger in fingers if finger.kind != "RPPD"})
+    if others:
+        report.fail(f"a string holds {', '.join(others)} devices besides its rppd segments")
+    segments = sorted((finger for finger in fingers if finger.kind == "RPPD"),
+                      key=lambda finger: finger.centre)
+    if len(segments) < 2:
+        report.fail(f"{len(segments)} rppd segment(s) found: a string rule needs two or more")
+        return
+
+    # Compare every body with the leftmost one.
+    first = segments[0].gates.bbox()
+    for index, segment in enumerate(segments):
+        box = segment.gates.bbox()
+        where = f"segment {index + 1} from the left"
+        if segment.gates.area() != box.area():
+            report.fail(f"{where}: its body is not a rectangle")
+        if (box.width(), box.height()) != (first.width(), first.height()):
+            report.fail(f"{where}: its body is {um(box.width())} x {um(box.height())} um, "
+                        f"the first is {um(first.width())} x {um(first.height())} um")
+
+    # Hold the centres on one row at one pitch.
+    centres = [segment.centre for segment in segments]
+    pitch = centres[1][0] - centres[0][0]
+    for index in range(1, len(centres)):
+        step = centres[index][0] - centres[index - 1][0]
+        if abs(step - pitch) > TOLERANCE_NM:
+            report.fail(f"segment {index + 1} from the left: pitch {nm_text(step)} nm, the "
+                        f"first pitch is {nm_text(pitch)} nm")
+        rise = centres[index][1] - centres[0][1]
+        if abs(rise) > TOLERANCE_NM:
+            side = "above" if rise > 0 else "below"
+            report.fail(f"segment {index + 1} from the left: centre {nm_text(rise)} nm {side} "
+                        f"the first's")
+
+    # Find the dummies at both ends and nowhere else.
+    shorted = [index for index, segment in enumerate(segments) if segment.shorted]
+    last = len(segments) - 1
+    if getattr(params, "dummies", False):
+        for index, end in ((0, "left"), (last, "right")):
+            if index not in shorted:
+                report.fail(f"no dummy at the {end} end: segment {index + 1} carries "
+                            f"{segments[index].drain} to {segments[index].source}")
+    else:
+        for index in sorted({0, last} & set(shorted)):
+            report.fail(f"segment {index + 1} from the left is shorted in a string drawn "
+                            f"without dummies")
+    inner = [index for index in shorted if 0 < index < last]
+    for index in inner:
+        report.fail(f"segment {index + 1} from the left is shorted inside the string")
+    if report.ok:
+        ends = "a dummy at each end" if getattr(params, "dummies", False) else "no dummies"
+        report.notes.append(f"{report.name}: string of {len(segments)} segments, "
+                            f"{um(first.width())} x {um(first.height())} um, pitch "
+                            f"{um(pitch)} um, {ends}")
+
+
+def section_rule(report: Report, fingers: list, schematic: list, kind, params) -> None:
+    """Name the segments and judge each section's centroid, a section the union of its
+    segments."""
+    groups = kind.groups(params)
+    parts = kind.sections(params) if groups else {}
+    grouped = {device: group for group, members in groups.items() for member in members
+               for device in parts.get(member, [member])}
+    name_fingers(report, fingers, schematic, grouped)
+    known = {device.name for device in schematic}
+    for part, devices in parts.items():
+        missing = [device for device in devices if not report.fingers.get(device)]
+        if missing:
+            report.fail(f"section {part}: {', '.join(missing)} has no segment found in the "
+                        f"layout")
+        report.fingers[part] = [finger for device in devices
+                                for finger in report.fingers.get(device, [])]
+    if groups:
+        judge_groups(report, groups, known | set(parts))
+
+
 def judge(name: str, gds: Path, kind, params) -> Report:
     """The placement verdict on one GDS drawn as cell `kind` with `params`."""
     report = Report(name)
@@ -620,8 +739,13 @@ def judge(name: str, gds: Path, kind, params) -> Report:
                         "('substrate' or 'nwell'); it gave none")
         return report
 
-    # Judge any other cell by its centroids, and by the ring rule when it has a ring.
-    centroid_rule(report, fingers, schematic, groups)
+    # Judge a string by its segments and sections, any other cell by its centroids, and
+    # either by the ring rule when it has a ring.
+    if getattr(kind, "placement", "centroid") == "string":
+        string_rule(report, fingers, kind, params)
+        section_rule(report, fingers, schematic, kind, params)
+    else:
+        centroid_rule(report, fingers, schematic, groups)
     if ring:
         ring_rule(report, fingers, kind, params, layout, top)
     return report

@@ -12,6 +12,9 @@ TIE_MODELS = ("ptap1", "ntap1")
 # The kit's tie labels name the tie's second net: sub! for the substrate, well for an
 # NWell.
 TIE_NET = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*!?$")
+# The gate a two-terminal device shows the placement checker: its body, which no wire
+# of the layout reaches.
+BODY = "(body)"
 
 
 def decimal(value: float, places: int, what: str) -> str:
@@ -227,6 +230,20 @@ class Rppd:
     w: float
     l: float
     count: int = 1
+
+    # The body stands in for the gate and the two ends for the drain and source, for the
+    # placement checker.
+    @property
+    def g(self) -> str:
+        return BODY
+
+    @property
+    def d(self) -> str:
+        return self.a
+
+    @property
+    def s(self) -> str:
+        return self.b
 
     def check(self) -> None:
         check_record(self, ("a", "b", "sub"), ("w", "l"))

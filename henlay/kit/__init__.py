@@ -78,7 +78,8 @@ def length(value: float, name: str, least: float) -> str:
 
 def rppd(w: float, l: float, b: int = 0, ps: float = 0.18) -> Variant:
     """An rppd of width w and segment length l with b bends. The PCell draws an even
-    number of bends with a poly space of 0.4 um or more broken, so that set is refused."""
+    number of bends with a poly space of 0.4 um or more broken, and the segments of a
+    bent rppd with l under w overlapping, so those sets are refused."""
     values = {"w": length(w, "w", RPPD_MIN_UM["w"]), "l": length(l, "l", RPPD_MIN_UM["l"]),
               "ps": length(ps, "ps", RPPD_MIN_UM["ps"])}
     if not isinstance(b, int) or isinstance(b, bool) or b < 0:
@@ -86,6 +87,9 @@ def rppd(w: float, l: float, b: int = 0, ps: float = 0.18) -> Variant:
     if b and b % 2 == 0 and ps >= 0.4:
         raise ValueError(f"b = {b}: the kit's rppd PCell draws an even number of bends with "
                          f"ps = {ps} um (0.4 um or more) broken")
+    if b and l < w:
+        raise ValueError(f"l = {l} um: the kit's rppd PCell draws the segments of a bent rppd "
+                         f"overlapping when l is under w ({w} um)")
     values["b"] = b
     return Variant("rppd", tuple(sorted(values.items())))
 

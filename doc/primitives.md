@@ -489,6 +489,9 @@ Nothing of `build/kit` is committed.
 | KLayout exits with an error | the build fails with the last lines of its log (`build/kit/export.log`) |
 | a file missing, empty or holding a cell of another name | the build fails, naming the file, and the file is removed |
 | an npn13G2 with Nx outside 1 to 10, or le and we other than 0.9 um and 0.07 um | refused, naming the parameter: the PCell takes 1 to 10 emitters, and the kit's LVS extracts only a 0.07 um by 0.9 um emitter |
+| an rppd under the kit's least w, l or ps (0.5, 0.5 and 0.18 um) or off the 5 nm grid | refused, naming the parameter |
+| an rppd with an even number of bends and ps of 0.4 um or more | refused, naming b: the PCell draws that set broken |
+| a bent rppd with l under w | refused, naming l: the PCell draws its segments overlapping (probed with b = 2 and 3, l = 0.5 um, w = 1 and 2 um) |
 
 ## npn_pair
 
@@ -627,6 +630,119 @@ In both cells the dummies' terminals all sit on VSS. They are left out of the SP
 CDL netlists: both LVS checks drop a device shorted that way on the layout side, and
 ngspice failed to converge in a few of 200 mismatch samples with such a dummy in the
 netlist.
+
+## rppd_string
+
+A string of `n` identical rppd segments of width `w` and length `l`, side by side at one
+pitch (w + 0.3 um), joined in series, with a dummy segment at each end. Each segment is
+the kit's rppd PCell with no bend. Segments in series run up and down in turn, so every
+joint lies over or under the row: each head rises in Metal1 to a Metal2 track of its
+node, and a node's heads share one track. A tapped string splits the segments into
+sections (`taps`, segment counts from A to B) placed as a palindrome, so that every
+section's centroid is the row's centre:
+
+    taps [1, 2]:   DUM | S2 | S1 | S2 | DUM
+    taps [2, 6]:   DUM | S2 S1 S2 S2 S2 S2 S1 S2 | DUM
+
+A substrate tie column stands beside each end, joined by a Metal1 VSS bar under the
+tracks, and both heads of each dummy are strapped to the nearer tie, so a dummy carries
+no current. The rppd's body terminal is the substrate, VSS.
+
+### Ports
+
+| port | direction | layer | net |
+|---|---|---|---|
+| A | inout | Metal2 | first end, section 1 |
+| B | inout | Metal2 | last end |
+| T1, T2, ... | out | Metal2 | taps, T1 between sections 1 and 2 |
+| VSS | ground | Metal1 | body (substrate), ties and dummies |
+
+### Parameters
+
+| parameter | default | range |
+|---|---|---|
+| w | 1.0 | 0.5 to 5 um, on the 5 nm grid |
+| l | 10.0 | 0.5 to 50 um, on the 5 nm grid |
+| n | 0 | 1 to 40 segments of a plain string; 0 with taps |
+| taps | [] | 2 to 8 sections of 1 or more segments, 40 in all; at most one odd count |
+| dummies | true | a plain string must have them |
+| current | 10.0 | the string's current in uA, above 0 |
+| ring | none | none or substrate |
+
+A set is refused, naming the parameter, when:
+
+- two sections have odd counts: in one row only one section can take the middle slot;
+- `n` and `taps` are both given, `taps` has one section, or neither gives a segment;
+- a plain string has no dummies, since its placement rule asks for both;
+- the current passes the least of the rppd's 1.2 mA/um (IMRPPD, "SG13G2 Process
+  Specification", section 2.8), the head's Metal1 at 1 mA/um (JMAXM1) and the head's
+  contact bar. The kit gives no figure for a bar, so it is rated as the square contacts
+  of JMAXCNT (0.3 mA) its length holds at the least pitch: one at w = 0.5 um, six at
+  w = 2 um. The risers, cuts and tracks are sized for the current, so they never limit;
+- the string would drop more than 1.26 V, the highest supply of the table's corners, at
+  its current.
+
+### Placement rule
+
+The placement checker reads each segment's body as the kit's PCell draws it (PolyRes
+under SalBlock and pSD) and names its two heads by their nets. Every string must show
+identical rectangular bodies in one row at one pitch (5 nm bar), and, where the cell has
+dummies, a shorted segment at each end and none inside. A tapped string's sections are
+also judged by their centroids, each the union of its segments' body areas, with the
+5 nm bar.
+
+### Benches and limits
+
+signoff's LVS doesn't compare resistor bodies, so the string's resistance is held by the
+rows below. The bench forces the string's current into A with B and VSS at ground and
+the taps open. The extraction takes parasitics "c", so the rows hold the devices alone.
+With parasitics "rc" Magic adds each head's contact and Via1 cuts (15 ohm a contact, 9
+ohm a cut, as the specification's section 2.14 gives them) and the kit's model takes
+back only 4.5 ohm um over w: the strings of 10 um segments then read 0.23 % to 0.83 %
+higher, current (2 x 2 um) 3.43 % and min 5.51 %, while every tap ratio error stays
+within 0.052 % (review finding RS-2). Take segments of 10 um or longer where the
+absolute value matters within 1 %. The string draws its segments without bends; a bent
+rppd, which the kit's exporter can give another cell, takes its PCell's l.
+
+| row | limit | reason |
+|---|---|---|
+| resistance A to B, each section, at res_typ, res_bcs and res_wcs | hand figure of that corner within 1.5 % | The hand figure is n (RSH l / (w + DWRPPD) + 2 RCRPPD / w), RSRPPD 260 ohm, DWRPPD 6 nm and RCRPPD 35 ohm um from the specification's section 2.8, and the corner library's 234 and 286 ohm. The kit's subcircuit widens a segment by 12 nm where DWRPPD says 6 nm (finding RS-1), 0.76 % low at the least segment. |
+| tap ratio error | V(T) / V(A) within 0.1 % of its segment count | The segments are alike, so only the model's voltage coefficient is left; 0.1 % lies under every case's 1 sigma. |
+| tap ratio sigma | hand figure times 0.646 to 1.384, 40 fixed-seed samples at tt | x = R(T to B) / R(A to B) moves by (1 - x) times the two sides' difference: (1 - x) sigma_seg sqrt(1 / n_below + 1 / n_above). sigma_seg is the kit's mismatch library's: smm_rsh 1.5 % um over sqrt(l W), smm_w 0.01 um over sqrt(l) W_eff and smm_l over sqrt(W) l, with W = w + 6 nm and W_eff = w + 12 nm, on the body's share of the segment. |
+| resistance sigma over mean, plain strings | sigma_seg / sqrt(n) times 0.646 to 1.384 | The same library, the segments' draws independent. |
+
+The mismatch library draws every count with mean 1 and sigma 1 (gauss(1, 1)), so each
+sample sits one sigma off the typical value on average: its resistances are no figure,
+only its spreads and ratios.
+
+The crossings take one resistance row a case, within the corners' hand figures less and
+more 1.5 %, and the tap ratio rows.
+
+### Measured figures
+
+From the primitives sign-off run of 25 December 2026 (`make signoff-primitives`);
+ratio error over tt, passive_bcs and passive_wcs.
+
+| case | w x l (um) | sections | I (uA) | R tt (kOhm) | hand tt | R bcs / wcs (kOhm) | hand bcs / wcs | worst tap ratio error (%) | sigma (%) | sigma limit (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| min | 0.5 x 0.5 | 2 | 10 | 0.7878 | 0.7938 | 0.737 / 0.8386 | 0.7425 / 0.8452 | plain | 2.07 of R | 1.46 to 3.12 |
+| typical | 1 x 10 | 4 | 10 | 10.56 | 10.62 | 9.529 / 11.58 | 9.584 / 11.65 | plain | 0.281 of R | 0.181 to 0.388 |
+| large | 4 x 40 | 8 | 40 | 20.88 | 20.91 | 18.8 / 22.95 | 18.83 / 22.99 | plain | 0.0452 of R | 0.0285 to 0.061 |
+| ring, substrate ring | 1 x 10 | 5 | 10 | 13.2 | 13.27 | 11.91 / 14.48 | 11.98 / 14.56 | plain | 0.262 of R | 0.162 to 0.347 |
+| bias | 2 x 20 | 20 | 10 | 52.39 | 52.54 | 47.22 / 57.56 | 47.36 / 57.73 | plain | 0.062 of R | 0.0376 to 0.0806 |
+| current | 2 x 2 | 4 | 550 | 1.174 | 1.177 | 1.07 / 1.277 | 1.073 / 1.281 | plain | 0.358 of R | 0.256 to 0.548 |
+| tap12 | 1 x 10 | 1+2 | 10 | 7.918 | 7.963 | 7.147 / 8.688 | 7.188 / 8.739 | -4.5e-06 | 0.223 | 0.148 to 0.317 |
+| tap12_nodummy, no dummies | 1 x 10 | 1+2 | 10 | 7.918 | 7.963 | 7.147 / 8.688 | 7.188 / 8.739 | -4.5e-06 | 0.226 | 0.148 to 0.317 |
+| tap_min | 0.5 x 0.5 | 2+1 | 10 | 1.182 | 1.191 | 1.106 / 1.258 | 1.114 / 1.268 | -7.9e-07 | 2.65 | 1.68 to 3.6 |
+| tap26, substrate ring | 2 x 10 | 2+6 | 10 | 10.62 | 10.65 | 9.584 / 11.65 | 9.612 / 11.69 | -4.5e-06 | 0.0797 | 0.0484 to 0.104 |
+| divider | 1 x 20 | 2+4+2 | 10 | 41.67 | 41.91 | 37.56 / 45.78 | 37.78 / 46.05 | -5.4e-05 | 0.0869; 0.257 | 0.0525 to 0.113; 0.158 to 0.338 |
+| tap_large, no dummies | 4 x 40 | 3+4 | 40 | 18.27 | 18.3 | 16.45 / 20.08 | 16.48 / 20.11 | -5.4e-05 | 0.0427 | 0.0264 to 0.0565 |
+
+The hand figures against simulation (tests/test_rppd_bench.py, on the schematic at
+res_typ): min 0.78781 kOhm against 0.79383 (-0.76 %), typical 10.557 against 10.618
+(-0.58 %), divider 41.667 against 41.912 (-0.58 %). A Monte Carlo of 200 samples of
+tap_min read a tap sigma of 2.616 % against the hand figure's 2.601 %, and of min a
+resistance sigma of 2.21 % against 2.25 %.
 
 ## ring_substrate and ring_nwell
 
