@@ -20,6 +20,8 @@ TOLERANCE_PCT = 1.5
 # not extracted (parasitics "c"), so only the model's voltage coefficient is left.
 RATIO_LIMIT_PCT = 0.1
 CORNERS = {"tt": "typ", "passive_bcs": "bcs", "passive_wcs": "wcs"}
+# What a row at a corner of another supply says: the bench has none.
+NO_SUPPLY = "the string has no supply: the bench forces its current, so VDD moves nothing"
 
 
 def short(name: str) -> str:
@@ -173,7 +175,7 @@ def resistance_rows(name: str, figure: str, hand: dict, what: str) -> list:
         max=float(f"{hand['wcs'] * high:.4g}"), unit="kOhm",
         about=f"{what} within the kit's resistor corners, {hand['bcs']:.4g} to "
               f"{hand['wcs']:.4g} kOhm by hand, {TOLERANCE_PCT:g} % beyond",
-        only="crossings"))
+        reason=NO_SUPPLY, only="crossings"))
     return rows
 
 
@@ -208,7 +210,7 @@ def config(cases: list) -> tuple:
             rows.append(dict(
                 name=f"{PREFIX}_{key}_t{index + 1}_ratio",
                 figure=f"{CELL}.{key}_t{index + 1}_ratio_err_pct",
-                min=-RATIO_LIMIT_PCT, max=RATIO_LIMIT_PCT, unit="%",
+                min=-RATIO_LIMIT_PCT, max=RATIO_LIMIT_PCT, unit="%", reason=NO_SUPPLY,
                 about=f"{case.name}: V({name}) / V(A) against {nominal}/{total}, B at ground"))
 
         # Sample the string's mismatch: each tap's ratio, or a plain string's resistance.
