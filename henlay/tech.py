@@ -27,9 +27,11 @@ LAYERS = {
     "Metal3": (30, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
+    "Via4": (66, 0),
     "Metal5": (67, 0),
     "Metal5.pin": (67, 2),
     "Metal5.text": (67, 25),
+    "TopVia1": (125, 0),
     "TopMetal1": (126, 0),
     "TopMetal1.pin": (126, 2),
     "TopMetal1.text": (126, 25),
@@ -38,6 +40,7 @@ LAYERS = {
     "SalBlock": (28, 0),
     "PolyRes": (128, 0),
     "EXTBlock": (111, 0),
+    "TopVia2": (133, 0),
     "TopMetal2": (134, 0),
     "pSD": (14, 0),
     "Via1": (19, 0),
@@ -100,6 +103,25 @@ RULES = {
     "TM2.bR": 5.0,    # min TopMetal2 space, a line wider than 5 um over a 50 um run (recommended)
     "TM2.bR_w": 5.0,  # TM2.bR holds beside a TopMetal2 line wider than this
     "TM2.bR_cr": 50.0,  # TM2.bR holds over a parallel run longer than this
+    "TV1.a": 0.42,    # TopVia1 width, min and max
+    "TV1.b": 0.42,    # min TopVia1 space
+    "TV1.c": 0.10,    # min Metal5 enclosure of TopVia1
+    "TV1.d": 0.42,    # min TopMetal1 enclosure of TopVia1
+    "TM1.a": 1.64,    # min TopMetal1 width
+    "TM1.b": 1.64,    # min TopMetal1 space or notch
+    "TV2.a": 0.90,    # TopVia2 width, min and max
+    "TV2.b": 1.06,    # min TopVia2 space
+    "TV2.c": 0.50,    # min TopMetal1 enclosure of TopVia2
+    "TV2.d": 0.50,    # min TopMetal2 enclosure of TopVia2
+    "TM2.a": 2.00,    # min TopMetal2 width
+    "TM2.b": 2.00,    # min TopMetal2 space or notch
+    "MIM.a": 1.14,    # min MIM width
+    "MIM.b": 0.60,    # min MIM space
+    "MIM.c": 0.60,    # min Metal5 enclosure of MIM
+    "MIM.d": 0.36,    # min MIM enclosure of TopVia1 (and Vmim)
+    "MIM.e": 0.60,    # min TopMetal1 space to MIM
+    "MIM.f": 1.30,    # min MIM area per device, um2
+    "MIM.g": 5625.0,  # max MIM area per device, um2
     "NW.a": 0.62,     # min NWell width
     "NW.c": 0.31,     # min NWell enclosure of P+Activ
     "NW.e": 0.24,     # min NWell enclosure of an NWell tie in N+Activ

@@ -13,7 +13,7 @@ import pytest
 
 from henlay import cell as cells
 from henlay import sweep
-from henlay.devices.netlist import Mos, Npn
+from henlay.devices.netlist import Cmim, Mos, Npn
 from henlay.tech import LAYERS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -40,10 +40,11 @@ def test_drawing_matches_the_schematic(case):
                for device in drawn.devices}
     schematic = {device.name: (device.ng, device.d, device.g, device.s)
                  for device in kind.schematic(params) if isinstance(device, Mos)}
-    # An npn counts its devices, and its dummies stand in the drawing unnamed.
+    # An npn or a cap_cmim counts its devices, and its dummies stand in the drawing
+    # unnamed.
     schematic.update({device.name: (device.count, device.d, device.g, device.s)
                       for device in kind.schematic(params)
-                      if isinstance(device, Npn) and not device.shorted})
+                      if isinstance(device, (Npn, Cmim)) and not device.shorted})
     assert drawing == schematic
 
 
@@ -68,6 +69,11 @@ def test_every_matched_group_names_schematic_devices(case):
     groups = kind.groups(params)
     if getattr(kind, "ring", False):
         assert groups == {} and kind.ring_kind(params) in ("substrate", "nwell")
+        return
+    # An array of one group has nothing to match; the array rule judges it.
+    live = [device for device in kind.schematic(params) if not device.shorted]
+    if getattr(kind, "array", False) and len(live) == 1:
+        assert groups == {}
         return
     assert groups
     for group, members in groups.items():

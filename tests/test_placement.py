@@ -13,7 +13,7 @@ from henlay import build, sweep
 from henlay import cell as cells
 from henlay.cells.mirror_simple import MirrorSimple
 from henlay.check import placement
-from henlay.devices import mos
+from henlay.devices import mim, mos
 from henlay.devices.netlist import Mos
 from henlay.tech import LAYERS
 
@@ -735,3 +735,118 @@ class CutNpnRing(NPN_PAIR.__class__):
 def test_a_cut_ring_around_npn_devices_fails(tmp_path):
     report = judged_npn(tmp_path, CutNpnRing(), dict(nx=1, units=1, ring="substrate"))
     assert not report.ok
+
+
+# cap_cmim arrays, judged by the centroids of their MIM areas and by the array rule.
+
+ARRAY = cells.get("cmim_array")
+
+
+class Placed(ARRAY.__class__):
+    """A cmim array drawn in a pattern given here, letters top row first (d a dummy)."""
+
+    def __init__(self, text):
+        self.text = text
+
+    def pattern(self, params):
+        lines = self.text.split()
+        places = [-1 if letter == "d" else ord(letter) - 65
+                  for line in reversed(lines) for letter in line]
+        return mim.Pattern(len(lines), len(lines[0]), tuple(places))
+
+
+def judged_array(tmp_path, kind, values, edit=None, name="t_cmim"):
+    params = kind.from_dict(values)
+    layout, _ = kind.layout(params, name)
+    top = layout.top_cell()
+    top.flatten(True)
+    if edit:
+        edit(layout, top)
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
+    report = placement.judge(name, path, kind, params)
+    print(name, report.faults, report.centroids)
+    return report
+
+
+@pytest.mark.parametrize("text, words", [
+    ("AABB", "centroid of C2 is 13360 nm right of C1's in x"),
+    ("BBAA", "centroid of C2 is 13360 nm left of C1's in x"),
+    ("BB AA", "above C1's in y"), ("AA BB", "below C1's in y")])
+def test_cmim_centroids_unequal_in_both_orders_fail(tmp_path, text, words):
+    report = judged_array(tmp_path, Placed(text), dict(w=5.0, l=5.0, groups=[2, 2],
+                                                       dummies=False))
+    assert not report.ok and any(words in fault for fault in report.faults)
+    assert any("from the array's centre" in fault or "the array's centre" in fault
+               for fault in report.faults)
+
+
+def test_cmim_centroid_matches_a_hand_calculation(tmp_path):
+    # 4 x 4 places of 5 um units. Across: the plate is 5.04 um wide, 0.02 um past the
+    # MIM on each side, so units stand TM1.b + 0.04 = 1.68 um apart, a 6.68 um pitch.
+    # Up: two tracks under a row, the plates reach 1.5 + 4 + 1 + 0.95 um under the MIM
+    # and keep TM1.b to the plate 0.02 um over the next MIM, a 5 + 9.11 um pitch.
+    report = judged_array(tmp_path, ARRAY, dict(w=5.0, l=5.0, groups=[2, 2]))
+    hand = ((3 * 6680 + 5000) / 2, (3 * 14110 + 5000) / 2)
+    print("hand", hand, "checker", report.centroids["groups"]["C1"])
+    assert report.ok and report.centroids["groups"]["C1"] == pytest.approx(hand, abs=0.5)
+    assert report.centroids["array"]["centre"] == pytest.approx(hand, abs=0.5)
+
+
+def unit_at(layout, top, column, row, pitch=(6680, 14110)):
+    """The MIM shape of the unit at a place, and its layer."""
+    index = layout.layer(*LAYERS["MIM"])
+    where = kdb.Point(column * pitch[0] + 2500, row * pitch[1] + 2500)
+    found = [shape for shape in top.shapes(index).each() if shape.bbox().contains(where)]
+    assert len(found) == 1
+    return found[0]
+
+
+@pytest.mark.parametrize("column, row", [(0, 0), (2, 3)])
+def test_a_missing_dummy_fails(tmp_path, column, row):
+    def drop(layout, top):
+        top.shapes(layout.layer(*LAYERS["MIM"])).erase(unit_at(layout, top, column, row))
+
+    report = judged_array(tmp_path, ARRAY, dict(w=5.0, l=5.0, groups=[2, 2]), drop)
+    assert not report.ok
+    assert any("no MIM unit at" in fault for fault in report.faults)
+
+
+def test_a_dummy_ring_with_a_live_unit_on_its_edge_fails(tmp_path):
+    report = judged_array(tmp_path, Placed("dddd dABd dBAd dddA"), dict(w=5.0, l=5.0,
+                                                                        groups=[2, 2]))
+    assert not report.ok
+    assert any("is no dummy: the dummy ring is broken" in fault for fault in report.faults)
+
+
+def test_a_group_swapped_with_another_fails(tmp_path):
+    # C1 and C2 exchange one pair of units of the 2:6 pattern BBAB / BABB.
+    report = judged_array(tmp_path, Placed("BABB BBBA"), dict(w=5.0, l=5.0, groups=[2, 6],
+                                                              dummies=False))
+    assert not report.ok and any("centroid of C2 is" in fault for fault in report.faults)
+
+
+def test_a_lone_group_off_the_array_centre_fails(tmp_path):
+    report = judged_array(tmp_path, Placed("AAAAd"), dict(w=5.0, l=5.0, groups=[4],
+                                                          dummies=False))
+    assert not report.ok
+    assert any("centroid of C1 is" in fault and "left of the array's centre" in fault
+               for fault in report.faults)
+
+
+def test_units_of_two_sizes_fail(tmp_path):
+    def grow(layout, top):
+        shape = unit_at(layout, top, 1, 0)
+        shape.box = shape.box.enlarged(0, 100)
+
+    report = judged_array(tmp_path, ARRAY, dict(w=5.0, l=5.0, groups=[2, 2], dummies=False),
+                          grow)
+    assert not report.ok and any("of 2 sizes" in fault for fault in report.faults)
+
+
+def test_real_arrays_pass_with_one_group_and_in_a_ring(tmp_path):
+    for values in (dict(w=5.0, l=5.0, groups=[4]), dict(w=3.0, l=4.0, groups=[2, 4],
+                                                        dummies=False, ring="substrate")):
+        report = judged_array(tmp_path, ARRAY, values)
+        assert report.ok and any("array of" in note for note in report.notes)
+    assert any("ring closed" in note for note in report.notes)

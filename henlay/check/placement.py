@@ -11,6 +11,13 @@ the area-weighted centroid of each member's gate area (GatPoly & Activ) must equ
 first member's within one grid step, in x and in y. A case listed as a miss
 (henlay:placement:...) may fail, and must not pass.
 
+Every MIM polygon is a cap_cmim unit, named by its top plate (the gate's place) and the
+Metal5 under it (drain and source), so a unit with both plates on one net is a dummy. An
+array cell (class attribute array = True) is judged by the array rule: identical
+rectangular units fill a grid at one pitch, the dummies are exactly its outer ring when
+the schematic has dummies, and every live device's MIM-area centroid is the array's
+centre; its groups, when it has more than one, also go to the centroid rule.
+
 A cell whose ring_kind(params) names a ring ("substrate" or "nwell") is also judged by
 the ring rule; a ring cell (class attribute ring = True) is judged by it alone. The ring
 is the one merged polygon of tie Activ & Metal1 with a hole (Activ under pSD without nSD
@@ -35,6 +42,7 @@ import klayout.db as kdb
 from henlay import cell as cells
 from henlay import sweep
 from henlay.check.layers import TIE_WORDS, diffusions, region
+from henlay.devices.netlist import Cmim
 from henlay.tech import GRID_NM, LAYERS, rule
 
 # A centroid this far (nm) from the first member's, in x or in y, still counts as equal.
@@ -161,6 +169,11 @@ def extract(layout: kdb.Layout, top: kdb.Cell) -> list:
     nwell = drawn("NWell")
     text1 = l2n.make_text_layer(layout.layer(*LAYERS["Metal1.text"]), "Metal1.text")
     text2 = l2n.make_text_layer(layout.layer(*LAYERS["Metal2.text"]), "Metal2.text")
+    upper = {name: drawn(name) for name in ("Via3", "Metal4", "Via4", "Metal5", "TopVia1",
+                                            "TopMetal1", "TopVia2", "TopMetal2", "MIM",
+                                            "Vmim")}
+    text5 = l2n.make_text_layer(layout.layer(*LAYERS["Metal5.text"]), "Metal5.text")
+    text6 = l2n.make_text_layer(layout.layer(*LAYERS["TopMetal1.text"]), "TopMetal1.text")
 
     # Split Activ by NWell: pmos inside, nmos outside.
     derived = {}
@@ -190,6 +203,16 @@ def extract(layout: kdb.Layout, top: kdb.Cell) -> list:
                  (cont, metal1), (metal1, via1), (via1, metal2), (metal2, via2),
                  (via2, metal3), (metal1, text1), (metal2, text2)):
         l2n.connect(a, b)
+
+    # Connect the upper metals; a MIM's top plate reaches TopMetal1 through Vmim only.
+    chain = [metal3] + [upper[name] for name in ("Via3", "Metal4", "Via4", "Metal5", "TopVia1",
+                                                 "TopMetal1", "TopVia2", "TopMetal2")]
+    for layer in chain[1:] + [upper["MIM"], upper["Vmim"]]:
+        l2n.connect(layer)
+    for a, b in list(zip(chain, chain[1:])) + [
+            (upper["MIM"], upper["Vmim"]), (upper["Vmim"], upper["TopMetal1"]),
+            (upper["Metal5"], text5), (upper["TopMetal1"], text6)]:
+        l2n.connect(a, b)
     l2n.extract_netlist()
     errors = [entry.message for entry in l2n.each_log_entry()
               if entry.severity == kdb.LogEntryData.Error]
@@ -218,7 +241,7 @@ def extract(layout: kdb.Layout, top: kdb.Cell) -> list:
             parts = moments(polygon)
             area2, mx, my = area2 + parts[0], mx + parts[1], my + parts[2]
         fingers.append(Finger(kind.name, net("G"), net("D"), net("S"), area2, mx, my, area))
-    metals = {"Metal1": metal1, "Metal2": metal2}
+    metals = {"Metal1": metal1, "Metal2": metal2, "Metal5": upper["Metal5"], "MIM": upper["MIM"]}
     return (fingers + npn_devices(layout, top, l2n, metals)
             + rppd_devices(layout, top, l2n, metals) + mim_devices(layout, top, l2n, metals))
 
@@ -257,8 +280,29 @@ def rppd_devices(layout: kdb.Layout, top: kdb.Cell, l2n, metals: dict) -> list:
 
 
 def mim_devices(layout: kdb.Layout, top: kdb.Cell, l2n, metals: dict) -> list:
-    """Every cap_cmim of the top cell."""
-    return []
+    """Every cap_cmim of the top cell, one a MIM polygon, as a Finger of kind MIM: its top
+    plate as the gate and its bottom plate (the Metal5 under it) as drain and source, so
+    that a unit with both plates on one net is a shorted dummy; its area is the MIM's."""
+    found = []
+    for polygon in kdb.Region(top.begin_shapes_rec(layout.layer(*LAYERS["MIM"]))).merged().each():
+        inside = interior(polygon)
+        nets = {}
+        for name, layer in (("top", "MIM"), ("bottom", "Metal5")):
+            net = l2n.probe_net(metals[layer], inside)
+            nets[name] = net.expanded_name() if net else f"(no {name} plate of the MIM at " \
+                f"{um(polygon.bbox().center().x)}, {um(polygon.bbox().center().y)} um)"
+        area2, mx, my = moments(polygon)
+        found.append(Finger("MIM", nets["top"], nets["bottom"], nets["bottom"], area2, mx, my,
+                            kdb.Region(polygon)))
+    return found
+
+
+def interior(polygon: kdb.Polygon) -> kdb.Point:
+    """A point inside a polygon: the centre of its first convex piece."""
+    if polygon.inside(polygon.bbox().center()):
+        return polygon.bbox().center()
+    piece = polygon.decompose_convex()[0]
+    return piece.bbox().center()
 
 
 def um(nm: float) -> str:
@@ -585,6 +629,88 @@ def centroid_rule(report: Report, fingers: list, schematic: list, groups: dict) 
     judge_groups(report, groups, {d.name for d in schematic})
 
 
+def array_rule(report: Report, fingers: list, schematic: list) -> None:
+    """The MIM units are identical rectangles that fill a grid at one pitch, the dummies
+    (both plates on one net) are its outer ring when the schematic has dummies, and every
+    live device's centroid is the array's centre."""
+    units = [finger for finger in fingers if finger.kind == "MIM"]
+    if not units:
+        report.fail("an array cell with no MIM unit: the array rule has nothing to judge")
+        return
+
+    # Take every unit as a rectangle of one size.
+    boxes = [finger.gates.bbox() for finger in units]
+    odd = [box for finger, box in zip(units, boxes) if 2 * box.area() != finger.area2]
+    if odd:
+        report.fail(f"the MIM at {span(odd[0])} is not a rectangle; an array unit is one")
+        return
+    sizes = sorted({(box.width(), box.height()) for box in boxes})
+    if len(sizes) > 1:
+        text = ", ".join(f"{um(width)} x {um(height)} um" for width, height in sizes)
+        report.fail(f"the MIM units are of {len(sizes)} sizes ({text}); an array's units "
+                    f"are identical")
+        return
+
+    # Find the grid: one pitch in x and in y, and a unit at every place.
+    places = {}
+    for finger, box in zip(units, boxes):
+        places.setdefault((box.left, box.bottom), []).append(finger)
+    xs, ys = sorted({x for x, _ in places}), sorted({y for _, y in places})
+    for axis, values in (("x", xs), ("y", ys)):
+        steps = sorted({high - low for low, high in zip(values, values[1:])})
+        if len(steps) > 1:
+            report.fail(f"the MIM units stand at {len(steps)} pitches in {axis} "
+                        f"({', '.join(um(step) for step in steps)} um); an array has one")
+            return
+    empty = [(x, y) for y in ys for x in xs if (x, y) not in places]
+    for x, y in empty:
+        report.fail(f"the array has no MIM unit at {um(x)}, {um(y)} um (row "
+                    f"{ys.index(y) + 1}, column {xs.index(x) + 1} from the lower left)")
+    if empty:
+        return
+
+    # Hold the dummies to the outer ring, as many as the schematic has.
+    wanted = sum(device.count for device in schematic
+                 if isinstance(device, Cmim) and device.shorted)
+    edge = {(x, y) for x, y in places if x in (xs[0], xs[-1]) or y in (ys[0], ys[-1])}
+    dummies = {place for place, found in places.items() if found[0].shorted}
+    if wanted:
+        for x, y in sorted(edge - dummies, key=lambda place: (place[1], place[0])):
+            report.fail(f"the array's edge unit at {um(x)}, {um(y)} um is no dummy: the dummy "
+                        f"ring is broken there")
+        for x, y in sorted(dummies - edge, key=lambda place: (place[1], place[0])):
+            report.fail(f"a dummy unit stands inside the array at {um(x)}, {um(y)} um")
+    if len(dummies) != wanted:
+        report.fail(f"the layout has {len(dummies)} dummy units (both plates on one net), "
+                    f"the schematic {wanted}")
+
+    # Set every live device's centroid on the array's centre.
+    width, height = sizes[0]
+    centre = ((xs[0] + xs[-1] + width) / 2, (ys[0] + ys[-1] + height) / 2)
+    report.centroids["array"] = {"centre": centre}
+    for device in schematic:
+        if not isinstance(device, Cmim) or device.shorted:
+            continue
+        found = report.fingers.get(device.name)
+        if not found:
+            report.fail(f"array: {device.name} has no MIM unit found in the layout")
+            continue
+        here = centroid(found)
+        report.centroids["array"][device.name] = here
+        for index, (axis, words) in enumerate((("x", ("right of", "left of")),
+                                               ("y", ("above", "below")))):
+            offset = here[index] - centre[index]
+            if abs(offset) > TOLERANCE_NM:
+                report.fail(f"array: centroid of {device.name} is {nm_text(offset)} nm "
+                            f"{words[0] if offset > 0 else words[1]} the array's centre in "
+                            f"{axis}")
+    if report.ok:
+        ring = f"{len(dummies)} dummies on the edge" if dummies else "no dummies"
+        report.notes.append(f"{report.name}: array of {len(ys)} x {len(xs)} MIM units of "
+                            f"{um(width)} x {um(height)} um, {ring}, every group centred at "
+                            f"{um(centre[0])}, {um(centre[1])} um")
+
+
 def judge(name: str, gds: Path, kind, params) -> Report:
     """The placement verdict on one GDS drawn as cell `kind` with `params`."""
     report = Report(name)
@@ -618,6 +744,19 @@ def judge(name: str, gds: Path, kind, params) -> Report:
         else:
             report.fail("a ring cell needs ring_kind(params) to name its ring "
                         "('substrate' or 'nwell'); it gave none")
+        return report
+
+    # Judge an array cell by the array rule, and by its groups' centroids when it has
+    # more than one group.
+    if getattr(kind, "array", False) is True:
+        live = [device.name for device in schematic if not getattr(device, "shorted", False)]
+        if groups or len(live) > 1:
+            centroid_rule(report, fingers, schematic, groups)
+        else:
+            name_fingers(report, fingers, schematic, {})
+        array_rule(report, fingers, schematic)
+        if ring:
+            ring_rule(report, fingers, kind, params, layout, top)
         return report
 
     # Judge any other cell by its centroids, and by the ring rule when it has a ring.

@@ -260,6 +260,20 @@ class Cmim:
     l: float
     count: int = 1
 
+    # The top plate stands for a MOS device's gate and the bottom plate for both its
+    # ends, for the placement checker.
+    @property
+    def g(self) -> str:
+        return self.plus
+
+    @property
+    def d(self) -> str:
+        return self.minus
+
+    @property
+    def s(self) -> str:
+        return self.minus
+
     def check(self) -> None:
         check_record(self, ("plus", "minus"), ("w", "l"))
 
