@@ -107,6 +107,7 @@ kit's PSP103 OSDI model; Magic and netgen (through signoff); xschem 3.4 in batch
     henlay/devices/ring.py    guard ring drawer
     henlay/devices/mirror.py  parts shared by the three mirrors (palindrome, rows, rating)
     henlay/devices/npn.py     the npn13G2 row: shared device rings, risers, buses
+    henlay/devices/mim.py     the cap_cmim array: point-symmetric groups, plates, tracks, spines
     henlay/kit/               kit PCell variants made in one KLayout process, cached in build/kit
     henlay/devices/stack.py   rows stacked and joined by side columns
     henlay/devices/columns.py the side columns that join rows, rated for their current
@@ -151,7 +152,8 @@ Then run `make views` and commit the regenerated views and configuration.
 | pair_centroid | drawn: the same pair over two rows, A and B swapped in the upper row |
 | ring_substrate | drawn: closed ptap guard ring around an inner box |
 | ring_nwell | drawn: closed ntap guard ring in an n-well annulus |
-| rppd_string, cmim_array | on `signoff/pending` |
+| cmim_array | drawn: identical cap_cmim units in point-symmetric groups on one bottom plate, a dummy ring tied to it |
+| rppd_string | on `signoff/pending` |
 
 The MOS primitives take an enclosing guard ring (`ring = "substrate"`, or `"nwell"` for
 pmos), tied to their own VSS or VDD.

@@ -628,6 +628,162 @@ CDL netlists: both LVS checks drop a device shorted that way on the layout side,
 ngspice failed to converge in a few of 200 mismatch samples with such a dummy in the
 netlist.
 
+## cmim_array
+
+An array of identical cap_cmim units of `w` x `l`, drawn by the kit's PCell, in ratioed
+groups C1, C2, ... that share one bottom plate B. The units of every group are placed
+point-symmetric about the array's centre: each place and its mirror image through the
+centre hold units of one group, so every group's MIM area has its centroid at the centre.
+The pairs of places are dealt from the centre outwards, each group in turn by its share,
+and a group's next pair goes where it touches the fewest of its own units, so equal
+groups alternate like a chessboard. The core has as many places as the groups have units,
+in rows of at least as many columns as rows. With `dummies`, a ring of dummy units at the
+same pitch surrounds the core.
+
+    groups [2, 6], dummies:   d d d d d d        groups [4, 4]:   A B A B
+                              d B A B B d                         B A B A
+                              d B B A B d
+                              d d d d d d        (A is C1, B is C2, d a dummy, top row first)
+
+A group with an odd unit count needs the centre place, which only an odd total has, so
+at most one group may be odd. A set with two odd groups, such as [1, 1], has no common
+centroid and is refused, naming `groups`. You draw 1:1 as [2, 2].
+
+Each unit's top plate is a TopMetal1 plate over its MIM, at least 1.9 um wide (a TopVia2
+pad), which also covers the plate the kit's PCell draws. That one is only 1.26 um wide
+on a side under 2.4 um, below TM1.a. The plate runs down into the channel under its row and
+ends on its group's TopMetal2 track through one TopVia2. Each channel holds one track for
+every group with a unit in the row above it, and the tracks run left out of the array to
+one TopMetal1 spine a group, C1 innermost. The spine is the group's port. TopMetal2 never
+passes over a MIM and every TopMetal1 plate covers its own MIM alone, so no group's wire
+crosses another group's plate. Wires of two groups cross only in the channels and at the
+spines, one on TopMetal1 and the other on TopMetal2. The units of a row share one Metal5
+sheet as their bottom plate, and a Metal5 bar on the right joins the rows. The bar is
+port B.
+
+Both plates of a dummy are on B. Its TopMetal1 plate drops through a TopVia1 to its own
+Metal5 sheet just under its MIM. A dummy on B holds no charge and adds nothing to any
+group. B is also the one net under every unit, so the tie takes one via and no wire
+across the array, and both LVS checks drop a unit whose plates share a net. The SPICE view keeps
+the dummies as cap_cmim devices from B to B (CD_1, CD_2, ...), and the CDL view leaves
+them out.
+
+| rule | value (um) | where it sets the drawing |
+|---|---|---|
+| MIM.b | 0.6 | least space between two MIMs |
+| MIM.c | 0.6 | Metal5 past every MIM edge |
+| MIM.e | 0.6 | TopMetal1 of a plate or a spine from any other MIM |
+| TM1.a, TM1.b | 1.64 | plates and spines at least this wide and this far apart, which sets the pitch across |
+| TV2.a, TV2.c, TV2.d | 0.9, 0.5, 0.5 | the plate's pad and the spine 1.9 um wide, the track 2 um wide |
+| TM2.a, TM2.b | 2.0 | tracks 2 um wide at a 4 um pitch, which with TM1.b to the next row sets the pitch up |
+| TV1.a, TV1.c, TV1.d | 0.42, 0.1, 0.42 | a dummy's tie via, 0.6 um under its MIM |
+
+signoff's DRC runs the kit's deck with its further rules (MIM.a, MIM.b, MIM.e to MIM.g),
+and those pass on every case. The kit's least cap_cmim, 1.14 um square, fails two of
+them: its 1.2996 um2 is below MIM.f (1.3 um2), and its TopMetal1 plate is below TM1.a.
+
+A capacitor carries no DC current, so the plates, tracks and spines are not rated
+against the kit's DC limits. Its AC current is small too (38 uA for 0.6 pF at 10 MHz and
+1 V).
+
+### Ports
+
+| port | direction | layer | |
+|---|---|---|---|
+| C1 ... Cn | inout | TopMetal1 | top plate of each group, on its spine |
+| B | inout | Metal5 | the common bottom plate, on the bar |
+| VSS | ground | Metal1 | the substrate ring, when `ring` is substrate |
+
+The SPICE and CDL lines give the top plate first (`XC1_1 C1 B cap_cmim w=5u l=5u m=1`),
+as signoff's LVS takes a MIM. A group of n units is written as n instances.
+
+### Parameters
+
+| parameter | default | range |
+|---|---|---|
+| w, l | 5 um | 3 um to 75 um on the 5 nm grid, at most 5333 um2 (the kit's largest cap_cmim, 8 pF) |
+| groups | [2, 2] | 1 to 4 groups of 1 unit or more, 64 units at most, at most one group odd |
+| dummies | true | a ring of dummy units around the core |
+| ring | none | none or substrate (an enclosing ring tied to VSS) |
+
+The least side, 3 um, is the library's own. A unit's plate and wiring add 0.4 fF to
+0.9 fF to its capacitance to B, the most beside the dummies, which is 13 % to 15 % of a
+2 um unit and 7 % to 9 % of a 3 um unit in the extraction.
+
+| set | refused with |
+|---|---|
+| groups [1, 1] or [3, 2, 5] | `groups = [1, 1]: C1, C2 have odd unit counts ...` |
+| groups [], [2, 0], five groups, 65 units | `groups = ...`, naming what is wrong |
+| w or l under 3 um or over 75 um | `w = 2.995 um: a unit side is 3 to 75 um ...` |
+| w or l under 1.14 um, off the grid, or above 5333 um2 | the kit variant's refusal, naming w or l |
+| ring nwell | `ring = 'nwell': a capacitor array takes none or substrate ...` |
+
+### Benches and limits
+
+The rows run at tt and at the kit's capacitor corners passive_bcs and passive_wcs (MOS
+tt), on netlists extracted with parasitics "c". The bench drives B of each case with
+1 V AC at 1 MHz and holds every top plate at 0 V through a sense source of its own, so
+each group's capacitance is C = Im(I) / (2 pi f) in its source. The hand figure of a group
+of n units is n (CMIMA w l + CMIMP 2 (w + l)), with CMIMP 40 aF/um and CMIMA 1.5 fF/um2
+at tt, 1.35 at bcs and 1.65 at wcs ("SG13G2 Process Specification", section 2.12). The
+deck takes CMIMA from the corner's own cap_carea, so a row holds at any corner. Every
+limit is the project's own.
+
+| row | figure | limit | reason |
+|---|---|---|---|
+| capacitance | Cn / hand figure - 1 | -1 % to +10 % | The hand figure counts the MIM alone. The plate's fringe to Metal5 and the wiring only add to it, and the least unit keeps them under 10 %. |
+| ratio error | (Cn / units of Cn) / (C1 / units of C1) - 1 | ±2 % | A unit beside the dummy ring takes about 0.25 fF more of that wiring than one among other groups' units, 1.8 % of the least unit (3 um, 14 fF). |
+| ratio sigma | the ratio error, 40 fixed-seed samples of the kit's capacitor mismatch library at tt | 1 % / sqrt(w l / 1 um2) x sqrt(1 / units of C1 + 1 / units of Cn), times 0.646 to 1.384 | The library scales every instance by its own factor of sigma 1 % / sqrt(w l / 1 um2). The chi-square bound of 40 samples at 1 in 1000. |
+| C1 sigma (one group) | C1 / hand figure - 1, the same samples | 1 % / sqrt(w l units / 1 um2), times 0.646 to 1.384 | A lone group has no ratio; its sigma about its mean is the library's spread of its units. |
+
+### Measured figures
+
+From a sign-off run of the cmim_array cases of 25 December 2026 (DRC, LVS, PEX and spec,
+every case clean); error and ratio error over tt, passive_bcs and passive_wcs, sigma at
+tt.
+
+| case | unit (um) | groups | dummies, ring | group | hand at tt (fF) | extracted at tt (fF) | error over corners (%) | ratio error (%) | sigma (%) | sigma limit (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| min | 3 x 3 | [2, 2] | dummy ring | C1 (2) | 27.96 | 30.24 | +7.45 to +9.04 |  |  |  |
+|  |  |  |  | C2 (2) | 27.96 | 30.19 | +7.26 to +8.81 | -0.21 to -0.17 | 0.286 | 0.215 to 0.461 |
+| min_r13 | 3 x 3 | [2, 6] | no dummies | C1 (2) | 27.96 | 29.02 | +3.45 to +4.19 |  |  |  |
+|  |  |  |  | C2 (6) | 83.88 | 87.07 | +3.46 to +4.21 | +0.02 to +0.02 | 0.317 | 0.176 to 0.377 |
+| typical | 5 x 5 | [4] | dummy ring | C1 (4) | 153.2 | 162.2 | +5.35 to +6.51 |  | 0.090 | 0.0646 to 0.138 |
+| r13 | 5 x 5 | [2, 6] | dummy ring | C1 (2) | 76.6 | 79.85 | +3.86 to +4.70 |  |  |  |
+|  |  |  |  | C2 (6) | 229.8 | 240.6 | +4.26 to +5.19 | +0.39 to +0.47 | 0.185 | 0.105 to 0.226 |
+| centre | 3 x 3 | [1, 8] | dummy ring | C1 (1) | 13.98 | 14.58 | +3.93 to +4.77 |  |  |  |
+|  |  |  |  | C2 (8) | 111.8 | 118.5 | +5.44 to +6.60 | +1.45 to +1.75 | 0.310 | 0.228 to 0.489 |
+| three | 4 x 4 | [2, 2, 4] | no dummies | C1 (2) | 49.28 | 50.74 | +2.70 to +3.28 |  |  |  |
+|  |  |  |  | C2 (2) | 49.28 | 50.89 | +2.98 to +3.62 | +0.27 to +0.33 | 0.233 | 0.161 to 0.346 |
+|  |  |  |  | C3 (4) | 98.56 | 101.3 | +2.58 to +3.14 | -0.14 to -0.12 | 0.229 | 0.14 to 0.3 |
+| oblong | 3 x 6 | [1] | no dummies | C1 (1) | 27.72 | 28.27 | +1.82 to +2.21 |  | 0.225 | 0.152 to 0.326 |
+| ring | 5 x 5 | [2, 2] | dummy ring, substrate ring | C1 (2) | 76.6 | 80.85 | +5.06 to +6.16 |  |  |  |
+|  |  |  |  | C2 (2) | 76.6 | 80.9 | +5.12 to +6.23 | +0.06 to +0.07 | 0.173 | 0.129 to 0.277 |
+| ring_nodummy | 3 x 4 | [2, 4] | no dummies, substrate ring | C1 (2) | 37.12 | 38.43 | +3.22 to +3.91 |  |  |  |
+|  |  |  |  | C2 (4) | 74.24 | 76.5 | +2.77 to +3.36 | -0.52 to -0.43 | 0.261 | 0.161 to 0.346 |
+| miller | 10 x 10 | [4] | dummy ring | C1 (4) | 606.4 | 623.3 | +2.54 to +3.10 |  | 0.042 | 0.0323 to 0.0692 |
+| miller_pair | 10 x 10 | [4, 4] | no dummies, substrate ring | C1 (4) | 606.4 | 613.2 | +1.02 to +1.25 |  |  |  |
+|  |  |  |  | C2 (4) | 606.4 | 614.1 | +1.16 to +1.41 | +0.13 to +0.16 | 0.066 | 0.0457 to 0.0979 |
+| large | 20 x 20 | [2, 2] | no dummies | C1 (2) | 1206 | 1212 | +0.40 to +0.49 |  |  |  |
+|  |  |  |  | C2 (2) | 1206 | 1212 | +0.41 to +0.50 | +0.01 to +0.01 | 0.046 | 0.0323 to 0.0692 |
+
+The hand figure against a simulation of the schematic, which has no wiring: r13 read
+76.60 fF and 229.80 fF at tt against 76.6 fF and 229.8 fF, and 69.10 fF and 84.10 fF for C1
+at bcs and wcs (tests/test_cmim_bench.py). A Monte Carlo of 200 samples read 0.162 %
+against the hand figure's 0.163 % for the ratio of r13, and 0.098 % against 0.100 % for
+typical's C1.
+
+The groups' wiring also couples them to each other, 2.4 fF to 18 fF between C1 and C2 in
+the cases above (6.5 fF, a quarter of C1, in min_r13). The bench does not see it, since
+it holds every top plate at 0 V. When you drive two groups apart, count it with the
+group you load.
+
+The placement checker judges the array by its MIM areas. The units must be rectangles of
+one size on one pitch in x and in y, with a unit at every place of the grid. With dummies,
+every unit on the grid's edge is a dummy (both plates on one net) and none stands inside,
+as many as the schematic holds. Every group's centroid must lie within 5 nm of the
+array's centre, and of C1's.
+
 ## ring_substrate and ring_nwell
 
 A closed tie ring around an inner box, for guarding a block or a primitive. ring_substrate
