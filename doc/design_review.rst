@@ -8,7 +8,7 @@ draw, PR-1 to PR-4 from the extracted benches of the matched pairs, and RR-1 to 
 from the guard rings and the project's own rule script. The review of the pairs, rings
 and rule script added PR-5, PR-6, MR-6, RR-4 to RR-6 and UR-1, and raised PR-3. The
 cascode mirrors' benches added MR-7 to MR-10, the npn13G2 cells BR-1 to BR-5 and
-SC-1, and the rppd string RS-1 to RS-5. A finding is high when a binding row, a bench or CI fails. It is medium when a check is weakened or fails only for
+SC-1, the rppd string RS-1 to RS-5 and the cap_cmim array CA-1 to CA-7. A finding is high when a binding row, a bench or CI fails. It is medium when a check is weakened or fails only for
 some cases, draws or settings, and low when nothing fails. The last column names the
 test or run that covers the finding now, or the row of signoff/pending that waits for it.
 You close a row only by naming a test or run that exists in the repository and passes,
@@ -564,3 +564,54 @@ and you then remove its pending row.
      - The exporter refuses a bent rppd with l under w, naming l; the string draws its
        segments without bends.
      - tests/test_kit.py (the refused sets and those just inside them).
+   * - CA-1
+     - The kit's least cap_cmim (1.14 um square) is under MIM.f (1.2996 um2 against 1.30
+       um2), and under 2.4 um of side its PCell draws TopMetal1 1.26 um wide, under
+       TM1.a: signoff's DRC flags MIM.b, MIM.e, MIM.f, TM1.a and TM1.b on a bare pair of
+       kit cells.
+     - medium
+     - The array draws its own TopMetal1 plate at least 1.9 um wide over every unit and
+       refuses unit sides under 3 um, naming w or l.
+     - signoff's DRC on every cmim_array case; tests/test_cmim_array.py (enclosures on
+       every drawn case, sets just past each bound).
+   * - CA-2
+     - The plate and its wiring add 0.4 to 0.9 fF a unit to B, most beside the B-tied
+       dummies: 13 to 15 % of a 2 um unit with dummies, 20 % at 1.14 x 1.15 um.
+     - medium
+     - The least unit side is 3 um (7 to 9 %); the capacitance rows hold -1 % to +10 % of
+       the area and perimeter figure, since the wiring only adds.
+     - The capacitance rows of the primitives sign-off run.
+   * - CA-3
+     - Two groups of odd unit counts, such as [1, 1], can't share a centroid in a
+       point-symmetric array.
+     - medium
+     - Refused, naming groups, and kept in the sweep as refused sets; you draw 1:1 as
+       [2, 2].
+     - tests/cases/cmim_array.toml through ``make``; tests/test_cmim_array.py (every set
+       of one to three groups of one to six units is point-symmetric or refused).
+   * - CA-4
+     - A unit beside the B-tied dummy ring takes about 0.25 fF more than one among other
+       groups' units, so centre ([1, 8], 3 um), whose lone C1 unit sees none of the ring,
+       reads a ratio error of +1.45 % to +1.75 % against the 1 % bar.
+     - medium
+     - None yet: the bar stays at 1 % and the row stays on signoff/pending until the array
+       gives every group the same share of edge units.
+     - Pending: primitives:spec:ca_centre_c2_ratio.
+   * - CA-5
+     - The groups' wiring couples them to each other by 2.4 to 18 fF (6.5 fF, a quarter of
+       C1, in min_r13); the bench holds every top plate at 0 V, so no row sees it.
+     - low
+     - None: the op-amp's Miller arrays are of one group each. The page gives the figures.
+     - The page of cmim_array.
+   * - CA-6
+     - signoff refuses a row whose deck never reads {vdd} at the crossings' 1.14 V and
+       1.26 V supplies unless the row says why.
+     - low
+     - The passive rows give their reason: the string and the array have no supply.
+     - tests/test_cmim_bench.py; the crossings run of the primitives.
+   * - CA-7
+     - signoff/primitives.toml as committed with the passive corners lacked those corners,
+       which its generator writes, so signoff's rebuilt check failed.
+     - medium
+     - ``make views`` regenerated it with the passive cells.
+     - signoff's rebuilt check in the primitives sign-off run.
