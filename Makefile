@@ -7,7 +7,7 @@ BUILD := build
 JOBS ?= 2
 
 .PHONY: all gds spice cdl xschem config views klvs pytest signoff-primitives \
-	signoff-rr_opamp crossings check-placement rules test pending clean
+	signoff-rr_opamp crossings tables check-placement rules test pending clean
 
 all: $(VENV)/stamp
 	$(PYTHON) -m henlay.build $(SWEEPS) --out $(BUILD)
@@ -67,6 +67,11 @@ signoff-rr_opamp:
 # The benches at the crossings the table allows, outside CI; rewrites doc/crossings.md.
 crossings: all
 	$(PYTHON) -m henlay.crossings
+
+# The op-amp's gm/Id and npn13G2 tables from the kit's models, written beside their
+# generator in blocks/rr_opamp/gmid and committed.
+tables: $(VENV)/stamp
+	$(PYTHON) -m blocks.rr_opamp.gmid.generate --build $(BUILD)/gmid --jobs $(JOBS)
 
 pending:
 	@echo "signoff/pending: $$(grep -cvE '^\s*(#|$$)' signoff/pending) open rows"

@@ -54,6 +54,8 @@ committed ones), `make klvs`, `make check-placement`, `make rules`, `make pytest
 `make pending`.
 `make crossings` runs the primitives' benches at the crossings the table allows, outside
 CI, and rewrites doc/crossings.md.
+`make tables` rewrites the op-amp's gm/Id and npn13G2 tables from the kit's models (see
+"gm/Id and npn13G2 tables" beside them in blocks/rr_opamp/gmid).
 
 `.ci/run` installs the system packages it needs and calls `make test`.
 
