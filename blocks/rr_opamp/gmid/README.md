@@ -95,11 +95,11 @@ header, a grid with a row missing, or a gm/Id that rises again past its peak.
 You run `make tables` after a kit update or a change of the generator, then commit the
 tables with it. It runs `JOBS` ngspice runs at once (2 unless you set it), each on one
 thread, and prints a line per table. On 2 cores (`taskset -c 4,5 make tables`) the 16
-tables took 13.3 s. The tests (`tests/test_gmid_tables.py`) regenerate three tables and require them
-to equal the committed ones, and re-simulate one point of every table with a fresh
-ngspice .op (finite differences for the slopes, AC for the capacitances and ft), which
-must agree within 1 %. The worst agreement in that run was 0.05 % (Cgg of the pmos at tt
-against an AC run).
+tables took 13.3 s. The tests (`tests/test_gmid_tables.py`) regenerate three tables and
+require them to equal the committed ones, and re-simulate one point of every table with a
+fresh ngspice .op (finite differences for the slopes, AC for the capacitances and ft),
+which must agree within 1 %. On the committed tables the largest difference was 0.05 %
+(Cgg of the pmos at tt against an AC run).
 
 ## Sample figures
 
