@@ -8,7 +8,9 @@ draw, PR-1 to PR-4 from the extracted benches of the matched pairs, and RR-1 to 
 from the guard rings and the project's own rule script. The review of the pairs, rings
 and rule script added PR-5, PR-6, MR-6, RR-4 to RR-6 and UR-1, and raised PR-3. The
 cascode mirrors' benches added MR-7 to MR-10, the npn13G2 cells BR-1 to BR-5 and
-SC-1, the rppd string RS-1 to RS-5 and the cap_cmim array CA-1 to CA-7. A finding is high when a binding row, a bench or CI fails. It is medium when a check is weakened or fails only for
+SC-1, the rppd string RS-1 to RS-5 and the cap_cmim array CA-1 to CA-7. The review of
+the op-amp plan before sizing added DR-17 to DR-20, its closed-loop probe DR-21 to
+DR-23, and the op-amp's sizing and benches OA-1 to OA-9. A finding is high when a binding row, a bench or CI fails. It is medium when a check is weakened or fails only for
 some cases, draws or settings, and low when nothing fails. The last column names the
 test or run that covers the finding now, or the row of signoff/pending that waits for it.
 You close a row only by naming a test or run that exists in the repository and passes,
@@ -31,7 +33,9 @@ and you then remove its pending row.
      - Sizing tabulates both window edges against VDD/2 per corner and supply and
        requires mid-supply 50 mV inside at 1.14 V. The dc bench prints both tail
        currents, and the takeover gm ratio comes from gm/Id tables.
-     - Nothing yet. Pending: henlay:sizing, henlay:bench:dc,
+     - tests/test_sizing.py ("mid-supply inside the window" at its limit; the committed
+       design 42.8 mV past it at ss_wcs, 1.14 V, in make sizing); the dc bench prints
+       both tails at 18 points in signoff's run. Pending until the layout:
        rr_opamp:spec:supply_current.
    * - DR-2
      - Once the 3x mirror takes over, each active input device carries 2 I_b, and a
@@ -41,7 +45,10 @@ and you then remove its pending row.
      - Sizing asserts that every fixed folding source carries at least 2 I_b plus the
        minimum branch current at every corner. Every branch counts in the supply budget,
        with 15 % margin to 220 uA at ff and 1.26 V.
-     - Nothing yet. Pending: henlay:sizing, rr_opamp:spec:dc_gain, rr_opamp:spec:thd.
+     - tests/test_sizing.py ("floating current (least branch current)" and "supply
+       current with 15 % margin" at their limits, the budget line adding up, an output
+       current past the budget failing); sizing prints each source's I_F + 2 I_b
+       against 2 I_b + I_min. Pending: rr_opamp:spec:dc_gain, rr_opamp:spec:thd.
    * - DR-3
      - The 5 nm centroid check fails correct cells unless matched rows are
        mirror-symmetric, and a 1:3 mirror with one reference unit has no common centroid,
@@ -81,7 +88,10 @@ and you then remove its pending row.
        sweep, and a unit test reads the first .subckt line.
      - In part by tests/test_views.py, which netlists a placed symbol in batch mode with
        a fresh HOME and checks the instance line and the subcircuit's ports. .ci/run
-       makes $HOME/.xschem. Pending: henlay:sizing.
+       makes $HOME/.xschem. tests/test_rr_opamp_schematic.py reads the block's first
+       .subckt line as rr_opamp VDD VSS INP INN OUT, finds every instance's subcircuit
+       and no m= on an own one, and netlists the schematic afresh against the committed
+       netlist; sizes.toml is built like the sweeps by ``make``.
    * - DR-6
      - With a floating class-AB pair the off device stays near I_q/2 with or without
        the minimum-current device, so removing it leaves THD unchanged and the fault is
@@ -98,8 +108,12 @@ and you then remove its pending row.
      - high
      - GBW, pole split and RHP zero use Cc,p + Cc,n and C1, and sizing requires
        p2 >= 2.5 GBW at the worst corner. The cc_quarter fault quarters both arrays.
-     - Nothing yet. Pending: henlay:sizing, rr_opamp:spec:unity_gain_frequency,
-       rr_opamp:spec:phase_margin, henlay:fault:cc_quarter.
+     - tests/test_sizing.py ("p2 over the largest GBW" at its limit, the GBW and p2 line
+       against a hand calculation with Cc,p + Cc,n and C1, a halved array failing); the
+       loop bench on the schematic (UGF 12.2 MHz to 26.3 MHz, phase margin 66.8 deg to
+       79.7 deg at 108 points); signoff's fault cc_quarter (both arrays at a quarter:
+       phase margin -1.7 deg to 27.3 deg, caught at all 108 points). Pending until the
+       layout: rr_opamp:spec:unity_gain_frequency, rr_opamp:spec:phase_margin.
    * - DR-8
      - At ff_wcs with the nmos output gate at 0.25 V to 0.35 V, the folding npn reaches
        Vbc of 0.55 V to 0.65 V and its reverse current loads the summing node, so
@@ -108,14 +122,19 @@ and you then remove its pending row.
      - Sizing holds Vbc below 0.45 V at ff_wcs with the nmos output at I_min, by raising
        that gate or moving the collector one Vgs up. The loop and thd benches print the
        npn reverse current.
-     - Nothing yet. Pending: henlay:sizing, henlay:bench:loop, henlay:bench:thd.
+     - Replaced by DR-17's conductance bound, held by tests/test_sizing.py; the loop
+       bench's dc gain on the schematic is 84.0 dB to 91.0 dB at 18 points. Pending:
+       henlay:bench:thd (the npn reverse current).
    * - DR-9
      - The offset budget leaves out the folding sinks, which in weak inversion add about
        10 mV 3 sigma to the 4 mV of the input pairs.
      - high
      - Sizing sums (gm_i / gm_in)^2 sigma^2(VT,i) over every device and gives the sinks
        area or strong inversion. The target is 3 sigma <= 4.9 mV.
-     - Nothing yet. Pending: henlay:sizing, henlay:bench:offset, rr_opamp:spec:offset.
+     - tests/test_sizing.py (the three offset requirements at their limits, the nmos
+       pair's term against a hand calculation, a pair a quarter as wide failing); the
+       committed design gives 4.34 mV at mid-supply. Pending: henlay:bench:offset,
+       rr_opamp:spec:offset.
    * - DR-10
      - Every bench starts from .op, so a dead start-up passes, and a mismatch sample in
        the zero-current state reads as hundreds of mV of offset.
@@ -123,8 +142,11 @@ and you then remove its pending row.
      - A startup bench ramps VDD from 0 V in 1 us and in 1 ms with uic at every corner,
        with bounds on the reference current and the output. The offset bench prints each
        sample's reference current.
-     - In part by the four start-up rows of signoff/rr_opamp.toml, which stay open until
-       the bench exists. Pending: henlay:bench:startup, henlay:bench:offset.
+     - In part by the startup bench (blocks/rr_opamp/benches/startup.sp): 29 of its 36
+       runs finish and every one starts (reference 10.41 uA to 11.35 uA, V(OUT) within
+       0.16 mV of its input, supply current within 0.032 % and tails within 0.005 % of
+       the operating point); 7 stop in ngspice (OA-8). Pending: henlay:bench:startup,
+       henlay:bench:offset.
    * - DR-11
      - About 1,650 op-amp runs take CI to about 64 min on 2 cores, past the planned
        60 min, and steps 5 and 6 are several items each.
@@ -190,10 +212,15 @@ and you then remove its pending row.
      - high
      - An interlock keeps the two current switches from conducting together at any VDD
        from 0 V up, and sizing shows the loop gain below 1 at every corner and supply
-       ("rr_opamp: design description", Input stage). The startup bench compares the
+       ("rr_opamp: design description", The circuit). The startup bench compares the
        supply and tail currents after a ramp with their .op values at three common modes.
-     - Nothing yet. Pending: henlay:interlock, rr_opamp:spec:startup_idd,
-       rr_opamp:spec:startup_tails.
+     - In part by tests/test_sizing.py (the loop-gain requirement at its limit, the
+       interlock lowering the gain at sf, 0.8 V); make sizing gives at most 0.060 (sf,
+       0.82 V) from 0 V to 1.26 V; the interlock bench (a 1 ms VDD ramp) gives at most
+       0.024 uA in both switches at once (sf_wcs, 0.96 V) against the row's 0.35 uA; the
+       startup bench's supply and tail currents after the ramps equal their operating
+       points within 0.04 %. Pending: rr_opamp:spec:interlock (no layout),
+       rr_opamp:spec:startup_idd, rr_opamp:spec:startup_tails.
    * - SR-2
      - The locked table has no start-up row and the plan adds none, so a reference left
        in its zero-current state after a 1 ms ramp at ss and 1.14 V fails nothing.
@@ -202,9 +229,220 @@ and you then remove its pending row.
        both ramps. The reference current must lie within 5 uA to 20 uA, V(OUT) - V(INP)
        within 50 mV, and the supply and tail currents within 5 % and 10 % of their .op
        values.
-     - The rows exist and stay open until the bench exists. Pending:
-       henlay:bench:startup, rr_opamp:spec:startup_iref, rr_opamp:spec:startup_vout,
-       rr_opamp:spec:startup_idd, rr_opamp:spec:startup_tails.
+     - The startup bench measures all four rows; 29 of 36 runs finish and pass, 7 stop
+       in ngspice (OA-8). Pending: henlay:bench:startup and the four rows.
+   * - DR-17
+     - DR-8's Vbc <= 0.45 V at ff_wcs needs the NMOS-gate node at 0.35 V to 0.38 V, so
+       a level shift of about 0.20 V; at ss the same shift is 0.30 V and leaves 0.092 V
+       across the class-AB element at quiescent and 0.035 V at the THD crest (OUT at
+       0.97 V).
+     - high
+     - The bound is the npn's collector conductance (1.5, 4.4 and 14.7 nS at Vbc 0.45,
+       0.50 and 0.55 V, 10 uA): its collector resistance at least 50 times what the
+       summing node needs, about Vbc <= 0.55 V, with Cbc at that bias. Sizing prints the
+       NMOS-gate node's window at quiescent and both crests and fails under 0.1 V at ss
+       and 1.14 V. Sized: no level shift is needed; the window is 243 mV at ss_wcs and
+       1.14 V, and the collector resistance is at least 140 times the need (crest
+       0.97 V, ff_wcs, 1.26 V).
+     - tests/test_sizing.py (the requirements "npn collector resistance over need",
+       "NMOS-gate node above the npn's Vbc bound", "... under the class-AB element's
+       bound" and "NMOS-gate node's window width" at their limits, and the committed
+       design passing them at every corner); tests/test_gmid_tables.py (the collector
+       chords against this row). Pending for the benches: henlay:bench:loop,
+       henlay:bench:thd.
+   * - DR-18
+     - p2 of about 29 MHz to 33 MHz against a 14 MHz GBW is a ratio of 2.07, under 2.5;
+       the window for GBW is [10.75, 13.3] MHz, and near the rails gm rises 1.42 times
+       (pmos) and 1.64 times (nmos) at ss, while phase margin is measured only at mid.
+     - medium
+     - Sizing derives GBW from the window [10.75 MHz, p2_min / 2.5] and prints its
+       spread over corners, supplies and common mode, with I_b and Cc set together.
+       Sized: GBW spans 14.4 MHz (mid) to 29.6 MHz (near the rails) inside the window
+       [10.75, 29.3] MHz (the largest GBW and the least p2 fall at different corners); p2 /
+       GBW_max is 2.60 at its worst (ss_wcs, 1.14 V).
+     - tests/test_sizing.py ("GBW at mid-supply" and "p2 over the largest GBW" at their
+       limits, the GBW and p2 line against a hand calculation, a halved Miller array
+       failing); the loop bench at 0.15, 0.5 and 0.85 VDD (UGF 12.2 MHz at mid,
+       ss_wcs, 1.14 V, to 26.3 MHz at 0.15 VDD, ff_bcs, 1.26 V), its probe against a
+       broken-loop ac run and a two-pole model in tests/test_loop_bench.py.
+   * - DR-19
+     - At ss and 1.14 V a switch takes 0.15 V of common mode from 10 % to 90 %; with
+       Vref,p at 0.62 V it already takes 10 % at 0.57 V, so at mid-supply the pmos pair
+       runs at 0.9 I_b or less.
+     - medium
+     - Each switch carries at most 5 % of its tail at mid-supply at every corner and
+       supply; sizing places Vref between that and the tail's clamp, and the dc bench
+       prints both shares. Sized: 3.67 % (pmos, ss_wcs, 1.14 V); the dc bench gives
+       2.56 % at the same point and at most 0.21 % for the nmos switch.
+     - tests/test_sizing.py (both shares and both tail clamps at their limits, a low
+       switch reference failing); signoff's rows switch_share_n and switch_share_p on the
+       schematic at 18 points. Pending until the layout: rr_opamp:spec:switch_share_n,
+       rr_opamp:spec:switch_share_p.
+   * - DR-20
+     - The startup bench at three common modes is 108 transients with uic (54 of them
+       1 ms ramps), not 36, and the interlock sweep is not counted.
+     - medium
+     - Section 9 counts them; step 6 also times one 1 ms ramp on the extracted netlist.
+       On the schematic, one ngspice thread on two cores beside a CI run: a 1 ms ramp
+       run (three buffers) 7.2 s, a 1 us ramp run 12.5 s, a loop run (six buffers)
+       2.4 s, the interlock sweep 1.6 s. In CI on two cores the op-amp's sign-off takes
+       4 min 38 s (benches 222 s, the fault 56 s) of 30 min 55 s.
+     - The times above. Pending: henlay:bench:times (the extracted netlist).
+   * - DR-21
+     - Pairs that fit 1.14 V run in moderate inversion, where four times the tail gives
+       2.5 to 3 times the gm, not 2; with the tail steered 3x at ss and 0.9 VDD the probe
+       saw UGF 14.1 MHz and 42 deg.
+     - high
+     - Sizing chooses the inversion level from the tables against both limits and prints
+       the gm ratio at 0.05 V and 1.15 V. Sized: the pairs run at gm/Id near 30 /V so
+       that mid-supply is 93 mV inside the window at ss_wcs and 1.14 V; the ratios are
+       1.92 (0.05 V) and 1.74 (1.15 V), so GBW peaks near the rails at 29.6 MHz and the
+       Miller arrays and output stage are sized for that peak. The GBW spread over common
+       mode is 1.93 against the stretch row's 1.15, which stays open.
+     - tests/test_sizing.py ("mid-supply inside the window" at its limit, the design
+       passing); the loop bench: near the rails UGF reaches 26.3 MHz and the phase margin
+       stays at 66.8 deg or more. Pending: henlay:stretch:gbw_over_cm.
+   * - DR-22
+     - With cap_cmim alone from OUT to each output gate the right-half-plane zero sat
+       near 53 MHz and phase margin was 48 deg at tt.
+     - medium
+     - Sizing computes each Miller path's zero gm / (2 pi Cc) and the series rppd that
+       moves it into the left half plane (Rz gm > 1). Sized: Rz = 4.21 kOhm
+       (rppd_string, 1 um by 16 um) in series with each 606 fF cmim_array; Rz gm is 5.1
+       or more.
+     - tests/test_sizing.py (both "Rz gm_out" requirements at their limits); the loop
+       bench counts unity crossings and prints a phase margin of 0 for more than one (one
+       crossing at all 108 points), tested on a resonant model in
+       tests/test_loop_bench.py.
+   * - DR-23
+     - The floating class-AB pair runs in triode with 41 mV to 76 mV across it at ss and
+       1.14 V, and the node under its replica stack sits 31 mV above ground, so only an
+       ideal sink keeps it biased.
+     - high
+     - Sizing prints the voltage across every source of the class-AB loop and its
+       replicas at ss and 1.14 V, at quiescent and both crests, and fails under its
+       saturation voltage plus 50 mV. Sized: the class-AB pair has 98 mV over its Vdsat
+       at its worst (ss_bcs, crest 0.17 V), MVPS 102 mV and MVNS 227 mV.
+     - tests/test_sizing.py (every headroom requirement at its limit, an output current
+       too high for the loop failing).
+   * - OA-1
+     - A sizing without the body effect misreads every device whose source sits off its
+       bulk: the input pairs at their raised sources, the tail switches, the floating
+       nmos, the beta multiplier's MB2 and the class-AB replicas.
+     - medium
+     - The tables hold Vgs against Vsb (0 V to 0.6 V) at ten densities and six lengths
+       at each MOS corner, and sizing takes the body effect wherever a source sits off
+       its bulk.
+     - tests/test_gmid_tables.py (each body table re-simulated at one point within
+       1 %, a hand midpoint, points just past each edge, broken tables).
+   * - OA-2
+     - The npn13G2 tables' AC gm is 14.08 mS against a static gm of 18.06 mS at 1 mA
+       (0.7 % apart at 10 uA): the model's self-heating.
+     - low
+     - None needed at the op-amp's 2 uA to 5 uA a device; the tables keep both columns.
+     - tests/test_gmid_tables.py (the npn point re-simulated at each HBT corner).
+   * - OA-3
+     - The dc bench's operating point does not converge at ss_wcs, 1.26 V (the npn's
+       self-heating node gives NaN) nor at ss_bcs, 1.26 V with direct, gmin and source
+       stepping.
+     - high
+     - The bench ties every node to ground through 1 TOhm. A transient fallback with a
+       5 us supply ramp first converged ss_bcs at 1.26 V, but after 10 us its state had
+       not settled (the output devices 0.22 uA apart), and a 1 ms transient in 1 us
+       steps ended in the zero-current state. Since OA-7 the bench starts from the
+       buffer's nodeset with the fallback off, and all 18 points converge by ngspice's
+       own steps (V(OUT) at VDD/2 within 0.1 mV).
+     - signoff's dc bench on the schematic at 18 points.
+   * - OA-4
+     - The dc bench first gave 30 % more supply current than sizing at ff_wcs, 1.26 V
+       (167.1 uA against 129.0 uA) and 34 % more output current (99.4 uA against
+       74.2 uA), and 23 % less floating current at ss_wcs, 1.14 V (3.12 uA against
+       4.03 uA): sizing held every mirror output at Vds 0.3 V, the beta multiplier's mirror
+       ratio at 1, the floating pair's sinks and sources at their replicas' Vds, and left
+       out the start-up pull-up.
+     - medium
+     - Sizing reads Id/W at any Vds (straight between the tabled Vds, past 0.6 V along
+       gds), takes each mirror output at the drain voltage its stack leaves it, the
+       output devices at VDD/2, the replica diodes at their own Vgs, and counts the
+       pull-up. The supply current is now within 9 % of the bench at every point compared
+       (tt, ss_wcs and ff_wcs at both supplies), the floating current within 14 %.
+     - The closing comparison of the sizing with the dc bench; tests/test_sizing.py (the
+       budget line adding up, the committed design passing).
+   * - OA-5
+     - The floating pair's replicas are diodes at about 0.3 V while the sinks and
+       sources they copy run at 0.16 V to 0.19 V (under the npn and the pmos cascode), so
+       the floating current drops from 4.2 uA at tt, 1.26 V to 3.1 uA at ss_wcs, 1.14 V.
+     - low
+     - None yet: 3.1 uA is twice the 1.5 uA least branch current. A replica with its
+       drain at the sinks' voltage is the lever if the loop or thd bench needs it.
+     - tests/test_sizing.py ("floating current (least branch current)" at its limit).
+   * - OA-6
+     - The sizing's two translinear loops do not agree: the nmos loop gives 77 uA of
+       quiescent output current and the pmos loop 66 uA at ss_wcs, 1.14 V, while the
+       circuit has one current in both output devices.
+     - low
+     - None: sizing takes the mean (71.6 uA; the dc bench gives 68.0 uA).
+     - Named here; the thd bench will hold the output stage.
+   * - OA-7
+     - The benches' operating point is not found everywhere: in a probe of one buffer
+       at the nine corners, 1.14 V, 1.18 V and 1.26 V and three common modes, ngspice's
+       own steps fail at 2 to 11 of 81 points depending on the options, and the
+       self-heating npn13G2 (the kit's VBIC with selft = 1) gives NaN from the first
+       iteration; with selft = 0 in a copy, a point that failed (tt, 1.16 V) converges.
+       Where ngspice's transient fallback found the point, a draft loop bench of six
+       buffers at tt, 1.14 V read 63.4 dB of loop gain below 1 kHz against 87.7 dB from
+       one buffer converged by source stepping, with node voltages equal to 1e-6 V; a dc
+       transfer run of that buffer (the injected source swept +-20 uV) gives 88.0 dB, so
+       the ac run after the transient operating point is wrong at low frequency.
+     - high
+     - Each bench starts every buffer from a nodeset of all its nodes, taken from the
+       converged buffer at tt, 1.14 V and its common mode (nodes over mid-supply written
+       as VDD less their distance from it), generated by
+       blocks/rr_opamp/benches/nodesets.py; the benches turn the transient fallback off
+       (optran 1 1 1 0 0 0), so a point that does not converge fails. With the nodesets
+       all 81 probe points converge, and so do the dc and loop benches at every point.
+       Nodesets of the top-level nodes alone left 4 of 81 failing.
+     - tests/test_loop_bench.py (the nodesets equal the generator's output, every
+       buffer instance of a bench has its nodeset, a missing netlist fails); signoff's
+       dc and loop benches at every point.
+   * - OA-8
+     - The startup bench's 1 ms ramps stop in ngspice at 7 of 36 runs with a timestep
+       too small, always in the buffer at 0.1 VDD and at its base-bias npn QB as it
+       turns on, at VDD of 0.40 V to 0.52 V; no oscillation shows in the last 66 us
+       before (tt, 1.26 V). Tighter reltol, gmin, trtol, chgtol or vntol each mend some
+       runs and break others (9 of 36 with reltol 1e-4 and gmin 0.1 nS); maxord 1,
+       1 TOhm taken away, a 2 us step limit and xmu 0.4 did not help. A stopped run
+       prints no figure: the bench reads its figures only from a transient that
+       reached its end, and so does the interlock bench.
+     - medium
+     - None yet. The 29 runs that finish start correctly at every corner, supply and
+       ramp; the four start-up rows stay open for the 7.
+     - Pending: rr_opamp:spec:startup_iref/schematic and its three companions,
+       henlay:bench:startup.
+   * - OA-9
+     - Sizing took the loop's GBW as gm / (2 pi Cc) and its phase from the output pole
+       alone. Beside the loop bench at tt, 1.14 V (RL 10 kOhm) that reads 27 % and 28 %
+       high near the rails: of the nmos pair's 218 uS at 0.85 VDD only 165 uS reaches the
+       Miller arrays, since the top sources carry I_F + 2 I_b at a Vsd of 0.2 V, near
+       triode, and their output conductance (9.2 uS) and the pair's (11.3 uS) take a share
+       from the cascode's 79 uS; the output devices near a rail lower A2 to about 7, so
+       the gates swing 15 % of OUT. The loop's -135 deg point is at 38.7 MHz at
+       mid-supply against a 76.6 MHz output pole: the fold paths lag 10 deg (top) and
+       16 deg (bottom) at 13 MHz (ac currents into the output gates).
+     - medium
+     - Sizing now estimates the loop at the loop bench's common modes from each pair's
+       signal share, A2 at OUT = Vcm, the fold nodes' and fold mirrors' poles, p2, the Rz
+       zero and the Rz / 2 C1 pole, and holds the estimated UGF (>= 10 MHz) and phase
+       margin (>= 55 deg) at all 18 points. At tt and ss_wcs, 1.14 V the UGF is within
+       17 % of the bench and the phase margin within 4.2 deg. The -135 deg point stays
+       1.2 to 2.2 times the bench's: the tables hold no junction capacitance, and the
+       signal that crosses through the floating pair, and so both fold mirrors, is not
+       modelled.
+     - tests/test_sizing.py (the GBW line and the slopes between the tabled Vds against
+       hand formulas in the test, a doubled and a quartered Miller array failing the two
+       estimates);
+       tests/test_loop_bench.py (UGF within 20 % and phase margin within 6 deg of the
+       bench at tt, 1.2 V; the -135 deg point a listed miss, henlay:sizing:loop_turn).
    * - MR-1
      - The reference is diode-connected only at the left end, through an 11.4 um long,
        0.21 um wide Metal1 jumper with single Via1 cuts, and IN sits on the gate bus, so

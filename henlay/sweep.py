@@ -9,7 +9,8 @@ from pathlib import Path
 
 CASES = Path("tests", "cases")
 PENDING = Path("signoff", "pending")
-KEY = re.compile(r"^[A-Za-z0-9_*.-]+(:[A-Za-z0-9_*.-]+)+$")
+# NAME:CHECK:ITEM; an item may name a part of a row, as signoff's ROW/schematic does.
+KEY = re.compile(r"^[A-Za-z0-9_*.-]+(:[A-Za-z0-9_*./-]+)+$")
 CASE_KEYS = {"name", "cell", "params", "error", "miss"}
 
 

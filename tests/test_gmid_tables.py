@@ -448,3 +448,85 @@ def test_ngspice_columns_must_parse(tmp_path):
     path.write_text(" v-sweep  a \n 0 1\n")
     with pytest.raises(RuntimeError, match="no column b"):
         generate.column(*generate.read_columns(path), "b")
+
+
+# Body-effect tables
+
+# One point of each body table: (L, Id/W, Vsb) at a MOS corner
+BODY_POINTS = {"tt": (0.5, 0.1, 0.3), "ss": (2.0, 1.0, 0.6), "ff": (0.13, 0.01, 0.15),
+               "sf": (1.0, 5.0, 0.45), "fs": (0.35, 0.005, 0.05)}
+
+
+@pytest.mark.parametrize("device", tables.MOS_DEVICES)
+@pytest.mark.parametrize("corner", tables.MOS_CORNERS)
+def test_body_point_resimulated(tmp_path, device, corner):
+    path = tables.FOLDER / f"{device}_body_{corner}.txt"
+    length, density, source = BODY_POINTS[corner]
+    finger, fingers = width_of(path)
+    total = finger * fingers
+    sign = 1 if device == "sg13_lv_nmos" else -1
+    row = row_at(path, length, density, source)
+    print(f"{path.name}: L = {length} um, Id/W = {density} uA/um, Vsb = {source} V")
+
+    # Force the diode at its density, its source held at Vsb over the bulk
+    current = f"{density * total:g}u"
+    feed = f"I1 0 g {current}" if sign > 0 else f"I1 g 0 {current}"
+    deck = "\n".join([
+        f"{device} body point at mos_{corner}", f".lib cornerMOSlv.lib mos_{corner}",
+        ".temp 27", ".option reltol=1e-7", f"Vs s 0 {sign * source:g}", feed,
+        f"X1 g g s 0 {device} w={total:g}u l={length:g}u ng={fingers}",
+        ".control", "set numdgt=14", "op", "let vgs = abs(v(g) - v(s))", "print vgs",
+        ".endc", ".end", ""])
+    fresh = ngspice.run(deck, tmp_path, ["vgs"])["vgs"][0]
+    agree("Vgs (V)", row[3], fresh)
+    table = tables.body(device, corner)
+    assert table.vgs(length, density, source) == pytest.approx(row[3], rel=1e-12)
+
+
+def test_body_generator_rewrites_the_committed_table(tmp_path):
+    name = "sg13_lv_nmos_body_tt.txt"
+    print(f"regenerating {name}")
+    function = dict(generate.jobs_list())[name]
+    assert function(tmp_path) == (tables.FOLDER / name).read_text()
+
+
+def test_body_reader_at_a_hand_midpoint_and_past_its_edges():
+    path = tables.FOLDER / "sg13_lv_pmos_body_tt.txt"
+    table = tables.body("sg13_lv_pmos", "tt")
+    corners = {(density, source): row_at(path, 0.5, density, source)[3]
+               for density in (0.1, 0.2) for source in (0.3, 0.35)}
+    midpoint = table.vgs(0.5, math.sqrt(0.1 * 0.2), 0.325)
+    hand = sum(corners.values()) / 4
+    print(f"pmos tt L = 0.5 um: Vgs {corners}, midpoint {midpoint:.6f} V, hand {hand:.6f} V")
+    assert midpoint == pytest.approx(hand, rel=1e-12)
+    shift = table.shift(0.5, 0.1, 0.3)
+    assert shift == pytest.approx(corners[(0.1, 0.3)] - row_at(path, 0.5, 0.1, 0)[3], rel=1e-12)
+    assert shift > 0.02, "the body effect raises Vgs"
+
+    # Ask just past each edge
+    table.vgs(0.5, 0.005, 0.0)
+    table.vgs(0.5, 5.0, 0.6)
+    for question in ((0.5, 0.005 * 0.9999, 0.3), (0.5, 5.0 * 1.0001, 0.3), (0.5, 0.1, -1e-6),
+                     (0.5, 0.1, 0.6 + 1e-6)):
+        with pytest.raises(tables.RangeError, match="outside the table") as error:
+            table.vgs(*question)
+        print(f"  {question}: {error.value}")
+    with pytest.raises(tables.RangeError, match="not in the table"):
+        table.vgs(0.4, 0.1, 0.3)
+
+
+@pytest.mark.parametrize("case, change, words", [
+    ("unparsed line", replaced(100, lambda line: line.replace(" ", " x", 1)), ":101: unparsed"),
+    ("missing column", replaced(100, lambda line: line.rsplit(" ", 1)[0]), ":101: 3 values, not 4"),
+    ("another corner", replaced(1, lambda line: line.replace("mos_ss", "mos_tt")),
+     ":2: a table at mos_tt"),
+    ("no rows", lambda lines: [line for line in lines if line.startswith("#")], "no rows"),
+])
+def test_broken_body_table_fails(tmp_path, case, change, words):
+    broken(tmp_path, "sg13_lv_nmos_body_ss.txt", change)
+    with pytest.raises(tables.TableError, match=words) as error:
+        tables.body("sg13_lv_nmos", "ss", folder=tmp_path)
+    print(f"{case}: {error.value}")
+    assert "sg13_lv_nmos_body_ss.txt" in str(error.value)
+    with pytest.raises(tables.TableError, match="nokit"):
+        tables.body("sg13_lv_nmos", "nokit")

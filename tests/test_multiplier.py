@@ -2,7 +2,8 @@
 
 ngspice can drop m on a subcircuit instance without a word, so an own subcircuit that
 is needed several times is repeated as instances. This runs over every committed view
-and bench deck and over a fresh build of every case.
+and bench deck, the op-amp's netlist and its sized variants among them, and over a fresh
+build of every case.
 """
 
 from pathlib import Path
@@ -13,7 +14,8 @@ from henlay import build, sweep
 from henlay.views import spice
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = sweep.load_all(sweep.sweep_files(ROOT))
+SIZES = ROOT / "blocks" / "rr_opamp" / "sizes.toml"
+CASES = sweep.load_all(sweep.sweep_files(ROOT) + [SIZES])
 OWN = {case.name for case in CASES} | {"rr_opamp"}
 
 
@@ -34,7 +36,8 @@ def test_a_multiplied_own_instance_is_found_and_kit_devices_are_not():
 
 
 @pytest.mark.parametrize("path", netlists((ROOT / "views" / "spice", "*.spice"),
-                                          (ROOT / "signoff" / "benches", "*.sp")),
+                                          (ROOT / "signoff" / "benches", "*.sp"),
+                                          (ROOT / "blocks" / "rr_opamp" / "benches", "*.sp")),
                          ids=lambda path: path.name)
 def test_committed_views_and_decks_repeat_instead_of_multiplying(path):
     print("reading", path.name)

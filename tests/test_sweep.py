@@ -79,8 +79,9 @@ def test_a_name_in_two_sweeps_fails(tmp_path):
 
 def test_pending_keys_are_read_and_a_row_without_reason_fails(tmp_path):
     pending = tmp_path / "pending"
-    pending.write_text("# comment\n\nhenlay:cell:x   not drawn\nrr:spec:y  open\n")
-    assert sweep.pending_keys(pending) == {"henlay:cell:x", "rr:spec:y"}
+    pending.write_text("# comment\n\nhenlay:cell:x   not drawn\nrr:spec:y  open\n"
+                       "rr:spec:y/schematic  open on the schematic\n")
+    assert sweep.pending_keys(pending) == {"henlay:cell:x", "rr:spec:y", "rr:spec:y/schematic"}
     pending.write_text("henlay:cell:x\n")
     with pytest.raises(ValueError, match="key and its reason"):
         sweep.pending_keys(pending)

@@ -195,5 +195,6 @@ def test_xschem_loads_the_symbol_and_netlists_its_subcircuit(tmp_path):
                    cwd=tmp_path, env=env, capture_output=True, timeout=120)
     net = (out / "top.spice").read_text()
     assert f"x1 A B P G {name}" in net
-    assert f".include {sub.resolve()}" in net
+    # The netlist holds the subcircuit itself and names no path.
+    assert sub.read_text().strip() in net and ".include" not in net
     assert spice.read_ports(sub.read_text()) == (name, names)

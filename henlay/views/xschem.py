@@ -11,8 +11,9 @@ PIN_DIRECTION = {"in": "in", "out": "out", "inout": "inout", "power": "inout", "
 
 
 def symbol(name: str, ports: list, about: str = "") -> str:
-    """A box symbol of a subcircuit whose spice_sym_def includes the cell's SPICE view,
-    found beside the symbol folder (views/xschem/NAME.sym -> views/spice/NAME.spice).
+    """A box symbol of a subcircuit whose spice_sym_def reads in the cell's SPICE view,
+    found beside the symbol folder (views/xschem/NAME.sym -> views/spice/NAME.spice), so
+    that a netlist holds every subcircuit it uses and names no path.
     Pins are placed by direction and listed in port order, which is the .subckt order."""
     if not name or not NAME.match(name):
         raise ValueError(f"symbol name {name!r} is not a SPICE name")
@@ -42,7 +43,7 @@ def symbol(name: str, ports: list, about: str = "") -> str:
         "K {type=subcircuit",
         'format="@name @pinlist @symname"',
         'template="name=x1"',
-        f"spice_sym_def=\"tcleval(.include [file normalize [file dirname "
+        f"spice_sym_def=\"tcleval([read_data_nonewline [file dirname "
         f"[abs_sym_path {name}.sym]]/../spice/{name}.spice])\"",
         "}",
         "V {}",

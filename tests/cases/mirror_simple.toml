@@ -129,7 +129,7 @@ cell = "mirror_simple"
 params = { type = "nmos", w = 10.0, l = 0.13, units = 2, ratio = 1 }
 error = "only 0.29 um fits at l = 0.13 um"
 
-# 0.61 mA a reference column through one contact, just past the kit's 0.3 mA a contact.
+# 0.61 mA over two reference columns: 0.305 mA a column through one contact, just past the kit's 0.3 mA.
 [[case]]
 name = "mirror_simple_n_contact"
 cell = "mirror_simple"

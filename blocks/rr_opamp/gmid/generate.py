@@ -11,7 +11,7 @@ from pathlib import Path
 
 from henlay import ngspice
 
-from blocks.rr_opamp.gmid.tables import (COLLECTOR_COLUMNS, FOLDER, GENERATED, HBT_CORNERS,
+from blocks.rr_opamp.gmid.tables import (BODY_COLUMNS, COLLECTOR_COLUMNS, FOLDER, GENERATED, HBT_CORNERS,
                                         MOS_COLUMNS, MOS_CORNERS, MOS_DEVICES, NPN_COLUMNS,
                                         TEMPERATURE_C)
 
@@ -180,6 +180,64 @@ def mos_table(device: str, corner: str, build: Path) -> str:
               "cgsol, cgdol). Vdsat is PSP103 vdss."]
     lines = header(device, f"mos_{corner}", MOS_COLUMNS, notes) + mos_rows(device, names, rows,
                                                                            instances)
+    return "\n".join(lines) + "\n"
+
+
+# Body-effect tables: a diode-connected device forced at a current density, its source
+# raised over its bulk.
+
+BODY_DENSITIES = (0.005, 0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0, 2.0, 5.0)
+BODY_SOURCE_STOP_V = 0.6
+BODY_SOURCE_STEP_V = 0.05
+
+
+def body_deck(device: str, corner: str) -> tuple:
+    """One DC sweep of the shared source voltage over every length and density; the
+    bulk at 0 V, each diode fed by its own current source (the pmos runs negative).
+    Returns the deck and the instances as (name, L, Id/W)."""
+    sign = 1 if device == "sg13_lv_nmos" else -1
+    total = FINGER_UM * FINGERS
+    lines = [f"{device} body effect at mos_{corner}", f".lib cornerMOSlv.lib mos_{corner}",
+             f".temp {TEMPERATURE_C}", "Vs s 0 0"]
+    instances = []
+    for length in LENGTHS_UM:
+        for density in BODY_DENSITIES:
+            name = f"m{len(instances)}"
+            instances.append((name, length, density))
+            current = density * total
+            if sign > 0:
+                lines.append(f"I{name} 0 g{name} {current:g}u")
+            else:
+                lines.append(f"I{name} g{name} 0 {current:g}u")
+            lines.append(f"X{name} g{name} g{name} s 0 {device} w={total:g}u l={length:g}u "
+                         f"ng={FINGERS}")
+    vectors = [f"v(g{name})" for name, _, _ in instances]
+    lines += [".control", "set numdgt=12", "set wr_singlescale", "set wr_vecnames",
+              f"dc Vs 0 {sign * BODY_SOURCE_STOP_V:g} {sign * BODY_SOURCE_STEP_V:g}",
+              "wrdata sweep.txt v(s) " + " ".join(vectors),
+              "let points = length(v(s))", "print points", ".endc", ".end", ""]
+    return "\n".join(lines), instances
+
+
+def body_table(device: str, corner: str, build: Path) -> str:
+    folder = build / f"{device}_body_{corner}"
+    deck, instances = body_deck(device, corner)
+    points = len(sweep_points(0, BODY_SOURCE_STOP_V, BODY_SOURCE_STEP_V))
+    found = ngspice.run(deck, folder, ["points"])
+    if found["points"][-1] != points:
+        raise RuntimeError(f"{folder}: {found['points'][-1]:g} sweep points, not {points}")
+    names, rows = read_columns(folder / "sweep.txt")
+    sources = column(names, rows, "v(s)")
+    lines = []
+    for name, length, density in instances:
+        gates = column(names, rows, f"v(g{name})")
+        for source, gate in zip(sources, gates):
+            lines.append(" ".join([f"{length:g}", f"{density:g}", f"{round(abs(source), 4):g}",
+                                   number(abs(gate - source))]))
+    notes = [f"W = {FINGER_UM:g} um per finger x {FINGERS} fingers ({FINGER_UM * FINGERS:g} um), "
+             "diode-connected and forced at Id/W, the bulk at 0 V and the source at Vsb "
+             "(a magnitude for the pmos, its source below its bulk)."]
+    lines = header(device, f"mos_{corner}", BODY_COLUMNS, notes) + lines
     return "\n".join(lines) + "\n"
 
 
@@ -407,6 +465,11 @@ def jobs_list() -> list:
             work.append((f"{device}_{corner}.txt",
                          lambda build, device=device, corner=corner: mos_table(device, corner,
                                                                                build)))
+    for device in MOS_DEVICES:
+        for corner in MOS_CORNERS:
+            work.append((f"{device}_body_{corner}.txt",
+                         lambda build, device=device, corner=corner: body_table(device, corner,
+                                                                                build)))
     for corner in HBT_CORNERS:
         work.append((f"npn13G2_{corner}.txt",
                      lambda build, corner=corner: npn_table(corner, build)))

@@ -17,6 +17,7 @@ MOS_COLUMNS = ("L (um)", "Vds (V)", "Vgs (V)", "gm/Id (1/V)", "Id/W (uA/um)", "g
                "Cgg/W (fF/um)", "Cgs/W (fF/um)", "Cgd/W (fF/um)", "Vdsat (V)")
 NPN_COLUMNS = ("Nx", "Vbc (V)", "Ic (uA)", "Vbe (V)", "beta", "gm (mS)", "gm AC (mS)",
                "ft (GHz)")
+BODY_COLUMNS = ("L (um)", "Id/W (uA/um)", "Vsb (V)", "Vgs (V)")
 COLLECTOR_COLUMNS = ("Nx", "Ie (uA)", "Vbc (V)", "Ic (uA)", "Ib (nA)", "gout (nS)",
                      "gout AC (nS)", "Cbc (fF)", "Ccs (fF)")
 HEADER = re.compile(r"^# device = (\S+), corner = (\S+), temperature = (-?\d+) C, "
@@ -325,6 +326,44 @@ class CollectorTable:
             if row[2] <= vbc_max and row[5] > best[1]:
                 best = (row[2], row[5])
         return best
+
+
+class BodyTable:
+    """A device's Vgs against its source-to-bulk voltage at one corner, diode-connected at
+    each tabled current density and length."""
+
+    def __init__(self, device: str, corner: str, folder=FOLDER):
+        if device not in MOS_DEVICES:
+            raise TableError(f"no table of device {device!r}: {', '.join(MOS_DEVICES)}")
+        if corner not in MOS_CORNERS:
+            raise TableError(f"no MOS corner {corner!r}: {', '.join(MOS_CORNERS)}")
+        self.path = path_of(f"{device}_body", corner, folder)
+        rows = read(self.path, device, f"mos_{corner}", BODY_COLUMNS)
+        groups = group(self.path, rows, 2, 2, positive=(0, 1, 3))
+        self.curves = {key: [row for _, row in members] for key, members in groups.items()}
+        self.lengths = sorted({key[0] for key in self.curves})
+        self.densities = sorted({key[1] for key in self.curves})
+
+    def vgs(self, l: float, id_w: float, vsb: float) -> float:
+        """Vgs (V, a magnitude for pmos) at a table L, at id_w (uA/um) between the tabled
+        densities (log) and vsb (V) inside the table."""
+        length = pick(l, self.lengths, "L (um)", self.path)
+        index, share = bracket([math.log(d) for d in self.densities], math.log(id_w),
+                               "log Id/W", self.path)
+        values = []
+        for density in self.densities[index:index + 2]:
+            rows = self.curves[(length, density)]
+            at, part = bracket([row[2] for row in rows], vsb, "Vsb (V)", self.path)
+            values.append(blend(rows[at][3], rows[at + 1][3], part, False))
+        return blend(values[0], values[1], share, False)
+
+    def shift(self, l: float, id_w: float, vsb: float) -> float:
+        """How much Vgs rises when the source sits vsb over the bulk."""
+        return self.vgs(l, id_w, vsb) - self.vgs(l, id_w, 0.0)
+
+
+def body(device: str, corner: str, folder=FOLDER) -> BodyTable:
+    return BodyTable(device, corner, folder)
 
 
 def mos(device: str, corner: str, folder=FOLDER) -> MosTable:

@@ -1,0 +1,1063 @@
+"""rr_opamp sizing."""
+
+from __future__ import annotations
+
+import argparse
+import cmath
+import math
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from blocks.rr_opamp import circuit, schematic
+from blocks.rr_opamp.gmid import tables
+from henlay.benches.mirror_simple import kit_mismatch
+from henlay.cells import rppd_string
+
+MOS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
+HBT_CORNERS = ("typ", "bcs", "wcs")
+# The specification's corners: tt, and every MOS extreme with every HBT extreme.
+SPEC_CORNERS = (("tt", "typ"),) + tuple((mos, hbt) for mos in ("ss", "ff", "sf", "fs")
+                                        for hbt in ("wcs", "bcs"))
+SUPPLIES = (1.14, 1.26)
+THERMAL_V = 0.025852
+NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+BODY_DENSITIES = (0.005, 5.0)      # uA/um, the body table's range
+
+# The specification's table and the review's rules.
+GBW_LEAST_MHZ = 10.75          # UGF >= 10 MHz is about 0.93 GBW (DR-18)
+UGF_LEAST_MHZ = 10.0           # the specification's unity_gain_frequency row
+PM_LEAST_DEG = 55.0            # the specification's phase_margin row
+P2_OVER_GBW = 2.5              # DR-7, DR-18
+INSIDE_V = 0.050               # mid-supply inside the window where both pairs conduct, DR-1
+SWITCH_SHARE = 0.05            # each switch's share of its tail at mid-supply, DR-19
+HEADROOM_V = 0.050             # over each class-AB source's saturation voltage, DR-23
+NG_WINDOW_V = 0.100            # the NMOS-gate node's window at ss and 1.14 V, DR-17
+NPN_FACTOR = 50                # npn collector resistance over the summing node's need, DR-17
+GAIN_LEAST_DB = 65             # the specification's dc_gain row
+SUPPLY_MOST_UA = 220           # the specification's supply_current row
+BUDGET_MARGIN = 1.15           # 15 % margin to it at ff and 1.26 V
+OFFSET_3SIGMA_MV = 4.9         # the sizing's share of the offset row's 6 mV (DR-9)
+CL_F, RL_OHM = 5e-12, 1e4
+CREST_LOW_V, CREST_HIGH_V = 0.17, 0.97   # OUT at the THD crests
+# The loop bench's input common modes, as fractions of VDD.
+LOOP_COMMON_MODES = (("0.15 VDD", 0.15), ("0.5 VDD", 0.5), ("0.85 VDD", 0.85))
+
+
+@dataclass(frozen=True)
+class Sizes:
+    """The design's choices: currents in uA, widths and lengths in um. Every current
+    scales with the reference; mirror widths follow unit_n and unit_p um per uA."""
+    iref: float = 10.0
+    bias_w_n: float = 20.0
+    bias_k: int = 4
+    bias_w_p: float = 100.0
+    bias_l_n: float = 2.0
+    bias_l_p: float = 2.0
+    rbias: tuple = (1.0, 8.0, 3)
+    startup_pull: tuple = (0.3, 10.0)
+    startup_sense: tuple = (10.0, 0.5)
+    startup_kick: tuple = (1.0, 1.0)
+    ib: float = 3.5
+    input_n: tuple = (5.0, 1.0, 4)        # finger w, l, units: 2 units x 2 fingers a side
+    input_p: tuple = (10.0, 0.5, 10)
+    switch_n: tuple = (20.0, 1.0)
+    switch_p: tuple = (100.0, 0.5)
+    iswitch_ref: float = 2.0
+    rswitch_n: tuple = (1.0, 10.0, 28)
+    rswitch_p: tuple = (1.0, 10.0, 20)
+    mirror3_n: tuple = (1.0, 2.0)         # finger w, l of the 1:3 mirrors (2:6)
+    mirror3_p: tuple = (2.0, 2.0)
+    interlock_n: float = 8.0
+    interlock_p: float = 16.0
+    i_float: float = 4.0
+    ifloat_ref: float = 2.0
+    float_n: tuple = (2.0, 0.5)
+    float_p: tuple = (4.0, 0.5)
+    top: tuple = (1.5, 1.0, 2)
+    bottom: tuple = (1.5, 2.0, 4)
+    cascode: tuple = (10.0, 0.5)
+    npn_nx: int = 1
+    npn_units: int = 1
+    base_nx: int = 2
+    ibase: float = 4.0
+    rbase: tuple = (1.0, 10.0, 14)
+    icascode: float = 2.0
+    rcascode: tuple = (1.0, 10.0, 28)
+    ab_p: tuple = (8.0, 0.5)
+    ab_n: tuple = (4.0, 0.5)
+    out_p: tuple = (60.0, 0.2)
+    out_n: tuple = (24.0, 0.2)
+    out_finger: float = 2.0
+    iq: float = 60.0
+    miller: tuple = (10.0, 10.0, 4)       # cmim unit w, l and units a gate
+    rzero: tuple = (1.0, 16.0, 1)
+
+    @property
+    def unit_n(self) -> float:
+        return self.bias_w_n / self.iref
+
+    @property
+    def unit_p(self) -> float:
+        return self.bias_w_p / self.iref
+
+    @property
+    def width_n(self) -> float:
+        """One side of the nmos input pair, um."""
+        return self.input_n[0] * 2 * self.input_n[2]
+
+    @property
+    def width_p(self) -> float:
+        return self.input_p[0] * 2 * self.input_p[2]
+
+    @property
+    def top_w(self) -> float:
+        return self.top[0] * 2 * self.top[2]
+
+    @property
+    def bottom_w(self) -> float:
+        return self.bottom[0] * 2 * self.bottom[2]
+
+    @property
+    def i_sink(self) -> float:
+        """Each bottom sink's (and top source's) current at mid-supply."""
+        return self.i_float + self.ib / 2
+
+    @property
+    def i_branch_max(self) -> float:
+        """A fold device's current once its pair has taken the steered tail."""
+        return self.i_float + 2 * self.ib
+
+    @property
+    def irep_n(self) -> float:
+        """The nmos replica's current: Iq over the output's fingers."""
+        return self.iq * self.out_finger / self.out_n[0]
+
+    @property
+    def irep_p(self) -> float:
+        return self.iq * self.out_finger / self.out_p[0]
+
+
+@dataclass
+class Check:
+    """One requirement at one point: its figure against its limit."""
+    name: str
+    where: str
+    figure: float
+    limit: float
+    sense: str            # "min": figure >= limit; "max": figure <= limit
+    unit: str = ""
+
+    @property
+    def margin(self) -> float:
+        return self.figure - self.limit if self.sense == "min" else self.limit - self.figure
+
+    @property
+    def ok(self) -> bool:
+        return self.margin >= 0
+
+    def line(self) -> str:
+        word = ">=" if self.sense == "min" else "<="
+        return (f"{'PASS' if self.ok else 'FAIL'} {self.name} at {self.where}: "
+                f"{self.figure:.4g} {self.unit} {word} {self.limit:.4g} {self.unit}, "
+                f"margin {self.margin:+.4g} {self.unit}").replace("  ", " ")
+
+
+def worst(checks: list) -> Check:
+    """The check of least margin; the first of equals."""
+    if not checks:
+        raise ValueError("no check to pick a worst from")
+    found = checks[0]
+    for check in checks[1:]:
+        if check.margin < found.margin:
+            found = check
+    return found
+
+
+@dataclass
+class Report:
+    lines: list = field(default_factory=list)
+    checks: list = field(default_factory=list)
+
+    def say(self, text: str) -> None:
+        self.lines.append(text)
+        print(text, flush=True)
+
+    def hold(self, check: Check) -> Check:
+        self.checks.append(check)
+        return check
+
+    @property
+    def failed(self) -> list:
+        return [check for check in self.checks if not check.ok]
+
+
+class Devices:
+    """Table lookups at one MOS corner, HBT corner and supply."""
+
+    def __init__(self, mos: str, hbt: str, vdd: float, folder=tables.FOLDER):
+        self.mos, self.hbt, self.vdd, self.folder = mos, hbt, vdd, folder
+        self.n = tables.mos(NMOS, mos, folder)
+        self.p = tables.mos(PMOS, mos, folder)
+        self.npn = tables.npn(hbt, folder)
+        self.collector = tables.collector(hbt, folder)
+        self.body = {"n": tables.body(NMOS, mos, folder), "p": tables.body(PMOS, mos, folder)}
+
+    @property
+    def where(self) -> str:
+        name = "tt" if self.mos == "tt" else f"{self.mos}_{self.hbt}"
+        return f"{name}, {self.vdd:g} V"
+
+    def table(self, kind: str):
+        return self.n if kind == "n" else self.p
+
+    def shift(self, kind: str, l: float, id_w: float, vsb: float) -> float:
+        """The rise of Vgs with the source vsb (V) over the bulk, from the body table,
+        at a density held inside the table's (a device nearly off moves little)."""
+        if vsb <= 0:
+            return 0.0
+        density = min(max(id_w, BODY_DENSITIES[0]), BODY_DENSITIES[1])
+        return self.body[kind].shift(l, density, min(vsb, 0.6))
+
+    def vgs(self, kind: str, current: float, width: float, l: float, vds: float = 0.3,
+            vsb: float = 0.0) -> float:
+        """Vgs (a magnitude for pmos) of a device carrying current (uA) over width (um),
+        its source vsb over its bulk; at a Vds between the table's, found along Id/W."""
+        if vds in self.table(kind).drains:
+            plain = self.table(kind).at(l, vds, id_w=current / width).vgs
+        else:
+            plain = solve(lambda gate: self.id_w(kind, l, vds, gate) - current / width,
+                          0.0, 1.2, f"Vgs at Vds = {vds:g} V, {current:g} uA in {width:g} um "
+                          f"at {self.where}")
+        return plain + self.shift(kind, l, current / width, vsb)
+
+    def point(self, kind: str, current: float, width: float, l: float, vds: float = 0.3):
+        return self.table(kind).at(l, vds, id_w=current / width)
+
+    def current(self, kind: str, vgs: float, width: float, l: float, vds: float = 0.3,
+                vsb: float = 0.0) -> float:
+        """The current (uA) of a device of width (um) at a Vgs magnitude, its source vsb
+        over its bulk; 0 below the table's first Vgs of 0 V. The body effect is taken
+        at the density found without it, then once more at the density it gives."""
+        def plain(drive):
+            if drive <= 0:
+                return 0.0
+            return self.id_w(kind, l, vds, min(drive, 1.2)) * width
+        found = plain(vgs)
+        if vsb <= 0 or found <= 0:
+            return found
+        for _ in range(2):
+            found = plain(vgs - self.shift(kind, l, found / width, vsb))
+            if found <= 0:
+                return 0.0
+        return found
+
+    def id_w(self, kind: str, l: float, vds: float, vgs: float) -> float:
+        """Id/W (uA/um) at any Vds: straight between the tabled Vds, from 0 at 0 V to the
+        first, and past the last one along its gds (channel-length modulation)."""
+        table = self.table(kind)
+        drains = table.drains
+        if vds in drains:
+            return table.at(l, vds, vgs=vgs).id_w
+        if vds < 0:
+            raise tables.RangeError(f"{table.path}: Vds = {vds:g} V is negative")
+        if vds < drains[0]:
+            return table.at(l, drains[0], vgs=vgs).id_w * vds / drains[0]
+        if vds >= drains[-1]:
+            point = table.at(l, drains[-1], vgs=vgs)
+            return point.id_w + point.gds_w * (vds - drains[-1])
+        upper = next(index for index, drain in enumerate(drains) if drain > vds)
+        low, high = drains[upper - 1], drains[upper]
+        share = (vds - low) / (high - low)
+        return ((1 - share) * table.at(l, low, vgs=vgs).id_w
+                + share * table.at(l, high, vgs=vgs).id_w)
+
+    def small_signal(self, kind: str, current: float, width: float, l: float, vds: float,
+                     step: float = 0.005) -> tuple:
+        """(gm, gds) in uS of a device carrying current (uA) at any Vds, as slopes of the
+        sizing's own Id/W (straight between the tabled Vds): a fold device at 0.15 V to
+        0.2 V sits between the tables' 0.1 V and 0.3 V."""
+        gate = self.vgs(kind, current, width, l, vds)
+        gm = width * (self.id_w(kind, l, vds, gate + step)
+                      - self.id_w(kind, l, vds, gate - step)) / (2 * step)
+        low = max(vds - step, 0.0)
+        gds = width * (self.id_w(kind, l, vds + step, gate)
+                       - self.id_w(kind, l, low, gate)) / (vds + step - low)
+        return gm, gds
+
+    def mirrored(self, kind: str, current: float, density: float, l: float, vds: float,
+                 vds_in: float = 0.3) -> float:
+        """A mirror output's current (uA) for current at the input's density (uA/um): the
+        input a diode at vds_in, the output at vds (V)."""
+        gate = self.table(kind).at(l, 0.3, id_w=density).vgs
+        return current * self.id_w(kind, l, vds, gate) / self.id_w(kind, l, vds_in, gate)
+
+
+def solve(function, low: float, high: float, what: str, steps: int = 40) -> float:
+    """The root of an increasing function between low and high by bisection, a fixed
+    count of steps; no sign change fails, naming what was solved."""
+    f_low, f_high = function(low), function(high)
+    if f_low > 0 or f_high < 0:
+        raise ValueError(f"cannot solve {what}: no root between {low:g} and {high:g} "
+                         f"({f_low:.3g}, {f_high:.3g})")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if function(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def rppd_ohm(spec: tuple) -> float:
+    """A string's hand figure at typical: n (RSH l / (w + DW) + 2 RC / w)."""
+    w, l, n = spec
+    return n * rppd_string.segment_ohm(w, l)
+
+
+def reference(s: Sizes, d: Devices) -> float:
+    """The beta multiplier's current (uA) in MB3, the pmos diode: Vgs(MB1) = Vgs(MB2) +
+    I R, from the tables at L = bias_l_n, the diodes at Vds 0.3 V and MB2 at its own. MB4
+    mirrors MB3 into MB1 at a Vsd of VDD - Vgs(MB1), which raises MB1's current with
+    VDD; MB2's source sits I R over its bulk."""
+    resistance = rppd_ohm(s.rbias)
+
+    def gap(current):
+        drop = current * 1e-6 * resistance
+        diode_p = d.vgs("p", current, s.bias_w_p, s.bias_l_p)
+        diode_n = d.vgs("n", current, s.bias_w_n, s.bias_l_n)
+        mirrored = d.mirrored("p", current, current / s.bias_w_p, s.bias_l_p,
+                              d.vdd - diode_n, diode_p)
+        diode_n = d.vgs("n", mirrored, s.bias_w_n, s.bias_l_n)
+        lower = d.vgs("n", current, s.bias_w_n * s.bias_k, s.bias_l_n,
+                      d.vdd - diode_p - drop, drop)
+        return lower + drop - diode_n
+    return solve(gap, 0.5, 60.0, f"the reference at {d.where}")
+
+
+def scale(s: Sizes, d: Devices) -> float:
+    return reference(s, d) / s.iref
+
+
+def tail_share(d: Devices, kind: str, tail: float, pair_w: float, pair_l: float,
+               switch_w: float, switch_l: float, vcm: float, vref: float) -> tuple:
+    """(source voltage, switch current) of a tail shared by a pair at common mode vcm and
+    a switch whose gate is at vref: pair and switch currents add to the tail."""
+    if kind == "n":
+        def total(source):
+            vsb = max(source, 0.0)
+            return -(2 * d.current("n", vcm - source, pair_w, pair_l, 0.6, vsb)
+                     + d.current("n", vref - source, switch_w, switch_l, 0.6, vsb) - tail)
+        source = solve(total, -0.6, vcm, f"the nmos tail node at {d.where}")
+        return source, d.current("n", vref - source, switch_w, switch_l, 0.6, max(source, 0.0))
+
+    def total(source):
+        vsb = max(d.vdd - source, 0.0)
+        return (2 * d.current("p", source - vcm, pair_w, pair_l, 0.6, vsb)
+                + d.current("p", source - vref, switch_w, switch_l, 0.6, vsb) - tail)
+    source = solve(total, vcm, d.vdd + 0.6, f"the pmos tail node at {d.where}")
+    return source, d.current("p", source - vref, switch_w, switch_l, 0.6,
+                             max(d.vdd - source, 0.0))
+
+
+def references(s: Sizes, d: Devices, k: float, steal_n: float = 0.0, steal_p: float = 0.0) -> tuple:
+    """(Vref_n, Vref_p): each a replica of its switch at the reference current plus I R,
+    less what the interlock steals (uA) from its node."""
+    # The pmos source feeding Vref_n and the nmos sink under Vref_p are mirror outputs at
+    # about 0.6 V; their inputs are diodes.
+    feed_n = d.mirrored("p", s.iswitch_ref * k, s.iref * k / s.bias_w_p, s.bias_l_p, 0.6)
+    feed_p = d.mirrored("n", s.iswitch_ref * k, s.iref * k / s.bias_w_n, s.bias_l_n, 0.6)
+    current_n = max(feed_n - steal_n, 0.0)
+    current_p = max(feed_p - steal_p, 0.0)
+    replica_n = s.switch_n[0] * s.iswitch_ref / s.ib
+    replica_p = s.switch_p[0] * s.iswitch_ref / s.ib
+    drop_n = current_n * 1e-6 * rppd_ohm(s.rswitch_n)
+    drop_p = current_p * 1e-6 * rppd_ohm(s.rswitch_p)
+    vref_n = 0.0 if current_n <= 0 else (d.vgs("n", current_n, replica_n, s.switch_n[1], 0.3, drop_n)
+                                         + drop_n)
+    vref_p = d.vdd if current_p <= 0 else (d.vdd - drop_p - d.vgs("p", current_p, replica_p,
+                                                                  s.switch_p[1], 0.3, drop_p))
+    return vref_n, vref_p
+
+
+def input_gm(s: Sizes, d: Devices, k: float) -> dict:
+    """gm (uS) of one device of each pair at I_b / 2 and at 2 I_b (the pair alone)."""
+    found = {}
+    for kind, width, l in (("n", s.width_n, s.input_n[1]), ("p", s.width_p, s.input_p[1])):
+        for label, current in (("mid", s.ib * k / 2), ("alone", 2 * s.ib * k)):
+            point = d.point(kind, current, width, l, 0.6)
+            found[(kind, label)] = point.gm_id * current
+    return found
+
+
+def output_currents(s: Sizes, d: Devices, k: float, i_float: float) -> dict:
+    """The translinear loops: Vgs(out) + Vgs(class-AB at I_F / 2) = Vgs(replica of one
+    finger) + Vgs(class-AB replica), each side; and the least current of each output
+    device, when its class-AB device carries all of I_F."""
+    found = {}
+    # The replicas are diodes, each at its own Vgs; the outputs sit at mid-supply, where
+    # their short channels conduct more. Each replica is fed by a bias mirror (MVNS,
+    # MVPS) at the drain voltage the replica stack leaves it.
+    # The nmos class-AB device and its replica stand on the output gate and on the
+    # replica of one output finger, their bulk at VSS; the pmos ones have their bulk on
+    # their sources.
+    for kind, out, ab, rep in (("n", s.out_n, s.ab_n, s.irep_n), ("p", s.out_p, s.ab_p, s.irep_p)):
+        rep_ab_w = ab[0] * rep / (s.i_float / 2)
+        rep_k = rep * k
+        for _ in range(3):
+            lower = d.vgs(kind, rep_k, s.out_finger, out[1], 0.3)
+            lower = d.vgs(kind, rep_k, s.out_finger, out[1], max(lower, 0.1))
+            body = lower if kind == "n" else 0.0
+            upper = d.vgs(kind, rep_k, rep_ab_w, ab[1], 0.3, body)
+            upper = d.vgs(kind, rep_k, rep_ab_w, ab[1], max(upper, 0.1), body)
+            loop = lower + upper
+            feed = "p" if kind == "n" else "n"
+            density = s.iref * k / (s.bias_w_p if feed == "p" else s.bias_w_n)
+            rep_k = d.mirrored(feed, rep * k, density, s.bias_l_p if feed == "p" else s.bias_l_n,
+                               max(d.vdd - loop, 0.0))
+        for label, ab_current in (("quiescent", i_float / 2), ("least", i_float)):
+            target = loop - d.vgs(kind, ab_current, ab[0], ab[1], 0.3, body)
+            found[(kind, label)] = d.current(kind, target, out[0], out[1], d.vdd / 2)
+        found[(kind, "loop")] = loop
+        found[(kind, "replica")] = rep_k
+    return found
+
+
+def fold_drains(s: Sizes, d: Devices, k: float, i_f: float) -> tuple:
+    """(Vds of the bottom sinks, Vsd of the top sources) at floating current i_f (uA):
+    the npn's emitter, V_B - Vbe, and VDD less the pmos cascode's source, Vsg(MCBD) +
+    I R - Vsg(MC1), the cascode carrying i_f."""
+    vb = d.npn.at(s.base_nx, 0.0, s.ibase * k).vbe + s.ibase * k * 1e-6 * rppd_ohm(s.rbase)
+    emitter = vb - d.npn.at(s.npn_nx, 0.0, i_f / (2 * s.npn_units)).vbe
+    current = s.icascode * k
+    drop = current * 1e-6 * rppd_ohm(s.rcascode)
+    gate = d.vgs("p", current, s.cascode[0] * s.icascode / s.i_sink, s.cascode[1], 0.3, drop)
+    top = gate + drop - d.vgs("p", i_f, s.cascode[0], s.cascode[1], 0.3)
+    top = gate + drop - d.vgs("p", i_f, s.cascode[0], s.cascode[1], 0.3, max(top, 0.0))
+    return max(emitter, 0.02), max(top, 0.02)
+
+
+def floating_current(s: Sizes, d: Devices, k: float) -> float:
+    """I_F: the floating pmos and nmos at the gate voltages their stacks give, with the
+    bottom and top mirrors' gates at the Vgs of their devices at I_F + I_b / 2 and at
+    the drain voltages the npn and the pmos cascode leave them, and between those gates
+    the VDD that is left. The replicas are diodes at about 0.3 V; the sinks and sources
+    run at 0.15 V to 0.2 V, so they need more Vgs and the floating pair gets less."""
+    half = s.i_float / 2
+    ref = s.ifloat_ref * k
+
+    # Feed each replica stack from a bias mirror at the drain voltage the stack leaves
+    # it: the nmos sink MFPS sits under the pmos stack at about 0.15 V at ss.
+    def stack_n(current):
+        f1 = d.vgs("n", current, s.bottom_w * s.ifloat_ref / s.i_sink, s.bottom[1])
+        return f1 + d.vgs("n", current, s.float_n[0] * s.ifloat_ref / half, s.float_n[1],
+                          0.3, f1)
+
+    def stack_p(current):
+        return (d.vgs("p", current, s.float_p[0] * s.ifloat_ref / half, s.float_p[1])
+                + d.vgs("p", current, s.top_w * s.ifloat_ref / s.i_sink, s.top[1]))
+
+    ref_n, ref_p = ref, ref
+    for _ in range(3):
+        vbf, vbfp = stack_n(ref_n), d.vdd - stack_p(ref_p)
+        ref_n = d.mirrored("p", ref, s.iref * k / s.bias_w_p, s.bias_l_p, max(d.vdd - vbf, 0.0))
+        ref_p = d.mirrored("n", ref, s.iref * k / s.bias_w_n, s.bias_l_n, max(vbfp, 0.0))
+    vbf, vbfp = stack_n(ref_n), stack_p(ref_p)
+
+    def gap(i_f):
+        sink = i_f + s.ib * k / 2
+        vds_bottom, vsd_top = fold_drains(s, d, k, i_f)
+        try:
+            xlb = d.vgs("n", sink, s.bottom_w, s.bottom[1], vds_bottom)
+            xlt = d.vgs("p", sink, s.top_w, s.top[1], vsd_top)
+        except ValueError:
+            # The sink or source can't carry i_f at its drain voltage: i_f is too large.
+            return i_f
+        across = max(d.vdd - xlt - xlb, 0.0)
+        return (i_f - d.current("n", vbf - xlb, s.float_n[0], s.float_n[1], across, xlb)
+                - d.current("p", vbfp - xlt, s.float_p[0], s.float_p[1], across))
+    return solve(gap, 0.2, 4 * s.i_float, f"the floating current at {d.where}")
+
+
+def switch_share(s: Sizes, d: Devices, kind: str, tail: float, vcm: float, vref: float) -> float:
+    """The share of its tail a switch takes; where the tail can't conduct it all (at low
+    VDD), the switch's share of what both would conduct at the rail."""
+    if kind == "n":
+        pair_w, pair_l, switch = s.width_n, s.input_n[1], s.switch_n
+    else:
+        pair_w, pair_l, switch = s.width_p, s.input_p[1], s.switch_p
+    try:
+        _, current = tail_share(d, kind, tail, pair_w, pair_l, switch[0], switch[1], vcm, vref)
+        return current / tail
+    except ValueError:
+        source = 0.0 if kind == "n" else d.vdd
+        sign = 1 if kind == "n" else -1
+        pair = 2 * d.current(kind, sign * (vcm - source), pair_w, pair_l, 0.6)
+        alone = d.current(kind, sign * (vref - source), switch[0], switch[1], 0.6)
+        return alone / (pair + alone) if pair + alone > 0 else 0.0
+
+
+def interlock_gain(s: Sizes, d: Devices, k: float, vdd: float) -> tuple:
+    """(a_n, a_p, 9 a_n a_p) at supply vdd and common mode vdd / 2, the interlock in
+    place: the current a conducting switch sends into its 3x mirror's input is mirrored
+    out of the other switch's reference, which collapses once it passes that
+    reference's current. The worse of the two states the interlock can settle in, each
+    from one switch conducting; the tails held at I_b, which overstates them at a low
+    VDD."""
+    point = Devices(d.mos, d.hbt, vdd, d.folder)
+    tail = s.ib * k
+    input_n = 4 * s.mirror3_n[0]
+    input_p = 4 * s.mirror3_p[0]
+    vref_n, vref_p = references(s, point, k)
+    free_n = switch_share(s, point, "n", tail, vdd / 2, vref_n)
+    free_p = switch_share(s, point, "p", tail, vdd / 2, vref_p)
+    worst_state = (0.0, 0.0, 0.0)
+
+    # Start from each switch conducting alone and let the other answer, half a step a
+    # round, so that the state settles where the interlock holds it.
+    for a_n, a_p in ((free_n, 0.0), (0.0, free_p)):
+        for _ in range(40):
+            steal_n = a_p * tail * s.interlock_n / input_n
+            steal_p = a_n * tail * s.interlock_p / input_p
+            vref_n, vref_p = references(s, point, k, steal_n, steal_p)
+            new_n = 0.0 if vref_n <= 0 else switch_share(s, point, "n", tail, vdd / 2, vref_n)
+            new_p = 0.0 if vref_p >= vdd else switch_share(s, point, "p", tail, vdd / 2, vref_p)
+            step = max(abs(new_n - a_n), abs(new_p - a_p)) / 2
+            a_n, a_p = (a_n + new_n) / 2, (a_p + new_p) / 2
+            if step < 1e-6:
+                break
+        if 9 * a_n * a_p >= worst_state[2]:
+            worst_state = (a_n, a_p, 9 * a_n * a_p)
+    return worst_state
+
+
+def startup_pull(s: Sizes, d: Devices) -> float:
+    """The start-up pull-up's current (uA): its gate at VSS and its drain held near VSS,
+    so Vsg = Vsd = VDD. Longer than the tables, it is read at their longest L and scaled
+    by that L over its own (the square law's 1 / L; it reads low by 15 % or so)."""
+    w, l = s.startup_pull
+    longest = d.p.lengths[-1]
+    return d.id_w("p", longest, d.vdd, min(d.vdd, 1.2)) * w * longest / l
+
+
+def collector_need(s: Sizes, f: dict) -> float:
+    """The summing node's resistance (Ohm) at which the dc gain is the table's 65 dB:
+    10^(65 / 20) / (gm_in (gm_out,n + gm_out,p) RL), gm_in at mid-supply."""
+    gain = 10 ** (GAIN_LEAST_DB / 20)
+    return gain / ((f["gm_n_mid"] + f["gm_p_mid"]) * 1e-6 * f["gm_out"] * RL_OHM)
+
+
+def miller_ff(s: Sizes) -> float:
+    """One Miller array, fF: CMIMA w l + CMIMP 2 (w + l) a unit (process specification,
+    section 2.12)."""
+    w, l, units = s.miller
+    return units * (1.5 * w * l + 0.040 * 2 * (w + l))
+
+
+def miller_f(s: Sizes) -> float:
+    """Cc of the two-stage loop, F: both Miller arrays."""
+    return 2 * miller_ff(s) * 1e-15
+
+
+def output_pole_mhz(gm_out: float, c1: float, cc: float) -> float:
+    """p2 = gm_out / (2 pi (CL + C1 + C1 CL / Cc)), MHz, with gm_out in S."""
+    return gm_out / (2 * math.pi * (CL_F + c1 + c1 * CL_F / cc)) / 1e6
+
+
+def output_state(f: dict, vdd: float, out: float) -> tuple:
+    """(nmos output current, pmos output current, nmos class-AB current) in uA with OUT
+    at out and RL to mid-supply: quiescent at mid-supply; below it the pmos runs at its
+    least current (its class-AB device carrying all of I_F) and the nmos adds the load's,
+    above it the other way round."""
+    load = (vdd / 2 - out) / RL_OHM * 1e6
+    if abs(load) < 1e-9:
+        return f["out_n_quiescent"], f["out_p_quiescent"], f["i_float"] / 2
+    if load > 0:
+        return f["out_p_least"] + load, f["out_p_least"], f["i_float"]
+    return f["out_n_least"], f["out_n_least"] - load, 1e-3 * f["i_float"]
+
+
+def crest_states(s: Sizes, d: Devices, f: dict) -> dict:
+    """(NG, PG, Vdsat of the class-AB device) at quiescent and at both THD crests: OUT
+    at 0.17 V the nmos sinks the load's current over its least, OUT at 0.97 V the pmos
+    sources it over the nmos's least."""
+    mid = d.vdd / 2
+    states = {}
+    for label, out in (("quiescent", mid), ("crest 0.17 V", CREST_LOW_V), ("crest 0.97 V", CREST_HIGH_V)):
+        i_n, i_p, ab_n = output_state(f, d.vdd, out)
+        vds_n = 0.1 if out < 0.3 else 0.6
+        vds_p = 0.1 if d.vdd - out < 0.3 else 0.6
+        ng = d.vgs("n", i_n, s.out_n[0], s.out_n[1], vds_n)
+        pg = d.vdd - d.vgs("p", i_p, s.out_p[0], s.out_p[1], vds_p)
+        vdsat = d.point("n", max(ab_n, 1e-3), s.ab_n[0], s.ab_n[1], 0.3).vdsat
+        states[label] = (ng, pg, vdsat)
+    return states
+
+
+def corner_figures(s: Sizes, d: Devices) -> dict:
+    """Every figure the requirements read, at one point."""
+    k = scale(s, d)
+    f = {"k": k, "iref": s.iref * k, "ib": s.ib * k}
+    f["i_float"] = floating_current(s, d, k)
+    f.update({f"gm_{a}_{b}": v for (a, b), v in input_gm(s, d, k).items()})
+    f.update({f"out_{a}_{b}": v for (a, b), v in output_currents(s, d, k, f["i_float"]).items()})
+    pn = d.point("n", f["out_n_quiescent"], s.out_n[0], s.out_n[1], 0.6)
+    pp = d.point("p", f["out_p_quiescent"], s.out_p[0], s.out_p[1], 0.6)
+    f["gm_out"] = (pn.gm_id * f["out_n_quiescent"] + pp.gm_id * f["out_p_quiescent"]) * 1e-6
+    f["c1"] = (pn.cgg_w * s.out_n[0] + pp.cgg_w * s.out_p[0]) * 1e-15
+    return f
+
+
+def loop_estimate(s: Sizes, d: Devices, f: dict, fraction: float) -> dict:
+    """The unity-gain buffer's loop at an input common mode of fraction x VDD, as the
+    loop bench measures it: below 0.5 the pmos pair alone at 2 I_b a device, above it the
+    nmos pair alone, at 0.5 both at I_b / 2. Beside gm / (2 pi Cc) it takes
+
+    - the share of each pair's signal current that reaches the Miller arrays: the fold
+      node splits it between the cascode (the pmos MC2, or the npn's emitter) and the
+      fold device's and pair device's output conductance;
+    - the second stage's finite gain A2 = gm_out / (gds_out + 1 / RL) at OUT = Vcm;
+    - the fold nodes' poles (the cascode's gm over the pair's and fold device's Cgd and
+      the cascode's Cgs, or the npn's C from its ft), the fold mirrors' poles (half of
+      each pair's signal passes the mirror: gm over both gates' Cgg), the output pole
+      p2, the zero of Rz and Cc, and the pole of Rz / 2 with C1.
+
+    The tables hold no junction capacitance, so the fold nodes' and mirrors' poles read
+    high (review table, OA-9)."""
+    k, ib, i_f = f["k"], f["ib"], f["i_float"]
+    vcm = fraction * d.vdd
+    if fraction < 0.5:
+        n_device, p_device = 0.0, 2 * ib
+        gm_n, gm_p = 0.0, f["gm_p_alone"]
+    elif fraction > 0.5:
+        n_device, p_device = 2 * ib, 0.0
+        gm_n, gm_p = f["gm_n_alone"], 0.0
+    else:
+        n_device = p_device = ib / 2
+        gm_n, gm_p = f["gm_n_mid"], f["gm_p_mid"]
+    vds_bottom, vsd_top = fold_drains(s, d, k, i_f)
+
+    def pair(kind, current, width, l):
+        if current <= 0:
+            return 0.0, 0.0
+        point = d.point(kind, current, width, l, 0.3)
+        return point.gds_w * width, point.cgd_w * width
+
+    # Take the top path: the nmos pair's drains into the pmos cascode MC2.
+    cascode = d.point("p", i_f, s.cascode[0], s.cascode[1], 0.3)
+    gm_cascode = cascode.gm_id * i_f
+    top_current = i_f + n_device
+    top_gm, top_gds = d.small_signal("p", top_current, s.top_w, s.top[1], vsd_top)
+    top = d.point("p", top_current, s.top_w, s.top[1], 0.3)
+    pair_n_gds, pair_n_cgd = pair("n", n_device, s.width_n, s.input_n[1])
+    share_top = gm_cascode / (gm_cascode + top_gds + pair_n_gds)
+    node_top = pair_n_cgd + top.cgd_w * s.top_w + cascode.cgs_w * s.cascode[0]
+    pole_top = 1e3 * gm_cascode / (2 * math.pi * node_top)
+    mirror_top = 1e3 * top_gm / (2 * math.pi * 2 * top.cgg_w * s.top_w)
+
+    # Take the bottom path: the pmos pair's drains into the npn's emitters.
+    per_device = i_f / (2 * s.npn_units)
+    npn = d.npn.at(s.npn_nx, 0.0, per_device)
+    gm_npn = 2 * s.npn_units * npn.gm_ac * 1e3
+    sink_current = i_f + p_device
+    sink_gm, sink_gds = d.small_signal("n", sink_current, s.bottom_w, s.bottom[1], vds_bottom)
+    sink = d.point("n", sink_current, s.bottom_w, s.bottom[1], 0.3)
+    pair_p_gds, pair_p_cgd = pair("p", p_device, s.width_p, s.input_p[1])
+    share_bottom = gm_npn / (gm_npn + sink_gds + pair_p_gds)
+    node_bottom = pair_p_cgd + sink.cgd_w * s.bottom_w + gm_npn / (2 * math.pi * npn.ft)
+    pole_bottom = 1e3 * gm_npn / (2 * math.pi * node_bottom)
+    mirror_bottom = 1e3 * sink_gm / (2 * math.pi * 2 * sink.cgg_w * s.bottom_w)
+
+    # Take the output stage at OUT = Vcm.
+    i_n, i_p, _ = output_state(f, d.vdd, vcm)
+    out_gm_n, out_gds_n = d.small_signal("n", i_n, s.out_n[0], s.out_n[1], vcm)
+    out_gm_p, out_gds_p = d.small_signal("p", i_p, s.out_p[0], s.out_p[1], d.vdd - vcm)
+    gm_out = out_gm_n + out_gm_p
+    gain_2 = gm_out / (out_gds_n + out_gds_p + 1e6 / RL_OHM)
+    cc = miller_f(s)
+    c1 = f["c1"]
+    p2 = output_pole_mhz(gm_out * 1e-6, c1, cc)
+    half_rz = rppd_ohm(s.rzero) / 2
+    zero = 1 / (2 * math.pi * cc * (half_rz - 1e6 / gm_out)) / 1e6
+    pole_rz = 1 / (2 * math.pi * half_rz * c1) / 1e6
+
+    signal = gm_n * share_top + gm_p * share_bottom
+    gbw = signal * 1e-6 / (2 * math.pi * cc * (1 + 1 / gain_2)) / 1e6
+
+    def path(frequency, node, mirror):
+        return (1 + 1 / (1 + 1j * frequency / mirror)) / 2 / (1 + 1j * frequency / node)
+
+    def first_stage(frequency):
+        """The first stage's transfer over its low-frequency value."""
+        value = (gm_n * share_top * path(frequency, pole_top, mirror_top)
+                 + gm_p * share_bottom * path(frequency, pole_bottom, mirror_bottom))
+        return value / signal
+
+    def magnitude(frequency):
+        rest = first_stage(frequency) * (1 + 1j * frequency / zero) / (
+            (1 + 1j * frequency / p2) * (1 + 1j * frequency / pole_rz))
+        return gbw / frequency * abs(rest)
+
+    def phase(frequency):
+        """Degrees, each factor's angle summed so that nothing wraps."""
+        return (-90 + math.degrees(cmath.phase(first_stage(frequency)))
+                + math.degrees(math.atan(frequency / zero))
+                - math.degrees(math.atan(frequency / p2))
+                - math.degrees(math.atan(frequency / pole_rz)))
+
+    # Solve in log frequency; both |T| and the phase fall with it.
+    ugf = solve(lambda x: -math.log(magnitude(math.exp(x))), math.log(0.1), math.log(1e3),
+                f"the loop's unity crossing at {d.where}, {fraction:g} VDD", 60)
+    ugf = math.exp(ugf)
+    if phase(1e3) > -135:
+        turn = float("inf")
+    else:
+        turn = math.exp(solve(lambda x: -135 - phase(math.exp(x)), math.log(0.1),
+                              math.log(1e3), f"the loop's -135 deg point at {d.where}", 60))
+    return {"gm": gm_n + gm_p, "share_top": share_top, "share_bottom": share_bottom,
+            "gain_2": gain_2, "gbw": gbw, "ugf": ugf, "pm": 180 + phase(ugf), "turn": turn,
+            "p2": p2, "zero": zero, "pole_rz": pole_rz, "pole_top": pole_top,
+            "pole_bottom": pole_bottom, "mirror_top": mirror_top, "mirror_bottom": mirror_bottom}
+
+
+def sections(s: Sizes, folder=tables.FOLDER, corners=SPEC_CORNERS, supplies=SUPPLIES,
+             vdd_steps: int = 64) -> Report:
+    """Every requirement at every point, printed with its equation and numbers; corners,
+    supplies and the 3x mirrors' VDD steps of 20 mV may be fewer while designing."""
+    report = Report()
+    say = report.say
+    say("rr_opamp sizing: the figures of the tables at every corner of the table")
+    points = [Devices(mos, hbt, vdd, folder) for mos, hbt in corners for vdd in supplies]
+    figures = {point.where: corner_figures(s, point) for point in points}
+
+    # Reference.
+    say("\n== bias: I_ref from Vgs(MB1) = Vgs(MB2) + I_ref R, "
+        f"R = {rppd_ohm(s.rbias) / 1000:.3f} kOhm (rppd hand figure), K = {s.bias_k}")
+    for point in points:
+        f = figures[point.where]
+        say(f"  {point.where}: I_ref = {f['iref']:.2f} uA, I_b = {f['ib']:.2f} uA")
+
+    # Headroom and switches.
+    say("\n== headroom: both pairs conduct for Vcm in [Vgs,n + Vdsat,tail, VDD - Vsg,p - Vdsat,tail]")
+    for point in points:
+        f = figures[point.where]
+        k = f["k"]
+        mid = point.vdd / 2
+        # Take the pairs' body effect at their sources, a Vgs below and above mid-supply.
+        vgs_n = point.vgs("n", f["ib"] / 2, s.width_n, s.input_n[1], 0.6)
+        vgs_n = point.vgs("n", f["ib"] / 2, s.width_n, s.input_n[1], 0.6, mid - vgs_n)
+        vsg_p = point.vgs("p", f["ib"] / 2, s.width_p, s.input_p[1], 0.6)
+        vsg_p = point.vgs("p", f["ib"] / 2, s.width_p, s.input_p[1], 0.6,
+                          point.vdd - mid - vsg_p)
+        sat_n = point.point("n", f["ib"], s.unit_n * s.ib, s.bias_l_n, 0.1).vdsat
+        sat_p = point.point("p", f["ib"], s.unit_p * s.ib, s.bias_l_p, 0.1).vdsat
+        low, high = vgs_n + sat_n, point.vdd - vsg_p - sat_p
+        inside = min(mid - low, high - mid)
+        say(f"  {point.where}: [{vgs_n:.3f} + {sat_n:.3f}, {point.vdd:g} - {vsg_p:.3f} - "
+            f"{sat_p:.3f}] = [{low:.3f}, {high:.3f}] V, mid {mid:.3f} V, inside by {inside * 1000:.0f} mV")
+        if point.vdd == min(SUPPLIES):
+            report.hold(Check("mid-supply inside the window", point.where, inside * 1000,
+                              INSIDE_V * 1000, "min", "mV"))
+        vref_n, vref_p = references(s, point, k)
+        source_n, switch_n = tail_share(point, "n", f["ib"], s.width_n, s.input_n[1],
+                                        s.switch_n[0], s.switch_n[1], mid, vref_n)
+        source_p, switch_p = tail_share(point, "p", f["ib"], s.width_p, s.input_p[1],
+                                        s.switch_p[0], s.switch_p[1], mid, vref_p)
+        share_n, share_p = switch_n / f["ib"], switch_p / f["ib"]
+        clamp_n = vref_n - point.vgs("n", f["ib"], s.switch_n[0], s.switch_n[1], 0.6) - sat_n
+        clamp_p = point.vdd - sat_p - point.vgs("p", f["ib"], s.switch_p[0], s.switch_p[1], 0.6) - vref_p
+        say(f"    switches: Vref_n = {vref_n:.3f} V takes {100 * share_n:.2f} % of its tail at "
+            f"mid, Vref_p = {vref_p:.3f} V takes {100 * share_p:.2f} %; tail clamps "
+            f"(Vref_n - Vgs,sw - Vdsat; VDD - Vdsat - Vsg,sw - Vref_p) {clamp_n * 1000:+.0f} mV, "
+            f"{clamp_p * 1000:+.0f} mV")
+        for side, share in (("nmos", share_n), ("pmos", share_p)):
+            report.hold(Check(f"{side} switch share at mid-supply", point.where, 100 * share,
+                              100 * SWITCH_SHARE, "max", "%"))
+        for side, clamp in (("nmos", clamp_n), ("pmos", clamp_p)):
+            report.hold(Check(f"{side} tail stays saturated when its switch takes it",
+                              point.where, clamp * 1000, 0.0, "min", "mV"))
+
+    # gm equalisation and inversion level.
+    say("\n== gm: one pair at 4 I_b (2 I_b a device) against both pairs at I_b, from the tables")
+    spreads = []
+    for point in points:
+        f = figures[point.where]
+        both = f["gm_n_mid"] + f["gm_p_mid"]
+        ratio_low, ratio_high = f["gm_p_alone"] / both, f["gm_n_alone"] / both
+        gm_id_n = f["gm_n_mid"] / (f["ib"] / 2)
+        gm_id_p = f["gm_p_mid"] / (f["ib"] / 2)
+        spreads.append(max(ratio_low, ratio_high, 1) / min(ratio_low, ratio_high, 1))
+        say(f"  {point.where}: gm/Id {gm_id_n:.1f} (nmos), {gm_id_p:.1f} (pmos) at mid; gm at "
+            f"0.05 V {f['gm_p_alone']:.1f} uS, mid {both:.1f} uS, 1.15 V {f['gm_n_alone']:.1f} uS; "
+            f"ratios {ratio_low:.2f}, {ratio_high:.2f}")
+    say(f"  GBW spread over common mode, largest over the corners: {max(spreads):.2f} "
+        f"(the stretch row gbw_over_cm asks 1.15)")
+
+    say("  inversion level: the pairs run in weak inversion (gm/Id near 30 /V) so that the "
+        "window holds at ss and 1.14 V; there 4 I_b gives nearly 4 times a device's gm, so "
+        "GBW near the rails is the figure above times the mid-supply GBW, and the output "
+        "stage is sized for that peak (p2 >= 2.5 GBW_max below)")
+
+    # The 3x mirrors' positive loop, with the interlock.
+    say("\n== 3x mirrors: loop gain 9 a_n a_p at Vcm = VDD / 2 for VDD from 0 V to 1.26 V, "
+        "the interlock in place; no npn takes part, so once a MOS corner")
+    for point in [p for p in points if p.vdd == min(SUPPLIES) and p.hbt != "bcs"]:
+        f = figures[point.where]
+        gains = []
+        for step in range(0, vdd_steps):
+            vdd = round(0.02 * step, 3)
+            a_n, a_p, gain = interlock_gain(s, point, f["k"], vdd)
+            gains.append((gain, vdd, a_n, a_p))
+        gain, vdd, a_n, a_p = max(gains)
+        name = point.mos
+        say(f"  {name}: largest 9 a_n a_p = {gain:.3g} at VDD = {vdd:g} V (a_n = {a_n:.3f}, "
+            f"a_p = {a_p:.3f})")
+        report.hold(Check("3x-mirror loop gain with the interlock", f"{name}, 0 to 1.26 V",
+                          gain, 1.0, "max"))
+
+    # Compensation.
+    cc = miller_f(s)
+    say(f"\n== compensation: Cc = 2 x {miller_ff(s):.0f} fF (cmim hand figure), Rz = "
+        f"{rppd_ohm(s.rzero) / 1000:.2f} kOhm; GBW = gm_in / (2 pi Cc); "
+        f"p2 = gm_out / (2 pi (CL + C1 + C1 CL / Cc)); the loop at the loop bench's "
+        f"common modes with each pair's signal share, A2, the fold poles and Rz")
+    gbws, p2s = [], []
+    for point in points:
+        f = figures[point.where]
+        gbw = {label: f[key] * 1e-6 / (2 * math.pi * cc) / 1e6 for label, key in
+               (("0.05 V", "gm_p_alone"), ("1.15 V", "gm_n_alone"))}
+        gbw["mid"] = (f["gm_n_mid"] + f["gm_p_mid"]) * 1e-6 / (2 * math.pi * cc) / 1e6
+        iq_n, iq_p = f["out_n_quiescent"], f["out_p_quiescent"]
+        pn = point.point("n", iq_n, s.out_n[0], s.out_n[1], 0.6)
+        pp = point.point("p", iq_p, s.out_p[0], s.out_p[1], 0.6)
+        gm_out, c1 = f["gm_out"], f["c1"]
+        p2 = output_pole_mhz(gm_out, c1, cc)
+        zero = {}
+        for kind, point_out, current in (("n", pn, iq_n), ("p", pp, iq_p)):
+            gm = point_out.gm_id * current * 1e-6
+            zero[kind] = (gm / (2 * math.pi * cc / 2) / 1e6, rppd_ohm(s.rzero) * gm)
+        top = max(gbw.values())
+        pm = 90 - math.degrees(math.atan(top / p2))
+        gbws += list(gbw.values())
+        p2s.append(p2)
+        say(f"  {point.where}: GBW {gbw['0.05 V']:.1f} / {gbw['mid']:.1f} / {gbw['1.15 V']:.1f} MHz "
+            f"(0.05 V / mid / 1.15 V), gm_out {gm_out * 1e3:.2f} mS, C1 {c1 * 1e15:.0f} fF, "
+            f"p2 {p2:.1f} MHz, p2 / GBW_max {p2 / top:.2f}, PM estimate {pm:.0f} deg; "
+            f"RHP zeros gm / (2 pi Cc) {zero['n'][0]:.0f} and {zero['p'][0]:.0f} MHz, "
+            f"moved to the left half plane by Rz gm = {zero['n'][1]:.1f} and {zero['p'][1]:.1f} (> 1)")
+        report.hold(Check("GBW at mid-supply", point.where, gbw["mid"], GBW_LEAST_MHZ, "min", "MHz"))
+        report.hold(Check("p2 over the largest GBW", point.where, p2 / top, P2_OVER_GBW, "min"))
+        for kind in ("n", "p"):
+            report.hold(Check(f"Rz gm_out,{kind} (zero in the left half plane)", point.where,
+                              zero[kind][1], 1.0, "min"))
+        loops = {label: loop_estimate(s, point, f, fraction) for label, fraction in LOOP_COMMON_MODES}
+        for label, loop in loops.items():
+            say(f"    loop at {label}: signal share {loop['share_top']:.2f} (top) and "
+                f"{loop['share_bottom']:.2f} (bottom), A2 {loop['gain_2']:.1f}, GBW "
+                f"{loop['gbw']:.1f} MHz; poles {loop['pole_top']:.0f} / {loop['pole_bottom']:.0f} "
+                f"MHz (fold nodes), {loop['mirror_top']:.0f} / {loop['mirror_bottom']:.0f} MHz "
+                f"(fold mirrors), p2 {loop['p2']:.1f} MHz, zero {loop['zero']:.1f} MHz; UGF "
+                f"{loop['ugf']:.2f} MHz, PM {loop['pm']:.1f} deg, -135 deg at {loop['turn']:.1f} MHz")
+            where = f"{point.where}, {label}"
+            report.hold(Check("loop UGF estimate", where, loop["ugf"], UGF_LEAST_MHZ, "min", "MHz"))
+            report.hold(Check("loop phase margin estimate", where, loop["pm"], PM_LEAST_DEG, "min",
+                              "deg"))
+    say(f"  GBW window [{GBW_LEAST_MHZ}, p2_min / {P2_OVER_GBW}] = [{GBW_LEAST_MHZ}, "
+        f"{min(p2s) / P2_OVER_GBW:.1f}] MHz; GBW spans {min(gbws):.1f} to {max(gbws):.1f} MHz")
+
+    # Class-AB loop and output.
+    say("\n== class AB: Vgs(out) + Vgs(AB at I_F / 2) = Vgs(one output finger at I_rep) + "
+        "Vgs(AB replica at I_rep)")
+    for point in points:
+        f = figures[point.where]
+        say(f"  {point.where}: I_F = {f['i_float']:.2f} uA; loops {f['out_n_loop']:.3f} V (nmos), "
+            f"{f['out_p_loop']:.3f} V (pmos); Iq {f['out_n_quiescent']:.1f} / "
+            f"{f['out_p_quiescent']:.1f} uA, least {f['out_n_least']:.1f} / {f['out_p_least']:.1f} uA")
+        report.hold(Check("floating current (least branch current)", point.where,
+                          f["i_float"], 1.5, "min", "uA"))
+
+    # Folding sources.
+    say("\n== folding: the top sources and bottom sinks mirror the left branch, so each carries "
+        "I_F + its pair device's current: I_F + 2 I_b once the 3x mirror has steered the tail")
+    for point in [p for p in points if p.vdd == min(SUPPLIES)]:
+        f = figures[point.where]
+        say(f"  {point.where.split(',')[0]}: {f['i_float']:.2f} + 2 x {f['ib']:.2f} = "
+            f"{f['i_float'] + 2 * f['ib']:.2f} uA >= 2 I_b + I_min = {2 * f['ib'] + 1.5:.2f} uA")
+
+    # Folding npn: collector resistance and the NMOS-gate node's window.
+    say("\n== folding npn: 1 / (2 gout) at the largest Vbc it sees against 50 x the summing "
+        "node's need, and the NMOS-gate node's window [V_B - Vbc,max, V_PG - Vdsat,AB]")
+    for point in points:
+        f = figures[point.where]
+        k = f["k"]
+        vb = (point.npn.at(s.base_nx, 0.0, s.ibase * k).vbe + s.ibase * k * 1e-6 * rppd_ohm(s.rbase))
+        per_device = f["i_float"] / (2 * s.npn_units)
+        emitter = vb - point.npn.at(s.npn_nx, 0.0, per_device).vbe
+        sink = point.point("n", f["i_float"] + f["ib"] / 2, s.bottom_w, s.bottom[1], 0.1)
+        need = collector_need(s, f)
+        rows = point.collector.rows(s.npn_nx, 5.0)
+        allowed = [row[2] for row in rows if 2 * s.npn_units * row[5] * 1e-9 * NPN_FACTOR * need <= 1]
+        vbc_limit = max(allowed) if allowed else 0.0
+        low_edge = vb - vbc_limit
+        states = crest_states(s, point, f)
+        say(f"  {point.where}: V_B = {vb:.3f} V, sink Vds = {emitter:.3f} V (Vdsat {sink.vdsat:.3f} V); "
+            f"need {need / 1e6:.2f} MOhm, Vbc up to {vbc_limit:.2f} V keeps 1 / (2 gout) >= "
+            f"{NPN_FACTOR} x need")
+        report.hold(Check("bottom sinks saturated under the npn", point.where,
+                          (emitter - sink.vdsat) * 1000, 0.0, "min", "mV"))
+        widths = []
+        for label, (ng, pg, vdsat_ab) in states.items():
+            vbc = vb - ng
+            g = point.collector.largest_conductance(s.npn_nx, 5.0, max(vbc, 0.0))[1]
+            resistance = 1 / (2 * s.npn_units * g * 1e-9)
+            cbc = point.collector.at(s.npn_nx, 5.0, min(max(vbc, 0.0), rows[-1][2])).cbc
+            high_edge = pg - vdsat_ab
+            widths.append(high_edge - low_edge)
+            say(f"    {label}: NG = {ng:.3f} V in [{low_edge:.3f}, {high_edge:.3f}] V; Vbc = "
+                f"{vbc:.3f} V, 1 / (2 gout) = {resistance / 1e6:.0f} MOhm = "
+                f"{resistance / need:.0f} x need, Cbc {cbc:.2f} fF a device")
+            report.hold(Check(f"npn collector resistance over need ({label})", point.where,
+                              resistance / need, NPN_FACTOR, "min"))
+            report.hold(Check(f"NMOS-gate node above the npn's Vbc bound ({label})", point.where,
+                              (ng - low_edge) * 1000, 0.0, "min", "mV"))
+            report.hold(Check(f"NMOS-gate node under the class-AB element's bound ({label})",
+                              point.where, (high_edge - ng) * 1000, 0.0, "min", "mV"))
+        if point.mos == "ss" and point.vdd == min(SUPPLIES):
+            report.hold(Check("NMOS-gate node's window width", point.where, min(widths) * 1000,
+                              NG_WINDOW_V * 1000, "min", "mV"))
+
+    # Class-AB headroom.
+    say("\n== class-AB headroom at ss and 1.14 V: the voltage across every source of the loop "
+        "and its replicas against its saturation voltage plus 50 mV")
+    for point in points:
+        if point.mos != "ss" or point.vdd != min(SUPPLIES):
+            continue
+        f = figures[point.where]
+        k = f["k"]
+        vbn, vbp = f["out_n_loop"], point.vdd - f["out_p_loop"]
+        sources = {
+            "MVNS (feeds the nmos replica)": (point.vdd - vbn, point.point(
+                "p", s.irep_n * k, s.unit_p * s.irep_n, s.bias_l_p, 0.3).vdsat),
+            "MVPS (sinks the pmos replica)": (vbp, point.point(
+                "n", s.irep_p * k, s.unit_n * s.irep_p, s.bias_l_n, 0.3).vdsat)}
+        for label, (ng, pg, vdsat_ab) in crest_states(s, point, f).items():
+            sources[f"class-AB pair ({label})"] = (pg - ng, vdsat_ab)
+        for name, (across, vdsat) in sources.items():
+            say(f"  {point.where}: {name}: {across:.3f} V across, Vdsat {vdsat:.3f} V")
+            report.hold(Check(f"headroom of {name.split(' (')[0]}" +
+                              (f" ({name.split(' (')[1]}" if "class-AB" in name else ""),
+                              point.where, (across - vdsat) * 1000, HEADROOM_V * 1000, "min", "mV"))
+
+    # Current budget.
+    say("\n== budget: every branch at mid-supply, counted from VDD")
+    for point in points:
+        f = figures[point.where]
+        k = f["k"]
+        branches = {
+            "bias core": 2 * s.iref * k, "pmos tail": s.ib * k,
+            "switch references": 2 * s.iswitch_ref * k, "npn base bias": s.ibase * k,
+            "cascode bias": s.icascode * k, "floating stacks": 2 * s.ifloat_ref * k,
+            "class-AB replicas": f["out_n_replica"] + f["out_p_replica"],
+            "top sources": 2 * f["i_float"] + s.ib * k,
+            "start-up pull-up": startup_pull(s, point),
+            "output": (f["out_n_quiescent"] + f["out_p_quiescent"]) / 2}
+        total = sum(branches.values())
+        say(f"  {point.where}: " + " + ".join(f"{v:.1f} ({name})" for name, v in branches.items())
+            + f" = {total:.1f} uA")
+        report.hold(Check("supply current with 15 % margin", point.where, total * BUDGET_MARGIN,
+                          SUPPLY_MOST_UA, "max", "uA"))
+
+    # Offset.
+    say("\n== offset: sigma^2 = sum (gm_i / gm_in)^2 (A_VT^2 / (W L)), two devices a matched pair")
+    avt = {"n": kit_mismatch("nmos")[0] * 1000, "p": kit_mismatch("pmos")[0] * 1000}
+    say(f"  A_VT {avt['n']:.2f} mV um (nmos), {avt['p']:.2f} mV um (pmos), the kit's mismatch library")
+    for point in points:
+        f = figures[point.where]
+        k = f["k"]
+        sink = f["i_float"] + f["ib"] / 2
+        gm_top = point.point("p", sink, s.top_w, s.top[1]).gm_id * sink
+        gm_bottom = point.point("n", sink, s.bottom_w, s.bottom[1]).gm_id * sink
+        for label, gm_n, gm_p in (("mid", f["gm_n_mid"], f["gm_p_mid"]),
+                                  ("0.05 V", 0.0, f["gm_p_alone"]),
+                                  ("1.15 V", f["gm_n_alone"], 0.0)):
+            gm_in = gm_n + gm_p
+            terms = {
+                "nmos pair": (gm_n / gm_in) ** 2 * avt["n"] ** 2 / (s.width_n * s.input_n[1]),
+                "pmos pair": (gm_p / gm_in) ** 2 * avt["p"] ** 2 / (s.width_p * s.input_p[1]),
+                "top sources": (gm_top / gm_in) ** 2 * avt["p"] ** 2 / (s.top_w * s.top[1]),
+                "bottom sinks": (gm_bottom / gm_in) ** 2 * avt["n"] ** 2 / (s.bottom_w * s.bottom[1])}
+            sigma = math.sqrt(2 * sum(terms.values()))
+            say(f"  {point.where}, {label}: 3 sigma = 3 sqrt(2 (" + " + ".join(
+                f"{v:.3f}" for v in terms.values()) + f")) = {3 * sigma:.2f} mV")
+            report.hold(Check(f"offset 3 sigma ({label})", point.where, 3 * sigma,
+                              OFFSET_3SIGMA_MV, "max", "mV"))
+    return report
+
+
+def summary(report: Report) -> None:
+    """Each requirement once, at its worst point."""
+    report.say("\n== requirements at their worst points")
+    names = list(dict.fromkeys(check.name for check in report.checks))
+    for name in names:
+        report.say("  " + worst([c for c in report.checks if c.name == name]).line())
+
+
+def write(s: Sizes, folder: Path) -> None:
+    """sizes.toml and rr_opamp.sch, both generated."""
+    variants, parts = circuit.build(s)
+    from henlay import cell as cells
+    from henlay.views import xschem
+    symbols = {}
+    lines = ["# Sized primitive variants of rr_opamp.",
+             "# Generated by blocks/rr_opamp/sizing.py (make sizing); do not edit.", ""]
+    for item in variants:
+        kind = cells.get(item.cell)
+        params = kind.from_dict(dict(item.params))
+        symbols[f"{item.name}.sym"] = xschem.symbol(item.name, kind.ports(params))
+        text = ", ".join(f"{key} = {toml_value(value)}" for key, value in item.params.items())
+        lines += ["[[case]]", f'name = "{item.name}"', f'cell = "{item.cell}"',
+                  f"params = {{ {text} }}", ""]
+    for part in parts:
+        if part.symbol.startswith("sg13g2_pr/") and part.symbol not in symbols:
+            symbols[part.symbol] = schematic.kit_symbol(part.symbol)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "sizes.toml").write_text("\n".join(lines))
+    (folder / "rr_opamp.sch").write_text(schematic.write(
+        parts, symbols, "rr_opamp: generated by blocks/rr_opamp/sizing.py (make sizing); do not edit."))
+    print(f"sizing: {len(variants)} sized variants in {folder / 'sizes.toml'}, "
+          f"{len(parts)} parts in {folder / 'rr_opamp.sch'}", flush=True)
+
+
+def toml_value(value) -> str:
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, str):
+        return f'"{value}"'
+    if isinstance(value, (list, tuple)):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    return repr(value)
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="blocks.rr_opamp.sizing",
+                                     description=__doc__.splitlines()[0])
+    parser.add_argument("--out", type=Path, default=Path("blocks/rr_opamp"))
+    parser.add_argument("--tables", type=Path, default=tables.FOLDER)
+    args = parser.parse_args(argv)
+    sizes = Sizes()
+    try:
+        report = sections(sizes, args.tables)
+    except (tables.TableError, tables.RangeError, ValueError, RuntimeError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    summary(report)
+    write(sizes, args.out)
+    failed = report.failed
+    for check in failed:
+        print(check.line(), file=sys.stderr)
+    print(f"sizing: {len(report.checks) - len(failed)} of {len(report.checks)} checks passed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -40,8 +40,9 @@ deck extracts from its markers (ptap1 or ntap1, with the ring's Activ area and p
 For the sweeps you need two commands on a fresh machine:
 
     make          # makes .venv from requirements.txt, draws every case of the sweeps
-                  # (tests/cases/*.toml) and writes its views and the primitives'
-                  # signoff configuration to build/
+                  # (tests/cases/*.toml) and the op-amp's sized variants, writes their
+                  # views, the primitives' signoff configuration and the op-amp's
+                  # netlist to build/
     make test     # unit tests, the kit's KLayout LVS, the placement checker and the
                   # rule script over every case, signoff on the primitives and on
                   # rr_opamp, then prints signoff/pending
@@ -54,8 +55,13 @@ committed ones), `make klvs`, `make check-placement`, `make rules`, `make pytest
 `make pending`.
 `make crossings` runs the primitives' benches at the crossings the table allows, outside
 CI, and rewrites doc/crossings.md.
-`make tables` rewrites the op-amp's gm/Id and npn13G2 tables from the kit's models (see
-"gm/Id and npn13G2 tables" beside them in blocks/rr_opamp/gmid).
+`make tables` rewrites the op-amp's gm/Id, body-effect and npn13G2 tables from the kit's
+models (see "gm/Id and npn13G2 tables" beside them in blocks/rr_opamp/gmid).
+`make sizing` sizes the op-amp from those tables at every corner and supply, prints each
+requirement at its worst point, fails on any that fails, and rewrites the sized variants
+(blocks/rr_opamp/sizes.toml) and the schematic (blocks/rr_opamp/rr_opamp.sch); then
+`make views` netlists the schematic with xschem, and `make nodesets` rewrites the op-amp
+benches' starting points from that netlist (see "rr_opamp: design description").
 
 `.ci/run` installs the system packages it needs and calls `make test`.
 
@@ -125,8 +131,10 @@ kit's PSP103 OSDI model; Magic and netgen (through signoff); xschem 3.4 in batch
     tests/cases/*.toml        the sweeps; refused sets carry their expected error
     views/                    committed SPICE and xschem views (generated)
     signoff/                  signoff configurations, the locked table, pending
+    blocks/rr_opamp/          the op-amp: sizing.py, circuit.py, schematic.py, netlist.py,
+                              its gm/Id tables (gmid/) and benches (benches/)
     doc/design_review.rst     the review table: each failing case, its fix and its test
-    doc/rr_opamp.md           the op-amp's design rules, kept as its parts are built
+    doc/rr_opamp.md           the op-amp: how it is made, its rules, sizing and dc figures
     doc/primitives.md         a page per primitive: ports, parameters, measured figures
     doc/crossings.md          the primitives' figures at the crossings (generated)
 

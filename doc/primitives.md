@@ -214,8 +214,8 @@ least of them.
 | p_lv_ring_nwell | pmos, 2 / 0.5, 2 / 0.5, nwell ring | 2 : 2 | -0.007 to -0.006 | 17.9 | 2.68 | 0.276 to 0.283 | 0.427 | 1.71 | 1.33 to 2.84 |
 | p_st_ring_substrate | pmos, 2 / 0.5, 2 / 0.5, substrate ring | 1 : 2 | +0.008 to +0.009 | 64.8 | 2.68 | 0.430 to 0.509 | 0.774 | 2.47 | 1.62 to 3.48 |
 
-The r_out of n_lv_typical by hand from its operating point at tt, (gm + gmb + gds_c) /
-(gds_c gds_m) + 1 / gds_m, is 7.71 MOhm against the bench's 7.70 MOhm (tests/test_cascode_bench.py).
+The hand figure for the r_out of n_lv_typical from its operating point at tt, (gm + gmb +
+gds_c) / (gds_c gds_m) + 1 / gds_m, is 7.71 MOhm against the bench's 7.70 MOhm (tests/test_cascode_bench.py).
 The crossings' figures are on the crossings page.
 
 ## mirror_regcascode
@@ -297,8 +297,8 @@ least of them.
 | p_ring_nwell | pmos, 2 / 0.5, 2 / 0.5, nwell ring | 2 : 2 | -0.000 to -0.000 | 5e+03 | 26.8 | 0.394 to 0.464 | 0.623 | 1.72 | 1.33 to 2.84 | 7.4 |
 
 The searched bias is 9.9 uA for n_typical against 8 uA at the reference's density, and
-5.9 uA against 5.6 uA for p_typical. The r_out of n_typical by hand, the cascode's r_out
-times 1 + gm_a / gds_a, is 81.7 MOhm against the bench's 67.9 MOhm at tt.
+5.9 uA against 5.6 uA for p_typical. The hand figure for the r_out of n_typical, the cascode's
+r_out times 1 + gm_a / gds_a, is 81.7 MOhm against the bench's 67.9 MOhm at tt.
 
 ## pair_interdigitated
 

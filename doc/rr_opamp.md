@@ -1,48 +1,264 @@
 # rr_opamp: design description
 
-The library is proved on a 1.2 V BiCMOS rail-to-rail op-amp with ports VDD, VSS, INP,
-INN and OUT. Its specification's table is the locked `signoff/rr_opamp.limits.toml`, and
-the project's own start-up rows are in `signoff/rr_opamp.toml`. Nothing of the block is
-built yet, so every row is on `signoff/pending`.
+The library is proved on a 1.2 V BiCMOS rail-to-rail op-amp. Its specification's table is
+the locked `signoff/rr_opamp.limits.toml`; the project's own start-up and switch rows are in
+`signoff/rr_opamp.toml`. The block is sized in code and has a generated schematic and its
+dc, loop, startup and interlock benches. It has no layout yet, so signoff measures its rows
+on the schematic only, and every row stays on `signoff/pending` until the layout exists.
 
-This page holds the rules the design must keep, so that you draw each part with them.
-They come from the plan and from the findings of the review table
-(`doc/design_review.rst`), whose ids are given in parentheses.
+This page tells you how the block is made, which rules the design keeps, and what the
+sizing and the dc bench give. The rules come from the plan and from the henlay review
+table, whose ids are given in parentheses.
 
-## Bias
-- A beta multiplier (constant gm) with an rppd string and a start-up device, about
-  10 uA of reference current.
-- It has a zero-current state. The startup bench ramps VDD from 0 V in 1 us and in 1 ms
-  with uic, at every corner and at 1.14 V and 1.26 V, and the reference current after the
-  ramp must lie between 5 uA and 20 uA (row startup_iref, DR-10, SR-2).
-- The offset bench prints each mismatch sample's reference current, so that a dead
-  sample is named and not read as offset (DR-10).
+## Ports
 
-## Input stage
-- An nmos pair and a pmos pair in parallel, each with a tail of I_b, in a common-centroid
-  layout. A current switch steers the tail of the pair that turns off near a rail into a
-  1:3 mirror (drawn 2:6) that adds 3 I_b to the other tail.
-- Mid-supply lies at least 50 mV inside the window where both pairs conduct, at 1.14 V
-  and every corner; sizing tabulates both edges. The takeover gm ratio comes from gm/Id
-  tables, not from the square law (DR-1).
-- Interlock: the two current switches never conduct at the same time, at any VDD from
-  0 V up to 1.26 V. The two 3x mirrors otherwise close a positive loop of gain
-  9 a_n a_p (a: the share of its tail a switch takes), which passes 1 below about 0.9 V
-  at ss and can hold the tails at high current up to 1.14 V. Sizing shows the loop gain
-  below 1 at every corner and supply, with the interlock in place (SR-1).
-- After a VDD ramp, the supply current and each tail current equal their .op values at
-  the same input common mode (0.1 VDD, 0.5 VDD and 0.9 VDD): within 5 % and 10 % (rows
-  startup_idd and startup_tails). The buffer's output follows its input within 50 mV
-  (row startup_vout, SR-2).
+| port | direction | use |
+|---|---|---|
+| VDD | supply | 1.14 V to 1.26 V |
+| VSS | supply | ground and the substrate |
+| INP | input | non-inverting input, 0 V to VDD |
+| INN | input | inverting input, 0 V to VDD |
+| OUT | output | class-AB output; the table's load is 10 kOhm and 5 pF |
 
-## Folding, class-AB output, compensation
-- Every fixed folding source carries at least 2 I_b plus the minimum branch current at
-  every corner (DR-2).
-- The folding npn keeps Vbc under 0.45 V at ff_wcs with the nmos output at its minimum
-  current (DR-8).
-- The class-AB loop sets its minimum current by one device; the thd bench runs with and
-  without it at tt and ss_wcs, 1.14 V, before any layout (DR-6).
-- Miller compensation by two cmim arrays: GBW = gm_in / (2 pi (Cc,p + Cc,n)); p2 >= 2.5
-  GBW at the worst corner (DR-7).
-- Offset: (gm_i / gm_in)^2 sigma^2(VT,i) summed over every device, 3 sigma <= 4.9 mV
-  (DR-9).
+## Making the block
+
+| step | command | writes |
+|---|---|---|
+| tables | `make tables` | blocks/rr_opamp/gmid/*.txt, the gm/Id, body-effect and npn13G2 tables (committed) |
+| sizing | `make sizing` | blocks/rr_opamp/sizes.toml (the sized primitive variants) and blocks/rr_opamp/rr_opamp.sch (the xschem schematic), both committed |
+| views | `make views` | every primitive variant's subcircuit and symbol, the sized ones among them, and views/spice/rr_opamp.spice, netlisted by xschem in batch |
+| nodesets | `make nodesets` | blocks/rr_opamp/benches/nodesets/*.inc, each bench buffer's starting point (committed) |
+| benches | `signoff run signoff/rr_opamp.toml` | the dc, loop, startup and interlock benches at the nine corners and both supplies, on the schematic netlist, and the fault cc_quarter |
+
+`make sizing` prints every equation with its numbers at every corner of the table and at
+1.14 V and 1.26 V, then each requirement once at its worst point, and fails naming the
+requirement, the point and the figure if any requirement fails. It reads the tables in
+blocks/rr_opamp/gmid (`--tables FOLDER` names others) and takes about 30 s on one core. You change the design in the `Sizes` class at the top of
+`blocks/rr_opamp/sizing.py`: every current scales with the reference, and every mirror
+width follows the bias devices' um per uA.
+
+The schematic instantiates the sized primitives (rppd strings, matched pairs, 1:3 mirrors,
+the npn pair, the Miller cmim arrays). A device that no primitive holds (a switch, a
+start-up device, a bias device, a replica, an output device) is a kit device in the
+schematic and will be a device of the block's own layout. No ideal source, resistor or
+capacitor is in the block, and no instance of the project's own subcircuits carries m=.
+
+## The circuit
+
+| part | devices | rule |
+|---|---|---|
+| bias | beta multiplier MB1 to MB4 (K = 4), rppd string rbias, start-up MSU1 to MSU3 | about 10 uA; has a zero-current state, so the startup bench ramps VDD (DR-10, SR-2) |
+| input pairs | input_n (40 um by 1 um a side), input_p (200 um by 0.5 um a side), tails MNT, MPT of I_b = 3.5 uA | mid-supply at least 50 mV inside the window where both conduct, at 1.14 V (DR-1) |
+| current switches | MSWN, MSWP, their references MRND/MRPD with rppd strings rswitch_n, rswitch_p | each carries at most 5 % of its tail at mid-supply (DR-19); each keeps its tail saturated when it takes it all |
+| 3x mirrors | mirror3_n, mirror3_p (1:3, drawn 2:6) and the interlock MILN, MILP | the loop gain 9 a_n a_p stays below 1 at every VDD from 0 V to 1.26 V (SR-1) |
+| folding | fold_top (pmos sources), cascodes MC1, MC2, fold_npn (npn13G2 shared-base pair), fold_bottom (nmos sinks) | each source and sink carries 2 I_b plus the least branch current (DR-2) |
+| floating source | MFN, MFP with their replica stacks | the least branch current, 1.5 uA or more |
+| class AB | MABP, MABN with replicas of one output finger | every source of the loop has its Vdsat plus 50 mV at ss and 1.14 V, at quiescent and at both THD crests (DR-23) |
+| output | MPO 60/0.2 um, MNO 24/0.2 um, in 2 um fingers | quiescent current from the translinear loops |
+| compensation | two cmim arrays of 4 units of 10 by 10 um (606 fF each), each in series with rppd_string rzero (4.21 kOhm) | GBW >= 10.75 MHz at mid, p2 >= 2.5 GBW at its peak near the rails (DR-7, DR-18, DR-21); Rz gm > 1 puts each Miller zero in the left half plane (DR-22) |
+
+The folding npn's bound is its collector conductance, not a fixed Vbc (DR-17): its
+collector resistance 1 / (2 gout) at the largest Vbc it sees must be at least 50 times
+the summing node's need for the table's 65 dB, at every corner (about Vbc <= 0.55 V), with
+Cbc taken at that bias. The NMOS-gate node's window, from the npn base less that largest
+Vbc up to the PMOS-gate node less the class-AB element's saturation voltage, is at least
+0.1 V wide at ss and 1.14 V, at quiescent and at both THD crests (OUT at 0.17 V and
+0.97 V).
+
+The input pairs run in weak inversion (gm/Id near 30 /V) so that the window holds at ss
+and 1.14 V. There four times the tail gives nearly four times a device's gm, not twice
+(DR-21): the gm of the active pair at 4 I_b is 1.74 to 1.92 times that of both pairs at
+I_b, so GBW near the rails is about twice the mid-supply figure, and the Miller arrays
+and output stage are sized for that peak. The stretch row on GBW spread over common mode
+(1.15) is out of reach under this scheme; sizing gives 1.93.
+
+The offset is (gm_i / gm_in)^2 sigma^2(VT,i) summed over the pairs, top sources and
+bottom sinks, two devices a matched pair, from the kit's mismatch library; 3 sigma stays
+at or under 4.9 mV (DR-9).
+
+## Sizing at the worst points
+
+From `make sizing` on the committed design (548 checks at 18 points, all passing):
+
+| requirement | worst point | figure | limit | margin |
+|---|---|---|---|---|
+| mid-supply inside the window | ss_wcs, 1.14 V | 92.8 mV | >= 50 mV | +42.8 mV |
+| nmos switch share at mid-supply | ss_wcs, 1.14 V | 0.35 % | <= 5 % | +4.65 % |
+| pmos switch share at mid-supply | ss_wcs, 1.14 V | 3.67 % | <= 5 % | +1.33 % |
+| nmos tail saturated under its switch | fs_wcs, 1.14 V | 51.8 mV | >= 0 | +51.8 mV |
+| pmos tail saturated under its switch | fs_wcs, 1.14 V | 33.3 mV | >= 0 | +33.3 mV |
+| 3x-mirror loop gain with the interlock | sf, 0 V to 1.26 V | 0.060 | <= 1 | +0.94 |
+| GBW at mid-supply | fs_wcs, 1.14 V | 14.4 MHz | >= 10.75 MHz | +3.7 MHz |
+| p2 over the largest GBW | ss_wcs, 1.14 V | 2.60 | >= 2.5 | +0.10 |
+| loop UGF estimate | fs_wcs, 1.14 V, 0.5 VDD | 12.4 MHz | >= 10 MHz | +2.4 MHz |
+| loop phase margin estimate | ss_wcs, 1.14 V, 0.15 VDD | 69.0 deg | >= 55 deg | +14.0 deg |
+| Rz gm_out (nmos, pmos) | ss_wcs, 1.14 V | 5.9, 5.1 | > 1 | +4.9, +4.1 |
+| floating current | ss_bcs, 1.14 V | 3.54 uA | >= 1.5 uA | +2.04 uA |
+| bottom sinks saturated under the npn | ff_bcs, 1.14 V | 25.0 mV | >= 0 | +25.0 mV |
+| npn collector resistance over need | ff_wcs, 1.26 V, crest 0.97 V | 140 | >= 50 | +90 |
+| NMOS-gate node above the npn's Vbc bound | ff_wcs, 1.14 V, crest 0.97 V | 36.3 mV | >= 0 | +36.3 mV |
+| NMOS-gate node under the class-AB bound | ss_bcs, 1.14 V, crest 0.17 V | 98.1 mV | >= 0 | +98.1 mV |
+| NMOS-gate node's window width | ss_wcs, 1.14 V | 243 mV | >= 100 mV | +143 mV |
+| headroom of MVNS, MVPS | ss_wcs, 1.14 V | 227 mV, 102 mV | >= 50 mV | +177 mV, +52 mV |
+| headroom of the class-AB pair | ss_bcs, 1.14 V, crest 0.17 V | 98.1 mV | >= 50 mV | +48.1 mV |
+| supply current times 1.15 | ff_bcs, 1.26 V | 176.7 uA | <= 220 uA | +43.3 uA |
+| offset 3 sigma (mid, 0.05 V, 1.15 V) | ff_wcs, 1.26 V | 4.34, 2.35, 3.51 mV | <= 4.9 mV | +0.56 mV at mid |
+
+## dc bench
+
+`blocks/rr_opamp/benches/dc.sp` runs the unity-gain buffer at mid-supply with RL =
+10 kOhm to mid-supply and CL = 5 pF, and prints the supply current, V(OUT), the reference
+current, both tails, both switches and their shares of their tails, every folding
+branch, the floating current, the class-AB devices and the output devices, in uA. The
+device currents are the kit models' channel currents of the schematic's devices. The
+deck ties every node to ground through 1 TOhm and starts from the buffer's nodeset; ngspice's
+transient fallback is off, so a point that does not converge fails (review table, OA-3 and
+OA-7).
+
+From `signoff run signoff/rr_opamp.toml` on the schematic (V(OUT) is VDD/2 within 0.1 mV
+at every point):
+
+| corner | VDD (V) | supply (uA) | reference (uA) | nmos tail (uA) | pmos tail (uA) | nmos switch (%) | pmos switch (%) | floating (uA) | output (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.14 | 138.8 | 10.71 | 3.61 | 3.71 | 0.08 | 0.93 | 3.71 | 78.5 |
+| tt | 1.26 | 153.5 | 11.14 | 3.88 | 3.88 | 0.02 | 0.23 | 4.19 | 89.3 |
+| ss_wcs | 1.14 | 124.8 | 10.41 | 3.29 | 3.58 | 0.12 | 2.56 | 3.12 | 68.0 |
+| ss_wcs | 1.26 | 139.3 | 10.87 | 3.56 | 3.76 | 0.05 | 0.63 | 3.60 | 78.5 |
+| ss_bcs | 1.14 | 124.8 | 10.41 | 3.29 | 3.58 | 0.12 | 2.56 | 3.12 | 68.0 |
+| ss_bcs | 1.26 | 139.3 | 10.87 | 3.56 | 3.76 | 0.05 | 0.63 | 3.60 | 78.5 |
+| ff_wcs | 1.14 | 152.3 | 10.96 | 3.92 | 3.82 | 0.04 | 0.32 | 4.32 | 88.6 |
+| ff_wcs | 1.26 | 167.1 | 11.35 | 4.18 | 3.98 | 0.01 | 0.08 | 4.79 | 99.4 |
+| ff_bcs | 1.14 | 152.3 | 10.96 | 3.92 | 3.82 | 0.04 | 0.32 | 4.32 | 88.5 |
+| ff_bcs | 1.26 | 167.0 | 11.35 | 4.18 | 3.98 | 0.01 | 0.08 | 4.79 | 99.4 |
+| sf_wcs | 1.14 | 137.9 | 10.76 | 3.53 | 3.74 | 0.21 | 0.44 | 3.73 | 77.3 |
+| sf_wcs | 1.26 | 152.6 | 11.19 | 3.79 | 3.91 | 0.05 | 0.11 | 4.20 | 88.1 |
+| sf_bcs | 1.14 | 137.8 | 10.76 | 3.53 | 3.74 | 0.21 | 0.44 | 3.73 | 77.3 |
+| sf_bcs | 1.26 | 152.6 | 11.19 | 3.79 | 3.91 | 0.05 | 0.11 | 4.20 | 88.0 |
+| fs_wcs | 1.14 | 139.5 | 10.64 | 3.68 | 3.67 | 0.03 | 1.89 | 3.69 | 79.4 |
+| fs_wcs | 1.26 | 154.1 | 11.07 | 3.95 | 3.84 | 0.01 | 0.46 | 4.17 | 90.2 |
+| fs_bcs | 1.14 | 139.4 | 10.64 | 3.68 | 3.67 | 0.03 | 1.89 | 3.69 | 79.4 |
+| fs_bcs | 1.26 | 154.1 | 11.07 | 3.95 | 3.84 | 0.01 | 0.46 | 4.17 | 90.2 |
+
+The supply current's worst case is 167.1 uA at ff_wcs, 1.26 V, against the table's 220 uA.
+The pmos switch's share is at most 2.56 % and the nmos switch's 0.21 %, against 5 %.
+
+## Sizing against the dc bench
+
+| point | figure | sizing | bench | sizing against bench |
+|---|---|---|---|---|
+| tt, 1.14 V | supply current | 136.6 uA | 138.8 uA | -1.6 % |
+| tt, 1.14 V | reference | 10.49 uA | 10.71 uA | -2.1 % |
+| tt, 1.14 V | tails (I_b) | 3.67 uA | 3.61, 3.71 uA | +1.7 %, -1.1 % |
+| tt, 1.14 V | floating current | 3.83 uA | 3.71 uA | +3.2 % |
+| tt, 1.14 V | output current | 77.8 uA | 78.5 uA | -0.9 % |
+| ff_wcs, 1.26 V | supply current | 153.6 uA | 167.1 uA | -8.1 % |
+| ff_wcs, 1.26 V | reference | 11.00 uA | 11.35 uA | -3.1 % |
+| ff_wcs, 1.26 V | tails (I_b) | 3.85 uA | 4.18, 3.98 uA | -7.9 %, -3.3 % |
+| ff_wcs, 1.26 V | floating current | 4.54 uA | 4.79 uA | -5.2 % |
+| ff_wcs, 1.26 V | output current | 90.3 uA | 99.4 uA | -9.2 % |
+| ss_wcs, 1.14 V | supply current | 129.3 uA | 124.8 uA | +3.6 % |
+| ss_wcs, 1.14 V | floating current | 3.54 uA | 3.12 uA | +13.6 % |
+| ss_wcs, 1.14 V | output current | 71.6 uA | 68.0 uA | +5.3 % |
+| ss_wcs, 1.14 V | pmos switch share | 3.67 % | 2.56 % | +43 % |
+
+Sizing takes the output current as the mean of its two translinear loops (review table,
+OA-6). A switch in weak inversion takes about 35 % more of its tail for each 10 mV of
+its reference, so the switch share's 43 % is about 12 mV of Vref,p; sizing reads it high,
+on the safe side. A first sizing was 20 % to 34 % off the
+bench at ff_wcs, 1.26 V and ss_wcs, 1.14 V; the causes and the mends are in the review
+table, OA-4.
+
+## Starting points
+
+ngspice's own steps do not find the block's operating point everywhere: the kit's
+self-heating npn13G2 gives NaN from the first iteration, and the transient fallback leaves
+a state whose ac figures are wrong below 1 kHz (review table, OA-7). Every bench therefore
+starts each buffer from a nodeset of all its nodes, written by
+`blocks/rr_opamp/benches/nodesets.py` from the converged buffer at tt, 1.14 V and that
+buffer's common mode; nodes over mid-supply are written as VDD less their distance from it,
+the rest and the npn's thermal nodes as they are. It writes one file a buffer instance of
+the benches (`--netlist` names another netlist, `--out` another folder). A nodeset only
+starts ngspice's own steps; the operating point they converge to is the bench's.
+You run `make nodesets` after any change of the netlist; a test fails while the committed
+nodesets differ from the generator's output.
+
+## loop bench
+
+`blocks/rr_opamp/benches/loop.sp` measures the loop gain of the unity-gain buffer by
+Middlebrook's double injection at the feedback wire, which breaks no dc path: six buffers,
+a voltage and a current injection at each of 0.15, 0.5 and 0.85 VDD, with T = (Tv Ti - 1) /
+(Tv + Ti + 2). It prints gain_db (at 0.1 Hz, mid-supply), and ugf_mhz and pm_deg at each
+common mode; a loop gain that crosses unity more than once prints pm_deg = 0. signoff runs
+it with RL = 10 kOhm and open.
+
+| figure | points | least | greatest | row |
+|---|---|---|---|---|
+| gain_db (RL 10 kOhm) | 18 | 84.0 dB (ff_wcs, 1.14 V) | 91.0 dB (ss_bcs, 1.26 V) | >= 65 dB |
+| ugf_mhz | 108 | 12.2 MHz (mid, ss_wcs, 1.14 V, RL 10 kOhm) | 26.3 MHz (0.15 VDD, ff_bcs, 1.26 V) | >= 10 MHz |
+| pm_deg | 108 | 66.8 deg (0.15 VDD, ss_wcs, 1.14 V, RL open) | 79.7 deg | >= 55 deg |
+
+Every point crosses unity once. The cross-check (tests/test_loop_bench.py) sets the probe
+beside a broken-loop ac run at tt, 1.2 V (the loop opened at INN by a 1 GH inductor, the ac
+source fed through 1 F, both elements of the test): 87.94 dB against 87.94 dB, UGF within
+4.2 % and phase margin within 2.6 % at the three common modes. A two-pole stand-in gives
+the hand figures (UGF within 0.07 %, phase margin within 0.03 deg), and a resonant one
+prints pm_deg = 0.
+
+The fault cc_quarter (tests/faults/cc_quarter.patch) keeps one of the four units of each
+Miller array: the phase margin falls to -1.7 deg to 27.3 deg, and the row fails at all 108
+points.
+
+## Sizing against the loop bench
+
+Sizing estimates the loop at the loop bench's three common modes: each pair's gm, the
+share of its signal current that the fold node passes to the cascode (the rest goes into
+the fold device's and pair device's output conductance), the second stage's gain A2 at
+OUT = Vcm, the fold nodes' and fold mirrors' poles, the output pole p2, the Rz zero and
+the pole of Rz / 2 with C1 (review table, OA-9). The bench's GBW is |T| f at 1 MHz, and
+its -135 deg point is where a two-pole loop has p2. Bench figures are from the loop bench
+in `signoff run signoff/rr_opamp.toml` (RL 10 kOhm), GBW and the -135 deg point read from
+a copy of its deck; sizing's from `make sizing`.
+
+| point | Vcm | GBW, gm / (2 pi Cc) | GBW, sizing | GBW, bench | UGF, sizing | UGF, bench | PM, sizing | PM, bench | p2, sizing | -135 deg, sizing | -135 deg, bench |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.14 V | 0.15 VDD | 28.1 | 23.4 | 22.1 | 22.1 | 23.6 | 70.0 | 74.2 | 60.1 | 59.7 | 48.6 |
+| tt, 1.14 V | 0.5 VDD | 14.6 | 12.7 | 13.1 | 12.6 | 12.8 | 81.1 | 77.5 | 76.5 | 81.0 | 38.7 |
+| tt, 1.14 V | 0.85 VDD | 25.7 | 17.0 | 20.1 | 16.7 | 20.0 | 78.3 | 78.1 | 66.0 | 77.1 | 56.1 |
+| ss_wcs, 1.14 V | 0.15 VDD | 28.2 | 23.5 | 20.8 | 22.0 | 22.6 | 69.0 | 72.7 | 59.0 | 55.9 | 43.7 |
+| ss_wcs, 1.14 V | 0.5 VDD | 14.7 | 12.8 | 12.5 | 12.6 | 12.2 | 80.4 | 76.3 | 73.1 | 75.5 | 34.6 |
+| ss_wcs, 1.14 V | 0.85 VDD | 25.6 | 16.8 | 18.7 | 16.5 | 18.7 | 77.9 | 77.5 | 64.6 | 74.3 | 51.1 |
+
+Frequencies are in MHz and phase margins in degrees; gm / (2 pi Cc) near the rails is
+sizing's figure at 0.05 V and 1.15 V, where the same pair runs alone. ss_wcs, 1.14 V is
+the bench's least UGF. The plain GBW read up to 28 % high; the estimate's UGF is within
+17 % and its phase margin within 4.2 deg. The -135 deg point is 1.2 to 2.2 times the
+bench's, a listed miss (henlay:sizing:loop_turn): the fold paths lag more than the
+tables' capacitances give.
+
+## startup and interlock benches
+
+`blocks/rr_opamp/benches/startup.sp` ramps every supply and input from 0 V in 1 us and in
+1 ms with uic, three buffers at 0.1, 0.5 and 0.9 VDD, and 20 us after the ramp sets each
+buffer's reference current, V(OUT) - V(INP), supply current and tail currents beside its
+operating point at the final values. A run whose transient stops prints no figure.
+
+| figure | runs that finish | least | greatest | row |
+|---|---|---|---|---|
+| iref_ua | 29 of 36 | 10.41 uA | 11.35 uA | 5 to 20 uA |
+| vout_dev_mv | 29 of 36 | 0.005 mV | 0.155 mV | within 50 mV |
+| idd_dev_pct | 29 of 36 | -0.027 % | +0.032 % | within 5 % |
+| tail_dev_pct | 29 of 36 | -0.005 % | 0.000 % | within 10 % |
+
+Seven 1 ms runs stop in ngspice with a timestep too small where the base-bias npn of the
+buffer at 0.1 VDD turns on (review table, OA-8); their rows stay open.
+
+`blocks/rr_opamp/benches/interlock.sp` ramps VDD from 0 V to 1.26 V over 1 ms and prints
+the largest current both 3x-mirror switches carry at once: at most 0.024 uA (sf_wcs, at
+VDD = 0.96 V), against the project's row of 0.35 uA, a tenth of I_b. Sizing, which holds
+the tails at I_b at low VDD, puts the peak at 0.82 V with about 0.28 uA.
+
+## Not built yet
+
+The thd, offset, gmcm, noise, psrr and swing benches, the block's own xschem symbol, its
+layout and its extraction, the crossings of its dc and startup benches, and the faults
+half_width_input and classab_min_removed are rows of `signoff/pending`.

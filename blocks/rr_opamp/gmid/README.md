@@ -14,6 +14,7 @@ say how the figures were taken.
 |---|---|---|---|---|
 | `sg13_lv_nmos_CORNER.txt` | sg13_lv_nmos | mos_tt, mos_ss, mos_ff, mos_sf, mos_fs | Vgs, 0 V to 1.2 V in 25 mV steps | L = 0.13, 0.2, 0.35, 0.5, 1 and 2 um, Vds = 0.1, 0.3 and 0.6 V |
 | `sg13_lv_pmos_CORNER.txt` | sg13_lv_pmos | as above | Vsg, as above | L as above, Vsd = 0.1, 0.3 and 0.6 V |
+| `sg13_lv_nmos_body_CORNER.txt`, `sg13_lv_pmos_body_CORNER.txt` | sg13_lv_nmos, sg13_lv_pmos, diode-connected | mos_tt to mos_fs | Vsb, 0 V to 0.6 V in 50 mV steps | L as above, Id/W = 0.005 to 5 uA/um (ten densities) |
 | `npn13G2_CORNER.txt` | npn13G2 | hbt_typ, hbt_bcs, hbt_wcs | Ic, 0.1 uA to 1 mA, 10 points a decade | Nx = 1, 2 and 4, Vbc = 0 V and -0.3 V |
 | `npn13G2_collector_CORNER.txt` | npn13G2, common base | as above | Vbc, 0 V to 0.65 V in 10 mV steps | Nx = 1, 2 and 4, Ie = 5, 10 and 20 uA |
 
@@ -30,6 +31,11 @@ HBT corner names those of cornerHBT.lib.
 | gds/W | uS/um | PSP103 gds over W |
 | Cgg/W, Cgs/W, Cgd/W | fF/um | PSP103 cgg, cgs, cgd plus the overlaps cgsol and cgdol, over W |
 | Vdsat | V | PSP103 vdss |
+
+| body column | unit | how it is taken |
+|---|---|---|
+| L, Id/W, Vsb | um, uA/um, V | a diode forced at Id/W by a current source, the bulk at 0 V and the source swept to Vsb (below the bulk, for the pmos) |
+| Vgs | V | the diode's gate over its source; Vgs at Vsb less Vgs at 0 V is the body effect |
 
 | npn column | unit | how it is taken |
 |---|---|---|
@@ -73,6 +79,9 @@ npn.vbe, npn.beta, npn.gm, npn.ft
 
 tables.collector("wcs").at(1, 10, 0.55)   # Nx, Ie (uA), Vbc (V)
 tables.largest_conductance(1, 10, 0.55)   # (corner, Vbc, gout) over every HBT corner
+
+body = tables.body("sg13_lv_nmos", "ss")
+body.vgs(2.0, 0.5, 0.3), body.shift(2.0, 0.5, 0.3)   # L (um), Id/W (uA/um), Vsb (V)
 ```
 
 | call | gives | interpolation |
@@ -80,10 +89,12 @@ tables.largest_conductance(1, 10, 0.55)   # (corner, Vbc, gout) over every HBT c
 | `mos(device, corner).at(l, vds, gm_id=... \| id_w=... \| vgs=...)` | `MosPoint`: vgs, gm_id, id_w, gds_w, cgg_w, cgs_w, cgd_w, vdsat, and gm_w, gain | between two Vgs rows, linear, Id/W and gds/W in their logarithm |
 | `npn(corner).at(nx, vbc, ic)` | `NpnPoint`: ic, vbe, beta, gm, gm_ac, ft | in log Ic, gm, gm AC and ft in their logarithm |
 | `collector(corner).at(nx, ie, vbc)` | `CollectorPoint`: vbc, ic, ib, gout, gout_ac, cbc, ccs | in Vbc, gout and gout AC in their logarithm |
+| `body(device, corner).vgs(l, id_w, vsb)`, `.shift(l, id_w, vsb)` | Vgs at Vsb, and its rise over Vgs at 0 V | in log Id/W and in Vsb, both linear |
 | `largest_conductance(nx, ie, vbc_max)` | the largest gout over every HBT corner at Vbc up to vbc_max | rows below vbc_max and the point at it |
 
 A MOS table's `finger_um` and `fingers` name the device its per-um figures were taken on.
-L, Vds, Nx, Vbc of the npn tables and Ie must be values of the table. A gm/Id is read on
+L, Vds, Nx, Vbc of the npn tables and Ie must be values of the table (the sizing reads Id/W
+at other Vds itself, between the tabled ones). A gm/Id is read on
 the curve from its peak up in Vgs, since below the peak the curve is flat and can give two
 answers. A question outside the table raises `tables.RangeError` and is never
 extrapolated. A missing, empty or garbled table raises `tables.TableError`, naming the
@@ -94,8 +105,8 @@ header, a grid with a row missing, or a gm/Id that rises again past its peak.
 
 You run `make tables` after a kit update or a change of the generator, then commit the
 tables with it. It runs `JOBS` ngspice runs at once (2 unless you set it), each on one
-thread, and prints a line per table. On 2 cores (`taskset -c 4,5 make tables`) the 16
-tables took 13.3 s. The tests (`tests/test_gmid_tables.py`) regenerate three tables and
+thread, and prints a line per table. On 2 cores (`taskset -c 2,3`, the
+generator run directly) the 26 tables took 11.2 s and came out equal to the committed ones. The tests (`tests/test_gmid_tables.py`) regenerate four tables and
 require them to equal the committed ones, and re-simulate one point of every table with a
 fresh ngspice .op (finite differences for the slopes, AC for the capacitances and ft),
 which must agree within 1 %. On the committed tables the largest difference was 0.05 %
