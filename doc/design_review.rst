@@ -153,8 +153,9 @@ and you then remove its pending row.
      - medium
      - The run count is in "henlay: architecture", section 9, and steps 5 and 6 are split
        into 5a to 5c and 6a to 6d. Corners, samples and faults are never cut to fit.
-     - In part by .ci/run of step 1, which took 1 min 17 s on a clean clone (8 cores,
-       2 LVS workers). Pending: henlay:bench:times.
+     - In part by .ci/run, which took 25 min 28 s on a clean clone of commit 4af62f7 on
+       two cores, with the primitives' sign-off checks at 15 min 32 s and the op-amp's,
+       on its schematic alone, at 3 min 56 s. Pending: henlay:bench:times.
    * - DR-12
      - A failing case added to the sweep makes the build, ``make klvs`` and the
        primitives target exit non-zero, so every landing fails, although such a case
@@ -285,8 +286,9 @@ and you then remove its pending row.
      - Section 9 counts them; step 6 also times one 1 ms ramp on the extracted netlist.
        On the schematic, one ngspice thread on two cores beside a CI run: a 1 ms ramp
        run (three buffers) 7.2 s, a 1 us ramp run 12.5 s, a loop run (six buffers)
-       2.4 s, the interlock sweep 1.6 s. In CI on two cores the op-amp's sign-off takes
-       4 min 38 s (benches 222 s, the fault 56 s) of 30 min 55 s.
+       2.4 s, the interlock sweep 1.6 s. In the CI run of commit 4af62f7 on two cores
+       the op-amp's sign-off checks took 3 min 56 s (benches 190 s, the fault 46 s) of
+       25 min 28 s.
      - The times above. Pending: henlay:bench:times (the extracted netlist).
    * - DR-21
      - Pairs that fit 1.14 V run in moderate inversion, where four times the tail gives
