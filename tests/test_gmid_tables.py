@@ -41,6 +41,13 @@ def row_at(path, *keys):
     raise AssertionError(f"{path}: no row at {keys}")
 
 
+def point_of(path, device, *keys):
+    """(fingers, total width in um, the sign of the device's voltages, the row at keys)."""
+    finger, fingers = width_of(path)
+    sign = 1 if device == "sg13_lv_nmos" else -1
+    return fingers, finger * fingers, sign, row_at(path, *keys)
+
+
 def agree(name, table, fresh):
     print(f"  {name}: table {table:.6g}, fresh {fresh:.6g}, "
           f"{100 * (fresh / table - 1):+.3f} %")
@@ -54,10 +61,7 @@ def agree(name, table, fresh):
 def test_mos_point_resimulated(tmp_path, device, corner):
     path = tables.FOLDER / f"{device}_{corner}.txt"
     length, drain, gate = MOS_POINTS[corner]
-    finger, fingers = width_of(path)
-    total = finger * fingers
-    sign = 1 if device == "sg13_lv_nmos" else -1
-    row = row_at(path, length, drain, gate)
+    fingers, total, sign, row = point_of(path, device, length, drain, gate)
     print(f"{path.name}: L = {length} um, Vds = {drain} V, Vgs = {gate} V")
     values = ("ids", "gm", "gds", "cgg", "cgs", "cgd", "cgsol", "cgdol", "vdss")
     lines = [f"{device} table point at mos_{corner}",
@@ -96,10 +100,7 @@ def test_mos_point_resimulated(tmp_path, device, corner):
 def test_mos_caps_against_ac(tmp_path, device):
     path = tables.FOLDER / f"{device}_tt.txt"
     length, drain, gate = MOS_POINTS["tt"]
-    finger, fingers = width_of(path)
-    total = finger * fingers
-    sign = 1 if device == "sg13_lv_nmos" else -1
-    row = row_at(path, length, drain, gate)
+    fingers, total, sign, row = point_of(path, device, length, drain, gate)
     print(f"{path.name}: gate currents of an AC run against Cgg and Cgd")
     deck = "\n".join([
         f"{device} gate capacitance by AC at mos_tt",
@@ -462,10 +463,7 @@ BODY_POINTS = {"tt": (0.5, 0.1, 0.3), "ss": (2.0, 1.0, 0.6), "ff": (0.13, 0.01, 
 def test_body_point_resimulated(tmp_path, device, corner):
     path = tables.FOLDER / f"{device}_body_{corner}.txt"
     length, density, source = BODY_POINTS[corner]
-    finger, fingers = width_of(path)
-    total = finger * fingers
-    sign = 1 if device == "sg13_lv_nmos" else -1
-    row = row_at(path, length, density, source)
+    fingers, total, sign, row = point_of(path, device, length, density, source)
     print(f"{path.name}: L = {length} um, Id/W = {density} uA/um, Vsb = {source} V")
 
     # Force the diode at its density, its source held at Vsb over the bulk

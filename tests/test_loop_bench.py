@@ -18,9 +18,7 @@ SHARES = (0.15, 0.5, 0.85)
 
 def header(vdd=1.2, rl="10k"):
     """The kit's models at tt and the block's netlist, as signoff sets them."""
-    return "\n".join([".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ",
-                      ".lib cornerCAP.lib cap_typ", ".lib cornerHBT.lib hbt_typ",
-                      ".temp 27", f".param vdd={vdd} rl={rl}", f".include {NETLIST}"])
+    return "\n".join([*nodesets.TT_MODELS, f".param vdd={vdd} rl={rl}", f".include {NETLIST}"])
 
 
 def bench(text):

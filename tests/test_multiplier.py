@@ -1,10 +1,4 @@
-"""No m= on the project's own subcircuits.
-
-ngspice can drop m on a subcircuit instance without a word, so an own subcircuit that
-is needed several times is repeated as instances. This runs over every committed view
-and bench deck, the op-amp's netlist and its sized variants among them, and over a fresh
-build of every case.
-"""
+"""No m= on the project's own subcircuits."""
 
 from pathlib import Path
 

@@ -298,7 +298,7 @@ def test_offset_and_budget_lines_add_up():
     d = sizing.Devices("tt", "typ", 1.14)
     f = sizing.corner_figures(s, d)
 
-    # Take the nmos pair's term alone at 1.15 V by hand: A_VT^2 / (W L), gm ratio 1
+    # Take the nmos pair's term alone at 1.15 V in closed form: A_VT^2 / (W L), gm ratio 1
     avt = sizing.kit_mismatch("nmos")[0] * 1000
     hand = avt ** 2 / (s.width_n * s.input_n[1])
     line = next(line for line in report.lines if line.startswith("  tt, 1.14 V, 1.15 V: 3 sigma"))

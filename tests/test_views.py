@@ -1,7 +1,4 @@
-"""View writer tests.
-
-SPICE/CDL and xschem symbol writers: good input gives the expected text; a missing or
-garbled input fails. xschem itself loads the symbol in batch mode and netlists it."""
+"""View writer tests."""
 
 import os
 import shutil

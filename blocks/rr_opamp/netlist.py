@@ -1,12 +1,4 @@
-"""rr_opamp netlist from its schematic.
-
-    python -m blocks.rr_opamp.netlist [--build build] [--out views/spice]
-
-Runs xschem in batch on blocks/rr_opamp/rr_opamp.sch with the sized primitives'
-symbols of BUILD/views/xschem (from `make`), the kit's symbols and xschem's own devices,
-in a HOME of its own, and writes OUT/rr_opamp.spice. The netlist holds every subcircuit
-it uses; the paths xschem writes in its comments are made relative to the project.
-"""
+"""rr_opamp netlist from its schematic."""
 
 from __future__ import annotations
 
@@ -20,6 +12,7 @@ import tempfile
 from pathlib import Path
 
 from blocks.rr_opamp.schematic import KIT_FOLDER, PORTS
+from henlay.views import spice
 
 SCHEMATIC = Path("blocks", "rr_opamp", "rr_opamp.sch")
 NAME = "rr_opamp"
@@ -62,7 +55,8 @@ def check(text: str) -> None:
         found = match.group(0) if match else "no .subckt line"
         raise NetlistError(f"the netlist's first .subckt is {found!r}, expected "
                            f"'.subckt {NAME} {ports}'")
-    defined = {name.lower() for name, _ in HEADER.findall(text)}
+    own = {name for name, _ in HEADER.findall(text)}
+    defined = {name.lower() for name in own}
     kit_models = {"sg13_lv_nmos", "sg13_lv_pmos", "npn13g2", "rppd", "cap_cmim"}
     for line in text.splitlines():
         words = line.split()
@@ -72,8 +66,11 @@ def check(text: str) -> None:
         if model.lower() not in defined | kit_models:
             raise NetlistError(f"instance {words[0]} uses subcircuit {model}, which the "
                                f"netlist does not define")
-        if model.lower() in defined and any(word.lower().startswith("m=") for word in words):
-            raise NetlistError(f"instance {words[0]} of the project's {model} carries m=")
+    multiplied = spice.multiplied_instances(text, own)
+    if multiplied:
+        words = multiplied[0].split()
+        model = [word for word in words if "=" not in word][-1]
+        raise NetlistError(f"instance {words[0]} of the project's {model} carries m=")
 
 
 def run(build: Path, out: Path, schematic: Path = SCHEMATIC) -> Path:

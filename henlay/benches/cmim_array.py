@@ -40,9 +40,15 @@ def params_of(case):
     return cells.get(CELL).from_dict(dict(case.params))
 
 
+def mim_ff(w: float, l: float, corner: str = "tt") -> float:
+    """A w x l um MIM's capacitance from the process specification's area and perimeter
+    figures."""
+    return AREA_FF_UM2[corner] * w * l + PERIMETER_FF_UM * 2 * (w + l)
+
+
 def unit_ff(params, corner: str = "tt") -> float:
-    """One unit's capacitance from the process specification's area and perimeter figures."""
-    return AREA_FF_UM2[corner] * params.w * params.l + PERIMETER_FF_UM * 2 * (params.w + params.l)
+    """One unit's capacitance."""
+    return mim_ff(params.w, params.l, corner)
 
 
 def group_ff(params, group: int, corner: str = "tt") -> float:

@@ -13,6 +13,9 @@ from henlay import ngspice
 FOLDER = Path(__file__).resolve().parent / "nodesets"
 NETLIST = Path("views/spice/rr_opamp.spice")
 VDD = 1.14
+# The kit's models at tt and 27 C, as signoff sets them at the corner tt.
+TT_MODELS = (".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ",
+             ".lib cornerCAP.lib cap_typ", ".lib cornerHBT.lib hbt_typ", ".temp 27")
 # Each bench's buffer instances and the common mode, as a share of VDD, it runs at.
 INSTANCES = {"xdut": 0.5, "xv1": 0.15, "xi1": 0.15, "xv2": 0.5, "xi2": 0.5, "xv3": 0.85,
              "xi3": 0.85, "xs1": 0.1, "xs2": 0.5, "xs3": 0.9}
@@ -23,9 +26,7 @@ def deck(netlist: Path, share: float, nodeset: str) -> str:
     """One unity-gain buffer, RL = 10 kOhm to mid-supply and CL = 5 pF, at tt."""
     return "\n".join([
         f"rr_opamp operating point at tt, {VDD} V, common mode {share} VDD",
-        ".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ",
-        ".lib cornerCAP.lib cap_typ", ".lib cornerHBT.lib hbt_typ", ".temp 27",
-        f".include {netlist.resolve()}", f".param vdd={VDD}",
+        *TT_MODELS, f".include {netlist.resolve()}", f".param vdd={VDD}",
         "Vdd vdd 0 {vdd}", "Vmid mid 0 {vdd/2}", f"Vin inp 0 {{{share}*vdd}}",
         "Xs vdd 0 inp out out rr_opamp", "RL out mid 10k", "CL out 0 5p",
         ".option rshunt=1e12", nodeset,

@@ -11,9 +11,9 @@ from pathlib import Path
 
 from henlay import ngspice
 
-from blocks.rr_opamp.gmid.tables import (BODY_COLUMNS, COLLECTOR_COLUMNS, FOLDER, GENERATED, HBT_CORNERS,
-                                        MOS_COLUMNS, MOS_CORNERS, MOS_DEVICES, NPN_COLUMNS,
-                                        TEMPERATURE_C)
+from blocks.rr_opamp.gmid.tables import (BODY_COLUMNS, COLLECTOR_COLUMNS, FOLDER, GENERATED,
+                                        HBT_CORNERS, MOS_COLUMNS, MOS_CORNERS, MOS_DEVICES,
+                                        NPN_COLUMNS, TEMPERATURE_C)
 
 # MOS sweep
 LENGTHS_UM = (0.13, 0.2, 0.35, 0.5, 1.0, 2.0)
@@ -162,14 +162,19 @@ def mos_rows(device: str, names: list, rows: list, instances: list) -> list:
     return lines
 
 
-def mos_table(device: str, corner: str, build: Path) -> str:
-    folder = build / f"{device}_{corner}"
-    deck, instances = mos_deck(device, corner)
-    points = len(sweep_points(0, GATE_STOP_V, GATE_STEP_V))
+def dc_sweep(deck: str, folder: Path, points: int) -> tuple:
+    """Run a deck whose DC sweep writes sweep.txt and prints its point count; a count
+    other than points fails. Returns the sweep's (names, rows)."""
     found = ngspice.run(deck, folder, ["points"])
     if found["points"][-1] != points:
         raise RuntimeError(f"{folder}: {found['points'][-1]:g} sweep points, not {points}")
-    names, rows = read_columns(folder / "sweep.txt")
+    return read_columns(folder / "sweep.txt")
+
+
+def mos_table(device: str, corner: str, build: Path) -> str:
+    folder = build / f"{device}_{corner}"
+    deck, instances = mos_deck(device, corner)
+    names, rows = dc_sweep(deck, folder, len(sweep_points(0, GATE_STOP_V, GATE_STEP_V)))
     notes = [f"W = {FINGER_UM:g} um per finger x {FINGERS} fingers ({FINGER_UM * FINGERS:g} um), "
              "source and bulk together. Every figure per um is over the total width."]
     if device == "sg13_lv_pmos":
@@ -222,11 +227,8 @@ def body_deck(device: str, corner: str) -> tuple:
 def body_table(device: str, corner: str, build: Path) -> str:
     folder = build / f"{device}_body_{corner}"
     deck, instances = body_deck(device, corner)
-    points = len(sweep_points(0, BODY_SOURCE_STOP_V, BODY_SOURCE_STEP_V))
-    found = ngspice.run(deck, folder, ["points"])
-    if found["points"][-1] != points:
-        raise RuntimeError(f"{folder}: {found['points'][-1]:g} sweep points, not {points}")
-    names, rows = read_columns(folder / "sweep.txt")
+    names, rows = dc_sweep(deck, folder,
+                           len(sweep_points(0, BODY_SOURCE_STOP_V, BODY_SOURCE_STEP_V)))
     sources = column(names, rows, "v(s)")
     lines = []
     for name, length, density in instances:

@@ -33,15 +33,28 @@ table, whose ids are given in parentheses.
 `make sizing` prints every equation with its numbers at every corner of the table and at
 1.14 V and 1.26 V, then each requirement once at its worst point, and fails naming the
 requirement, the point and the figure if any requirement fails. It reads the tables in
-blocks/rr_opamp/gmid (`--tables FOLDER` names others) and takes about 30 s on one core. You change the design in the `Sizes` class at the top of
-`blocks/rr_opamp/sizing.py`: every current scales with the reference, and every mirror
-width follows the bias devices' um per uA.
+blocks/rr_opamp/gmid (`--tables FOLDER` names others) and takes about 30 s on one core.
+You change the design in the `Sizes` class at the top of `blocks/rr_opamp/sizing.py`:
+every current scales with the reference, and every mirror width follows the bias
+devices' um per uA.
+
+`make views` netlists the schematic with `python -m blocks.rr_opamp.netlist --build build
+--out views/spice`. It runs xschem in batch in a HOME of its own, with the sized
+primitives' symbols from `build/views/xschem` (so run `make` first), the kit's symbols and
+xschem's own devices. The netlist holds every subcircuit it uses, and the paths xschem
+writes in its comments are relative to the project. It fails when xschem is missing or
+fails, or when the netlist's first `.subckt` is not `rr_opamp VDD VSS INP INN OUT`, an
+instance's subcircuit is not defined, or an own subcircuit's instance carries m=.
 
 The schematic instantiates the sized primitives (rppd strings, matched pairs, 1:3 mirrors,
 the npn pair, the Miller cmim arrays). A device that no primitive holds (a switch, a
 start-up device, a bias device, a replica, an output device) is a kit device in the
 schematic and will be a device of the block's own layout. No ideal source, resistor or
-capacitor is in the block, and no instance of the project's own subcircuits carries m=.
+capacitor is in the block, and no instance of the project's own subcircuits carries m=:
+ngspice can drop m on a subcircuit instance without a word, so a subcircuit needed
+several times is repeated as instances. tests/test_multiplier.py holds this over every
+committed view and bench deck, the op-amp's netlist among them, and over a fresh build
+of every case.
 
 ## The circuit
 
