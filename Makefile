@@ -9,7 +9,7 @@ BUILD := build
 JOBS ?= 2
 
 .PHONY: all gds spice cdl xschem config views klvs pytest signoff-primitives \
-	signoff-rr_opamp crossings tables sizing nodesets check-placement rules test pending clean
+	signoff-rr_opamp crossings tables sizing check-placement rules test pending clean
 
 all: $(VENV)/stamp
 	$(PYTHON) -m henlay.build $(SWEEPS) $(SIZES) --out $(BUILD)
@@ -31,10 +31,6 @@ gds spice cdl xschem: $(VENV)/stamp
 # schematic rr_opamp.sch (both generated, both committed).
 sizing: $(VENV)/stamp
 	$(PYTHON) -m blocks.rr_opamp.sizing --out blocks/rr_opamp
-
-# The op-amp benches' nodesets, from the committed netlist (run after make views).
-nodesets: $(VENV)/stamp
-	$(PYTHON) -m blocks.rr_opamp.benches.nodesets
 
 # The primitives' signoff configuration and bench decks, generated from the sweeps.
 config: $(VENV)/stamp

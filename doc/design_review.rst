@@ -10,7 +10,7 @@ and rule script added PR-5, PR-6, MR-6, RR-4 to RR-6 and UR-1, and raised PR-3. 
 cascode mirrors' benches added MR-7 to MR-10, the npn13G2 cells BR-1 to BR-5 and
 SC-1, the rppd string RS-1 to RS-5 and the cap_cmim array CA-1 to CA-7. The review of
 the op-amp plan before sizing added DR-17 to DR-20, its closed-loop probe DR-21 to
-DR-23, and the op-amp's sizing and benches OA-1 to OA-9. A finding is high when a binding row, a bench or CI fails. It is medium when a check is weakened or fails only for
+DR-23, and the op-amp's sizing and benches OA-1 to OA-10, and the review after the first sizing DR-25 and DR-26. A finding is high when a binding row, a bench or CI fails. It is medium when a check is weakened or fails only for
 some cases, draws or settings, and low when nothing fails. The last column names the
 test or run that covers the finding now, or the row of signoff/pending that waits for it.
 You close a row only by naming a test or run that exists in the repository and passes,
@@ -110,9 +110,9 @@ and you then remove its pending row.
        p2 >= 2.5 GBW at the worst corner. The cc_quarter fault quarters both arrays.
      - tests/test_sizing.py ("p2 over the largest GBW" at its limit, the GBW and p2 line
        against a hand calculation with Cc,p + Cc,n and C1, a halved array failing); the
-       loop bench on the schematic (UGF 12.2 MHz to 26.3 MHz, phase margin 66.8 deg to
-       79.7 deg at 108 points); signoff's fault cc_quarter (both arrays at a quarter:
-       phase margin -1.7 deg to 27.3 deg, caught at all 108 points). Pending until the
+       loop bench on the schematic (UGF 12.2 MHz to 26.0 MHz, phase margin 67.1 deg to
+       79.5 deg at 108 points); signoff's fault cc_quarter (both arrays at a quarter:
+       phase margin -1.0 deg to 27.3 deg, caught at all 108 points). Pending until the
        layout: rr_opamp:spec:unity_gain_frequency, rr_opamp:spec:phase_margin.
    * - DR-8
      - At ff_wcs with the nmos output gate at 0.25 V to 0.35 V, the folding npn reaches
@@ -142,11 +142,10 @@ and you then remove its pending row.
      - A startup bench ramps VDD from 0 V in 1 us and in 1 ms with uic at every corner,
        with bounds on the reference current and the output. The offset bench prints each
        sample's reference current.
-     - In part by the startup bench (blocks/rr_opamp/benches/startup.sp): 29 of its 36
-       runs finish and every one starts (reference 10.41 uA to 11.35 uA, V(OUT) within
-       0.16 mV of its input, supply current within 0.032 % and tails within 0.005 % of
-       the operating point); 7 stop in ngspice (OA-8). Pending: henlay:bench:startup,
-       henlay:bench:offset.
+     - In part by the startup bench (blocks/rr_opamp/benches/startup.sp), which starts
+       from 0 V since OA-10: all 36 runs finish and start (reference 10.41 uA to
+       11.35 uA, V(OUT) within 0.16 mV of its input, supply current within 0.021 % and
+       tails within 0.001 % of the operating point). Pending: henlay:bench:offset.
    * - DR-11
      - About 1,650 op-amp runs take CI to about 64 min on 2 cores, past the planned
        60 min, and steps 5 and 6 are several items each.
@@ -216,11 +215,12 @@ and you then remove its pending row.
        ("rr_opamp: design description", The circuit). The startup bench compares the
        supply and tail currents after a ramp with their .op values at three common modes.
      - In part by tests/test_sizing.py (the loop-gain requirement at its limit, the
-       interlock lowering the gain at sf, 0.8 V); make sizing gives at most 0.060 (sf,
-       0.82 V) from 0 V to 1.26 V; the interlock bench (a 1 ms VDD ramp) gives at most
-       0.024 uA in both switches at once (sf_wcs, 0.96 V) against the row's 0.35 uA; the
+       interlock lowering the gain at fs, 0.8 V); since DR-25 the interlock is one-sided
+       and make sizing gives at most 0.165 (fs, 0.80 V) from 0 V to 1.26 V; the interlock
+       bench (a 1 ms VDD ramp at 0.1, 0.5 and 0.9 VDD) gives at most 0.230 uA in both
+       switches at once (mid-supply, ss_bcs, 0.78 V) against the row's 0.35 uA; the
        startup bench's supply and tail currents after the ramps equal their operating
-       points within 0.04 %. Pending: rr_opamp:spec:interlock (no layout),
+       points within 0.021 %. Pending: rr_opamp:spec:interlock (no layout),
        rr_opamp:spec:startup_idd, rr_opamp:spec:startup_tails.
    * - SR-2
      - The locked table has no start-up row and the plan adds none, so a reference left
@@ -230,8 +230,8 @@ and you then remove its pending row.
        both ramps. The reference current must lie within 5 uA to 20 uA, V(OUT) - V(INP)
        within 50 mV, and the supply and tail currents within 5 % and 10 % of their .op
        values.
-     - The startup bench measures all four rows; 29 of 36 runs finish and pass, 7 stop
-       in ngspice (OA-8). Pending: henlay:bench:startup and the four rows.
+     - The startup bench measures all four rows; all 36 runs finish and pass on the
+       schematic (DR-25, OA-10). Pending: the four rows, until the layout exists.
    * - DR-17
      - DR-8's Vbc <= 0.45 V at ff_wcs needs the NMOS-gate node at 0.35 V to 0.38 V, so
        a level shift of about 0.20 V; at ss the same shift is 0.30 V and leaves 0.092 V
@@ -264,7 +264,7 @@ and you then remove its pending row.
      - tests/test_sizing.py ("GBW at mid-supply" and "p2 over the largest GBW" at their
        limits, the GBW and p2 line against a hand calculation, a halved Miller array
        failing); the loop bench at 0.15, 0.5 and 0.85 VDD (UGF 12.2 MHz at mid,
-       ss_wcs, 1.14 V, to 26.3 MHz at 0.15 VDD, ff_bcs, 1.26 V), its probe against a
+       ss_wcs, 1.14 V, to 26.0 MHz at 0.15 VDD, ff_bcs, 1.26 V), its probe against a
        broken-loop ac run and a two-pole model in tests/test_loop_bench.py.
    * - DR-19
      - At ss and 1.14 V a switch takes 0.15 V of common mode from 10 % to 90 %; with
@@ -302,8 +302,8 @@ and you then remove its pending row.
        Miller arrays and output stage are sized for that peak. The GBW spread over common
        mode is 1.93 against the stretch row's 1.15, which stays open.
      - tests/test_sizing.py ("mid-supply inside the window" at its limit, the design
-       passing); the loop bench: near the rails UGF reaches 26.3 MHz and the phase margin
-       stays at 66.8 deg or more. Pending: henlay:stretch:gbw_over_cm.
+       passing); the loop bench: near the rails UGF reaches 26.0 MHz and the phase margin
+       stays at 67.1 deg or more. Pending: henlay:stretch:gbw_over_cm.
    * - DR-22
      - With cap_cmim alone from OUT to each output gate the right-half-plane zero sat
        near 53 MHz and phase margin was 48 deg at tt.
@@ -327,6 +327,63 @@ and you then remove its pending row.
        at its worst (ss_bcs, crest 0.17 V), MVPS 102 mV and MVNS 227 mV.
      - tests/test_sizing.py (every headroom requirement at its limit, an output current
        too high for the loop failing).
+   * - DR-25
+     - 1 ms ramp, ss_wcs, 1.14 V, buffer at 0.1 VDD: the pmos switch MSWP carried up to
+       0.91 uA while VDD rose to 0.47 V, then both switches carried 0.19 uA at once and
+       handed over in one step at VDD 0.515 V, and ngspice stopped with a timestep too
+       small (7 of the 36 start-up runs stopped, each process corner at its own VDD). Run
+       from 0 V (see OA-10), the same circuit stopped 5 of 108 single-buffer ramps and its
+       wrong switch carried 0.89 uA to 1.03 uA at 0.1 VDD. The cause: below about 0.5 V
+       the folding stage does not yet conduct, so neither pair can take its tail, and the
+       stronger pmos switch took the pmos tail; the two-sided interlock (MILN, MILP) is a
+       latch, and it held that wrong state until the folding stage woke and flipped it.
+     - high
+     - The interlock is one-sided (MILP alone: a conducting nmos switch holds the pmos
+       switch off), so the loop through it is negative and has one state at every VDD;
+       kept two-sided with the new references, the mid-supply buffer still snapped and
+       stopped at ss_bcs. Both switch references are fed through an npn on the folding
+       base vb (QE with MEN and the mirror MEP into MRNS; QRP over MRPS), so they start
+       at Vbe + the sink's knee, about 0.72 V, above the folding stage and the rail pairs
+       (0.40 V to 0.55 V in the ramp). rswitch_p went from 20 to 28 segments, since MRPS
+       now runs at 0.16 V. Sizing holds the rule ("switch references start after the rail
+       pairs", at least 50 mV; the least is 103 mV at ss_bcs) and the enable sinks'
+       saturation at every corner and supply. All 36 start-up runs finish; the switch
+       that should be off carries at most 0.008 uA at 0.1 and 0.9 VDD, and the two
+       together at most 0.23 uA at mid-supply (ss_bcs, VDD 0.78 V) against 0.35 uA.
+     - signoff's startup bench (wrong_switch row, 0.35 uA) and interlock bench (now at
+       0.1, 0.5 and 0.9 VDD) on the schematic at every point; tests/test_sizing.py (the
+       references off under their enable, the Vbe step of a larger enable npn by hand, the
+       one-sided interlock lowering the loop gain); tests/test_switch_hold.py (the
+       references start at 0.722 V in a ramp at tt against sizing's 0.726 V, the pairs
+       before them); tests/test_startup_interlock.py (the wrong switch picked in both
+       orders). Pending: rr_opamp:spec:wrong_switch (no layout).
+   * - DR-26
+     - Without nodesets ngspice found no operating point in 10 of 90 plain benches at the
+       table's 18 points (buffers at 0.15, 0.5 and 0.85 VDD, an inverting unity-gain
+       amplifier and a buffer whose loop is broken for ac by 1 GH and 1 F, each at
+       mid-supply): the buffer at 0.15 VDD at 7 points, the others at tt 1.14 V and
+       ss_wcs 1.26 V. Gmin and source stepping failed, then "trouble with xqf.xqa_1".
+       Source stepping walks up the supply, and below about 0.5 V the block had two
+       operating points: the pmos switch's reference was pulled down by MRPS before the
+       folding stage conducted, MSWP took the pmos tail and held the nmos switch off
+       through MILN. A dc sweep of VDD up from 0 V and down from the live state gave two
+       states over 0.31 V to 0.43 V (ff) up to 0.38 V to 0.55 V (ss), and source stepping
+       stalled at the fold (F-fold, 3 runs) or ended with every node NaN from the folding
+       npn's self-heating (F-NaN, 7 runs). The bias core was the same in both states.
+     - high
+     - The mend of DR-25: the one-sided interlock and the references fed through enable
+       npns leave one state at every supply (25 of 25 supply ramps). Either half alone
+       leaves a fold: without MILN alone 82 of 90 pass, with QRP alone the mid-supply
+       benches still have two states at ss_wcs. No ngspice option helps without the mend
+       (gmin, itl1, gminsteps, srcsteps, rshunt: 76 to 81 of 90). After it all 90 pass
+       with no option and no nodeset, and so do 162 buffers at six more common modes and
+       3 supplies; at 1.17 V, 1.20 V and 1.23 V one of 45 (the broken loop at ss_wcs,
+       1.23 V) stops on the npn's NaN and passes with rshunt = 1e12, which the user guide
+       names ("rr_opamp: design description", Using the block in your own bench).
+     - tests/test_plain_benches.py (the five plain benches at all 18 points without
+       nodesets or options, V(OUT) within 10 mV of its level; a missing netlist and an
+       output off its level fail); signoff's dc, loop and startup benches, which carry no
+       nodeset.
    * - OA-1
      - A sizing without the body effect misreads every device whose source sits off its
        bulk: the input pairs at their raised sources, the tail switches, the floating
@@ -348,12 +405,13 @@ and you then remove its pending row.
        self-heating node gives NaN) nor at ss_bcs, 1.26 V with direct, gmin and source
        stepping.
      - high
-     - The bench ties every node to ground through 1 TOhm. A transient fallback with a
-       5 us supply ramp first converged ss_bcs at 1.26 V, but after 10 us its state had
-       not settled (the output devices 0.22 uA apart), and a 1 ms transient in 1 us
-       steps ended in the zero-current state. Since OA-7 the bench starts from the
-       buffer's nodeset with the fallback off, and all 18 points converge by ngspice's
-       own steps (V(OUT) at VDD/2 within 0.1 mV).
+     - The bench tied every node to ground through 1 TOhm, and from OA-7 started from
+       the buffer's nodeset. A transient fallback with a 5 us supply ramp first converged
+       ss_bcs at 1.26 V, but after 10 us its state had not settled (the output devices
+       0.22 uA apart). The cause was the switches' latch at low supply (DR-26); since
+       its mend the bench carries neither the shunt nor a nodeset, the fallback stays
+       off, and all 18 points converge by ngspice's own steps (V(OUT) at VDD/2 within
+       0.1 mV).
      - signoff's dc bench on the schematic at 18 points.
    * - OA-4
      - The dc bench first gave 30 % more supply current than sizing at ff_wcs, 1.26 V
@@ -397,16 +455,15 @@ and you then remove its pending row.
        transfer run of that buffer (the injected source swept +-20 uV) gives 88.0 dB, so
        the ac run after the transient operating point is wrong at low frequency.
      - high
-     - Each bench starts every buffer from a nodeset of all its nodes, taken from the
-       converged buffer at tt, 1.14 V and its common mode (nodes over mid-supply written
-       as VDD less their distance from it), generated by
-       blocks/rr_opamp/benches/nodesets.py; the benches turn the transient fallback off
-       (optran 1 1 1 0 0 0), so a point that does not converge fails. With the nodesets
-       all 81 probe points converge, and so do the dc and loop benches at every point.
-       Nodesets of the top-level nodes alone left 4 of 81 failing.
-     - tests/test_loop_bench.py (the nodesets equal the generator's output, every
-       buffer instance of a bench has its nodeset, a missing netlist fails); signoff's
-       dc and loop benches at every point.
+     - The benches turn the transient fallback off (optran 1 1 1 0 0 0), so a point
+       that does not converge fails. They started every buffer from a generated nodeset
+       of all its nodes until DR-26 found the cause in the circuit: the switches' latch
+       at low supply, where source stepping stalled. Since its mend no bench carries a
+       nodeset and every point converges by ngspice's own steps. The npn's NaN notice
+       stays in the logs; it was fatal only together with the latch.
+     - tests/test_loop_bench.py (no bench carries a nodeset); tests/test_plain_benches.py
+       (90 plain benches without nodesets or options); signoff's dc and loop benches at
+       every point.
    * - OA-8
      - The startup bench's 1 ms ramps stop in ngspice at 7 of 36 runs with a timestep
        too small, always in the buffer at 0.1 VDD and at its base-bias npn QB as it
@@ -417,10 +474,10 @@ and you then remove its pending row.
        prints no figure: the bench reads its figures only from a transient that
        reached its end, and so does the interlock bench.
      - medium
-     - None yet. The 29 runs that finish start correctly at every corner, supply and
-       ramp; the four start-up rows stay open for the 7.
-     - Pending: rr_opamp:spec:startup_iref/schematic and its three companions,
-       henlay:bench:startup.
+     - Mended in the circuit (DR-25): the stop was the switches' flip, not a solver
+       fault. No solver option was added.
+     - signoff's startup bench on the schematic: all 36 runs finish and meet the four
+       start-up rows and the wrong_switch row.
    * - OA-9
      - Sizing took the loop's GBW as gm / (2 pi Cc) and its phase from the output pole
        alone. Beside the loop bench at tt, 1.14 V (RL 10 kOhm) that reads 27 % and 28 %
@@ -445,6 +502,17 @@ and you then remove its pending row.
        estimates);
        tests/test_loop_bench.py (UGF within 20 % and phase margin within 6 deg of the
        bench at tt, 1.2 V; the -135 deg point a listed miss, henlay:sizing:loop_turn).
+   * - OA-10
+     - The startup bench included the buffers' nodesets for its closing operating point,
+       and under uic ngspice takes nodesets as the transient's first point: every ramp
+       began with the inner nodes at their live voltages and VDD at 0 V (the nmos switch
+       of the buffer at 0.9 VDD read 158 uA at the first step), so the bench never
+       started the block from 0 V.
+     - high
+     - The startup bench carries no nodeset; its closing operating point converges
+       without one at all 18 points.
+     - signoff's startup bench; tests/test_loop_bench.py fails on a nodeset in the
+       startup or interlock bench.
    * - MR-1
      - The reference is diode-connected only at the left end, through an 11.4 um long,
        0.21 um wide Metal1 jumper with single Via1 cuts, and IN sits on the gate bus, so

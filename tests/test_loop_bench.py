@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from blocks.rr_opamp import sizing
-from blocks.rr_opamp.benches import nodesets
+from blocks.rr_opamp import benches
 from henlay import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,7 +18,7 @@ SHARES = (0.15, 0.5, 0.85)
 
 def header(vdd=1.2, rl="10k"):
     """The kit's models at tt and the block's netlist, as signoff sets them."""
-    return "\n".join([*nodesets.TT_MODELS, f".param vdd={vdd} rl={rl}", f".include {NETLIST}"])
+    return "\n".join([*benches.TT_MODELS, f".param vdd={vdd} rl={rl}", f".include {NETLIST}"])
 
 
 def bench(text):
@@ -38,9 +38,8 @@ def broken_loop():
                   f"L{index} out{index} inn{index} 1e9",
                   f"C{index} inn{index} ac{index} 1",
                   f"Vac{index} ac{index} 0 dc 0 ac 1",
-                  f"RL{index} out{index} mid {{rl}}", f"CL{index} out{index} 0 5p",
-                  f".include {BENCHES / 'nodesets' / f'xv{index}.inc'}"]
-    lines += [".option rshunt=1e12", ".control", "optran 1 1 1 0 0 0", "ac dec 40 0.1 1g"]
+                  f"RL{index} out{index} mid {{rl}}", f"CL{index} out{index} 0 5p"]
+    lines += [".control", "optran 1 1 1 0 0 0", "ac dec 40 0.1 1g"]
     for index in (1, 2, 3):
         lines += [f"let t = -v(out{index})/v(inn{index})", "let tdb = db(t)",
                   "let tph = 180/pi*cph(t)"]
@@ -130,31 +129,13 @@ def test_sizing_turn_point_against_the_bench_listed_miss(runs, estimates):
         assert max(errors) <= 0.2
 
 
-def test_every_buffer_instance_has_its_nodeset():
+def test_no_bench_carries_a_nodeset():
+    # Under uic ngspice takes nodesets as the transient's first point (OA-10), and the
+    # block finds its operating point without them (DR-26)
     for path in sorted(BENCHES.glob("*.sp")):
-        text = path.read_text()
-        if not re.search(r"^\s*(op|ac .*)$", text, re.M):
-            print(f"{path.name}: no operating point (a transient from uic)")
-            continue
-        instances = set(re.findall(r"^X(\w+) vdd\w* 0 ", text, re.M | re.I))
-        included = set(re.findall(r"nodesets/(\w+)\.inc", text))
-        print(f"{path.name}: instances {sorted(instances)}, nodesets {sorted(included)}")
-        assert {"x" + name.lower() for name in instances} == included, path.name
-
-
-def test_the_nodesets_are_the_generator_output(tmp_path):
-    print("regenerating the nodesets from the committed netlist")
-    texts = nodesets.generate(NETLIST)
-    for name, text in texts.items():
-        assert (BENCHES / "nodesets" / name).read_text() == text, f"{name}: run nodesets.py"
-
-
-def test_a_missing_netlist_fails(tmp_path):
-    with pytest.raises(RuntimeError, match="no netlist"):
-        nodesets.generate(tmp_path / "none.spice")
-    assert nodesets.main(["--netlist", str(tmp_path / "none.spice"),
-                          "--out", str(tmp_path / "out")]) == 1
-    assert not (tmp_path / "out").exists()
+        text = re.sub(r"^\*.*$", "", path.read_text(), flags=re.M)
+        print(f"{path.name}: {'a nodeset' if 'nodeset' in text.lower() else 'no nodeset'}")
+        assert "nodeset" not in text.lower(), path.name
 
 
 # The bench's reading against a linear model of known loop gain
@@ -183,7 +164,6 @@ def model(resonant):
 
 def model_bench(resonant):
     title, body = (BENCHES / "loop.sp").read_text().split("\n", 1)
-    body = re.sub(r"^\.include .*nodesets.*$", "", body, flags=re.M)
     head = header().replace(f".include {NETLIST}", model(resonant))
     return "\n".join([title, head, body])
 

@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 QUICK = dict(corners=(("ss", "wcs"), ("ff", "wcs")), supplies=(1.14, 1.26), vdd_steps=8)
 
 # Each requirement's limit and sense, written from the specification's table and the
-# review table (DR-1, DR-7, DR-17 to DR-23, SR-1), not read from sizing.py.
+# review table (DR-1, DR-7, DR-17 to DR-23, DR-25, SR-1), not read from sizing.py.
 REQUIREMENTS = {
     "mid-supply inside the window": (50.0, "min"),
     "nmos switch share at mid-supply": (5.0, "max"),
@@ -28,6 +28,8 @@ REQUIREMENTS = {
     "nmos tail stays saturated when its switch takes it": (0.0, "min"),
     "pmos tail stays saturated when its switch takes it": (0.0, "min"),
     "3x-mirror loop gain with the interlock": (1.0, "max"),
+    "switch references start after the rail pairs": (50.0, "min"),
+    "enable sinks saturated under their npns": (0.0, "min"),
     "GBW at mid-supply": (10.75, "min"),
     "p2 over the largest GBW": (2.5, "min"),
     "loop UGF estimate": (10.0, "min"),
@@ -227,14 +229,54 @@ def test_tail_share_adds_to_the_tail():
 
 def test_the_interlock_lowers_the_loop_gain():
     s = sizing.Sizes()
-    d = sizing.Devices("sf", "wcs", 1.14)
+    d = sizing.Devices("fs", "wcs", 1.14)
     k = sizing.scale(s, d)
     with_interlock = sizing.interlock_gain(s, d, k, 0.8)
-    without = sizing.interlock_gain(replace(s, interlock_n=1e-6, interlock_p=1e-6), d, k, 0.8)
+    without = sizing.interlock_gain(replace(s, interlock_p=1e-6), d, k, 0.8)
     print(f"9 a_n a_p at 0.8 V: {with_interlock[2]:.4g} with the interlock, "
           f"{without[2]:.4g} without")
     assert with_interlock[2] == pytest.approx(9 * with_interlock[0] * with_interlock[1])
+    assert with_interlock[0] == pytest.approx(without[0])
     assert with_interlock[2] < without[2]
+
+
+def test_the_references_are_held_below_their_enable():
+    s = sizing.Sizes()
+    d = sizing.Devices("ss", "wcs", 1.14)
+    k = sizing.scale(s, d)
+    hold = sizing.hold_supplies(s, d, k)
+
+    # Take a supply just under the enable npn's Vbe: the base rides on VDD, so no sink
+    # current flows and both references sit at their off rails
+    low = sizing.Devices("ss", "wcs", round(hold["vbe"] - 0.01, 3))
+    vref_n, vref_p = sizing.references(s, low, k)
+    print(f"references at {low.vdd} V: {vref_n:.3f} V and {vref_p:.3f} V; they start at "
+          f"{hold['references']:.3f} V")
+    assert vref_n == 0.0 and vref_p == low.vdd
+    vref_n, vref_p = sizing.references(s, d, k)
+    assert 0.2 < vref_n < vref_p < d.vdd - 0.2
+
+
+def test_hold_supplies_by_hand():
+    s = sizing.Sizes()
+    d = sizing.Devices("tt", "typ", 1.14)
+    k = sizing.scale(s, d)
+    hold = sizing.hold_supplies(s, d, k)
+
+    # Take four times the npn's Vbe less U_T ln 4 for an enable npn four times as large
+    wider = sizing.hold_supplies(replace(s, enable_nx=4), d, k)
+    step = hold["references"] - wider["references"]
+    hand = sizing.THERMAL_V * math.log(4)
+    print(f"references start at {hold['references']:.3f} V (Nx 1) and "
+          f"{wider['references']:.3f} V (Nx 4): {1000 * step:.1f} mV, hand {1000 * hand:.1f} mV")
+    assert step == pytest.approx(hand, abs=0.006)
+
+    # Take the pair's start as (Vgs + knee) / 0.9 from the tables' own figures
+    tail = s.ib * k
+    gate = d.vgs("n", tail / 2, s.width_n, s.input_n[1], 0.6)
+    knee = sizing.saturation_vds(d, "n", tail, s.unit_n * s.ib, s.bias_l_n)
+    assert hold["nmos pair"] == pytest.approx((gate + knee) / 0.9, rel=1e-9)
+    assert 0.03 < knee < 0.15
 
 
 def test_compensation_lines_by_hand():

@@ -33,7 +33,6 @@ def standin(share_n, share_p):
 
 def bench(name, model, params):
     title, body = (BENCHES / name).read_text().split("\n", 1)
-    body = re.sub(r"^\.include .*nodesets.*$", "", body, flags=re.M)
     head = "\n".join([".lib cornerMOSlv.lib mos_tt", ".temp 27", params, model])
     return "\n".join([title, head, body])
 
@@ -61,12 +60,14 @@ def currents(model, tmp_path):
     return {name: values[0] for name, values in found.items()}
 
 
-def test_startup_figures_against_an_operating_point(tmp_path):
-    model = standin(0.4, 0.4)
+@pytest.mark.parametrize("share_n, share_p", [(0.35, 0.45), (0.45, 0.35)])
+def test_startup_figures_against_an_operating_point(tmp_path, share_n, share_p):
+    model = standin(share_n, share_p)
     op = currents(model, tmp_path / "op")
     found = ngspice.run(bench("startup.sp", model, ".param vdd=1.2 tramp=1u"),
                         tmp_path / "startup",
-                        ["iref_ua", "vout_dev_mv", "idd_dev_pct", "tail_dev_pct"])
+                        ["iref_ua", "vout_dev_mv", "idd_dev_pct", "tail_dev_pct",
+                         "wrong_switch_ua"])
     print(f"iref {found['iref_ua']} uA against {1e6 * op['mb3']:.4f} uA by .op; "
           f"vout_dev {found['vout_dev_mv']} mV against {1e3 * OFFSET_V} mV")
     assert found["iref_ua"] == pytest.approx([1e6 * op["mb3"]] * 3, rel=1e-3)
@@ -74,6 +75,15 @@ def test_startup_figures_against_an_operating_point(tmp_path):
     assert max(abs(value) for value in found["idd_dev_pct"]) < 0.01
     assert len(found["tail_dev_pct"]) == 6
     assert max(abs(value) for value in found["tail_dev_pct"]) < 0.01
+
+    # Take the pmos switch at 0.1 VDD, the lesser at 0.5 VDD and the nmos switch at 0.9
+    # VDD; the stand-in's currents rise with VDD, so each peaks at the end of the ramp
+    switch_n, switch_p = 1e6 * op["mswn"], 1e6 * op["mswp"]
+    print(f"switches {switch_n:.4f} and {switch_p:.4f} uA at 1.2 V; wrong_switch_ua "
+          f"{found['wrong_switch_ua']}")
+    assert switch_n != pytest.approx(switch_p, rel=0.2)
+    assert found["wrong_switch_ua"] == pytest.approx(
+        [switch_p, min(switch_n, switch_p), switch_n], rel=2e-3)
 
 
 @pytest.mark.parametrize("share_n, share_p", [(0.35, 0.45), (0.45, 0.35)])
@@ -85,7 +95,7 @@ def test_interlock_takes_the_lesser_switch_in_both_orders(tmp_path, share_n, sha
     found = measured(tmp_path / "ramp" / "run.txt", ["interlock_ua", "peak_vdd"])
     lesser = 1e6 * min(op["mswn"], op["mswp"])
     print(f"switches {1e6 * op['mswn']:.4f} and {1e6 * op['mswp']:.4f} uA at 1.2 V; bench "
-          f"{found['interlock_ua'][0]:.4f} uA at VDD {found['peak_vdd'][0]:.3f} V")
+          f"{found['interlock_ua']} uA at VDD {found['peak_vdd']} V")
     assert op["mswn"] != pytest.approx(op["mswp"], rel=0.2)
-    assert found["interlock_ua"][0] == pytest.approx(lesser, rel=1e-3)
-    assert found["peak_vdd"][0] == pytest.approx(1.2, abs=1e-3)
+    assert found["interlock_ua"] == pytest.approx([lesser] * 3, rel=1e-3)
+    assert found["peak_vdd"] == pytest.approx([1.2] * 3, abs=1e-3)

@@ -97,7 +97,9 @@ def build(s) -> tuple:
               primitive("XPIP", pin_p, {"GA": "INN", "GB": "INP", "DA": "b1", "DB": "b2",
                                         "S": "sp", "VDD": "VDD", "VSS": "VSS"})]
 
-    # Current switches, their references and the 3x mirrors, and the interlock.
+    # Current switches, their references, the 3x mirrors and the interlock. The
+    # interlock is one-sided: the nmos switch, once it conducts, holds the pmos switch
+    # off. Two-sided, it makes a latch whose state flips while VDD ramps.
     rsn = use("rswitch_n", "rppd_string", w=s.rswitch_n[0], l=s.rswitch_n[1],
               n=s.rswitch_n[2], current=round(s.iswitch_ref, 3))
     rsp = use("rswitch_p", "rppd_string", w=s.rswitch_p[0], l=s.rswitch_p[1],
@@ -106,11 +108,17 @@ def build(s) -> tuple:
               units=2, ratio=3, current=round(s.ib, 3))
     m3p = use("mirror3_p", "mirror_simple", type="pmos", w=s.mirror3_p[0], l=s.mirror3_p[1],
               units=2, ratio=3, current=round(s.ib, 3))
-    parts += [pmos("MRNS", "vrefn", "pb", "VDD", "VDD", up * s.iswitch_ref, lbp),
+    # Feed both switch references through an npn on the folding base vb, so that
+    # neither switch can take its tail before the folding stage can carry its pair's.
+    parts += [nmos("MEN", "enable_e", "nb", "VSS", "VSS", un * s.iswitch_ref, lb),
+              npn("QE", "enable", "vb", "enable_e", s.enable_nx),
+              pmos("MEP", "enable", "enable", "VDD", "VDD", up * s.iswitch_ref, lbp),
+              pmos("MRNS", "vrefn", "enable", "VDD", "VDD", up * s.iswitch_ref, lbp),
               nmos("MRND", "vrefn", "vrefn", "rn", "VSS", s.switch_n[0] * s.iswitch_ref / s.ib,
                    s.switch_n[1]),
               primitive("XRSN", rsn, {"A": "rn", "B": "VSS", "VSS": "VSS"}),
-              nmos("MRPS", "vrefp", "nb", "VSS", "VSS", un * s.iswitch_ref, lb),
+              nmos("MRPS", "vrefp_e", "nb", "VSS", "VSS", un * s.iswitch_ref, lb),
+              npn("QRP", "vrefp", "vb", "vrefp_e", s.enable_nx),
               pmos("MRPD", "vrefp", "vrefp", "rp", "VDD", s.switch_p[0] * s.iswitch_ref / s.ib,
                    s.switch_p[1]),
               primitive("XRSP", rsp, {"A": "VDD", "B": "rp", "VSS": "VSS"}),
@@ -118,7 +126,6 @@ def build(s) -> tuple:
               pmos("MSWP", "dswp", "vrefp", "sp", "VDD", *s.switch_p),
               primitive("XM3P", m3p, {"IN": "dswn", "OUT": "sp", "VDD": "VDD", "VSS": "VSS"}),
               primitive("XM3N", m3n, {"IN": "dswp", "OUT": "sn", "VSS": "VSS"}),
-              nmos("MILN", "vrefn", "dswp", "VSS", "VSS", s.interlock_n, s.mirror3_n[1]),
               pmos("MILP", "vrefp", "dswn", "VDD", "VDD", s.interlock_p, s.mirror3_p[1])]
 
     # Summing: top mirror sources, pmos cascodes, npn cascodes, bottom mirror sinks.

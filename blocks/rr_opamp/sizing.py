@@ -35,6 +35,7 @@ P2_OVER_GBW = 2.5              # DR-7, DR-18
 INSIDE_V = 0.050               # mid-supply inside the window where both pairs conduct, DR-1
 SWITCH_SHARE = 0.05            # each switch's share of its tail at mid-supply, DR-19
 HEADROOM_V = 0.050             # over each class-AB source's saturation voltage, DR-23
+HOLD_V = 0.050                 # switch references start this far over the rail pairs, DR-25
 NG_WINDOW_V = 0.100            # the NMOS-gate node's window at ss and 1.14 V, DR-17
 NPN_FACTOR = 50                # npn collector resistance over the summing node's need, DR-17
 GAIN_LEAST_DB = 65             # the specification's dc_gain row
@@ -74,11 +75,11 @@ class Sizes:
     switch_p: tuple = (100.0, 0.5)
     iswitch_ref: float = 2.0
     rswitch_n: tuple = (1.0, 10.0, 28)
-    rswitch_p: tuple = (1.0, 10.0, 20)
+    rswitch_p: tuple = (1.0, 10.0, 28)
     mirror3_n: tuple = (1.0, 2.0)         # finger w, l of the 1:3 mirrors (2:6)
     mirror3_p: tuple = (2.0, 2.0)
-    interlock_n: float = 8.0
     interlock_p: float = 16.0
+    enable_nx: int = 1
     i_float: float = 4.0
     ifloat_ref: float = 2.0
     float_n: tuple = (2.0, 0.5)
@@ -369,14 +370,25 @@ def tail_share(d: Devices, kind: str, tail: float, pair_w: float, pair_l: float,
                              max(d.vdd - source, 0.0))
 
 
-def references(s: Sizes, d: Devices, k: float, steal_n: float = 0.0, steal_p: float = 0.0) -> tuple:
+def enable_emitter(s: Sizes, d: Devices, k: float) -> float:
+    """The emitter of an enable npn (QE, QRP), which is the drain of the nmos sink
+    under it: the folding base less the npn's Vbe at the switch reference's current.
+    The base rides on VDD until QB conducts."""
+    base = min(npn_base(s, d, k), d.vdd)
+    return max(base - d.npn.at(s.enable_nx, 0.0, s.iswitch_ref * k).vbe, 0.0)
+
+
+def references(s: Sizes, d: Devices, k: float, steal_p: float = 0.0) -> tuple:
     """(Vref_n, Vref_p): each a replica of its switch at the reference current plus I R,
-    less what the interlock steals (uA) from its node."""
-    # The pmos source feeding Vref_n and the nmos sink under Vref_p are mirror outputs at
-    # about 0.6 V; their inputs are diodes.
-    feed_n = d.mirrored("p", s.iswitch_ref * k, s.iref * k / s.bias_w_p, s.bias_l_p, 0.6)
-    feed_p = d.mirrored("n", s.iswitch_ref * k, s.iref * k / s.bias_w_n, s.bias_l_n, 0.6)
-    current_n = max(feed_n - steal_n, 0.0)
+    less what the interlock steals (uA) from the pmos reference's node."""
+    # The nmos sinks MEN and MRPS stand under the enable npns, at the emitter's voltage;
+    # MRNS mirrors MEN's current through the diode MEP at about 0.6 V.
+    emitter = enable_emitter(s, d, k)
+    enable = d.mirrored("n", s.iswitch_ref * k, s.iref * k / s.bias_w_n, s.bias_l_n, emitter)
+    feed_n = 0.0 if enable <= 0 else d.mirrored(
+        "p", enable, enable / (s.unit_p * s.iswitch_ref), s.bias_l_p, 0.6)
+    feed_p = enable
+    current_n = feed_n
     current_p = max(feed_p - steal_p, 0.0)
     replica_n = s.switch_n[0] * s.iswitch_ref / s.ib
     replica_p = s.switch_p[0] * s.iswitch_ref / s.ib
@@ -512,36 +524,51 @@ def switch_share(s: Sizes, d: Devices, kind: str, tail: float, vcm: float, vref:
 
 def interlock_gain(s: Sizes, d: Devices, k: float, vdd: float) -> tuple:
     """(a_n, a_p, 9 a_n a_p) at supply vdd and common mode vdd / 2, the interlock in
-    place: the current a conducting switch sends into its 3x mirror's input is mirrored
-    out of the other switch's reference, which collapses once it passes that
-    reference's current. The worse of the two states the interlock can settle in, each
-    from one switch conducting; the tails held at I_b, which overstates them at a low
-    VDD."""
+    place: the current the nmos switch sends into its 3x mirror's input is mirrored out
+    of the pmos switch's reference, which collapses once it passes that reference's
+    current. The interlock is one-sided, so there is one state; the tails are held at
+    I_b, which overstates them at a low VDD."""
     point = Devices(d.mos, d.hbt, vdd, d.folder)
     tail = s.ib * k
-    input_n = 4 * s.mirror3_n[0]
-    input_p = 4 * s.mirror3_p[0]
     vref_n, vref_p = references(s, point, k)
-    free_n = switch_share(s, point, "n", tail, vdd / 2, vref_n)
-    free_p = switch_share(s, point, "p", tail, vdd / 2, vref_p)
-    worst_state = (0.0, 0.0, 0.0)
+    a_n = 0.0 if vref_n <= 0 else switch_share(s, point, "n", tail, vdd / 2, vref_n)
+    steal_p = a_n * tail * s.interlock_p / (4 * s.mirror3_p[0])
+    _, vref_p = references(s, point, k, steal_p)
+    a_p = 0.0 if vref_p >= vdd else switch_share(s, point, "p", tail, vdd / 2, vref_p)
+    return a_n, a_p, 9 * a_n * a_p
 
-    # Start from each switch conducting alone and let the other answer, half a step a
-    # round, so that the state settles where the interlock holds it.
-    for a_n, a_p in ((free_n, 0.0), (0.0, free_p)):
-        for _ in range(40):
-            steal_n = a_p * tail * s.interlock_n / input_n
-            steal_p = a_n * tail * s.interlock_p / input_p
-            vref_n, vref_p = references(s, point, k, steal_n, steal_p)
-            new_n = 0.0 if vref_n <= 0 else switch_share(s, point, "n", tail, vdd / 2, vref_n)
-            new_p = 0.0 if vref_p >= vdd else switch_share(s, point, "p", tail, vdd / 2, vref_p)
-            step = max(abs(new_n - a_n), abs(new_p - a_p)) / 2
-            a_n, a_p = (a_n + new_n) / 2, (a_p + new_p) / 2
-            if step < 1e-6:
-                break
-        if 9 * a_n * a_p >= worst_state[2]:
-            worst_state = (a_n, a_p, 9 * a_n * a_p)
-    return worst_state
+
+def saturation_vds(d: Devices, kind: str, current: float, width: float, l: float,
+                   share: float = 0.5) -> float:
+    """The Vds at which a device whose gate is set for current (uA) at 0.3 V passes
+    share of it: the knee of a sink that starts to conduct."""
+    gate = d.vgs(kind, current, width, l, 0.3)
+    full = d.id_w(kind, l, 0.3, gate)
+    return solve(lambda vds: d.id_w(kind, l, vds, gate) - share * full, 0.0, 0.3,
+                 f"the {kind}mos knee at {d.where}")
+
+
+def hold_supplies(s: Sizes, d: Devices, k: float) -> dict:
+    """The supplies at which, while VDD ramps, the switch references start and the
+    input pairs can take their tails. A reference starts when its enable npn, its base
+    riding on VDD, passes half the reference's current over the sink's knee. A pair at
+    0.1 VDD (pmos) or 0.9 VDD (nmos) needs its Vgs at half the tail a device plus its
+    tail's knee over the rail, and a folding stage that conducts: the floating nmos's
+    gate stack (MSR, MFNR) at half its current."""
+    current = s.iswitch_ref * k
+    vbe = d.npn.at(s.enable_nx, 0.0, current / 2).vbe
+    knee = saturation_vds(d, "n", current, s.unit_n * s.iswitch_ref, s.bias_l_n)
+    tail = s.ib * k
+    pair_p = (d.vgs("p", tail / 2, s.width_p, s.input_p[1], 0.6)
+              + saturation_vds(d, "p", tail, s.unit_p * s.ib, s.bias_l_p)) / 0.9
+    pair_n = (d.vgs("n", tail / 2, s.width_n, s.input_n[1], 0.6)
+              + saturation_vds(d, "n", tail, s.unit_n * s.ib, s.bias_l_n)) / 0.9
+    feed = s.ifloat_ref * k / 2
+    lower = d.vgs("n", feed, s.bottom_w * s.ifloat_ref / s.i_sink, s.bottom[1])
+    fold = lower + d.vgs("n", feed, s.float_n[0] * s.ifloat_ref / (s.i_float / 2),
+                         s.float_n[1], 0.3, lower)
+    return {"vbe": vbe, "knee": knee, "references": vbe + knee, "pmos pair": pair_p,
+            "nmos pair": pair_n, "fold": fold}
 
 
 def startup_pull(s: Sizes, d: Devices) -> float:
@@ -812,7 +839,8 @@ def sections(s: Sizes, folder=tables.FOLDER, corners=SPEC_CORNERS, supplies=SUPP
 
     # The 3x mirrors' positive loop, with the interlock.
     say("\n== 3x mirrors: loop gain 9 a_n a_p at Vcm = VDD / 2 for VDD from 0 V to 1.26 V, "
-        "the interlock in place; no npn takes part, so once a MOS corner")
+        "the one-sided interlock in place (the nmos switch holds the pmos switch off), "
+        "the references held until their enable npns conduct")
     for point in [p for p in points if p.vdd == min(SUPPLIES) and p.hbt != "bcs"]:
         f = figures[point.where]
         gains = []
@@ -826,6 +854,31 @@ def sections(s: Sizes, folder=tables.FOLDER, corners=SPEC_CORNERS, supplies=SUPP
             f"a_p = {a_p:.3f})")
         report.hold(Check("3x-mirror loop gain with the interlock", f"{name}, 0 to 1.26 V",
                           gain, 1.0, "max"))
+
+    # The switches' hand-over while VDD ramps.
+    say("\n== switch hold: each switch reference is fed through an npn on the folding base, "
+        "so it starts at VDD = Vbe(npn, I_sw / 2) + the knee of the sink under it; the pair "
+        "that carries the tail at each rail starts at (Vgs + the tail's knee) / 0.9, and no "
+        "earlier than the folding stage, whose floating nmos needs the two Vgs of its gate "
+        f"stack; the references must start {HOLD_V * 1000:.0f} mV or more above all three")
+    for point in [p for p in points if p.vdd == min(SUPPLIES)]:
+        f = figures[point.where]
+        hold = hold_supplies(s, point, f["k"])
+        start = max(hold["pmos pair"], hold["nmos pair"], hold["fold"])
+        name = point.where.split(",")[0]
+        say(f"  {name}: references at {hold['vbe']:.3f} + {hold['knee']:.3f} = "
+            f"{hold['references']:.3f} V; pmos pair at 0.1 VDD from {hold['pmos pair']:.3f} V, "
+            f"nmos pair at 0.9 VDD from {hold['nmos pair']:.3f} V, folding stage from "
+            f"{hold['fold']:.3f} V; margin {(hold['references'] - start) * 1000:+.0f} mV")
+        report.hold(Check("switch references start after the rail pairs", name,
+                          (hold["references"] - start) * 1000, HOLD_V * 1000, "min", "mV"))
+    for point in points:
+        f = figures[point.where]
+        emitter = enable_emitter(s, point, f["k"])
+        sink = point.point("n", s.iswitch_ref * f["k"], s.unit_n * s.iswitch_ref, s.bias_l_n, 0.1)
+        say(f"  {point.where}: enable sinks at Vds {emitter:.3f} V, Vdsat {sink.vdsat:.3f} V")
+        report.hold(Check("enable sinks saturated under their npns", point.where,
+                          (emitter - sink.vdsat) * 1000, 0.0, "min", "mV"))
 
     # Compensation.
     cc = miller_f(s)
@@ -967,7 +1020,7 @@ def sections(s: Sizes, folder=tables.FOLDER, corners=SPEC_CORNERS, supplies=SUPP
         k = f["k"]
         branches = {
             "bias core": 2 * s.iref * k, "pmos tail": s.ib * k,
-            "switch references": 2 * s.iswitch_ref * k, "npn base bias": s.ibase * k,
+            "switch references": 3 * s.iswitch_ref * k, "npn base bias": s.ibase * k,
             "cascode bias": s.icascode * k, "floating stacks": 2 * s.ifloat_ref * k,
             "class-AB replicas": f["out_n_replica"] + f["out_p_replica"],
             "top sources": 2 * f["i_float"] + s.ib * k,

@@ -60,8 +60,7 @@ models (see "gm/Id and npn13G2 tables" beside them in blocks/rr_opamp/gmid).
 `make sizing` sizes the op-amp from those tables at every corner and supply, prints each
 requirement at its worst point, fails on any that fails, and rewrites the sized variants
 (blocks/rr_opamp/sizes.toml) and the schematic (blocks/rr_opamp/rr_opamp.sch); then
-`make views` netlists the schematic with xschem, and `make nodesets` rewrites the op-amp
-benches' starting points from that netlist (see "rr_opamp: design description").
+`make views` netlists the schematic with xschem (see "rr_opamp: design description").
 
 `.ci/run` installs the system packages it needs and calls `make test`.
 

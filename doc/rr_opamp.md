@@ -27,7 +27,6 @@ table, whose ids are given in parentheses.
 | tables | `make tables` | blocks/rr_opamp/gmid/*.txt, the gm/Id, body-effect and npn13G2 tables (committed) |
 | sizing | `make sizing` | blocks/rr_opamp/sizes.toml (the sized primitive variants) and blocks/rr_opamp/rr_opamp.sch (the xschem schematic), both committed |
 | views | `make views` | every primitive variant's subcircuit and symbol, the sized ones among them, and views/spice/rr_opamp.spice, netlisted by xschem in batch |
-| nodesets | `make nodesets` | blocks/rr_opamp/benches/nodesets/*.inc, each bench buffer's starting point (committed) |
 | benches | `signoff run signoff/rr_opamp.toml` | the dc, loop, startup and interlock benches at the nine corners and both supplies, on the schematic netlist, and the fault cc_quarter |
 
 `make sizing` prints every equation with its numbers at every corner of the table and at
@@ -62,8 +61,8 @@ of every case.
 |---|---|---|
 | bias | beta multiplier MB1 to MB4 (K = 4), rppd string rbias, start-up MSU1 to MSU3 | about 10 uA; has a zero-current state, so the startup bench ramps VDD (DR-10, SR-2) |
 | input pairs | input_n (40 um by 1 um a side), input_p (200 um by 0.5 um a side), tails MNT, MPT of I_b = 3.5 uA | mid-supply at least 50 mV inside the window where both conduct, at 1.14 V (DR-1) |
-| current switches | MSWN, MSWP, their references MRND/MRPD with rppd strings rswitch_n, rswitch_p | each carries at most 5 % of its tail at mid-supply (DR-19); each keeps its tail saturated when it takes it all |
-| 3x mirrors | mirror3_n, mirror3_p (1:3, drawn 2:6) and the interlock MILN, MILP | the loop gain 9 a_n a_p stays below 1 at every VDD from 0 V to 1.26 V (SR-1) |
+| current switches | MSWN, MSWP, their references MRND/MRPD with rppd strings rswitch_n, rswitch_p, fed through the enable npns QE (with MEN and MEP into MRNS) and QRP (over MRPS) | each carries at most 5 % of its tail at mid-supply (DR-19); each keeps its tail saturated when it takes it all; the references start 50 mV or more above the folding stage and the rail pairs while VDD ramps (DR-25) |
+| 3x mirrors | mirror3_n, mirror3_p (1:3, drawn 2:6) and the one-sided interlock MILP | the loop gain 9 a_n a_p stays below 1 at every VDD from 0 V to 1.26 V (SR-1) |
 | folding | fold_top (pmos sources), cascodes MC1, MC2, fold_npn (npn13G2 shared-base pair), fold_bottom (nmos sinks) | each source and sink carries 2 I_b plus the least branch current (DR-2) |
 | floating source | MFN, MFP with their replica stacks | the least branch current, 1.5 uA or more |
 | class AB | MABP, MABN with replicas of one output finger | every source of the loop has its Vdsat plus 50 mV at ss and 1.14 V, at quiescent and at both THD crests (DR-23) |
@@ -91,16 +90,18 @@ at or under 4.9 mV (DR-9).
 
 ## Sizing at the worst points
 
-From `make sizing` on the committed design (548 checks at 18 points, all passing):
+From `make sizing` on the committed design (575 checks at 18 points, all passing):
 
 | requirement | worst point | figure | limit | margin |
 |---|---|---|---|---|
 | mid-supply inside the window | ss_wcs, 1.14 V | 92.8 mV | >= 50 mV | +42.8 mV |
-| nmos switch share at mid-supply | ss_wcs, 1.14 V | 0.35 % | <= 5 % | +4.65 % |
-| pmos switch share at mid-supply | ss_wcs, 1.14 V | 3.67 % | <= 5 % | +1.33 % |
-| nmos tail saturated under its switch | fs_wcs, 1.14 V | 51.8 mV | >= 0 | +51.8 mV |
-| pmos tail saturated under its switch | fs_wcs, 1.14 V | 33.3 mV | >= 0 | +33.3 mV |
-| 3x-mirror loop gain with the interlock | sf, 0 V to 1.26 V | 0.060 | <= 1 | +0.94 |
+| nmos switch share at mid-supply | ss_wcs, 1.14 V | 0.16 % | <= 5 % | +4.84 % |
+| pmos switch share at mid-supply | ss_wcs, 1.14 V | 3.72 % | <= 5 % | +1.28 % |
+| nmos tail saturated under its switch | fs_bcs, 1.14 V | 27.9 mV | >= 0 | +27.9 mV |
+| pmos tail saturated under its switch | fs_bcs, 1.14 V | 34.5 mV | >= 0 | +34.5 mV |
+| 3x-mirror loop gain with the interlock | fs, 0 V to 1.26 V | 0.165 | <= 1 | +0.835 |
+| switch references start after the rail pairs | ss_bcs | 102.7 mV | >= 50 mV | +52.7 mV |
+| enable sinks saturated under their npns | fs_bcs, 1.14 V | 19.6 mV | >= 0 | +19.6 mV |
 | GBW at mid-supply | fs_wcs, 1.14 V | 14.4 MHz | >= 10.75 MHz | +3.7 MHz |
 | p2 over the largest GBW | ss_wcs, 1.14 V | 2.60 | >= 2.5 | +0.10 |
 | loop UGF estimate | fs_wcs, 1.14 V, 0.5 VDD | 12.4 MHz | >= 10 MHz | +2.4 MHz |
@@ -114,7 +115,7 @@ From `make sizing` on the committed design (548 checks at 18 points, all passing
 | NMOS-gate node's window width | ss_wcs, 1.14 V | 243 mV | >= 100 mV | +143 mV |
 | headroom of MVNS, MVPS | ss_wcs, 1.14 V | 227 mV, 102 mV | >= 50 mV | +177 mV, +52 mV |
 | headroom of the class-AB pair | ss_bcs, 1.14 V, crest 0.17 V | 98.1 mV | >= 50 mV | +48.1 mV |
-| supply current times 1.15 | ff_bcs, 1.26 V | 176.7 uA | <= 220 uA | +43.3 uA |
+| supply current times 1.15 | ff_bcs, 1.26 V | 179.2 uA | <= 220 uA | +40.8 uA |
 | offset 3 sigma (mid, 0.05 V, 1.15 V) | ff_wcs, 1.26 V | 4.34, 2.35, 3.51 mV | <= 4.9 mV | +0.56 mV at mid |
 
 ## dc bench
@@ -124,36 +125,36 @@ From `make sizing` on the committed design (548 checks at 18 points, all passing
 current, both tails, both switches and their shares of their tails, every folding
 branch, the floating current, the class-AB devices and the output devices, in uA. The
 device currents are the kit models' channel currents of the schematic's devices. The
-deck ties every node to ground through 1 TOhm and starts from the buffer's nodeset; ngspice's
-transient fallback is off, so a point that does not converge fails (review table, OA-3 and
-OA-7).
+deck carries no nodeset and no option, and ngspice's transient fallback is off, so a
+point that does not converge fails (review table, OA-3, OA-7 and DR-26).
 
 From `signoff run signoff/rr_opamp.toml` on the schematic (V(OUT) is VDD/2 within 0.1 mV
-at every point):
+at every point; output is the mean of the two output devices, which agree within
+0.01 uA):
 
 | corner | VDD (V) | supply (uA) | reference (uA) | nmos tail (uA) | pmos tail (uA) | nmos switch (%) | pmos switch (%) | floating (uA) | output (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.14 | 138.8 | 10.71 | 3.61 | 3.71 | 0.08 | 0.93 | 3.71 | 78.5 |
-| tt | 1.26 | 153.5 | 11.14 | 3.88 | 3.88 | 0.02 | 0.23 | 4.19 | 89.3 |
-| ss_wcs | 1.14 | 124.8 | 10.41 | 3.29 | 3.58 | 0.12 | 2.56 | 3.12 | 68.0 |
-| ss_wcs | 1.26 | 139.3 | 10.87 | 3.56 | 3.76 | 0.05 | 0.63 | 3.60 | 78.5 |
-| ss_bcs | 1.14 | 124.8 | 10.41 | 3.29 | 3.58 | 0.12 | 2.56 | 3.12 | 68.0 |
-| ss_bcs | 1.26 | 139.3 | 10.87 | 3.56 | 3.76 | 0.05 | 0.63 | 3.60 | 78.5 |
-| ff_wcs | 1.14 | 152.3 | 10.96 | 3.92 | 3.82 | 0.04 | 0.32 | 4.32 | 88.6 |
-| ff_wcs | 1.26 | 167.1 | 11.35 | 4.18 | 3.98 | 0.01 | 0.08 | 4.79 | 99.4 |
-| ff_bcs | 1.14 | 152.3 | 10.96 | 3.92 | 3.82 | 0.04 | 0.32 | 4.32 | 88.5 |
-| ff_bcs | 1.26 | 167.0 | 11.35 | 4.18 | 3.98 | 0.01 | 0.08 | 4.79 | 99.4 |
-| sf_wcs | 1.14 | 137.9 | 10.76 | 3.53 | 3.74 | 0.21 | 0.44 | 3.73 | 77.3 |
-| sf_wcs | 1.26 | 152.6 | 11.19 | 3.79 | 3.91 | 0.05 | 0.11 | 4.20 | 88.1 |
-| sf_bcs | 1.14 | 137.8 | 10.76 | 3.53 | 3.74 | 0.21 | 0.44 | 3.73 | 77.3 |
-| sf_bcs | 1.26 | 152.6 | 11.19 | 3.79 | 3.91 | 0.05 | 0.11 | 4.20 | 88.0 |
-| fs_wcs | 1.14 | 139.5 | 10.64 | 3.68 | 3.67 | 0.03 | 1.89 | 3.69 | 79.4 |
-| fs_wcs | 1.26 | 154.1 | 11.07 | 3.95 | 3.84 | 0.01 | 0.46 | 4.17 | 90.2 |
-| fs_bcs | 1.14 | 139.4 | 10.64 | 3.68 | 3.67 | 0.03 | 1.89 | 3.69 | 79.4 |
-| fs_bcs | 1.26 | 154.1 | 11.07 | 3.95 | 3.84 | 0.01 | 0.46 | 4.17 | 90.2 |
+| tt | 1.14 | 139.8 | 10.71 | 3.61 | 3.71 | 0.05 | 0.92 | 3.71 | 78.4 |
+| tt | 1.26 | 154.5 | 11.14 | 3.88 | 3.88 | 0.01 | 0.19 | 4.19 | 89.2 |
+| ss_wcs | 1.14 | 125.6 | 10.41 | 3.29 | 3.57 | 0.13 | 2.48 | 3.12 | 68.0 |
+| ss_wcs | 1.26 | 140.1 | 10.87 | 3.56 | 3.76 | 0.03 | 0.52 | 3.60 | 78.5 |
+| ss_bcs | 1.14 | 125.6 | 10.41 | 3.29 | 3.57 | 0.13 | 2.51 | 3.12 | 68.0 |
+| ss_bcs | 1.26 | 140.1 | 10.87 | 3.56 | 3.76 | 0.03 | 0.53 | 3.60 | 78.5 |
+| ff_wcs | 1.14 | 153.5 | 10.96 | 3.92 | 3.82 | 0.02 | 0.31 | 4.32 | 88.6 |
+| ff_wcs | 1.26 | 168.2 | 11.35 | 4.18 | 3.98 | 0.00 | 0.06 | 4.79 | 99.4 |
+| ff_bcs | 1.14 | 153.5 | 10.96 | 3.92 | 3.82 | 0.02 | 0.32 | 4.32 | 88.5 |
+| ff_bcs | 1.26 | 168.2 | 11.35 | 4.18 | 3.98 | 0.00 | 0.06 | 4.79 | 99.4 |
+| sf_wcs | 1.14 | 138.8 | 10.76 | 3.53 | 3.74 | 0.10 | 0.40 | 3.73 | 77.3 |
+| sf_wcs | 1.26 | 153.5 | 11.19 | 3.79 | 3.91 | 0.02 | 0.08 | 4.20 | 88.0 |
+| sf_bcs | 1.14 | 138.8 | 10.76 | 3.53 | 3.74 | 0.10 | 0.41 | 3.73 | 77.2 |
+| sf_bcs | 1.26 | 153.5 | 11.19 | 3.79 | 3.91 | 0.02 | 0.08 | 4.20 | 88.0 |
+| fs_wcs | 1.14 | 140.6 | 10.64 | 3.68 | 3.67 | 0.03 | 1.98 | 3.68 | 79.5 |
+| fs_wcs | 1.26 | 155.1 | 11.07 | 3.95 | 3.84 | 0.01 | 0.41 | 4.17 | 90.2 |
+| fs_bcs | 1.14 | 140.6 | 10.64 | 3.68 | 3.67 | 0.03 | 2.01 | 3.69 | 79.4 |
+| fs_bcs | 1.26 | 155.1 | 11.07 | 3.95 | 3.84 | 0.01 | 0.41 | 4.17 | 90.1 |
 
-The supply current's worst case is 167.1 uA at ff_wcs, 1.26 V, against the table's 220 uA.
-The pmos switch's share is at most 2.56 % and the nmos switch's 0.21 %, against 5 %.
+The supply current's worst case is 168.2 uA at ff_wcs, 1.26 V, against the table's 220 uA.
+The pmos switch's share is at most 2.51 % and the nmos switch's 0.13 %, against 5 %.
 
 ## Sizing against the dc bench
 
@@ -181,19 +182,28 @@ on the safe side. A first sizing was 20 % to 34 % off the
 bench at ff_wcs, 1.26 V and ss_wcs, 1.14 V; the causes and the mends are in the review
 table, OA-4.
 
-## Starting points
+## Using the block in your own bench
 
-ngspice's own steps do not find the block's operating point everywhere: the kit's
-self-heating npn13G2 gives NaN from the first iteration, and the transient fallback leaves
-a state whose ac figures are wrong below 1 kHz (review table, OA-7). Every bench therefore
-starts each buffer from a nodeset of all its nodes, written by
-`blocks/rr_opamp/benches/nodesets.py` from the converged buffer at tt, 1.14 V and that
-buffer's common mode; nodes over mid-supply are written as VDD less their distance from it,
-the rest and the npn's thermal nodes as they are. It writes one file a buffer instance of
-the benches (`--netlist` names another netlist, `--out` another folder). A nodeset only
-starts ngspice's own steps; the operating point they converge to is the bench's.
-You run `make nodesets` after any change of the netlist; a test fails while the committed
-nodesets differ from the generator's output.
+You can drop the block into a bench of your own without nodesets and without ngspice
+options. At tt and the eight extreme corners, at 1.14 V and 1.26 V, ngspice's own steps
+(transient fallback off) find the operating point of a unity-gain buffer at 0.15, 0.5 and
+0.85 VDD, an inverting unity-gain amplifier (10 kOhm and 10 kOhm) at mid-supply and a
+buffer whose loop is broken for ac at INN (1 GH and 1 F), with V(OUT) within 0.19 mV of
+its level in all 90 (tests/test_plain_benches.py). The project's own benches carry no
+nodeset either.
+
+The kit's npn13G2 model heats itself, and in most runs ngspice prints "The temperature
+limiting function received NaN" for the folding npn pair. ngspice repairs that once a run.
+In a probe at 1.17 V, 1.20 V and 1.23 V (between the table's supplies) one of 45 runs
+found no operating point for that reason (the broken-loop buffer at ss_wcs, 1.23 V). If
+your bench meets it, add `.option rshunt=1e12`, which ties every node to ground through
+1 TOhm (1 pA at 1.2 V, far below every branch current). The cause is in the model, not
+in the circuit, and the table's 18 points need no option.
+
+The block had two operating points at low supply before the switch references were held
+by their enable npns (review table, DR-26): ngspice's source stepping walks up the
+supply, and below about 0.5 V the pmos switch latched on through the two-sided
+interlock, so the stepping stalled at the fold (0.43 V to 0.55 V by MOS corner).
 
 ## loop bench
 
@@ -207,8 +217,8 @@ it with RL = 10 kOhm and open.
 | figure | points | least | greatest | row |
 |---|---|---|---|---|
 | gain_db (RL 10 kOhm) | 18 | 84.0 dB (ff_wcs, 1.14 V) | 91.0 dB (ss_bcs, 1.26 V) | >= 65 dB |
-| ugf_mhz | 108 | 12.2 MHz (mid, ss_wcs, 1.14 V, RL 10 kOhm) | 26.3 MHz (0.15 VDD, ff_bcs, 1.26 V) | >= 10 MHz |
-| pm_deg | 108 | 66.8 deg (0.15 VDD, ss_wcs, 1.14 V, RL open) | 79.7 deg | >= 55 deg |
+| ugf_mhz | 108 | 12.2 MHz (mid, ss_wcs, 1.14 V, RL 10 kOhm) | 26.0 MHz (0.15 VDD, ff_bcs, 1.26 V) | >= 10 MHz |
+| pm_deg | 108 | 67.1 deg (0.15 VDD, ss_wcs, 1.14 V, RL open) | 79.5 deg | >= 55 deg |
 
 Every point crosses unity once. The cross-check (tests/test_loop_bench.py) sets the probe
 beside a broken-loop ac run at tt, 1.2 V (the loop opened at INN by a 1 GH inductor, the ac
@@ -218,7 +228,7 @@ the hand figures (UGF within 0.07 %, phase margin within 0.03 deg), and a resona
 prints pm_deg = 0.
 
 The fault cc_quarter (tests/faults/cc_quarter.patch) keeps one of the four units of each
-Miller array: the phase margin falls to -1.7 deg to 27.3 deg, and the row fails at all 108
+Miller array: the phase margin falls to -1.0 deg to 27.3 deg, and the row fails at all 108
 points.
 
 ## Sizing against the loop bench
@@ -253,22 +263,76 @@ tables' capacitances give.
 `blocks/rr_opamp/benches/startup.sp` ramps every supply and input from 0 V in 1 us and in
 1 ms with uic, three buffers at 0.1, 0.5 and 0.9 VDD, and 20 us after the ramp sets each
 buffer's reference current, V(OUT) - V(INP), supply current and tail currents beside its
-operating point at the final values. A run whose transient stops prints no figure.
+operating point at the final values. It also prints, for each buffer, the largest current
+during the ramp in the switch that should be off (wrong_switch_ua): the pmos switch at
+0.1 VDD, the nmos switch at 0.9 VDD, and at 0.5 VDD, where both should be off, the lesser
+of the two at each instant. The deck carries no nodeset, because under uic ngspice takes
+nodesets as the transient's first point (review table, OA-10). A run whose transient
+stops prints no figure.
 
-| figure | runs that finish | least | greatest | row |
-|---|---|---|---|---|
-| iref_ua | 29 of 36 | 10.41 uA | 11.35 uA | 5 to 20 uA |
-| vout_dev_mv | 29 of 36 | 0.005 mV | 0.155 mV | within 50 mV |
-| idd_dev_pct | 29 of 36 | -0.027 % | +0.032 % | within 5 % |
-| tail_dev_pct | 29 of 36 | -0.005 % | 0.000 % | within 10 % |
+From `signoff run signoff/rr_opamp.toml` on the schematic, all 36 runs finish:
 
-Seven 1 ms runs stop in ngspice with a timestep too small where the base-bias npn of the
-buffer at 0.1 VDD turns on (review table, OA-8); their rows stay open.
+| figure | least | greatest | row |
+|---|---|---|---|
+| iref_ua | 10.41 uA | 11.35 uA | 5 to 20 uA |
+| vout_dev_mv | 0.005 mV | 0.154 mV | within 50 mV |
+| idd_dev_pct | -0.008 % | +0.021 % | within 5 % |
+| tail_dev_pct | -0.001 % | +0.000 % | within 10 % |
+| wrong_switch_ua | 0.00001 uA | 0.230 uA (0.5 VDD, ss_bcs, 1 ms) | at most 0.35 uA |
 
-`blocks/rr_opamp/benches/interlock.sp` ramps VDD from 0 V to 1.26 V over 1 ms and prints
-the largest current both 3x-mirror switches carry at once: at most 0.024 uA (sf_wcs, at
-VDD = 0.96 V), against the project's row of 0.35 uA, a tenth of I_b. Sizing, which holds
-the tails at I_b at low VDD, puts the peak at 0.82 V with about 0.28 uA.
+The wrong switch's current at each corner, supply and ramp, for the buffers at 0.1, 0.5
+and 0.9 VDD:
+
+| corner | VDD (V) | 1 us: 0.1 / 0.5 / 0.9 VDD (uA) | 1 ms: 0.1 / 0.5 / 0.9 VDD (uA) |
+|---|---|---|---|
+| tt | 1.14 | 0.0001 / 0.0023 / 0.0024 | 0.0003 / 0.0977 / 0.0034 |
+| tt | 1.26 | 0.0001 / 0.0014 / 0.0024 | 0.0003 / 0.0977 / 0.0034 |
+| ss_wcs | 1.14 | 0.0000 / 0.0050 / 0.0006 | 0.0001 / 0.1997 / 0.0063 |
+| ss_wcs | 1.26 | 0.0000 / 0.0015 / 0.0006 | 0.0001 / 0.1997 / 0.0067 |
+| ss_bcs | 1.14 | 0.0000 / 0.0050 / 0.0006 | 0.0001 / 0.2304 / 0.0079 |
+| ss_bcs | 1.26 | 0.0000 / 0.0016 / 0.0006 | 0.0001 / 0.2303 / 0.0085 |
+| ff_wcs | 1.14 | 0.0002 / 0.0027 / 0.0075 | 0.0014 / 0.0354 / 0.0080 |
+| ff_wcs | 1.26 | 0.0002 / 0.0016 / 0.0077 | 0.0014 / 0.0354 / 0.0082 |
+| ff_bcs | 1.14 | 0.0002 / 0.0027 / 0.0075 | 0.0014 / 0.0436 / 0.0080 |
+| ff_bcs | 1.26 | 0.0002 / 0.0017 / 0.0077 | 0.0014 / 0.0436 / 0.0081 |
+| sf_wcs | 1.14 | 0.0001 / 0.0067 / 0.0013 | 0.0007 / 0.1256 / 0.0014 |
+| sf_wcs | 1.26 | 0.0001 / 0.0041 / 0.0013 | 0.0007 / 0.1256 / 0.0015 |
+| sf_bcs | 1.14 | 0.0001 / 0.0068 / 0.0013 | 0.0007 / 0.1490 / 0.0014 |
+| sf_bcs | 1.26 | 0.0001 / 0.0042 / 0.0013 | 0.0007 / 0.1490 / 0.0015 |
+| fs_wcs | 1.14 | 0.0000 / 0.0012 / 0.0042 | 0.0001 / 0.0650 / 0.0071 |
+| fs_wcs | 1.26 | 0.0000 / 0.0005 / 0.0043 | 0.0001 / 0.0650 / 0.0071 |
+| fs_bcs | 1.14 | 0.0000 / 0.0012 / 0.0042 | 0.0001 / 0.0795 / 0.0071 |
+| fs_bcs | 1.26 | 0.0000 / 0.0005 / 0.0043 | 0.0001 / 0.0795 / 0.0071 |
+
+`blocks/rr_opamp/benches/interlock.sp` ramps VDD from 0 V to 1.26 V over 1 ms with the
+inputs at 0.1, 0.5 and 0.9 VDD and prints, for each, the largest current both 3x-mirror
+switches carry at once: at most 0.230 uA (mid-supply, ss_bcs, at VDD = 0.78 V), against
+the project's row of 0.35 uA, a tenth of I_b. At 0.1 and 0.9 VDD it stays under 0.01 uA.
+
+### The switches while VDD ramps
+
+Below about 0.5 V the folding stage does not conduct, so neither input pair can take its
+tail, and a switch whose reference is live takes it instead. Each switch reference is
+therefore fed through an npn on the folding base vb: QE (with the sink MEN and the
+mirror MEP) feeds MRNS, and QRP stands over MRPS. vb rides on VDD until QB conducts, so
+the references start at Vbe plus the knee of the sink under the npn, about 0.72 V, when
+the folding stage and the rail pairs already conduct. The interlock is one-sided (MILP
+alone): a conducting nmos switch pulls the pmos switch's reference to VDD. A two-sided
+interlock is a latch, and its state flipped while VDD ramped (review table, DR-25).
+
+| corner (1.14 V, 1 ms ramp) | references start, sizing | references start, ramp | rail pairs start, sizing | pmos pair at 0.1 VDD, ramp | nmos pair at 0.9 VDD, ramp |
+|---|---|---|---|---|---|
+| tt | 0.726 V | 0.722 V | 0.523 V | 0.462 V | 0.516 V |
+| ss_wcs | 0.734 V | 0.730 V | 0.617 V | 0.514 V | 0.552 V |
+| ff_bcs | 0.720 V | 0.716 V | 0.434 V | 0.404 V | 0.471 V |
+| sf_wcs | 0.734 V | 0.730 V | 0.572 V | 0.442 V | 0.515 V |
+| fs_bcs | 0.719 V | 0.717 V | 0.477 V | 0.485 V | 0.520 V |
+
+A reference starts when its enable sink passes half its final current; a pair starts
+when it carries half its tail's final current. Sizing's rail-pair start is the larger of
+the folding stage's gate stack and each pair's Vgs plus its tail's knee over 0.9; it is
+the folding stage everywhere. The ramp figures come from single-buffer runs of the
+schematic; tests/test_switch_hold.py repeats the tt row.
 
 ## Not built yet
 
