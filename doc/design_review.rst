@@ -10,7 +10,7 @@ and rule script added PR-5, PR-6, MR-6, RR-4 to RR-6 and UR-1, and raised PR-3. 
 cascode mirrors' benches added MR-7 to MR-10, the npn13G2 cells BR-1 to BR-5 and
 SC-1, the rppd string RS-1 to RS-5 and the cap_cmim array CA-1 to CA-7. The review of
 the op-amp plan before sizing added DR-17 to DR-20, its closed-loop probe DR-21 to
-DR-23, and the op-amp's sizing and benches OA-1 to OA-10, and the review after the first sizing DR-25 and DR-26. A finding is high when a binding row, a bench or CI fails. It is medium when a check is weakened or fails only for
+DR-23, and the op-amp's sizing and benches OA-1 to OA-10, and the review after the first sizing DR-25 to DR-28. A finding is high when a binding row, a bench or CI fails. It is medium when a check is weakened or fails only for
 some cases, draws or settings, and low when nothing fails. The last column names the
 test or run that covers the finding now, or the row of signoff/pending that waits for it.
 You close a row only by naming a test or run that exists in the repository and passes,
@@ -384,6 +384,34 @@ and you then remove its pending row.
        nodesets or options, V(OUT) within 10 mV of its level; a missing netlist and an
        output off its level fail); signoff's dc, loop and startup benches, which carry no
        nodeset.
+   * - DR-27
+     - dc.sp, startup.sp and interlock.sp read device currents (@n.xdut.xmb3[ids], the
+       tails, the switches, the output devices). signoff renumbers the devices of an
+       extracted netlist, so the first such read is an ngspice error and voids the run:
+       supply_current, both switch shares, the four start-up rows and the interlock row
+       would fail at every point once the layout exists.
+     - high
+     - Every deck that signoff runs on the block reads only its own sources and the nets
+       that the layout labels in the top cell (circuit.TOP_LABELS). dc.sp keeps the
+       supply current and V(OUT); startup.sp keeps V(OUT) - V(INP) and the supply
+       current against the operating point. The device currents moved to
+       blocks/rr_opamp/benches/schematic (switches, startup_currents, interlock), whose
+       rows keep their limits, are met on the schematic as before, and wait on
+       signoff/pending for the bias and input parts' benches.
+     - tests/test_bench_reads.py (no device read and no unlabelled inner net in a deck
+       run on the block; every schematic-only row's pending row names its part; device
+       reads and inner nets picked by line, comments left out); signoff's run on the
+       schematic, every row as before.
+   * - DR-28
+     - A layout fault's copy keeps only the nets labelled in its top cell, while the
+       nodesets named 28 inner nets; ngspice drops a nodeset on a missing node with a
+       warning only, so a faulted copy would start from another point unseen.
+     - medium
+     - The benches carry no nodeset since DR-26, and the list of inner nets that the
+       benches probe is circuit.TOP_LABELS, the nets the layout must label. A nodeset
+       in any bench fails a test, so a dropped one cannot go unseen.
+     - tests/test_loop_bench.py (no nodeset in any bench deck, the schematic-only ones
+       included); tests/test_bench_reads.py (inner nets within TOP_LABELS).
    * - OA-1
      - A sizing without the body effect misreads every device whose source sits off its
        bulk: the input pairs at their raised sources, the tail switches, the floating
@@ -492,16 +520,27 @@ and you then remove its pending row.
      - Sizing now estimates the loop at the loop bench's common modes from each pair's
        signal share, A2 at OUT = Vcm, the fold nodes' and fold mirrors' poles, p2, the Rz
        zero and the Rz / 2 C1 pole, and holds the estimated UGF (>= 10 MHz) and phase
-       margin (>= 55 deg) at all 18 points. At tt and ss_wcs, 1.14 V the UGF is within
-       17 % of the bench and the phase margin within 4.2 deg. The -135 deg point stays
-       1.2 to 2.2 times the bench's: the tables hold no junction capacitance, and the
-       signal that crosses through the floating pair, and so both fold mirrors, is not
-       modelled.
+       margin (>= 55 deg) at all 18 points. That pole estimate put the -135 deg point
+       1.26 to 2.11 times the bench's at tt, 1.2 V. Attempt 1, in a copy of sizing: the
+       junction capacitances of the fold and mirror nodes (from the kit's op points) and
+       each cascoded mirror as a two-pole loop brought it to 0.99, 1.52 and 1.11 times at
+       0.15, 0.5 and 0.85 VDD; mid-supply stayed out. Attempt 2: a nodal analysis of the
+       signal path with the op points' parameters matched the bench (43.3 MHz against
+       41.1 MHz at mid-supply), which showed the structure right. The mend: the tables
+       carry the drain and source junctions (Cjd/W, Cjs/W, PSP103 cjd and cjs), and
+       sizing solves the signal path by nodal analysis from the tables (each npn side
+       counted as its two devices). The -135 deg point now agrees within 9 % at tt,
+       1.2 V and ss_wcs, 1.14 V at the three common modes, the UGF within 20 % and the
+       phase margin within 4.6 deg; the UGF and phase-margin requirements read the nodal
+       figures (least 12.15 MHz and 68.4 deg).
      - tests/test_sizing.py (the GBW line and the slopes between the tabled Vds against
-       hand formulas in the test, a doubled and a quartered Miller array failing the two
-       estimates);
-       tests/test_loop_bench.py (UGF within 20 % and phase margin within 6 deg of the
-       bench at tt, 1.2 V; the -135 deg point a listed miss, henlay:sizing:loop_turn).
+       hand formulas, the pole estimate's phase by hand, the nodal solver on a
+       transconductor into an RC node by hand, one crossing at the quick points, a
+       doubled and a quartered Miller array failing the two requirements);
+       tests/test_loop_bench.py (UGF within 20 %, phase margin within 6 deg and the
+       -135 deg point within 30 % of the bench at tt, 1.2 V and ss_wcs, 1.14 V, three
+       common modes each); tests/test_gmid_tables.py (the junction columns re-simulated
+       at each MOS corner).
    * - OA-10
      - The startup bench included the buffers' nodesets for its closing operating point,
        and under uic ngspice takes nodesets as the transient's first point: every ramp

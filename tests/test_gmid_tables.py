@@ -63,7 +63,7 @@ def test_mos_point_resimulated(tmp_path, device, corner):
     length, drain, gate = MOS_POINTS[corner]
     fingers, total, sign, row = point_of(path, device, length, drain, gate)
     print(f"{path.name}: L = {length} um, Vds = {drain} V, Vgs = {gate} V")
-    values = ("ids", "gm", "gds", "cgg", "cgs", "cgd", "cgsol", "cgdol", "vdss")
+    values = ("ids", "gm", "gds", "cgg", "cgs", "cgd", "cgsol", "cgdol", "vdss", "cjd", "cjs")
     lines = [f"{device} table point at mos_{corner}",
              f".lib cornerMOSlv.lib mos_{corner}",
              ".temp 27",
@@ -87,7 +87,8 @@ def test_mos_point_resimulated(tmp_path, device, corner):
     fresh = [found["gm"] / ids, 1e6 * ids / total, 1e6 * found["gds"] / total,
              1e15 * (found["cgg"] + found["cgsol"] + found["cgdol"]) / total,
              1e15 * (found["cgs"] + found["cgsol"]) / total,
-             1e15 * (found["cgd"] + found["cgdol"]) / total, abs(found["vdss"])]
+             1e15 * (found["cgd"] + found["cgdol"]) / total, abs(found["vdss"]),
+             1e15 * found["cjd"] / total, 1e15 * found["cjs"] / total]
     for name, table, value in zip(tables.MOS_COLUMNS[3:], row[3:], fresh):
         agree(name, table, value)
     gm = (found["igu"] - found["igd"]) / (2 * MOS_STEP_V)
@@ -255,7 +256,8 @@ def test_mos_reader_at_a_table_point_and_a_hand_midpoint():
     for point in (table.at(0.5, 0.3, vgs=0.4), table.at(0.5, 0.3, id_w=low[4]),
                   table.at(0.5, 0.3, gm_id=low[3])):
         assert [point.vgs, point.gm_id, point.id_w, point.gds_w, point.cgg_w, point.cgs_w,
-                point.cgd_w, point.vdsat] == pytest.approx(low[2:], rel=1e-12)
+                point.cgd_w, point.vdsat, point.cjd_w, point.cjs_w] == pytest.approx(
+                    low[2:], rel=1e-12)
 
     # Ask halfway in gm/Id
     point = table.at(0.5, 0.3, gm_id=(low[3] + high[3]) / 2)
@@ -345,7 +347,7 @@ def replaced(index, text):
 
 @pytest.mark.parametrize("case, change, words", [
     ("unparsed line", replaced(300, lambda line: line.replace(" ", " x", 1)), ":301: unparsed"),
-    ("missing column", replaced(300, lambda line: line.rsplit(" ", 1)[0]), ":301: 9 values"),
+    ("missing column", replaced(300, lambda line: line.rsplit(" ", 1)[0]), ":301: 11 values, not 12"),
     ("header of another device", replaced(1, lambda line: line.replace("nmos", "pmos")),
      ":2: a table of sg13_lv_pmos"),
     ("another corner", replaced(1, lambda line: line.replace("mos_tt", "mos_ss")),

@@ -320,18 +320,54 @@ def test_loop_estimate_by_hand_at_mid_supply():
     cc = 2 * sizing.miller_ff(s) * 1e-15
     signal = f["gm_n_mid"] * loop["share_top"] + f["gm_p_mid"] * loop["share_bottom"]
     gbw = signal * 1e-6 / (2 * math.pi * cc * (1 + 1 / loop["gain_2"])) / 1e6
-    print(f"GBW {loop['gbw']:.3f} MHz (hand {gbw:.3f}), UGF {loop['ugf']:.3f} MHz, "
-          f"PM {loop['pm']:.2f} deg")
+    print(f"GBW {loop['gbw']:.3f} MHz (hand {gbw:.3f}), UGF {loop['ugf_poles']:.3f} MHz, "
+          f"PM {loop['pm_poles']:.2f} deg")
     assert loop["gbw"] == pytest.approx(gbw, rel=1e-9)
     assert 0.5 < loop["share_top"] < 1 and 0.5 < loop["share_bottom"] < 1
 
     # Take the UGF below the GBW and the phase margin from the same poles: with the
     # first stage's paths left out they bound the estimate from above
-    plain = 180 - 90 - math.degrees(math.atan(loop["ugf"] / loop["p2"])) \
-        + math.degrees(math.atan(loop["ugf"] / loop["zero"])) \
-        - math.degrees(math.atan(loop["ugf"] / loop["pole_rz"]))
-    assert loop["ugf"] < loop["gbw"]
-    assert loop["pm"] < plain < loop["pm"] + 10
+    plain = 180 - 90 - math.degrees(math.atan(loop["ugf_poles"] / loop["p2"])) \
+        + math.degrees(math.atan(loop["ugf_poles"] / loop["zero"])) \
+        - math.degrees(math.atan(loop["ugf_poles"] / loop["pole_rz"]))
+    assert loop["ugf_poles"] < loop["gbw"]
+    assert loop["pm_poles"] < plain < loop["pm_poles"] + 10
+
+
+def test_network_by_hand():
+    # Take a transconductor of 1 mS, its current gm v(INN) drawn out of a node of 10 kOhm
+    # and 1 pF: the gain is -gm R / (1 + j w R C), -10 at dc and -10 / (1 + j) at
+    # 1 / (2 pi R C)
+    corner = 1 / (2 * math.pi * 1e4 * 1e-12)
+    for frequency, expected in ((0.0, -10.0), (corner, -10 / (1 + 1j))):
+        network = sizing.Network(["inn", "out"], 2 * math.pi * frequency)
+        network.transconductance("out", "0", "inn", "0", 1e-3)
+        network.admittance("out", "0", 1e-4)
+        network.capacitor("out", "0", 1e-12)
+        found = network.solve("inn")["out"]
+        print(f"{frequency / 1e6:.2f} MHz: {found:.4f} (hand {expected:.4f})")
+        assert found == pytest.approx(expected, rel=1e-9)
+
+    # Take a mos element the same way: its channel current leaves the drain node
+    element = {"gm": 1e-3, "gds": 0.0, "gmb": 0.0, "cgs": 0.0, "cgd": 0.0, "cgb": 0.0,
+               "cdb": 0.0, "csb": 0.0}
+    network = sizing.Network(["inn", "out"], 1.0)
+    sizing.add_mos(network, element, "out", "inn", "0", "0")
+    network.admittance("out", "0", 1e-4)
+    assert network.solve("inn")["out"] == pytest.approx(-10.0, rel=1e-9)
+
+
+def test_nodal_loop_crosses_once_at_the_quick_points():
+    s = sizing.Sizes()
+    for mos, hbt in QUICK["corners"]:
+        d = sizing.Devices(mos, hbt, 1.14)
+        f = sizing.corner_figures(s, d)
+        for share in (0.15, 0.5, 0.85):
+            loop = sizing.loop_nodal(s, d, f, share)
+            print(f"{d.where}, {share} VDD: UGF {loop['ugf']:.2f} MHz, PM {loop['pm']:.1f} "
+                  f"deg, -135 deg at {loop['turn']:.1f} MHz")
+            assert loop["crossings"] == 1
+            assert loop["ugf"] < loop["turn"]
 
 
 def test_offset_and_budget_lines_add_up():

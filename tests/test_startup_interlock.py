@@ -60,19 +60,25 @@ def currents(model, tmp_path):
     return {name: values[0] for name, values in found.items()}
 
 
+def test_startup_figures_against_an_operating_point(tmp_path):
+    model = standin(0.4, 0.4)
+    found = ngspice.run(bench("startup.sp", model, ".param vdd=1.2 tramp=1u"),
+                        tmp_path / "startup", ["vout_dev_mv", "idd_dev_pct"])
+    print(f"vout_dev {found['vout_dev_mv']} mV against {1e3 * OFFSET_V} mV")
+    assert found["vout_dev_mv"] == pytest.approx([1e3 * OFFSET_V] * 3, abs=1e-3)
+    assert len(found["idd_dev_pct"]) == 3
+    assert max(abs(value) for value in found["idd_dev_pct"]) < 0.01
+
+
 @pytest.mark.parametrize("share_n, share_p", [(0.35, 0.45), (0.45, 0.35)])
-def test_startup_figures_against_an_operating_point(tmp_path, share_n, share_p):
+def test_startup_currents_against_an_operating_point(tmp_path, share_n, share_p):
     model = standin(share_n, share_p)
     op = currents(model, tmp_path / "op")
-    found = ngspice.run(bench("startup.sp", model, ".param vdd=1.2 tramp=1u"),
-                        tmp_path / "startup",
-                        ["iref_ua", "vout_dev_mv", "idd_dev_pct", "tail_dev_pct",
-                         "wrong_switch_ua"])
-    print(f"iref {found['iref_ua']} uA against {1e6 * op['mb3']:.4f} uA by .op; "
-          f"vout_dev {found['vout_dev_mv']} mV against {1e3 * OFFSET_V} mV")
+    found = ngspice.run(bench("schematic/startup_currents.sp", model,
+                              ".param vdd=1.2 tramp=1u"),
+                        tmp_path / "startup", ["iref_ua", "tail_dev_pct", "wrong_switch_ua"])
+    print(f"iref {found['iref_ua']} uA against {1e6 * op['mb3']:.4f} uA by .op")
     assert found["iref_ua"] == pytest.approx([1e6 * op["mb3"]] * 3, rel=1e-3)
-    assert found["vout_dev_mv"] == pytest.approx([1e3 * OFFSET_V] * 3, abs=1e-3)
-    assert max(abs(value) for value in found["idd_dev_pct"]) < 0.01
     assert len(found["tail_dev_pct"]) == 6
     assert max(abs(value) for value in found["tail_dev_pct"]) < 0.01
 
@@ -90,7 +96,7 @@ def test_startup_figures_against_an_operating_point(tmp_path, share_n, share_p):
 def test_interlock_takes_the_lesser_switch_in_both_orders(tmp_path, share_n, share_p):
     model = standin(share_n, share_p)
     op = currents(model, tmp_path / "op")
-    ngspice.run(bench("interlock.sp", model, ".param vdd=1.2"), tmp_path / "ramp",
+    ngspice.run(bench("schematic/interlock.sp", model, ".param vdd=1.2"), tmp_path / "ramp",
                 ["peak_vdd"])
     found = measured(tmp_path / "ramp" / "run.txt", ["interlock_ua", "peak_vdd"])
     lesser = 1e6 * min(op["mswn"], op["mswp"])

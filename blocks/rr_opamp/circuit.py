@@ -11,6 +11,9 @@ NMOS = "sg13g2_pr/sg13_lv_nmos.sym"
 PMOS = "sg13g2_pr/sg13_lv_pmos.sym"
 NPN = "sg13g2_pr/npn13G2.sym"
 PREFIX = "rr_opamp"
+# Nets the layout labels in the top cell: the ports, and every inner net that a bench run
+# on the extracted block probes (none yet), so that a layout fault's copy keeps them.
+TOP_LABELS = ("VDD", "VSS", "INP", "INN", "OUT")
 # Fingers of a kit device are at most this wide, um.
 FINGER_UM = 5.0
 

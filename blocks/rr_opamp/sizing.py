@@ -9,6 +9,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from blocks.rr_opamp import circuit, schematic
 from blocks.rr_opamp.gmid import tables
 from henlay import cell as cells, signoff_config
@@ -753,10 +755,195 @@ def loop_estimate(s: Sizes, d: Devices, f: dict, fraction: float) -> dict:
     else:
         turn = math.exp(solve(lambda x: -135 - phase(math.exp(x)), math.log(0.1),
                               math.log(1e3), f"the loop's -135 deg point at {d.where}", 60))
-    return {"gm": gm_n + gm_p, "share_top": share_top, "share_bottom": share_bottom,
-            "gain_2": gain_2, "gbw": gbw, "ugf": ugf, "pm": 180 + phase(ugf), "turn": turn,
-            "p2": p2, "zero": zero, "pole_rz": pole_rz, "pole_top": pole_top,
-            "pole_bottom": pole_bottom, "mirror_top": mirror_top, "mirror_bottom": mirror_bottom}
+    found = {"gm": gm_n + gm_p, "share_top": share_top, "share_bottom": share_bottom,
+             "gain_2": gain_2, "gbw": gbw, "ugf_poles": ugf, "pm_poles": 180 + phase(ugf),
+             "turn_poles": turn, "p2": p2, "zero": zero, "pole_rz": pole_rz,
+             "pole_top": pole_top, "pole_bottom": pole_bottom, "mirror_top": mirror_top,
+             "mirror_bottom": mirror_bottom}
+    found.update(loop_nodal(s, d, f, fraction))
+    return found
+
+
+class Network:
+    """Nodal admittances of a small-signal circuit at one frequency; ground and every
+    bias node are named "0"."""
+
+    def __init__(self, nodes: list, omega: float):
+        self.index = {name: place for place, name in enumerate(nodes)}
+        self.omega = omega
+        self.matrix = np.zeros((len(nodes), len(nodes)), complex)
+
+    def admittance(self, a: str, b: str, value: complex) -> None:
+        for row, column, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
+            if row in self.index and column in self.index:
+                self.matrix[self.index[row], self.index[column]] += sign * value
+
+    def capacitor(self, a: str, b: str, farad: float) -> None:
+        self.admittance(a, b, 1j * self.omega * farad)
+
+    def transconductance(self, source: str, sink: str, plus: str, minus: str, value: float):
+        """A current value (v(plus) - v(minus)) that leaves node source and enters sink."""
+        for node, sign in ((source, 1), (sink, -1)):
+            for control, weight in ((plus, 1), (minus, -1)):
+                if node in self.index and control in self.index:
+                    self.matrix[self.index[node], self.index[control]] += sign * weight * value
+
+    def solve(self, driven: str) -> dict:
+        """Node voltages with the node driven held at 1 V."""
+        k = self.index[driven]
+        keep = [place for place in range(len(self.index)) if place != k]
+        values = np.linalg.solve(self.matrix[np.ix_(keep, keep)], -self.matrix[keep, k])
+        values = np.insert(values, k, 1.0)
+        return {name: values[place] for name, place in self.index.items()}
+
+
+def mos_element(d: Devices, kind: str, current: float, width: float, l: float, vds: float,
+                vsb: float = 0.0) -> dict:
+    """A device's small signal: gm, gds, gmb in S and its capacitances in F, from the
+    tables at its current (uA) and Vds; a device that carries less than the tables'
+    current near Vgs = 0 keeps only its capacitances there."""
+    off = d.table(kind).at(l, 0.3, vgs=0.0)
+    # Take a device within the small-signal step of Vgs = 0 as off as well
+    if current / width <= off.id_w or d.vgs(kind, current, width, l, vds) < 0.01:
+        point = off
+        gm = gds = gmb = 0.0
+    else:
+        point = d.point(kind, current, width, l, 0.3)
+        gm, gds = d.small_signal(kind, current, width, l, vds)
+        gm, gds = gm * 1e-6, gds * 1e-6
+        # Take gmb as gm times the slope of Vgs against Vsb in the body table
+        density = current / width
+        slope = (d.shift(kind, l, density, vsb + 0.05) - d.shift(kind, l, density, vsb)) / 0.05
+        gmb = gm * slope
+    femto = 1e-15 * width
+    return {"gm": gm, "gds": gds, "gmb": gmb, "cgs": point.cgs_w * femto,
+            "cgd": point.cgd_w * femto,
+            "cgb": max(point.cgg_w - point.cgs_w - point.cgd_w, 0.0) * femto,
+            "cdb": point.cjd_w * femto, "csb": point.cjs_w * femto}
+
+
+def add_mos(network: Network, element: dict, drain: str, gate: str, source: str, bulk: str):
+    network.transconductance(drain, source, gate, source, element["gm"])
+    network.transconductance(drain, source, bulk, source, element["gmb"])
+    network.admittance(drain, source, element["gds"])
+    network.capacitor(gate, source, element["cgs"])
+    network.capacitor(gate, drain, element["cgd"])
+    network.capacitor(gate, bulk, element["cgb"])
+    network.capacitor(drain, bulk, element["cdb"])
+    network.capacitor(source, bulk, element["csb"])
+
+
+def loop_nodal(s: Sizes, d: Devices, f: dict, fraction: float) -> dict:
+    """The loop gain of the unity-gain buffer at an input common mode of fraction x VDD,
+    by nodal analysis of the signal path: both pairs and their tail nodes, the folding
+    nodes, both cascoded mirrors joined through the floating pair, the class-AB pair, the
+    output devices, both Miller paths and the load, with every device's gm, gds, gmb,
+    gate and junction capacitances from the tables at its current. INN is driven and
+    T = -v(OUT) / v(INN); bias nodes are at ac ground. Returns ugf (MHz), pm (deg), turn
+    (MHz, the -135 deg point) and crossings."""
+    k, ib, i_f = f["k"], f["ib"], f["i_float"]
+    vcm, vdd = fraction * d.vdd, d.vdd
+    if fraction < 0.5:
+        n_device, p_device, switch_n = 0.0, 2 * ib, ib
+    elif fraction > 0.5:
+        n_device, p_device, switch_n = 2 * ib, 0.0, 0.0
+    else:
+        n_device = p_device = ib / 2
+        switch_n = 0.0
+    vds_bottom, vsd_top = fold_drains(s, d, k, i_f)
+    elements = {
+        "pair_n": mos_element(d, "n", n_device, s.width_n, s.input_n[1], 0.3,
+                              max(vcm - 0.3, 0.0)),
+        "pair_p": mos_element(d, "p", p_device, s.width_p, s.input_p[1], 0.3,
+                              max(vdd - vcm - 0.35, 0.0)),
+        "tail_n": mos_element(d, "n", 2 * n_device or ib, s.unit_n * s.ib, s.bias_l_n, 0.2),
+        "tail_p": mos_element(d, "p", 2 * p_device or ib, s.unit_p * s.ib, s.bias_l_p, 0.2),
+        "switch_n": mos_element(d, "n", switch_n, *s.switch_n, 0.3),
+        "switch_p": mos_element(d, "p", ib if fraction > 0.5 else 0.0, *s.switch_p, 0.3),
+        "top": mos_element(d, "p", i_f + n_device, s.top_w, s.top[1], vsd_top),
+        "cascode": mos_element(d, "p", i_f, *s.cascode, 0.3, vsd_top),
+        "bottom": mos_element(d, "n", i_f + p_device, s.bottom_w, s.bottom[1], vds_bottom),
+        "float_n": mos_element(d, "n", i_f / 2, *s.float_n, 0.3, 0.3),
+        "float_p": mos_element(d, "p", i_f / 2, *s.float_p, 0.3)}
+    i_n, i_p, ab_n = output_state(f, d.vdd, vcm)
+    elements["ab_n"] = mos_element(d, "n", ab_n, *s.ab_n, 0.3, 0.3)
+    elements["ab_p"] = mos_element(d, "p", i_f - ab_n, *s.ab_p, 0.3)
+    elements["out_n"] = mos_element(d, "n", i_n, *s.out_n, max(vcm, 0.1))
+    elements["out_p"] = mos_element(d, "p", i_p, *s.out_p, max(vdd - vcm, 0.1))
+    npn = d.npn.at(s.npn_nx, 0.0, i_f / (2 * s.npn_units))
+    # Each side of the npn pair is 2 x npn_units devices in parallel (ABBA)
+    gm_npn = 2 * s.npn_units * npn.gm_ac * 1e-3
+    c_emitter = gm_npn / (2 * math.pi * npn.ft * 1e9)
+    junction = d.collector.at(s.npn_nx, 5.0, 0.3)
+    c_collector = 2 * s.npn_units * (junction.cbc + junction.ccs) * 1e-15
+    cc = miller_ff(s) * 1e-15
+    rz = rppd_ohm(s.rzero)
+    nodes = ["inn", "sn", "sp", "a1", "a2", "b1", "b2", "xlt", "xlb", "pg", "ng", "out",
+             "czp", "czn"]
+
+    def loop(frequency):
+        network = Network(nodes, 2 * math.pi * frequency * 1e6)
+        for side, gate in (("1", "inn"), ("2", "0")):
+            add_mos(network, elements["pair_n"], "a" + side, gate, "sn", "0")
+            add_mos(network, elements["pair_p"], "b" + side, gate, "sp", "0")
+            add_mos(network, elements["top"], "a" + side, "xlt", "0", "0")
+            add_mos(network, elements["bottom"], "b" + side, "xlb", "0", "0")
+        add_mos(network, elements["tail_n"], "sn", "0", "0", "0")
+        add_mos(network, elements["tail_p"], "sp", "0", "0", "0")
+        add_mos(network, elements["switch_n"], "0", "0", "sn", "0")
+        add_mos(network, elements["switch_p"], "0", "0", "sp", "0")
+        add_mos(network, elements["cascode"], "xlt", "0", "a1", "0")
+        add_mos(network, elements["cascode"], "pg", "0", "a2", "0")
+        for collector, emitter in (("xlb", "b1"), ("ng", "b2")):
+            network.transconductance(collector, emitter, "0", emitter, gm_npn)
+            network.admittance(emitter, "0", gm_npn / npn.beta)
+            network.capacitor(emitter, "0", c_emitter)
+            network.capacitor(collector, "0", c_collector)
+        add_mos(network, elements["float_n"], "xlt", "0", "xlb", "0")
+        add_mos(network, elements["float_p"], "xlb", "0", "xlt", "xlt")
+        add_mos(network, elements["ab_p"], "ng", "0", "pg", "pg")
+        add_mos(network, elements["ab_n"], "pg", "0", "ng", "0")
+        add_mos(network, elements["out_p"], "out", "pg", "0", "0")
+        add_mos(network, elements["out_n"], "out", "ng", "0", "0")
+        for plate, gate in (("czp", "pg"), ("czn", "ng")):
+            network.capacitor(plate, "out", cc)
+            network.admittance(plate, gate, 1 / rz)
+        network.admittance("out", "0", 1 / RL_OHM)
+        network.capacitor("out", "0", CL_F)
+        return -network.solve("inn")["out"]
+
+    # Sweep 0.1 MHz to 1 GHz, then bisect the crossings in log frequency
+    grid = [10 ** (step / 40 - 1) for step in range(161)]
+    values = [loop(frequency) for frequency in grid]
+    phases = np.degrees(np.unwrap(np.angle(values)))
+    above = [abs(value) > 1 for value in values]
+    crossings = sum(1 for left, right in zip(above, above[1:]) if left != right)
+    if not above[0] or all(above):
+        raise ValueError(f"the loop at {d.where}, {fraction:g} VDD does not cross unity "
+                         f"between 0.1 MHz and 1 GHz")
+
+    def refine(index, function):
+        low, high = math.log(grid[index]), math.log(grid[index + 1])
+        for _ in range(30):
+            middle = (low + high) / 2
+            if function(math.exp(middle)):
+                low = middle
+            else:
+                high = middle
+        return math.exp((low + high) / 2)
+
+    first = above.index(False) - 1
+    ugf = refine(first, lambda frequency: abs(loop(frequency)) > 1)
+    offset = phases[first] - math.degrees(cmath.phase(values[first]))
+    pm = 180 + math.degrees(cmath.phase(loop(ugf))) + offset
+    past = [index for index, phase in enumerate(phases) if phase <= -135]
+    turn = float("inf")
+    if past and past[0] > 0:
+        start = past[0] - 1
+        shift = phases[start] - math.degrees(cmath.phase(values[start]))
+        turn = refine(start, lambda frequency: math.degrees(
+            cmath.phase(loop(frequency))) + shift > -135)
+    return {"ugf": ugf, "pm": pm, "turn": turn, "crossings": crossings}
 
 
 def sections(s: Sizes, folder=tables.FOLDER, corners=SPEC_CORNERS, supplies=SUPPLIES,
@@ -885,7 +1072,8 @@ def sections(s: Sizes, folder=tables.FOLDER, corners=SPEC_CORNERS, supplies=SUPP
     say(f"\n== compensation: Cc = 2 x {miller_ff(s):.0f} fF (cmim hand figure), Rz = "
         f"{rppd_ohm(s.rzero) / 1000:.2f} kOhm; GBW = gm_in / (2 pi Cc); "
         f"p2 = gm_out / (2 pi (CL + C1 + C1 CL / Cc)); the loop at the loop bench's "
-        f"common modes with each pair's signal share, A2, the fold poles and Rz")
+        f"common modes with each pair's signal share, A2, the fold poles and Rz, and by "
+        f"nodal analysis of the signal path, which the UGF and phase margin requirements read")
     gbws, p2s = [], []
     for point in points:
         f = figures[point.where]
@@ -921,8 +1109,10 @@ def sections(s: Sizes, folder=tables.FOLDER, corners=SPEC_CORNERS, supplies=SUPP
                 f"{loop['share_bottom']:.2f} (bottom), A2 {loop['gain_2']:.1f}, GBW "
                 f"{loop['gbw']:.1f} MHz; poles {loop['pole_top']:.0f} / {loop['pole_bottom']:.0f} "
                 f"MHz (fold nodes), {loop['mirror_top']:.0f} / {loop['mirror_bottom']:.0f} MHz "
-                f"(fold mirrors), p2 {loop['p2']:.1f} MHz, zero {loop['zero']:.1f} MHz; UGF "
-                f"{loop['ugf']:.2f} MHz, PM {loop['pm']:.1f} deg, -135 deg at {loop['turn']:.1f} MHz")
+                f"(fold mirrors), p2 {loop['p2']:.1f} MHz, zero {loop['zero']:.1f} MHz; from "
+                f"these poles UGF {loop['ugf_poles']:.2f} MHz, PM {loop['pm_poles']:.1f} deg; "
+                f"nodal UGF {loop['ugf']:.2f} MHz, PM {loop['pm']:.1f} deg, -135 deg at "
+                f"{loop['turn']:.1f} MHz")
             where = f"{point.where}, {label}"
             report.hold(Check("loop UGF estimate", where, loop["ugf"], UGF_LEAST_MHZ, "min", "MHz"))
             report.hold(Check("loop phase margin estimate", where, loop["pm"], PM_LEAST_DEG, "min",

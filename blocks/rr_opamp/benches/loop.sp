@@ -1,13 +1,4 @@
 rr_opamp loop bench: loop gain of the unity-gain buffer by double injection
-* Middlebrook's double injection at the feedback wire, which breaks no dc path: a
-* voltage source in series with the wire (copy V), and a current into its output end
-* (copy I), each at input common modes of 0.15, 0.5 and 0.85 VDD. With x the INN side
-* and y the OUT side of the break,
-*   Tv = -v(y) / v(x),  Ti = -i(y) / i(x),  T = (Tv Ti - 1) / (Tv + Ti + 2).
-* The load is RL to mid-supply and CL = 5 pF at OUT. gain_db is T at 0.1 Hz at
-* mid-supply; ugf_mhz and pm_deg are printed at each common mode. A loop gain that
-* crosses unity more than once prints pm_deg = 0, a failure of the phase-margin row.
-* signoff sets vdd, rl, the models and the cells.
 
 * Supply, mid-supply reference and the three common modes
 Vdd vdd 0 {vdd}

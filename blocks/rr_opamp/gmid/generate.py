@@ -22,7 +22,7 @@ GATE_STOP_V = 1.2
 GATE_STEP_V = 0.025
 FINGER_UM = 5.0
 FINGERS = 2
-MOS_VALUES = ("ids", "gm", "gds", "cgg", "cgs", "cgd", "cgsol", "cgdol", "vdss")
+MOS_VALUES = ("ids", "gm", "gds", "cgg", "cgs", "cgd", "cgsol", "cgdol", "vdss", "cjd", "cjs")
 
 # npn13G2 sweeps
 EMITTERS = (1, 2, 4)
@@ -156,7 +156,8 @@ def mos_rows(device: str, names: list, rows: list, instances: list) -> list:
             cgd = values["cgd"][index] + values["cgdol"][index]
             figures = (values["gm"][index] / ids, 1e6 * ids / total,
                        1e6 * values["gds"][index] / total, 1e15 * cgg / total,
-                       1e15 * cgs / total, 1e15 * cgd / total, abs(values["vdss"][index]))
+                       1e15 * cgs / total, 1e15 * cgd / total, abs(values["vdss"][index]),
+                       1e15 * values["cjd"][index] / total, 1e15 * values["cjs"][index] / total)
             lines.append(" ".join([f"{length:g}", f"{drain:g}", f"{round(gate, 4):g}"]
                                   + [number(value) for value in figures]))
     return lines
@@ -182,7 +183,9 @@ def mos_table(device: str, corner: str, build: Path) -> str:
     notes += ["Id is the model's channel current and gm, gds its derivatives (PSP103 ids, gm, "
               "gds) from the DC sweep's operating points.",
               "Cgg, Cgs and Cgd are the model's intrinsic values plus the overlaps (PSP103 "
-              "cgsol, cgdol). Vdsat is PSP103 vdss."]
+              "cgsol, cgdol). Vdsat is PSP103 vdss.",
+              "Cjd and Cjs are the drain and source junctions (PSP103 cjd, cjs) of the two "
+              "fingers, the drain shared between them."]
     lines = header(device, f"mos_{corner}", MOS_COLUMNS, notes) + mos_rows(device, names, rows,
                                                                            instances)
     return "\n".join(lines) + "\n"

@@ -14,7 +14,8 @@ MOS_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 MOS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 HBT_CORNERS = ("typ", "bcs", "wcs")
 MOS_COLUMNS = ("L (um)", "Vds (V)", "Vgs (V)", "gm/Id (1/V)", "Id/W (uA/um)", "gds/W (uS/um)",
-               "Cgg/W (fF/um)", "Cgs/W (fF/um)", "Cgd/W (fF/um)", "Vdsat (V)")
+               "Cgg/W (fF/um)", "Cgs/W (fF/um)", "Cgd/W (fF/um)", "Vdsat (V)", "Cjd/W (fF/um)",
+               "Cjs/W (fF/um)")
 NPN_COLUMNS = ("Nx", "Vbc (V)", "Ic (uA)", "Vbe (V)", "beta", "gm (mS)", "gm AC (mS)",
                "ft (GHz)")
 BODY_COLUMNS = ("L (um)", "Id/W (uA/um)", "Vsb (V)", "Vgs (V)")
@@ -46,6 +47,8 @@ class MosPoint:
     cgs_w: float    # fF/um
     cgd_w: float    # fF/um
     vdsat: float    # V
+    cjd_w: float    # fF/um, drain junction
+    cjs_w: float    # fF/um, source junction
 
     @property
     def gm_w(self) -> float:
@@ -204,7 +207,7 @@ class MosTable:
         if not match:
             raise TableError(f"{self.path}: no note of the width per finger and fingers")
         self.finger_um, self.fingers = float(match.group(1)), int(match.group(2))
-        groups = group(self.path, rows, 2, 2, positive=(0, 1, 3, 4, 5, 6, 7, 8, 9))
+        groups = group(self.path, rows, 2, 2, positive=(0, 1, 3, 4, 5, 6, 7, 8, 9, 10, 11))
         self.curves = {}
         for key, members in groups.items():
             for (_, before), (number, after) in zip(members, members[1:]):
@@ -257,7 +260,7 @@ class MosTable:
             index += peak
         low, high = rows[index], rows[index + 1]
         values = [blend(low[column], high[column], share, column in (4, 5))
-                  for column in range(2, 10)]
+                  for column in range(2, 12)]
         return MosPoint(*values)
 
 

@@ -1,12 +1,6 @@
 rr_opamp interlock bench: both current switches against a slow VDD ramp
-* Three unity-gain buffers, at input common modes of 0.1, 0.5 and 0.9 VDD, each with a
-* supply of its own, RL = 10 kOhm to mid-supply and CL = 5 pF. Supplies and inputs ramp
-* from 0 V to their final values over 1 ms with uic. The two 3x-mirror current switches
-* must never conduct together: for each buffer the bench prints the largest current they
-* carry at the same time (the lesser of the two at each instant), the VDD where it
-* peaks, and both tails at the end.
-* signoff sets vdd, the models and the cells.
 
+* Ramp supplies and inputs over 1 ms; signoff sets vdd, the models and the cells
 Vdd1 vdd1 0 dc {vdd} pwl(0 0 1m {vdd})
 Vdd2 vdd2 0 dc {vdd} pwl(0 0 1m {vdd})
 Vdd3 vdd3 0 dc {vdd} pwl(0 0 1m {vdd})

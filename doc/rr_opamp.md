@@ -104,8 +104,8 @@ From `make sizing` on the committed design (575 checks at 18 points, all passing
 | enable sinks saturated under their npns | fs_bcs, 1.14 V | 19.6 mV | >= 0 | +19.6 mV |
 | GBW at mid-supply | fs_wcs, 1.14 V | 14.4 MHz | >= 10.75 MHz | +3.7 MHz |
 | p2 over the largest GBW | ss_wcs, 1.14 V | 2.60 | >= 2.5 | +0.10 |
-| loop UGF estimate | fs_wcs, 1.14 V, 0.5 VDD | 12.4 MHz | >= 10 MHz | +2.4 MHz |
-| loop phase margin estimate | ss_wcs, 1.14 V, 0.15 VDD | 69.0 deg | >= 55 deg | +14.0 deg |
+| loop UGF (nodal) | fs_wcs, 1.14 V, 0.5 VDD | 12.15 MHz | >= 10 MHz | +2.15 MHz |
+| loop phase margin (nodal) | ss_wcs, 1.14 V, 0.15 VDD | 68.4 deg | >= 55 deg | +13.4 deg |
 | Rz gm_out (nmos, pmos) | ss_wcs, 1.14 V | 5.9, 5.1 | > 1 | +4.9, +4.1 |
 | floating current | ss_bcs, 1.14 V | 3.54 uA | >= 1.5 uA | +2.04 uA |
 | bottom sinks saturated under the npn | ff_bcs, 1.14 V | 25.0 mV | >= 0 | +25.0 mV |
@@ -118,15 +118,41 @@ From `make sizing` on the committed design (575 checks at 18 points, all passing
 | supply current times 1.15 | ff_bcs, 1.26 V | 179.2 uA | <= 220 uA | +40.8 uA |
 | offset 3 sigma (mid, 0.05 V, 1.15 V) | ff_wcs, 1.26 V | 4.34, 2.35, 3.51 mV | <= 4.9 mV | +0.56 mV at mid |
 
-## dc bench
+## Benches after extraction
+
+signoff renumbers the devices of an extracted netlist, and a read of a device that is
+not there is an ngspice error that voids the run (review table, DR-27). A bench that
+signoff runs on the block therefore reads only the sources it owns and the nets that the
+layout labels in the top cell (`TOP_LABELS` in blocks/rr_opamp/circuit.py: the five
+ports). Rows that need a device current are measured by the decks in
+blocks/rr_opamp/benches/schematic, on the schematic only, until the layout part that
+holds those devices has a bench of its own with the current at a port (architecture,
+section 6L). tests/test_bench_reads.py fails on a device read or an unlabelled inner net
+in any other deck, and on a schematic-only row whose pending row does not name its part.
+
+| row | bench | after the layout |
+|---|---|---|
+| supply_current | dc (its own supply) | the block |
+| dc_gain, unity_gain_frequency, phase_margin | loop (sources, OUT) | the block |
+| startup_vout, startup_idd | startup (sources, OUT) | the block |
+| switch_share_n, switch_share_p | schematic/switches | the input part's bench |
+| startup_iref | schematic/startup_currents | the bias part's bench |
+| startup_tails, wrong_switch | schematic/startup_currents | the input part's bench |
+| interlock | schematic/interlock | the input part's bench |
+
+No bench carries a nodeset, so a layout fault's copy, which keeps only the labelled nets,
+starts where the block does (review table, DR-28).
+
+## dc and switches benches
 
 `blocks/rr_opamp/benches/dc.sp` runs the unity-gain buffer at mid-supply with RL =
-10 kOhm to mid-supply and CL = 5 pF, and prints the supply current, V(OUT), the reference
-current, both tails, both switches and their shares of their tails, every folding
-branch, the floating current, the class-AB devices and the output devices, in uA. The
-device currents are the kit models' channel currents of the schematic's devices. The
-deck carries no nodeset and no option, and ngspice's transient fallback is off, so a
-point that does not converge fails (review table, OA-3, OA-7 and DR-26).
+10 kOhm to mid-supply and CL = 5 pF, and prints the supply current from its own source and
+V(OUT). `blocks/rr_opamp/benches/schematic/switches.sp` runs the same buffer and prints,
+in uA, the reference current, both tails, both switches and their shares of their tails,
+every folding branch, the floating current, the class-AB devices and the output devices:
+the kit models' channel currents of the schematic's devices. Neither deck carries a
+nodeset or an option, and ngspice's transient fallback is off, so a point that does not
+converge fails (review table, OA-3, OA-7 and DR-26).
 
 From `signoff run signoff/rr_opamp.toml` on the schematic (V(OUT) is VDD/2 within 0.1 mV
 at every point; output is the mean of the two output devices, which agree within
@@ -233,42 +259,50 @@ points.
 
 ## Sizing against the loop bench
 
-Sizing estimates the loop at the loop bench's three common modes: each pair's gm, the
-share of its signal current that the fold node passes to the cascode (the rest goes into
-the fold device's and pair device's output conductance), the second stage's gain A2 at
-OUT = Vcm, the fold nodes' and fold mirrors' poles, the output pole p2, the Rz zero and
-the pole of Rz / 2 with C1 (review table, OA-9). The bench's GBW is |T| f at 1 MHz, and
-its -135 deg point is where a two-pole loop has p2. Bench figures are from the loop bench
-in `signoff run signoff/rr_opamp.toml` (RL 10 kOhm), GBW and the -135 deg point read from
-a copy of its deck; sizing's from `make sizing`.
+Sizing gives the loop at the loop bench's three common modes in two ways. The pole
+estimate takes each pair's gm, the share of its signal current that the fold node passes
+to the cascode, the second stage's gain A2 at OUT = Vcm, the fold nodes' and fold
+mirrors' poles, the output pole p2, the Rz zero and the pole of Rz / 2 with C1; it shows
+where each pole sits. The nodal analysis solves the signal path as a circuit: both
+pairs with their tail nodes, the folding nodes, both cascoded mirrors, which the floating
+pair joins, the class-AB pair, the output devices, both Miller paths and the load, every
+device with its gm, gds, gmb and gate and junction capacitances from the tables (review
+table, OA-9). The UGF and phase-margin requirements read the nodal figures.
 
-| point | Vcm | GBW, gm / (2 pi Cc) | GBW, sizing | GBW, bench | UGF, sizing | UGF, bench | PM, sizing | PM, bench | p2, sizing | -135 deg, sizing | -135 deg, bench |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1.14 V | 0.15 VDD | 28.1 | 23.4 | 22.1 | 22.1 | 23.6 | 70.0 | 74.2 | 60.1 | 59.7 | 48.6 |
-| tt, 1.14 V | 0.5 VDD | 14.6 | 12.7 | 13.1 | 12.6 | 12.8 | 81.1 | 77.5 | 76.5 | 81.0 | 38.7 |
-| tt, 1.14 V | 0.85 VDD | 25.7 | 17.0 | 20.1 | 16.7 | 20.0 | 78.3 | 78.1 | 66.0 | 77.1 | 56.1 |
-| ss_wcs, 1.14 V | 0.15 VDD | 28.2 | 23.5 | 20.8 | 22.0 | 22.6 | 69.0 | 72.7 | 59.0 | 55.9 | 43.7 |
-| ss_wcs, 1.14 V | 0.5 VDD | 14.7 | 12.8 | 12.5 | 12.6 | 12.2 | 80.4 | 76.3 | 73.1 | 75.5 | 34.6 |
-| ss_wcs, 1.14 V | 0.85 VDD | 25.6 | 16.8 | 18.7 | 16.5 | 18.7 | 77.9 | 77.5 | 64.6 | 74.3 | 51.1 |
+The pole estimate put the -135 deg point 1.3 to 2.1 times too high: it left out the
+junction capacitances (the pmos pair's drains alone add 28 fF a side), it took each
+cascoded mirror as one pole where its diode closes a loop through the cascode, and it left
+out the signal that crosses from one mirror to the other through the floating pair. The
+nodal analysis holds the bench within 9 % at six points:
 
-Frequencies are in MHz and phase margins in degrees; gm / (2 pi Cc) near the rails is
-sizing's figure at 0.05 V and 1.15 V, where the same pair runs alone. ss_wcs, 1.14 V is
-the bench's least UGF. The plain GBW read up to 28 % high; the estimate's UGF is within
-17 % and its phase margin within 4.2 deg. The -135 deg point is 1.2 to 2.2 times the
-bench's, a listed miss (henlay:sizing:loop_turn): the fold paths lag more than the
-tables' capacitances give.
+| point | Vcm | UGF, nodal | UGF, bench | PM, nodal | PM, bench | -135 deg, poles | -135 deg, nodal | -135 deg, bench |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.2 V | 0.15 VDD | 22.9 | 24.1 | 70.8 | 75.3 | 64.9 | 48.6 | 51.4 |
+| tt, 1.2 V | 0.5 VDD | 12.6 | 13.2 | 77.0 | 78.1 | 86.6 | 41.2 | 41.1 |
+| tt, 1.2 V | 0.85 VDD | 16.9 | 21.0 | 75.4 | 78.6 | 81.4 | 53.8 | 58.8 |
+| ss_wcs, 1.14 V | 0.15 VDD | 22.6 | 22.2 | 68.4 | 73.0 | 55.9 | 43.3 | 43.5 |
+| ss_wcs, 1.14 V | 0.5 VDD | 12.2 | 12.2 | 76.1 | 76.3 | 75.5 | 37.6 | 34.6 |
+| ss_wcs, 1.14 V | 0.85 VDD | 16.3 | 18.7 | 74.8 | 77.4 | 74.3 | 49.7 | 50.3 |
+
+Frequencies are in MHz and phase margins in degrees, RL 10 kOhm. The bench figures come
+from the loop bench with the -135 deg point read in a copy of its deck
+(tests/test_loop_bench.py, which holds the nodal UGF within 20 %, the phase margin within
+6 deg and the -135 deg point within 30 % at these six points). The nodal UGF reads 20 %
+low at 0.85 VDD, tt, and the phase margin up to 4.6 deg low, both on the safe side.
 
 ## startup and interlock benches
 
 `blocks/rr_opamp/benches/startup.sp` ramps every supply and input from 0 V in 1 us and in
-1 ms with uic, three buffers at 0.1, 0.5 and 0.9 VDD, and 20 us after the ramp sets each
-buffer's reference current, V(OUT) - V(INP), supply current and tail currents beside its
-operating point at the final values. It also prints, for each buffer, the largest current
-during the ramp in the switch that should be off (wrong_switch_ua): the pmos switch at
-0.1 VDD, the nmos switch at 0.9 VDD, and at 0.5 VDD, where both should be off, the lesser
-of the two at each instant. The deck carries no nodeset, because under uic ngspice takes
-nodesets as the transient's first point (review table, OA-10). A run whose transient
-stops prints no figure.
+1 ms with uic, three buffers at 0.1, 0.5 and 0.9 VDD, each on a supply of its own, and
+20 us after the ramp sets each buffer's V(OUT) - V(INP) and supply current beside its
+operating point at the final values. `blocks/rr_opamp/benches/schematic/startup_currents.sp`
+runs the same ramps and sets the reference current and both tails beside the operating
+point. It also prints, for each buffer, the largest current during the ramp in the switch
+that should be off (wrong_switch_ua): the pmos switch at 0.1 VDD, the nmos switch at
+0.9 VDD, and at 0.5 VDD, where both should be off, the lesser of the two at each instant.
+Neither deck carries a nodeset, because under uic ngspice takes nodesets as the
+transient's first point (review table, OA-10). A run whose transient stops prints no
+figure.
 
 From `signoff run signoff/rr_opamp.toml` on the schematic, all 36 runs finish:
 
@@ -304,7 +338,7 @@ and 0.9 VDD:
 | fs_bcs | 1.14 | 0.0000 / 0.0012 / 0.0042 | 0.0001 / 0.0795 / 0.0071 |
 | fs_bcs | 1.26 | 0.0000 / 0.0005 / 0.0043 | 0.0001 / 0.0795 / 0.0071 |
 
-`blocks/rr_opamp/benches/interlock.sp` ramps VDD from 0 V to 1.26 V over 1 ms with the
+`blocks/rr_opamp/benches/schematic/interlock.sp` ramps VDD from 0 V to 1.26 V over 1 ms with the
 inputs at 0.1, 0.5 and 0.9 VDD and prints, for each, the largest current both 3x-mirror
 switches carry at once: at most 0.230 uA (mid-supply, ss_bcs, at VDD = 0.78 V), against
 the project's row of 0.35 uA, a tenth of I_b. At 0.1 and 0.9 VDD it stays under 0.01 uA.

@@ -30,6 +30,7 @@ HBT corner names those of cornerHBT.lib.
 | Id/W | uA/um | PSP103 ids (channel current) over W |
 | gds/W | uS/um | PSP103 gds over W |
 | Cgg/W, Cgs/W, Cgd/W | fF/um | PSP103 cgg, cgs, cgd plus the overlaps cgsol and cgdol, over W |
+| Cjd/W, Cjs/W | fF/um | PSP103 cjd and cjs, the drain and source junctions, over W; the drain is the diffusion the two fingers share, as in every even-finger device of the kit |
 | Vdsat | V | PSP103 vdss |
 
 | body column | unit | how it is taken |
