@@ -9,7 +9,7 @@ BUILD := build
 JOBS ?= 2
 
 .PHONY: all gds spice cdl xschem config views klvs pytest signoff-primitives \
-	signoff-rr_opamp crossings tables sizing check-placement rules test pending clean
+	signoff-rr_opamp crossings tables sizing classab-study check-placement rules test pending clean
 
 all: $(VENV)/stamp
 	$(PYTHON) -m henlay.build $(SWEEPS) $(SIZES) --out $(BUILD)
@@ -75,6 +75,11 @@ signoff-rr_opamp:
 # The benches at the crossings the table allows, outside CI; rewrites doc/crossings.md.
 crossings: all
 	$(PYTHON) -m henlay.crossings
+
+# The op-amp's class-AB study, outside CI: THD, quiescent and least output current with
+# and without Ih at every point, and without each other device of the loop at two.
+classab-study: $(VENV)/stamp
+	$(PYTHON) -m blocks.rr_opamp.benches.classab_study --build $(BUILD)/classab_study --jobs $(JOBS)
 
 # The op-amp's gm/Id and npn13G2 tables from the kit's models, written beside their
 # generator in blocks/rr_opamp/gmid and committed.

@@ -10,7 +10,7 @@ and rule script added PR-5, PR-6, MR-6, RR-4 to RR-6 and UR-1, and raised PR-3. 
 cascode mirrors' benches added MR-7 to MR-10, the npn13G2 cells BR-1 to BR-5 and
 SC-1, the rppd string RS-1 to RS-5 and the cap_cmim array CA-1 to CA-7. The review of
 the op-amp plan before sizing added DR-17 to DR-20, its closed-loop probe DR-21 to
-DR-23, and the op-amp's sizing and benches OA-1 to OA-10, and the review after the first sizing DR-25 to DR-28. A finding is high when a binding row, a bench or CI fails. It is medium when a check is weakened or fails only for
+DR-23, and the op-amp's sizing and benches OA-1 to OA-11, and the review after the first sizing DR-24 to DR-28. A finding is high when a binding row, a bench or CI fails. It is medium when a check is weakened or fails only for
 some cases, draws or settings, and low when nothing fails. The last column names the
 test or run that covers the finding now, or the row of signoff/pending that waits for it.
 You close a row only by naming a test or run that exists in the repository and passes,
@@ -100,8 +100,11 @@ and you then remove its pending row.
      - A translinear loop sets its minimum current by one device, and the thd bench runs
        with and without it at tt and ss_wcs, 1.14 V, before any layout. A fault still
        not caught stays a listed miss, and the design is not weakened.
-     - Nothing yet. Pending: henlay:bench:classab_study,
-       henlay:fault:classab_min_removed.
+     - The minimum-current loop (DR-24) sets I_min through Ih alone; without MIH, the
+       source of Ih, the output stage loses its bias and THD is 0.2 dB to 20.4 dB at all
+       18 points against -98.8 dB to -100.5 dB intact.
+     - signoff's fault classab_min_removed (tests/faults/classab_min_removed.patch, spec:thd
+       fails at all 18 points); ``make classab-study``; tests/test_classab_study.py.
    * - DR-7
      - The output gates move together, so the two Miller arrays add and GBW falls to
        about 7 MHz if each is sized alone. C1 of about 0.3 pF lowers p2 to about 29 MHz.
@@ -327,6 +330,33 @@ and you then remove its pending row.
        at its worst (ss_bcs, crest 0.17 V), MVPS 102 mV and MVNS 227 mV.
      - tests/test_sizing.py (every headroom requirement at its limit, an output current
        too high for the loop failing).
+   * - DR-24
+     - The floating class-AB pair with fixed replica feeds (MVNS, MVPS) cannot carry the
+       class-AB fault: without a replica device the quiescent current rose to 634 uA to
+       653 uA (tt, 1.2 V) with THD unchanged at -92.9 dB to -95.9 dB, and without MABN,
+       MVNS, MABP or MVPS one output device was left a bare current source and the output
+       clipped (-23 dB to -26 dB).
+     - high
+     - A minimum-current loop: each output device's sense finger (1/30), two translinear
+       stacks that hold Vgs(In') + Vgs(Ip') = Vgs(In' + Ip' + Ih) + Vgs(Ih), and a pair
+       with a mirror load that drives both replica feeds, so Ih (0.8 uA from pb) alone
+       sets the quiescent and least currents. A first form with a diode load had a loop
+       gain of 0.6 (-4 dB): MIH 20 % wider moved the quiescent current by 9 % and MVNS
+       20 % wider by 9 % too, so the replicas still shared it. With the mirror load the
+       loop's gain is 25 dB to 28 dB (MIH +20 %: quiescent +21 %; MVNS +20 %: +0.6 %);
+       its tail went from 4 uA to 0.25 uA for a phase margin of 62 deg or more (a step
+       into tcd overshoots by 2.3 % to 4.4 %, against 49 % at 4 uA). Sizing holds the
+       loop's balance, gain (>= 20 dB) and phase margin (>= 60 deg) by nodal analysis,
+       and the headroom of every device of the loop by the model's vdss at every point.
+       The output devices are now drawn in 30 fingers so that each sense device is one
+       of them (a separate 0.8 um device carried a third less than the tables' per-um current);
+       MPO went from 60 um to 72 um and the floating pair to 16/8 um for the headroom at
+       the 0.97 V crest.
+     - tests/test_sizing.py (every new requirement at its limit and sense, a loop with a
+       1 uA tail failing its phase margin, Ih doubled failing the headroom and the
+       budget); signoff's thd row on the schematic at 18 points (-98.8 dB to -100.5 dB)
+       and the fault classab_min_removed; ``make classab-study`` (doc/rr_opamp.md, The
+       class-AB study). Pending until the layout: rr_opamp:spec:thd.
    * - DR-25
      - 1 ms ramp, ss_wcs, 1.14 V, buffer at 0.1 VDD: the pmos switch MSWP carried up to
        0.91 uA while VDD rose to 0.47 V, then both switches carried 0.19 uA at once and
@@ -469,8 +499,10 @@ and you then remove its pending row.
        quiescent output current and the pmos loop 66 uA at ss_wcs, 1.14 V, while the
        circuit has one current in both output devices.
      - low
-     - None: sizing takes the mean (71.6 uA; the dc bench gives 68.0 uA).
-     - Named here; the thd bench will hold the output stage.
+     - Replaced by the minimum-current loop (DR-24): sizing finds one quiescent current
+       where its stacks balance, 7 % to 15 % over the dc bench at tt and ss_wcs, 1.14 V
+       and within 0.4 % at ff_wcs, 1.26 V.
+     - The comparison in "rr_opamp: design description", Sizing against the dc bench.
    * - OA-7
      - The benches' operating point is not found everywhere: in a probe of one buffer
        at the nine corners, 1.14 V, 1.18 V and 1.26 V and three common modes, ngspice's
@@ -552,6 +584,17 @@ and you then remove its pending row.
        without one at all 18 points.
      - signoff's startup bench; tests/test_loop_bench.py fails on a nodeset in the
        startup or interlock bench.
+   * - OA-11
+     - With the minimum-current loop in place, the 1 us ramp at ss_bcs, 1.14 V stopped in
+       ngspice with a timestep too small at the base-bias npn QB as it turned on (VDD
+       0.91 V at 0.8 us). No oscillation showed; the committed circuit before the change
+       stopped the same way with a 12 ns step limit, and the new one passed with 4, 5, 8,
+       9, 11 and 12 ns and failed only at 10 ns: a stop of the self-heating npn13G2's
+       solution, not a state of the circuit.
+     - medium
+     - The startup benches resolve the ramp in 200 steps (a step limit of tramp / 200,
+       5 ns for the 1 us ramp) instead of 100. All 36 runs of both benches finish.
+     - signoff's startup and startup_currents benches on the schematic.
    * - MR-1
      - The reference is diode-connected only at the left end, through an 11.4 um long,
        0.21 um wide Metal1 jumper with single Via1 cuts, and IN sits on the gate bus, so

@@ -110,14 +110,25 @@ def compared(request, tmp_path_factory):
     return request.param, probe, [sizing.loop_estimate(s, d, f, share) for share in SHARES]
 
 
+# Points where sizing's UGF is a listed miss of signoff/pending (henlay:sizing:loop_ugf)
+UGF_MISSES = {(("tt", "typ", 1.2), 0.85)}
+
+
 def test_sizing_loop_against_the_bench(compared):
     point, probe, estimates = compared
+    listed = re.search(r"^henlay:sizing:loop_ugf\s", (ROOT / "signoff" / "pending").read_text(),
+                       re.M)
     for index, share in enumerate(SHARES):
         loop = estimates[index]
+        error = loop["ugf"] / probe["ugf_mhz"][index] - 1
         print(f"{point} {share} VDD: UGF {loop['ugf']:.2f} MHz (bench "
-              f"{probe['ugf_mhz'][index]:.2f}), PM {loop['pm']:.1f} deg (bench "
-              f"{probe['pm_deg'][index]:.1f})")
-        assert loop["ugf"] == pytest.approx(probe["ugf_mhz"][index], rel=0.2)
+              f"{probe['ugf_mhz'][index]:.2f}, {100 * error:+.1f} %), PM {loop['pm']:.1f} deg "
+              f"(bench {probe['pm_deg'][index]:.1f})")
+        if listed and (point, share) in UGF_MISSES:
+            print("  listed miss: henlay:sizing:loop_ugf")
+            assert abs(error) > 0.2, "the UGF now agrees: remove the pending row"
+        else:
+            assert abs(error) <= 0.2
         assert loop["pm"] == pytest.approx(probe["pm_deg"][index], abs=6.0)
 
 

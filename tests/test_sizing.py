@@ -39,8 +39,8 @@ REQUIREMENTS = {
     "floating current (least branch current)": (1.5, "min"),
     "bottom sinks saturated under the npn": (0.0, "min"),
     "NMOS-gate node's window width": (100.0, "min"),
-    "headroom of MVNS": (50.0, "min"),
-    "headroom of MVPS": (50.0, "min"),
+    "class-AB loop gain": (20.0, "min"),
+    "class-AB loop phase margin": (60.0, "min"),
     "supply current with 15 % margin": (220.0, "max"),
     "offset 3 sigma (mid)": (4.9, "max"),
     "offset 3 sigma (0.05 V)": (4.9, "max"),
@@ -50,7 +50,10 @@ for crest in ("quiescent", "crest 0.17 V", "crest 0.97 V"):
     REQUIREMENTS[f"npn collector resistance over need ({crest})"] = (50.0, "min")
     REQUIREMENTS[f"NMOS-gate node above the npn's Vbc bound ({crest})"] = (0.0, "min")
     REQUIREMENTS[f"NMOS-gate node under the class-AB element's bound ({crest})"] = (0.0, "min")
-    REQUIREMENTS[f"headroom of class-AB pair ({crest})"] = (50.0, "min")
+    REQUIREMENTS[f"class-AB loop balanced inside the feeds' range ({crest})"] = (1.0, "min")
+    for device in ("MVNS", "MVPS", "MIH", "MSNA", "MSNB", "MSN", "MSP1", "MSP3", "MSPA", "MCT",
+                   "MCR", "MCD", "class-AB pair"):
+        REQUIREMENTS[f"headroom of {device} ({crest})"] = (50.0, "min")
 
 
 def quiet(function, *args, **kwargs):
@@ -124,10 +127,11 @@ def test_the_design_passes_at_the_quick_points(design):
     ("Miller capacitance a quarter", dict(miller=(10.0, 10.0, 1)),
      "loop phase margin estimate"),
     ("nmos pair a quarter as wide", dict(input_n=(5.0, 1.0, 1)), "offset 3 sigma (1.15 V)"),
-    ("output current too high for the class-AB loop", dict(iq=150.0),
-     "headroom of class-AB pair (quiescent) at ss_wcs, 1.14 V"),
-    ("output current raised past the budget", dict(iq=150.0),
-     "supply current with 15 % margin at ss_wcs, 1.14 V"),
+    ("output current too high for the class-AB pair", dict(ih=1.6),
+     "headroom of class-AB pair (crest 0.97 V) at ss_wcs, 1.14 V"),
+    ("output current raised past the budget", dict(ih=1.6),
+     "supply current with 15 % margin at ss_wcs, 1.26 V"),
+    ("class-AB loop too fast", dict(loop_tail=1.0), "class-AB loop phase margin"),
 ])
 def test_a_design_past_a_limit_fails_naming_it(case, change, requirement):
     report = quiet(sizing.sections, sizing.Sizes(**change), **QUICK)
@@ -408,8 +412,8 @@ def test_sizing_rewrites_the_committed_sizes_and_schematic(tmp_path):
 
 
 def test_a_design_outside_the_tables_fails_naming_the_table():
-    doubled = sizing.Sizes(iref=20.0, bias_w_n=40.0, bias_w_p=200.0, ib=7.0, iq=120.0,
-                           i_float=8.0)
+    # Take translinear devices far too narrow for their currents
+    narrow = sizing.Sizes(translinear_low=(0.2, 2.0), translinear_high=(0.2, 2.0))
     with pytest.raises(tables.RangeError, match=r"sg13_lv_\w+\.txt: .* outside the table") as error:
-        quiet(sizing.sections, doubled, **QUICK)
+        quiet(sizing.sections, narrow, **QUICK)
     print(error.value)

@@ -176,19 +176,48 @@ def build(s) -> tuple:
               pmos("MTR", "f2", "f2", "VDD", "VDD", s.top_w * s.ifloat_ref / s.i_sink,
                    s.top[1])]
 
-    # Class-AB pair and its translinear replicas: each output device's replica is one of
-    # its fingers, each class-AB device's at the same current density.
-    wf = s.out_finger
+    # Class-AB pair and its replica stacks: each output device's replica is one of its
+    # fingers, each class-AB device's at the same current density.
+    wf, fn, fp = s.out_finger, s.finger_n, s.finger_p
     parts += [pmos("MABP", "ng", "vbp", "pg", "pg", *s.ab_p, finger=wf),
               nmos("MABN", "pg", "vbn", "ng", "VSS", *s.ab_n, finger=wf),
-              pmos("MVNS", "vbn", "pb", "VDD", "VDD", up * s.irep_n, lbp),
               nmos("MNR2", "vbn", "vbn", "n1", "VSS", s.ab_n[0] * s.irep_n / half, s.ab_n[1],
                    finger=wf),
-              nmos("MNR1", "n1", "n1", "VSS", "VSS", wf, s.out_n[1], finger=wf),
-              nmos("MVPS", "vbp", "nb", "VSS", "VSS", un * s.irep_p, lb),
+              nmos("MNR1", "n1", "n1", "VSS", "VSS", fn, s.out_n[1], finger=fn),
               pmos("MPR2", "vbp", "vbp", "p1", "p1", s.ab_p[0] * s.irep_p / half, s.ab_p[1],
                    finger=wf),
-              pmos("MPR1", "p1", "p1", "VDD", "VDD", wf, s.out_p[1], finger=wf)]
+              pmos("MPR1", "p1", "p1", "VDD", "VDD", fp, s.out_p[1], finger=fp)]
+
+    # Minimum-current loop: sense both output currents by one of their fingers, hold
+    # Vgs(In') + Vgs(Ip') against Vgs(In' + Ip' + Ih) + Vgs(Ih) in two stacks, and let a
+    # pair with a mirror load drive both replica feeds from its output node tcd, so the
+    # loop's gain and not the replicas sets the quiescent current. Without Ih the loop drives
+    # In' Ip' to 0, a class B. Only MT1 with MT3 and MT2 with MT4 need to match, so the
+    # lower pair is long, for the headroom of MSPA under it.
+    ctl = s.loop_tail / 2
+    parts += [nmos("MSN", "sen", "ng", "VSS", "VSS", fn, s.out_n[1]),
+              pmos("MSND", "sen", "sen", "VDD", "VDD", *s.sense_mirror_p),
+              pmos("MSNA", "tla", "sen", "VDD", "VDD", *s.sense_mirror_p),
+              pmos("MSNB", "tlb", "sen", "VDD", "VDD", *s.sense_mirror_p),
+              pmos("MSP1", "tll", "pg", "VDD", "VDD", fp, s.out_p[1]),
+              pmos("MSP2", "sep", "pg", "VDD", "VDD", fp, s.out_p[1]),
+              nmos("MSPD", "sep", "sep", "VSS", "VSS", *s.sense_mirror_n),
+              nmos("MSPA", "tla", "sep", "VSS", "VSS", *s.sense_mirror_n),
+              pmos("MSP3", "tlb", "pg", "VDD", "VDD", fp, s.out_p[1]),
+              pmos("MIH", "tlr", "pb", "VDD", "VDD", up * s.ih, lbp),
+              nmos("MT1", "tla", "tla", "VSS", "VSS", *s.translinear_low),
+              nmos("MT2", "tll", "tll", "tla", "VSS", *s.translinear_high),
+              nmos("MT3", "tlb", "tlb", "VSS", "VSS", *s.translinear_low),
+              nmos("MT4", "tlr", "tlr", "tlb", "VSS", *s.translinear_high),
+              nmos("MCL", "tcm", "tll", "tcs", "VSS", *s.comparator),
+              nmos("MCR", "tcd", "tlr", "tcs", "VSS", *s.comparator),
+              nmos("MCT", "tcs", "nb", "VSS", "VSS", un * s.loop_tail, lb),
+              pmos("MCM", "tcm", "tcm", "VDD", "VDD", *s.comparator_load),
+              pmos("MCD", "tcd", "tcm", "VDD", "VDD", *s.comparator_load),
+              pmos("MVNS", "vbn", "tcd", "VDD", "VDD", up * s.irep_n, lbp),
+              pmos("MCX", "tcn", "tcd", "VDD", "VDD", up * ctl, lbp),
+              nmos("MCND", "tcn", "tcn", "VSS", "VSS", un * ctl, lb),
+              nmos("MVPS", "vbp", "tcn", "VSS", "VSS", un * s.irep_p, lb)]
 
     # Output devices and the Miller paths: an rppd string in series with a cmim array
     # from OUT to each output gate, the array's bottom plate on OUT.
@@ -196,8 +225,8 @@ def build(s) -> tuple:
                  dummies=True)
     zero = use("rzero", "rppd_string", w=s.rzero[0], l=s.rzero[1], n=s.rzero[2],
                current=10.0)
-    parts += [pmos("MPO", "OUT", "pg", "VDD", "VDD", *s.out_p, finger=wf),
-              nmos("MNO", "OUT", "ng", "VSS", "VSS", *s.out_n, finger=wf)]
+    parts += [pmos("MPO", "OUT", "pg", "VDD", "VDD", *s.out_p, finger=fp),
+              nmos("MNO", "OUT", "ng", "VSS", "VSS", *s.out_n, finger=fn)]
     for tag, gate in (("P", "pg"), ("N", "ng")):
         parts += [primitive(f"XCC{tag}", miller, {"C1": f"cz{tag.lower()}", "B": "OUT"}),
                   primitive(f"XRZ{tag}", zero, {"A": f"cz{tag.lower()}", "B": gate,

@@ -38,6 +38,9 @@ INSIDE_V = 0.050               # mid-supply inside the window where both pairs c
 SWITCH_SHARE = 0.05            # each switch's share of its tail at mid-supply, DR-19
 HEADROOM_V = 0.050             # over each class-AB source's saturation voltage, DR-23
 HOLD_V = 0.050                 # switch references start this far over the rail pairs, DR-25
+# The class-AB loop's gain holds Iq within 10 % of the translinear balance (DR-24).
+CLASS_AB_GAIN_DB = 20
+CLASS_AB_PM_DEG = 60
 NG_WINDOW_V = 0.100            # the NMOS-gate node's window at ss and 1.14 V, DR-17
 NPN_FACTOR = 50                # npn collector resistance over the summing node's need, DR-17
 GAIN_LEAST_DB = 65             # the specification's dc_gain row
@@ -96,12 +99,21 @@ class Sizes:
     rbase: tuple = (1.0, 10.0, 14)
     icascode: float = 2.0
     rcascode: tuple = (1.0, 10.0, 28)
-    ab_p: tuple = (8.0, 0.5)
-    ab_n: tuple = (4.0, 0.5)
-    out_p: tuple = (60.0, 0.2)
+    ab_p: tuple = (16.0, 0.5)
+    ab_n: tuple = (8.0, 0.5)
+    out_p: tuple = (72.0, 0.2)
     out_n: tuple = (24.0, 0.2)
     out_finger: float = 2.0
     iq: float = 60.0
+    sense: float = 30.0                   # fingers of each output device
+    ih: float = 0.8
+    loop_tail: float = 0.25
+    translinear_low: tuple = (10.0, 1.0)
+    translinear_high: tuple = (10.0, 1.0)
+    comparator: tuple = (16.0, 1.0)
+    comparator_load: tuple = (10.0, 1.0)
+    sense_mirror_p: tuple = (4.0, 1.0)
+    sense_mirror_n: tuple = (8.0, 1.0)
     miller: tuple = (10.0, 10.0, 4)       # cmim unit w, l and units a gate
     rzero: tuple = (1.0, 16.0, 1)
 
@@ -143,11 +155,20 @@ class Sizes:
     @property
     def irep_n(self) -> float:
         """The nmos replica's current: Iq over the output's fingers."""
-        return self.iq * self.out_finger / self.out_n[0]
+        return self.iq / self.sense
 
     @property
     def irep_p(self) -> float:
-        return self.iq * self.out_finger / self.out_p[0]
+        return self.iq / self.sense
+
+    @property
+    def finger_n(self) -> float:
+        """A finger of the nmos output device, the width of its sense device and replica."""
+        return self.out_n[0] / self.sense
+
+    @property
+    def finger_p(self) -> float:
+        return self.out_p[0] / self.sense
 
 
 @dataclass
@@ -413,37 +434,119 @@ def input_gm(s: Sizes, d: Devices, k: float) -> dict:
     return found
 
 
-def output_currents(s: Sizes, d: Devices, k: float, i_float: float) -> dict:
-    """The translinear loops: Vgs(out) + Vgs(class-AB at I_F / 2) = Vgs(replica of one
-    finger) + Vgs(class-AB replica), each side; and the least current of each output
-    device, when its class-AB device carries all of I_F."""
-    found = {}
-    # The replicas are diodes, each at its own Vgs; the outputs sit at mid-supply, where
-    # their short channels conduct more. Each replica is fed by a bias mirror (MVNS,
-    # MVPS) at the drain voltage the replica stack leaves it.
-    # The nmos class-AB device and its replica stand on the output gate and on the
-    # replica of one output finger, their bulk at VSS; the pmos ones have their bulk on
-    # their sources.
-    for kind, out, ab, rep in (("n", s.out_n, s.ab_n, s.irep_n), ("p", s.out_p, s.ab_p, s.irep_p)):
-        rep_ab_w = ab[0] * rep / (s.i_float / 2)
-        rep_k = rep * k
-        for _ in range(3):
-            lower = d.vgs(kind, rep_k, s.out_finger, out[1], 0.3)
-            lower = d.vgs(kind, rep_k, s.out_finger, out[1], max(lower, 0.1))
-            body = lower if kind == "n" else 0.0
-            upper = d.vgs(kind, rep_k, rep_ab_w, ab[1], 0.3, body)
-            upper = d.vgs(kind, rep_k, rep_ab_w, ab[1], max(upper, 0.1), body)
-            loop = lower + upper
-            feed = "p" if kind == "n" else "n"
-            density = s.iref * k / (s.bias_w_p if feed == "p" else s.bias_w_n)
-            rep_k = d.mirrored(feed, rep * k, density, s.bias_l_p if feed == "p" else s.bias_l_n,
-                               max(d.vdd - loop, 0.0))
-        for label, ab_current in (("quiescent", i_float / 2), ("least", i_float)):
-            target = loop - d.vgs(kind, ab_current, ab[0], ab[1], 0.3, body)
-            found[(kind, label)] = d.current(kind, target, out[0], out[1], d.vdd / 2)
-        found[(kind, "loop")] = loop
-        found[(kind, "replica")] = rep_k
+def output_gates(s: Sizes, d: Devices, i_n: float, i_p: float, out: float) -> tuple:
+    """(NG, PG) that carry i_n and i_p (uA) in the output devices with OUT at out."""
+    ng = d.vgs("n", i_n, s.out_n[0], s.out_n[1], max(out, 0.02))
+    pg = d.vdd - d.vgs("p", i_p, s.out_p[0], s.out_p[1], max(d.vdd - out, 0.02))
+    return ng, pg
+
+
+def sensed(s: Sizes, d: Devices, k: float, outputs: tuple, nodes: dict) -> dict:
+    """The minimum-current loop's branch currents (uA) for the output currents, gates and
+    OUT in outputs (i_n, i_p, ng, pg, out): each sense device is one finger of its output
+    device, so it carries 1 / sense of it, moved by the channel-length modulation between
+    its drain and OUT; each mirror copy sits at the drain voltage its node gives it."""
+    i_n, i_p, ng, pg, out = outputs
+    l_n, l_p = s.out_n[1], s.out_p[1]
+    vds_n, vds_p = max(out, 0.02), max(d.vdd - out, 0.02)
+    found = {"sn": i_n / s.sense * d.id_w("n", l_n, nodes["sen"], ng) / d.id_w("n", l_n, vds_n, ng)}
+    for copy, node in (("p1", "tll"), ("p2", "sep"), ("p3", "tlb")):
+        found[copy] = (i_p / s.sense * d.id_w("p", l_p, d.vdd - nodes[node], d.vdd - pg)
+                       / d.id_w("p", l_p, vds_p, d.vdd - pg))
+    density_n = found["sn"] / s.sense_mirror_p[0]
+    density_p = found["p2"] / s.sense_mirror_n[0]
+    found["na"] = d.mirrored("p", found["sn"], density_n, s.sense_mirror_p[1], d.vdd - nodes["tla"],
+                             d.vdd - nodes["sen"])
+    found["nb"] = d.mirrored("p", found["sn"], density_n, s.sense_mirror_p[1], d.vdd - nodes["tlb"],
+                             d.vdd - nodes["sen"])
+    found["pa"] = d.mirrored("n", found["p2"], density_p, s.sense_mirror_n[1], nodes["tla"],
+                             nodes["sep"])
+    found["ih"] = d.mirrored("p", s.ih * k, s.iref * k / s.bias_w_p, s.bias_l_p,
+                             d.vdd - nodes["tlr"])
     return found
+
+
+def stacks(s: Sizes, d: Devices, k: float, outputs: tuple) -> dict:
+    """The two translinear stacks for outputs (i_n, i_p, ng, pg, out): left = Vgs(MT1) + Vgs(MT2)
+    with MT1 at In' and MT2 at Ip', right = Vgs(MT3) + Vgs(MT4) with MT3 at
+    In' + Ip' + Ih and MT4 at Ih; the node voltages come from three rounds."""
+    low, high = s.translinear_low, s.translinear_high
+    nodes = {"sen": d.vdd - 0.35, "tla": 0.3, "tll": 0.6, "tlb": 0.3, "tlr": 0.6, "sep": 0.3}
+    for _ in range(3):
+        i = sensed(s, d, k, outputs, nodes)
+        t1 = max(i["na"] + i["p1"] - i["pa"], 0.02)
+        t3 = i["nb"] + i["p3"] + i["ih"]
+        nodes["tla"] = d.vgs("n", t1, *low)
+        nodes["tll"] = nodes["tla"] + d.vgs("n", i["p1"], *high, 0.3, nodes["tla"])
+        nodes["tlb"] = d.vgs("n", t3, *low)
+        nodes["tlr"] = nodes["tlb"] + d.vgs("n", i["ih"], *high, 0.3, nodes["tlb"])
+        nodes["sen"] = d.vdd - d.vgs("p", i["sn"], *s.sense_mirror_p)
+        nodes["sep"] = d.vgs("n", i["p2"], *s.sense_mirror_n)
+    nodes.update({f"i_{name}": value for name, value in i.items()})
+    nodes["gap"] = nodes["tll"] - nodes["tlr"]
+    return nodes
+
+
+def replica_gates(s: Sizes, d: Devices, feed_n: float, feed_p: float) -> tuple:
+    """(vbn, vbp): each replica stack, one output finger under a class-AB replica, at the
+    current its feed gives it (uA)."""
+    half = s.i_float / 2
+    lower = d.vgs("n", feed_n, s.finger_n, s.out_n[1], 0.3)
+    vbn = lower + d.vgs("n", feed_n, s.ab_n[0] * s.irep_n / half, s.ab_n[1], 0.3, lower)
+    upper = d.vgs("p", feed_p, s.finger_p, s.out_p[1], 0.3)
+    vbp = d.vdd - upper - d.vgs("p", feed_p, s.ab_p[0] * s.irep_p / half, s.ab_p[1], 0.3)
+    return vbn, vbp
+
+
+def class_ab(s: Sizes, d: Devices, k: float, i_f: float, out: float) -> dict:
+    """The output stage with OUT at out and RL to mid-supply: the output currents that
+    balance the translinear stacks (the device that carries less is the unknown, the
+    other adds the load's current), their gates, and the voltage tcd at the pair's
+    output that drives both replica feeds, found where the floating pair carries I_F.
+    A drive outside the feeds' range is reported as found = False."""
+    load = (d.vdd / 2 - out) / RL_OHM * 1e6
+
+    def currents(lesser):
+        return (lesser + load, lesser) if load >= 0 else (lesser, lesser - load)
+
+    def gap(lesser):
+        i_n, i_p = currents(lesser)
+        return stacks(s, d, k, (i_n, i_p, *output_gates(s, d, i_n, i_p, out), out))["gap"]
+    lesser = solve(gap, 0.5, 400.0, f"the class-AB loop at {d.where}, OUT {out:.3f} V")
+    i_n, i_p = currents(lesser)
+    ng, pg = output_gates(s, d, i_n, i_p, out)
+    state = stacks(s, d, k, (i_n, i_p, ng, pg, out))
+    copy_w = s.unit_p * s.loop_tail / 2
+
+    def split(drive):
+        """The feeds and the floating pair's currents for the feeds' gates at VDD - drive."""
+        feed_n = d.current("p", drive, s.unit_p * s.irep_n, s.bias_l_p, 0.6)
+        copy = d.current("p", drive, copy_w, s.bias_l_p, 0.6)
+        feed_p = d.mirrored("n", copy * s.irep_p / (s.loop_tail / 2),
+                            copy / (s.unit_n * s.loop_tail / 2), s.bias_l_n, 0.3)
+        vbn, vbp = replica_gates(s, d, feed_n, feed_p)
+        across = max(pg - ng, 0.0)
+        ab_n = d.current("n", vbn - ng, s.ab_n[0], s.ab_n[1], across, ng)
+        ab_p = d.current("p", pg - vbp, s.ab_p[0], s.ab_p[1], across)
+        return ab_n, ab_p, feed_n, feed_p, vbn, vbp, copy
+
+    # Take the drive from the feeds' least current to the table's top
+    low = d.vgs("p", 0.05 * s.irep_n * k, s.unit_p * s.irep_n, s.bias_l_p, 0.6)
+    high = d.vgs("p", 4 * s.irep_n * k, s.unit_p * s.irep_n, s.bias_l_p, 0.6)
+    try:
+        drive = solve(lambda v: sum(split(v)[:2]) - i_f, low, high,
+                      f"the class-AB control at {d.where}, OUT {out:.3f} V")
+        found = True
+    except ValueError:
+        drive = high if sum(split(high)[:2]) < i_f else low
+        found = False
+    ab_n, ab_p, feed_n, feed_p, vbn, vbp, copy = split(drive)
+    half = s.loop_tail * k / 2
+    tcs = state["tll"] - d.vgs("n", half, *s.comparator, 0.3, 0.1)
+    state.update({"i_n": i_n, "i_p": i_p, "ng": ng, "pg": pg, "ab_n": ab_n, "ab_p": ab_p,
+                  "feed_n": feed_n, "feed_p": feed_p, "vbn": vbn, "vbp": vbp, "copy": copy,
+                  "tcd": d.vdd - drive, "tcs": tcs, "found": found})
+    return state
 
 
 def npn_base(s: Sizes, d: Devices, k: float) -> float:
@@ -605,33 +708,59 @@ def output_pole_mhz(gm_out: float, c1: float, cc: float) -> float:
     return gm_out / (2 * math.pi * (CL_F + c1 + c1 * CL_F / cc)) / 1e6
 
 
-def output_state(f: dict, vdd: float, out: float) -> tuple:
+def loop_headroom(s: Sizes, d: Devices, k: float, state: dict) -> dict:
+    """{device: (voltage across it, its vdss)} for every current source, feed, sense
+    device and mirror output of the class-AB loop, and the floating pair, in one state."""
+    def sat(kind, current, w, l):
+        # Take a device nearly off at the tables' least density
+        return d.point(kind, max(current, 0.002 * w), w, l, 0.3).vdsat
+    wn, wp = s.finger_n, s.finger_p
+    vdd = d.vdd
+    half = s.loop_tail * k / 2
+    return {
+        "MVNS": (vdd - state["vbn"], sat("p", state["feed_n"], s.unit_p * s.irep_n, s.bias_l_p)),
+        "MVPS": (state["vbp"], sat("n", state["feed_p"], s.unit_n * s.irep_p, s.bias_l_n)),
+        "MIH": (vdd - state["tlr"], sat("p", state["i_ih"], s.unit_p * s.ih, s.bias_l_p)),
+        "MSNA": (vdd - state["tla"], sat("p", state["i_na"], *s.sense_mirror_p)),
+        "MSNB": (vdd - state["tlb"], sat("p", state["i_nb"], *s.sense_mirror_p)),
+        "MSN": (state["sen"], sat("n", state["i_sn"], wn, s.out_n[1])),
+        "MSP1": (vdd - state["tll"], sat("p", state["i_p1"], wp, s.out_p[1])),
+        "MSP3": (vdd - state["tlb"], sat("p", state["i_p3"], wp, s.out_p[1])),
+        "MSPA": (state["tla"], sat("n", state["i_pa"], *s.sense_mirror_n)),
+        "MCT": (state["tcs"], sat("n", s.loop_tail * k, s.unit_n * s.loop_tail, s.bias_l_n)),
+        "MCR": (state["tcd"] - state["tcs"], sat("n", half, *s.comparator)),
+        "MCD": (vdd - state["tcd"], sat("p", half, *s.comparator_load)),
+        "class-AB pair": (state["pg"] - state["ng"], max(
+            sat("n", state["ab_n"], *s.ab_n), sat("p", state["ab_p"], *s.ab_p)))}
+
+
+def loop_supply(s: Sizes, k: float, state: dict) -> float:
+    """The class-AB loop's current from VDD (uA): the nmos sense and its two copies, three
+    pmos sense devices, Ih, the pair's tail, the control copy and both replica feeds."""
+    return (state["i_sn"] + state["i_na"] + state["i_nb"] + state["i_p1"] + state["i_p2"]
+            + state["i_p3"] + state["i_ih"] + s.loop_tail * k + state["copy"]
+            + state["feed_n"] + state["feed_p"])
+
+
+def output_state(s: Sizes, d: Devices, f: dict, out: float) -> tuple:
     """(nmos output current, pmos output current, nmos class-AB current) in uA with OUT
-    at out and RL to mid-supply: quiescent at mid-supply; below it the pmos runs at its
-    least current (its class-AB device carrying all of I_F) and the nmos adds the load's,
-    above it the other way round."""
-    load = (vdd / 2 - out) / RL_OHM * 1e6
-    if abs(load) < 1e-9:
-        return f["out_n_quiescent"], f["out_p_quiescent"], f["i_float"] / 2
-    if load > 0:
-        return f["out_p_least"] + load, f["out_p_least"], f["i_float"]
-    return f["out_n_least"], f["out_n_least"] - load, 1e-3 * f["i_float"]
+    at out and RL to mid-supply, from the class-AB loop; kept in f by OUT."""
+    states = f.setdefault("states", {})
+    key = round(out, 6)
+    if key not in states:
+        states[key] = class_ab(s, d, f["k"], f["i_float"], out)
+    state = states[key]
+    return state["i_n"], state["i_p"], state["ab_n"]
 
 
 def crest_states(s: Sizes, d: Devices, f: dict) -> dict:
-    """(NG, PG, Vdsat of the class-AB device) at quiescent and at both THD crests: OUT
-    at 0.17 V the nmos sinks the load's current over its least, OUT at 0.97 V the pmos
-    sources it over the nmos's least."""
-    mid = d.vdd / 2
+    """The class-AB loop's state at quiescent and at both THD crests: OUT at 0.17 V the
+    nmos sinks the load's current over the pmos's, OUT at 0.97 V the other way round."""
     states = {}
-    for label, out in (("quiescent", mid), ("crest 0.17 V", CREST_LOW_V), ("crest 0.97 V", CREST_HIGH_V)):
-        i_n, i_p, ab_n = output_state(f, d.vdd, out)
-        vds_n = 0.1 if out < 0.3 else 0.6
-        vds_p = 0.1 if d.vdd - out < 0.3 else 0.6
-        ng = d.vgs("n", i_n, s.out_n[0], s.out_n[1], vds_n)
-        pg = d.vdd - d.vgs("p", i_p, s.out_p[0], s.out_p[1], vds_p)
-        vdsat = d.point("n", max(ab_n, 1e-3), s.ab_n[0], s.ab_n[1], 0.3).vdsat
-        states[label] = (ng, pg, vdsat)
+    for label, out in (("quiescent", d.vdd / 2), ("crest 0.17 V", CREST_LOW_V),
+                       ("crest 0.97 V", CREST_HIGH_V)):
+        output_state(s, d, f, out)
+        states[label] = f["states"][round(out, 6)]
     return states
 
 
@@ -641,7 +770,9 @@ def corner_figures(s: Sizes, d: Devices) -> dict:
     f = {"k": k, "iref": s.iref * k, "ib": s.ib * k}
     f["i_float"] = floating_current(s, d, k)
     f.update({f"gm_{a}_{b}": v for (a, b), v in input_gm(s, d, k).items()})
-    f.update({f"out_{a}_{b}": v for (a, b), v in output_currents(s, d, k, f["i_float"]).items()})
+    quiescent = class_ab(s, d, k, f["i_float"], d.vdd / 2)
+    f["states"] = {round(d.vdd / 2, 6): quiescent}
+    f["out_n_quiescent"], f["out_p_quiescent"] = quiescent["i_n"], quiescent["i_p"]
     pn = d.point("n", f["out_n_quiescent"], s.out_n[0], s.out_n[1], 0.6)
     pp = d.point("p", f["out_p_quiescent"], s.out_p[0], s.out_p[1], 0.6)
     f["gm_out"] = (pn.gm_id * f["out_n_quiescent"] + pp.gm_id * f["out_p_quiescent"]) * 1e-6
@@ -710,7 +841,7 @@ def loop_estimate(s: Sizes, d: Devices, f: dict, fraction: float) -> dict:
     mirror_bottom = 1e3 * sink_gm / (2 * math.pi * 2 * sink.cgg_w * s.bottom_w)
 
     # Take the output stage at OUT = Vcm.
-    i_n, i_p, _ = output_state(f, d.vdd, vcm)
+    i_n, i_p, _ = output_state(s, d, f, vcm)
     out_gm_n, out_gds_n = d.small_signal("n", i_n, s.out_n[0], s.out_n[1], vcm)
     out_gm_p, out_gds_p = d.small_signal("p", i_p, s.out_p[0], s.out_p[1], d.vdd - vcm)
     gm_out = out_gm_n + out_gm_p
@@ -865,7 +996,7 @@ def loop_nodal(s: Sizes, d: Devices, f: dict, fraction: float) -> dict:
         "bottom": mos_element(d, "n", i_f + p_device, s.bottom_w, s.bottom[1], vds_bottom),
         "float_n": mos_element(d, "n", i_f / 2, *s.float_n, 0.3, 0.3),
         "float_p": mos_element(d, "p", i_f / 2, *s.float_p, 0.3)}
-    i_n, i_p, ab_n = output_state(f, d.vdd, vcm)
+    i_n, i_p, ab_n = output_state(s, d, f, vcm)
     elements["ab_n"] = mos_element(d, "n", ab_n, *s.ab_n, 0.3, 0.3)
     elements["ab_p"] = mos_element(d, "p", i_f - ab_n, *s.ab_p, 0.3)
     elements["out_n"] = mos_element(d, "n", i_n, *s.out_n, max(vcm, 0.1))
@@ -878,10 +1009,15 @@ def loop_nodal(s: Sizes, d: Devices, f: dict, fraction: float) -> dict:
     c_collector = 2 * s.npn_units * (junction.cbc + junction.ccs) * 1e-15
     cc = miller_ff(s) * 1e-15
     rz = rppd_ohm(s.rzero)
+    state = f["states"][round(vcm, 6)]
+    elements.update(loop_elements(s, d, f["k"], state))
     nodes = ["inn", "sn", "sp", "a1", "a2", "b1", "b2", "xlt", "xlb", "pg", "ng", "out",
-             "czp", "czn"]
+             "czp", "czn", "vbn", "n1", "vbp", "p1", "sen", "sep", "tla", "tll", "tlb", "tlr",
+             "tcs", "tcm", "tcd", "tcg", "tcn"]
 
-    def loop(frequency):
+    def network_at(frequency, class_ab):
+        """The signal path; for the class-AB loop INN is tied to OUT, the feeds' gates sit
+        on tcg and tcd carries a copy of their load."""
         network = Network(nodes, 2 * math.pi * frequency * 1e6)
         for side, gate in (("1", "inn"), ("2", "0")):
             add_mos(network, elements["pair_n"], "a" + side, gate, "sn", "0")
@@ -901,41 +1037,66 @@ def loop_nodal(s: Sizes, d: Devices, f: dict, fraction: float) -> dict:
             network.capacitor(collector, "0", c_collector)
         add_mos(network, elements["float_n"], "xlt", "0", "xlb", "0")
         add_mos(network, elements["float_p"], "xlb", "0", "xlt", "xlt")
-        add_mos(network, elements["ab_p"], "ng", "0", "pg", "pg")
-        add_mos(network, elements["ab_n"], "pg", "0", "ng", "0")
+        add_mos(network, elements["ab_p"], "ng", "vbp", "pg", "pg")
+        add_mos(network, elements["ab_n"], "pg", "vbn", "ng", "0")
         add_mos(network, elements["out_p"], "out", "pg", "0", "0")
         add_mos(network, elements["out_n"], "out", "ng", "0", "0")
+        add_class_ab_loop(network, elements, "tcg" if class_ab else "tcd")
+        if class_ab:
+            for name in ("feed_n", "copy"):
+                network.capacitor("tcd", "0", elements[name]["cgs"] + elements[name]["cgd"]
+                                  + elements[name]["cgb"])
+            network.admittance("inn", "out", 1e3)
+        else:
+            network.admittance("tcg", "tcd", 1e3)
         for plate, gate in (("czp", "pg"), ("czn", "ng")):
             network.capacitor(plate, "out", cc)
             network.admittance(plate, gate, 1 / rz)
         network.admittance("out", "0", 1 / RL_OHM)
         network.capacitor("out", "0", CL_F)
-        return -network.solve("inn")["out"]
+        return network
 
-    # Sweep 0.1 MHz to 1 GHz, then bisect the crossings in log frequency
-    grid = [10 ** (step / 40 - 1) for step in range(161)]
+    def main_loop(frequency):
+        return -network_at(frequency, False).solve("inn")["out"]
+
+    def class_ab_loop(frequency):
+        return -network_at(frequency, True).solve("tcg")["tcd"]
+
+    found = crossing(main_loop, f"the loop at {d.where}, {fraction:g} VDD")
+    found.update({f"class_ab_{key}": value for key, value in
+                  crossing(class_ab_loop, f"the class-AB loop at {d.where}, {fraction:g} VDD",
+                           low=1e-3).items()})
+    return found
+
+
+def crossing(loop, what: str, low: float = 0.1) -> dict:
+    """The unity crossing of a negative-feedback loop gain T(f), f in MHz from low to
+    1 GHz: ugf (MHz), pm (180 deg less the phase at the crossing, lag or lead), turn (MHz,
+    the -135 deg point), crossings, and the gain at the low end in dB."""
+    decades = round(math.log10(1e3 / low))
+    grid = [low * 10 ** (step / 40) for step in range(40 * decades + 1)]
     values = [loop(frequency) for frequency in grid]
     phases = np.degrees(np.unwrap(np.angle(values)))
+    phases -= 360 * round(phases[0] / 360)
     above = [abs(value) > 1 for value in values]
     crossings = sum(1 for left, right in zip(above, above[1:]) if left != right)
     if not above[0] or all(above):
-        raise ValueError(f"the loop at {d.where}, {fraction:g} VDD does not cross unity "
-                         f"between 0.1 MHz and 1 GHz")
+        raise ValueError(f"{what} does not cross unity between {low:g} MHz and 1 GHz")
 
     def refine(index, function):
-        low, high = math.log(grid[index]), math.log(grid[index + 1])
+        start, stop = math.log(grid[index]), math.log(grid[index + 1])
         for _ in range(30):
-            middle = (low + high) / 2
+            middle = (start + stop) / 2
             if function(math.exp(middle)):
-                low = middle
+                start = middle
             else:
-                high = middle
-        return math.exp((low + high) / 2)
+                stop = middle
+        return math.exp((start + stop) / 2)
 
     first = above.index(False) - 1
     ugf = refine(first, lambda frequency: abs(loop(frequency)) > 1)
     offset = phases[first] - math.degrees(cmath.phase(values[first]))
-    pm = 180 + math.degrees(cmath.phase(loop(ugf))) + offset
+    pm = 180 - abs(math.degrees(cmath.phase(loop(ugf))) + offset)
     past = [index for index, phase in enumerate(phases) if phase <= -135]
     turn = float("inf")
     if past and past[0] > 0:
@@ -943,7 +1104,84 @@ def loop_nodal(s: Sizes, d: Devices, f: dict, fraction: float) -> dict:
         shift = phases[start] - math.degrees(cmath.phase(values[start]))
         turn = refine(start, lambda frequency: math.degrees(
             cmath.phase(loop(frequency))) + shift > -135)
-    return {"ugf": ugf, "pm": pm, "turn": turn, "crossings": crossings}
+    return {"ugf": ugf, "pm": pm, "turn": turn, "crossings": crossings,
+            "gain_db": 20 * math.log10(abs(values[0]))}
+
+
+def loop_elements(s: Sizes, d: Devices, k: float, state: dict) -> dict:
+    """The class-AB loop's devices in one state of the output stage."""
+    half_tail, tail = s.loop_tail / 2, s.loop_tail * k
+    mirror_n, mirror_p = s.sense_mirror_n, s.sense_mirror_p
+    vdd, copy = d.vdd, state["copy"]
+    return {
+        "sense_n": mos_element(d, "n", state["i_sn"], s.finger_n, s.out_n[1], state["sen"]),
+        "sense_diode": mos_element(d, "p", state["i_sn"], *mirror_p, vdd - state["sen"]),
+        "sense_a": mos_element(d, "p", state["i_na"], *mirror_p, vdd - state["tla"]),
+        "sense_b": mos_element(d, "p", state["i_nb"], *mirror_p, vdd - state["tlb"]),
+        "sense_p1": mos_element(d, "p", state["i_p1"], s.finger_p, s.out_p[1], vdd - state["tll"]),
+        "sense_p2": mos_element(d, "p", state["i_p2"], s.finger_p, s.out_p[1], vdd - state["sep"]),
+        "sense_p3": mos_element(d, "p", state["i_p3"], s.finger_p, s.out_p[1], vdd - state["tlb"]),
+        "sense_pd": mos_element(d, "n", state["i_p2"], *mirror_n, state["sep"]),
+        "sense_pa": mos_element(d, "n", state["i_pa"], *mirror_n, state["tla"]),
+        "ih": mos_element(d, "p", state["i_ih"], s.unit_p * s.ih, s.bias_l_p, vdd - state["tlr"]),
+        "t1": mos_element(d, "n", max(state["i_na"] + state["i_p1"] - state["i_pa"], 0.02),
+                          *s.translinear_low, state["tla"]),
+        "t2": mos_element(d, "n", state["i_p1"], *s.translinear_high, state["tll"] - state["tla"],
+                          state["tla"]),
+        "t3": mos_element(d, "n", state["i_nb"] + state["i_p3"] + state["i_ih"],
+                          *s.translinear_low, state["tlb"]),
+        "t4": mos_element(d, "n", state["i_ih"], *s.translinear_high,
+                          state["tlr"] - state["tlb"], state["tlb"]),
+        "pair_l": mos_element(d, "n", tail / 2, *s.comparator, 0.3, state["tcs"]),
+        "pair_r": mos_element(d, "n", tail / 2, *s.comparator, state["tcd"] - state["tcs"],
+                              state["tcs"]),
+        "tail": mos_element(d, "n", tail, s.unit_n * s.loop_tail, s.bias_l_n, state["tcs"]),
+        "load_diode": mos_element(d, "p", tail / 2, *s.comparator_load, 0.3),
+        "load": mos_element(d, "p", tail / 2, *s.comparator_load, vdd - state["tcd"]),
+        "feed_n": mos_element(d, "p", state["feed_n"], s.unit_p * s.irep_n, s.bias_l_p,
+                              vdd - state["vbn"]),
+        "copy": mos_element(d, "p", copy, s.unit_p * half_tail, s.bias_l_p, 0.6),
+        "copy_diode": mos_element(d, "n", copy, s.unit_n * half_tail, s.bias_l_n, 0.3),
+        "feed_p": mos_element(d, "n", state["feed_p"], s.unit_n * s.irep_p, s.bias_l_n,
+                              state["vbp"]),
+        "replica_n2": mos_element(d, "n", state["feed_n"], s.ab_n[0] * s.irep_n / (s.i_float / 2),
+                                  s.ab_n[1], 0.3, 0.3),
+        "replica_n1": mos_element(d, "n", state["feed_n"], s.finger_n, s.out_n[1], 0.3),
+        "replica_p2": mos_element(d, "p", state["feed_p"], s.ab_p[0] * s.irep_p / (s.i_float / 2),
+                                  s.ab_p[1], 0.3),
+        "replica_p1": mos_element(d, "p", state["feed_p"], s.finger_p, s.out_p[1], 0.3)}
+
+
+def add_class_ab_loop(network: Network, elements: dict, feed_gate: str) -> None:
+    """The minimum-current loop and the replica stacks, the feeds' gates on feed_gate."""
+    e = elements
+    add_mos(network, e["sense_n"], "sen", "ng", "0", "0")
+    add_mos(network, e["sense_diode"], "sen", "sen", "0", "0")
+    add_mos(network, e["sense_a"], "tla", "sen", "0", "0")
+    add_mos(network, e["sense_b"], "tlb", "sen", "0", "0")
+    add_mos(network, e["sense_p1"], "tll", "pg", "0", "0")
+    add_mos(network, e["sense_p2"], "sep", "pg", "0", "0")
+    add_mos(network, e["sense_p3"], "tlb", "pg", "0", "0")
+    add_mos(network, e["sense_pd"], "sep", "sep", "0", "0")
+    add_mos(network, e["sense_pa"], "tla", "sep", "0", "0")
+    add_mos(network, e["ih"], "tlr", "0", "0", "0")
+    add_mos(network, e["t1"], "tla", "tla", "0", "0")
+    add_mos(network, e["t2"], "tll", "tll", "tla", "0")
+    add_mos(network, e["t3"], "tlb", "tlb", "0", "0")
+    add_mos(network, e["t4"], "tlr", "tlr", "tlb", "0")
+    add_mos(network, e["pair_l"], "tcm", "tll", "tcs", "0")
+    add_mos(network, e["pair_r"], "tcd", "tlr", "tcs", "0")
+    add_mos(network, e["tail"], "tcs", "0", "0", "0")
+    add_mos(network, e["load_diode"], "tcm", "tcm", "0", "0")
+    add_mos(network, e["load"], "tcd", "tcm", "0", "0")
+    add_mos(network, e["feed_n"], "vbn", feed_gate, "0", "0")
+    add_mos(network, e["copy"], "tcn", feed_gate, "0", "0")
+    add_mos(network, e["copy_diode"], "tcn", "tcn", "0", "0")
+    add_mos(network, e["feed_p"], "vbp", "tcn", "0", "0")
+    add_mos(network, e["replica_n2"], "vbn", "vbn", "n1", "0")
+    add_mos(network, e["replica_n1"], "n1", "n1", "0", "0")
+    add_mos(network, e["replica_p2"], "vbp", "vbp", "p1", "p1")
+    add_mos(network, e["replica_p1"], "p1", "p1", "0", "0")
 
 
 def sections(s: Sizes, folder=tables.FOLDER, corners=SPEC_CORNERS, supplies=SUPPLIES,
@@ -1115,21 +1353,42 @@ def sections(s: Sizes, folder=tables.FOLDER, corners=SPEC_CORNERS, supplies=SUPP
                 f"{loop['turn']:.1f} MHz")
             where = f"{point.where}, {label}"
             report.hold(Check("loop UGF estimate", where, loop["ugf"], UGF_LEAST_MHZ, "min", "MHz"))
+            say(f"    class-AB loop at {label}: {loop['class_ab_gain_db']:.1f} dB, UGF "
+                f"{loop['class_ab_ugf']:.2f} MHz, PM {loop['class_ab_pm']:.1f} deg")
+            report.hold(Check("class-AB loop gain", where, loop["class_ab_gain_db"],
+                              CLASS_AB_GAIN_DB, "min", "dB"))
+            report.hold(Check("class-AB loop phase margin", where, loop["class_ab_pm"],
+                              CLASS_AB_PM_DEG, "min", "deg"))
             report.hold(Check("loop phase margin estimate", where, loop["pm"], PM_LEAST_DEG, "min",
                               "deg"))
     say(f"  GBW window [{GBW_LEAST_MHZ}, p2_min / {P2_OVER_GBW}] = [{GBW_LEAST_MHZ}, "
         f"{min(p2s) / P2_OVER_GBW:.1f}] MHz; GBW spans {min(gbws):.1f} to {max(gbws):.1f} MHz")
 
     # Class-AB loop and output.
-    say("\n== class AB: Vgs(out) + Vgs(AB at I_F / 2) = Vgs(one output finger at I_rep) + "
-        "Vgs(AB replica at I_rep)")
+    say(f"\n== class AB: the minimum-current loop holds Vgs(In') + Vgs(Ip') = Vgs(In' + Ip' + "
+        f"Ih) + Vgs(Ih), In' and Ip' the output currents over {s.sense:g}; in weak inversion "
+        f"In' Ip' = Ih (In' + Ip' + Ih), so Iq = {s.sense:g} (1 + sqrt 2) Ih and each device "
+        f"keeps at least {s.sense:g} Ih; the pair's control current I_c sets both replica "
+        f"feeds, found where the floating pair carries I_F")
     for point in points:
         f = figures[point.where]
-        say(f"  {point.where}: I_F = {f['i_float']:.2f} uA; loops {f['out_n_loop']:.3f} V (nmos), "
-            f"{f['out_p_loop']:.3f} V (pmos); Iq {f['out_n_quiescent']:.1f} / "
-            f"{f['out_p_quiescent']:.1f} uA, least {f['out_n_least']:.1f} / {f['out_p_least']:.1f} uA")
+        states = crest_states(s, point, f)
+        quiescent = states["quiescent"]
+        ih = quiescent["i_ih"]
+        hand = s.sense * (1 + math.sqrt(2)) * ih
+        say(f"  {point.where}: I_F = {f['i_float']:.2f} uA, Ih = {ih:.3f} uA; Iq "
+            f"{quiescent['i_n']:.1f} / {quiescent['i_p']:.1f} uA (weak-inversion law "
+            f"{hand:.1f} uA); least pmos {states['crest 0.17 V']['i_p']:.1f} uA at OUT 0.17 V, "
+            f"least nmos {states['crest 0.97 V']['i_n']:.1f} uA at OUT 0.97 V "
+            f"(law {s.sense * ih:.1f} uA)")
         report.hold(Check("floating current (least branch current)", point.where,
                           f["i_float"], 1.5, "min", "uA"))
+        for label, state in states.items():
+            say(f"    {label}: tcd {state['tcd']:.3f} V, feeds {state['feed_n']:.2f} / "
+                f"{state['feed_p']:.2f} uA, vbn {state['vbn']:.3f} V, vbp {state['vbp']:.3f} V, "
+                f"class-AB {state['ab_n']:.2f} / {state['ab_p']:.2f} uA")
+            report.hold(Check(f"class-AB loop balanced inside the feeds' range ({label})",
+                              point.where, 1.0 if state["found"] else 0.0, 1.0, "min"))
 
     # Folding sources.
     say("\n== folding: the top sources and bottom sinks mirror the left branch, so each carries "
@@ -1161,7 +1420,9 @@ def sections(s: Sizes, folder=tables.FOLDER, corners=SPEC_CORNERS, supplies=SUPP
         report.hold(Check("bottom sinks saturated under the npn", point.where,
                           (emitter - sink.vdsat) * 1000, 0.0, "min", "mV"))
         widths = []
-        for label, (ng, pg, vdsat_ab) in states.items():
+        for label, state in states.items():
+            ng, pg = state["ng"], state["pg"]
+            vdsat_ab = point.point("n", max(state["ab_n"], 0.002 * s.ab_n[0]), *s.ab_n, 0.3).vdsat
             vbc = vb - ng
             g = point.collector.largest_conductance(s.npn_nx, 5.0, max(vbc, 0.0))[1]
             resistance = 1 / (2 * s.npn_units * g * 1e-9)
@@ -1182,26 +1443,16 @@ def sections(s: Sizes, folder=tables.FOLDER, corners=SPEC_CORNERS, supplies=SUPP
                               NG_WINDOW_V * 1000, "min", "mV"))
 
     # Class-AB headroom.
-    say("\n== class-AB headroom at ss and 1.14 V: the voltage across every source of the loop "
-        "and its replicas against its saturation voltage plus 50 mV")
+    say("\n== class-AB headroom: the voltage across every source, replica feed, sense device "
+        "and mirror of the loop and across the floating pair, against the model's saturation "
+        "voltage (vdss at the device's current) plus 50 mV, at quiescent and both crests")
     for point in points:
-        if point.mos != "ss" or point.vdd != min(SUPPLIES):
-            continue
         f = figures[point.where]
-        k = f["k"]
-        vbn, vbp = f["out_n_loop"], point.vdd - f["out_p_loop"]
-        sources = {
-            "MVNS (feeds the nmos replica)": (point.vdd - vbn, point.point(
-                "p", s.irep_n * k, s.unit_p * s.irep_n, s.bias_l_p, 0.3).vdsat),
-            "MVPS (sinks the pmos replica)": (vbp, point.point(
-                "n", s.irep_p * k, s.unit_n * s.irep_p, s.bias_l_n, 0.3).vdsat)}
-        for label, (ng, pg, vdsat_ab) in crest_states(s, point, f).items():
-            sources[f"class-AB pair ({label})"] = (pg - ng, vdsat_ab)
-        for name, (across, vdsat) in sources.items():
-            say(f"  {point.where}: {name}: {across:.3f} V across, Vdsat {vdsat:.3f} V")
-            report.hold(Check(f"headroom of {name.split(' (')[0]}" +
-                              (f" ({name.split(' (')[1]}" if "class-AB" in name else ""),
-                              point.where, (across - vdsat) * 1000, HEADROOM_V * 1000, "min", "mV"))
+        for label, state in crest_states(s, point, f).items():
+            for name, (across, vdsat) in loop_headroom(s, point, f["k"], state).items():
+                say(f"  {point.where}, {label}: {name}: {across:.3f} V across, Vdsat {vdsat:.3f} V")
+                report.hold(Check(f"headroom of {name} ({label})", point.where,
+                                  (across - vdsat) * 1000, HEADROOM_V * 1000, "min", "mV"))
 
     # Current budget.
     say("\n== budget: every branch at mid-supply, counted from VDD")
@@ -1212,7 +1463,7 @@ def sections(s: Sizes, folder=tables.FOLDER, corners=SPEC_CORNERS, supplies=SUPP
             "bias core": 2 * s.iref * k, "pmos tail": s.ib * k,
             "switch references": 3 * s.iswitch_ref * k, "npn base bias": s.ibase * k,
             "cascode bias": s.icascode * k, "floating stacks": 2 * s.ifloat_ref * k,
-            "class-AB replicas": f["out_n_replica"] + f["out_p_replica"],
+            "class-AB loop": loop_supply(s, f["k"], f["states"][round(point.vdd / 2, 6)]),
             "top sources": 2 * f["i_float"] + s.ib * k,
             "start-up pull-up": startup_pull(s, point),
             "output": (f["out_n_quiescent"] + f["out_p_quiescent"]) / 2}

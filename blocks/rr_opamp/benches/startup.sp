@@ -26,7 +26,7 @@ CL3 out3 0 5p
 * Keep nodesets out: under uic ngspice takes them as the transient's first point, so the
 * ramp would start from the live state (review table, OA-10).
 .save v(done) v(out1) v(out2) v(out3) v(in1) v(in2) v(in3) i(vdd1) i(vdd2) i(vdd3)
-.tran 10n {tramp + 20u} 0 {min(tramp/100, 1u)} uic
+.tran 10n {tramp + 20u} 0 {min(tramp/200, 1u)} uic
 
 .control
 optran 1 1 1 0 0 0

@@ -31,7 +31,7 @@ CL3 out3 0 5p
 .save @n.xs1.xmpt.nsg13_lv_pmos[ids] @n.xs2.xmpt.nsg13_lv_pmos[ids] @n.xs3.xmpt.nsg13_lv_pmos[ids]
 .save @n.xs1.xmswp.nsg13_lv_pmos[ids] @n.xs2.xmswn.nsg13_lv_nmos[ids] @n.xs2.xmswp.nsg13_lv_pmos[ids]
 .save @n.xs3.xmswn.nsg13_lv_nmos[ids]
-.tran 10n {tramp + 20u} 0 {min(tramp/100, 1u)} uic
+.tran 10n {tramp + 20u} 0 {min(tramp/200, 1u)} uic
 
 .control
 optran 1 1 1 0 0 0

@@ -61,6 +61,8 @@ models (see "gm/Id and npn13G2 tables" beside them in blocks/rr_opamp/gmid).
 requirement at its worst point, fails on any that fails, and rewrites the sized variants
 (blocks/rr_opamp/sizes.toml) and the schematic (blocks/rr_opamp/rr_opamp.sch); then
 `make views` netlists the schematic with xschem (see "rr_opamp: design description").
+`make classab-study` runs the op-amp's thd bench with and without each device of its
+class-AB loop, outside CI.
 
 `.ci/run` installs the system packages it needs and calls `make test`.
 

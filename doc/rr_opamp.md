@@ -65,8 +65,9 @@ of every case.
 | 3x mirrors | mirror3_n, mirror3_p (1:3, drawn 2:6) and the one-sided interlock MILP | the loop gain 9 a_n a_p stays below 1 at every VDD from 0 V to 1.26 V (SR-1) |
 | folding | fold_top (pmos sources), cascodes MC1, MC2, fold_npn (npn13G2 shared-base pair), fold_bottom (nmos sinks) | each source and sink carries 2 I_b plus the least branch current (DR-2) |
 | floating source | MFN, MFP with their replica stacks | the least branch current, 1.5 uA or more |
-| class AB | MABP, MABN with replicas of one output finger | every source of the loop has its Vdsat plus 50 mV at ss and 1.14 V, at quiescent and at both THD crests (DR-23) |
-| output | MPO 60/0.2 um, MNO 24/0.2 um, in 2 um fingers | quiescent current from the translinear loops |
+| class AB | floating pair MABP, MABN (16/0.5 and 8/0.5 um); replica stacks MNR1/MNR2 and MPR1/MPR2, each one output finger under a replica of its class-AB device, fed by MVNS and MVPS | every source of the loop has its Vdsat (the model's vdss) plus 50 mV at every corner and supply, at quiescent and at both THD crests (DR-23) |
+| minimum-current loop | sense fingers MSN, MSP1 to MSP3 with their mirrors, Ih from MIH (0.8 uA), translinear stacks MT1/MT2 and MT3/MT4, a pair MCL/MCR with a mirror load MCM/MCD whose output tcd drives MVNS and, through MCX and MCND, MVPS | Vgs(In') + Vgs(Ip') = Vgs(In' + Ip' + Ih) + Vgs(Ih) sets the quiescent and least currents through Ih alone; the loop's own gain at least 20 dB and phase margin at least 60 deg (DR-6, DR-24) |
+| output | MPO 72/0.2 um, MNO 24/0.2 um, each in 30 fingers | each sense device is one of its output device's fingers |
 | compensation | two cmim arrays of 4 units of 10 by 10 um (606 fF each), each in series with rppd_string rzero (4.21 kOhm) | GBW >= 10.75 MHz at mid, p2 >= 2.5 GBW at its peak near the rails (DR-7, DR-18, DR-21); Rz gm > 1 puts each Miller zero in the left half plane (DR-22) |
 
 The folding npn's bound is its collector conductance, not a fixed Vbc (DR-17): its
@@ -90,7 +91,7 @@ at or under 4.9 mV (DR-9).
 
 ## Sizing at the worst points
 
-From `make sizing` on the committed design (575 checks at 18 points, all passing):
+From `make sizing` on the committed design (1,429 checks at 18 points, all passing):
 
 | requirement | worst point | figure | limit | margin |
 |---|---|---|---|---|
@@ -103,20 +104,25 @@ From `make sizing` on the committed design (575 checks at 18 points, all passing
 | switch references start after the rail pairs | ss_bcs | 102.7 mV | >= 50 mV | +52.7 mV |
 | enable sinks saturated under their npns | fs_bcs, 1.14 V | 19.6 mV | >= 0 | +19.6 mV |
 | GBW at mid-supply | fs_wcs, 1.14 V | 14.4 MHz | >= 10.75 MHz | +3.7 MHz |
-| p2 over the largest GBW | ss_wcs, 1.14 V | 2.60 | >= 2.5 | +0.10 |
-| loop UGF (nodal) | fs_wcs, 1.14 V, 0.5 VDD | 12.15 MHz | >= 10 MHz | +2.15 MHz |
-| loop phase margin (nodal) | ss_wcs, 1.14 V, 0.15 VDD | 68.4 deg | >= 55 deg | +13.4 deg |
-| Rz gm_out (nmos, pmos) | ss_wcs, 1.14 V | 5.9, 5.1 | > 1 | +4.9, +4.1 |
+| p2 over the largest GBW | ff_wcs, 1.26 V | 2.665 | >= 2.5 | +0.165 |
+| loop UGF (nodal) | fs_wcs, 1.14 V, 0.5 VDD | 12.05 MHz | >= 10 MHz | +2.05 MHz |
+| loop phase margin (nodal) | ss_wcs, 1.14 V, 0.15 VDD | 72.2 deg | >= 55 deg | +17.2 deg |
+| class-AB loop gain (nodal) | ss_bcs, 1.14 V, 0.85 VDD | 25.2 dB | >= 20 dB | +5.2 dB |
+| class-AB loop phase margin (nodal) | ff_wcs, 1.26 V, 0.15 VDD | 62.0 deg | >= 60 deg | +2.0 deg |
+| Rz gm_out (nmos, pmos) | ff_wcs, 1.14 V | 5.8, 5.9 | > 1 | +4.8, +4.9 |
 | floating current | ss_bcs, 1.14 V | 3.54 uA | >= 1.5 uA | +2.04 uA |
 | bottom sinks saturated under the npn | ff_bcs, 1.14 V | 25.0 mV | >= 0 | +25.0 mV |
-| npn collector resistance over need | ff_wcs, 1.26 V, crest 0.97 V | 140 | >= 50 | +90 |
-| NMOS-gate node above the npn's Vbc bound | ff_wcs, 1.14 V, crest 0.97 V | 36.3 mV | >= 0 | +36.3 mV |
-| NMOS-gate node under the class-AB bound | ss_bcs, 1.14 V, crest 0.17 V | 98.1 mV | >= 0 | +98.1 mV |
-| NMOS-gate node's window width | ss_wcs, 1.14 V | 243 mV | >= 100 mV | +143 mV |
-| headroom of MVNS, MVPS | ss_wcs, 1.14 V | 227 mV, 102 mV | >= 50 mV | +177 mV, +52 mV |
-| headroom of the class-AB pair | ss_bcs, 1.14 V, crest 0.17 V | 98.1 mV | >= 50 mV | +48.1 mV |
-| supply current times 1.15 | ff_bcs, 1.26 V | 179.2 uA | <= 220 uA | +40.8 uA |
+| npn collector resistance over need | ff_wcs, 1.26 V, crest 0.97 V | 135 | >= 50 | +85 |
+| NMOS-gate node above the npn's Vbc bound | ff_wcs, 1.26 V, crest 0.97 V | 32.5 mV | >= 0 | +32.5 mV |
+| NMOS-gate node under the class-AB bound | ss_wcs, 1.14 V, crest 0.97 V | 60.5 mV | >= 0 | +60.5 mV |
+| NMOS-gate node's window width | ss_wcs, 1.14 V | 234 mV | >= 100 mV | +134 mV |
+| headroom of the class-AB pair | ss_wcs, 1.14 V, crest 0.97 V | 60.5 mV | >= 50 mV | +10.5 mV |
+| headroom of the loop's devices (least, MSPA) | ff_wcs, 1.14 V, crest 0.97 V | 53.0 mV | >= 50 mV | +3.0 mV |
+| supply current times 1.15 | ss_wcs, 1.26 V | 198.6 uA | <= 220 uA | +21.4 uA |
 | offset 3 sigma (mid, 0.05 V, 1.15 V) | ff_wcs, 1.26 V | 4.34, 2.35, 3.51 mV | <= 4.9 mV | +0.56 mV at mid |
+
+Headroom is held for MVNS, MVPS, MIH, MSN, MSNA, MSNB, MSP1, MSP3, MSPA, MCT, MCR, MCD
+and the floating pair, each at its own current, at every corner and supply.
 
 ## Benches after extraction
 
@@ -160,53 +166,54 @@ at every point; output is the mean of the two output devices, which agree within
 
 | corner | VDD (V) | supply (uA) | reference (uA) | nmos tail (uA) | pmos tail (uA) | nmos switch (%) | pmos switch (%) | floating (uA) | output (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.14 | 139.8 | 10.71 | 3.61 | 3.71 | 0.05 | 0.92 | 3.71 | 78.4 |
-| tt | 1.26 | 154.5 | 11.14 | 3.88 | 3.88 | 0.01 | 0.19 | 4.19 | 89.2 |
-| ss_wcs | 1.14 | 125.6 | 10.41 | 3.29 | 3.57 | 0.13 | 2.48 | 3.12 | 68.0 |
-| ss_wcs | 1.26 | 140.1 | 10.87 | 3.56 | 3.76 | 0.03 | 0.52 | 3.60 | 78.5 |
-| ss_bcs | 1.14 | 125.6 | 10.41 | 3.29 | 3.57 | 0.13 | 2.51 | 3.12 | 68.0 |
-| ss_bcs | 1.26 | 140.1 | 10.87 | 3.56 | 3.76 | 0.03 | 0.53 | 3.60 | 78.5 |
-| ff_wcs | 1.14 | 153.5 | 10.96 | 3.92 | 3.82 | 0.02 | 0.31 | 4.32 | 88.6 |
-| ff_wcs | 1.26 | 168.2 | 11.35 | 4.18 | 3.98 | 0.00 | 0.06 | 4.79 | 99.4 |
-| ff_bcs | 1.14 | 153.5 | 10.96 | 3.92 | 3.82 | 0.02 | 0.32 | 4.32 | 88.5 |
-| ff_bcs | 1.26 | 168.2 | 11.35 | 4.18 | 3.98 | 0.00 | 0.06 | 4.79 | 99.4 |
-| sf_wcs | 1.14 | 138.8 | 10.76 | 3.53 | 3.74 | 0.10 | 0.40 | 3.73 | 77.3 |
-| sf_wcs | 1.26 | 153.5 | 11.19 | 3.79 | 3.91 | 0.02 | 0.08 | 4.20 | 88.0 |
-| sf_bcs | 1.14 | 138.8 | 10.76 | 3.53 | 3.74 | 0.10 | 0.41 | 3.73 | 77.2 |
-| sf_bcs | 1.26 | 153.5 | 11.19 | 3.79 | 3.91 | 0.02 | 0.08 | 4.20 | 88.0 |
-| fs_wcs | 1.14 | 140.6 | 10.64 | 3.68 | 3.67 | 0.03 | 1.98 | 3.68 | 79.5 |
-| fs_wcs | 1.26 | 155.1 | 11.07 | 3.95 | 3.84 | 0.01 | 0.41 | 4.17 | 90.2 |
-| fs_bcs | 1.14 | 140.6 | 10.64 | 3.68 | 3.67 | 0.03 | 2.01 | 3.69 | 79.4 |
-| fs_bcs | 1.26 | 155.1 | 11.07 | 3.95 | 3.84 | 0.01 | 0.41 | 4.17 | 90.1 |
+| tt | 1.14 | 153.3 | 10.71 | 3.61 | 3.71 | 0.05 | 0.92 | 3.71 | 77.1 |
+| tt | 1.26 | 160.1 | 11.14 | 3.88 | 3.88 | 0.01 | 0.19 | 4.19 | 79.4 |
+| ss_wcs | 1.14 | 151.7 | 10.41 | 3.29 | 3.57 | 0.13 | 2.48 | 3.12 | 79.0 |
+| ss_wcs | 1.26 | 158.8 | 10.87 | 3.56 | 3.76 | 0.03 | 0.52 | 3.60 | 81.5 |
+| ss_bcs | 1.14 | 151.7 | 10.41 | 3.29 | 3.57 | 0.13 | 2.51 | 3.12 | 79.0 |
+| ss_bcs | 1.26 | 158.8 | 10.87 | 3.56 | 3.76 | 0.03 | 0.53 | 3.60 | 81.5 |
+| ff_wcs | 1.14 | 155.4 | 10.96 | 3.92 | 3.82 | 0.02 | 0.31 | 4.32 | 75.9 |
+| ff_wcs | 1.26 | 161.8 | 11.35 | 4.18 | 3.98 | 0.00 | 0.06 | 4.79 | 78.0 |
+| ff_bcs | 1.14 | 155.5 | 10.96 | 3.92 | 3.82 | 0.02 | 0.32 | 4.32 | 75.9 |
+| ff_bcs | 1.26 | 161.9 | 11.35 | 4.18 | 3.98 | 0.00 | 0.06 | 4.79 | 78.0 |
+| sf_wcs | 1.14 | 155.8 | 10.76 | 3.53 | 3.74 | 0.10 | 0.40 | 3.73 | 79.0 |
+| sf_wcs | 1.26 | 162.7 | 11.19 | 3.79 | 3.91 | 0.02 | 0.08 | 4.20 | 81.3 |
+| sf_bcs | 1.14 | 155.8 | 10.76 | 3.53 | 3.74 | 0.10 | 0.41 | 3.73 | 79.0 |
+| sf_bcs | 1.26 | 162.7 | 11.19 | 3.79 | 3.91 | 0.02 | 0.08 | 4.20 | 81.3 |
+| fs_wcs | 1.14 | 151.1 | 10.64 | 3.68 | 3.67 | 0.03 | 1.98 | 3.68 | 75.6 |
+| fs_wcs | 1.26 | 157.8 | 11.07 | 3.95 | 3.84 | 0.01 | 0.41 | 4.17 | 77.9 |
+| fs_bcs | 1.14 | 151.2 | 10.64 | 3.68 | 3.67 | 0.03 | 2.01 | 3.69 | 75.6 |
+| fs_bcs | 1.26 | 157.8 | 11.07 | 3.95 | 3.84 | 0.01 | 0.41 | 4.17 | 77.9 |
 
-The supply current's worst case is 168.2 uA at ff_wcs, 1.26 V, against the table's 220 uA.
+The supply current's worst case is 162.7 uA at sf_wcs, 1.26 V, against the table's 220 uA.
 The pmos switch's share is at most 2.51 % and the nmos switch's 0.13 %, against 5 %.
 
 ## Sizing against the dc bench
 
 | point | figure | sizing | bench | sizing against bench |
 |---|---|---|---|---|
-| tt, 1.14 V | supply current | 136.6 uA | 138.8 uA | -1.6 % |
+| tt, 1.14 V | supply current | 160.0 uA | 153.3 uA | +4.4 % |
 | tt, 1.14 V | reference | 10.49 uA | 10.71 uA | -2.1 % |
 | tt, 1.14 V | tails (I_b) | 3.67 uA | 3.61, 3.71 uA | +1.7 %, -1.1 % |
 | tt, 1.14 V | floating current | 3.83 uA | 3.71 uA | +3.2 % |
-| tt, 1.14 V | output current | 77.8 uA | 78.5 uA | -0.9 % |
-| ff_wcs, 1.26 V | supply current | 153.6 uA | 167.1 uA | -8.1 % |
+| tt, 1.14 V | output current | 82.8 uA | 77.1 uA | +7.4 % |
+| ff_wcs, 1.26 V | supply current | 159.4 uA | 161.8 uA | -1.5 % |
 | ff_wcs, 1.26 V | reference | 11.00 uA | 11.35 uA | -3.1 % |
-| ff_wcs, 1.26 V | tails (I_b) | 3.85 uA | 4.18, 3.98 uA | -7.9 %, -3.3 % |
 | ff_wcs, 1.26 V | floating current | 4.54 uA | 4.79 uA | -5.2 % |
-| ff_wcs, 1.26 V | output current | 90.3 uA | 99.4 uA | -9.2 % |
-| ss_wcs, 1.14 V | supply current | 129.3 uA | 124.8 uA | +3.6 % |
+| ff_wcs, 1.26 V | output current | 78.3 uA | 78.0 uA | +0.4 % |
+| ss_wcs, 1.14 V | supply current | 168.4 uA | 151.7 uA | +11.0 % |
 | ss_wcs, 1.14 V | floating current | 3.54 uA | 3.12 uA | +13.6 % |
-| ss_wcs, 1.14 V | output current | 71.6 uA | 68.0 uA | +5.3 % |
-| ss_wcs, 1.14 V | pmos switch share | 3.67 % | 2.56 % | +43 % |
+| ss_wcs, 1.14 V | output current | 90.8 uA | 79.0 uA | +14.9 % |
+| ss_wcs, 1.14 V | pmos switch share | 3.72 % | 2.48 % | +50 % |
 
-Sizing takes the output current as the mean of its two translinear loops (review table,
-OA-6). A switch in weak inversion takes about 35 % more of its tail for each 10 mV of
-its reference, so the switch share's 43 % is about 12 mV of Vref,p; sizing reads it high,
-on the safe side. A first sizing was 20 % to 34 % off the
-bench at ff_wcs, 1.26 V and ss_wcs, 1.14 V; the causes and the mends are in the review
-table, OA-4.
+Sizing finds the quiescent output current where its translinear stacks balance, from the
+tables' Vgs at each device's current and body bias. The stacks sit in moderate
+inversion, where a millivolt of error in a Vgs moves the balance by several percent, so
+sizing reads the output current up to 15 % high, on the safe side for the budget. A
+switch in weak inversion takes about 35 % more of its tail for each 10 mV of its
+reference, so the switch share's 50 % is about 13 mV of Vref,p; sizing reads it high too.
+A first sizing was 20 % to 34 % off the bench at ff_wcs, 1.26 V and ss_wcs, 1.14 V; the
+causes and the mends are in the review table, OA-4.
 
 ## Using the block in your own bench
 
@@ -242,9 +249,9 @@ it with RL = 10 kOhm and open.
 
 | figure | points | least | greatest | row |
 |---|---|---|---|---|
-| gain_db (RL 10 kOhm) | 18 | 84.0 dB (ff_wcs, 1.14 V) | 91.0 dB (ss_bcs, 1.26 V) | >= 65 dB |
-| ugf_mhz | 108 | 12.2 MHz (mid, ss_wcs, 1.14 V, RL 10 kOhm) | 26.0 MHz (0.15 VDD, ff_bcs, 1.26 V) | >= 10 MHz |
-| pm_deg | 108 | 67.1 deg (0.15 VDD, ss_wcs, 1.14 V, RL open) | 79.5 deg | >= 55 deg |
+| gain_db (RL 10 kOhm) | 18 | 82.7 dB (ff_wcs, 1.26 V) | 91.7 dB | >= 65 dB |
+| ugf_mhz | 108 | 12.3 MHz (mid, ss_wcs, 1.14 V, RL 10 kOhm) | 25.5 MHz (0.15 VDD, ff_bcs, 1.26 V) | >= 10 MHz |
+| pm_deg | 108 | 68.5 deg (0.15 VDD, fs_wcs, 1.14 V, RL open) | 78.1 deg | >= 55 deg |
 
 Every point crosses unity once. The cross-check (tests/test_loop_bench.py) sets the probe
 beside a broken-loop ac run at tt, 1.2 V (the loop opened at INN by a 1 GH inductor, the ac
@@ -254,7 +261,7 @@ the hand figures (UGF within 0.07 %, phase margin within 0.03 deg), and a resona
 prints pm_deg = 0.
 
 The fault cc_quarter (tests/faults/cc_quarter.patch) keeps one of the four units of each
-Miller array: the phase margin falls to -1.0 deg to 27.3 deg, and the row fails at all 108
+Miller array: the phase margin falls to -5.2 deg to 25.6 deg, and the row fails at all 108
 points.
 
 ## Sizing against the loop bench
@@ -273,22 +280,123 @@ The pole estimate put the -135 deg point 1.3 to 2.1 times too high: it left out 
 junction capacitances (the pmos pair's drains alone add 28 fF a side), it took each
 cascoded mirror as one pole where its diode closes a loop through the cascode, and it left
 out the signal that crosses from one mirror to the other through the floating pair. The
-nodal analysis holds the bench within 9 % at six points:
+nodal analysis holds the bench's -135 deg point within 23 % at six points; it also
+carries the class-AB loop, whose own gain and phase margin it gives by breaking that loop
+at tcd (see "The class-AB loop"):
 
 | point | Vcm | UGF, nodal | UGF, bench | PM, nodal | PM, bench | -135 deg, poles | -135 deg, nodal | -135 deg, bench |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.2 V | 0.15 VDD | 22.9 | 24.1 | 70.8 | 75.3 | 64.9 | 48.6 | 51.4 |
-| tt, 1.2 V | 0.5 VDD | 12.6 | 13.2 | 77.0 | 78.1 | 86.6 | 41.2 | 41.1 |
-| tt, 1.2 V | 0.85 VDD | 16.9 | 21.0 | 75.4 | 78.6 | 81.4 | 53.8 | 58.8 |
-| ss_wcs, 1.14 V | 0.15 VDD | 22.6 | 22.2 | 68.4 | 73.0 | 55.9 | 43.3 | 43.5 |
-| ss_wcs, 1.14 V | 0.5 VDD | 12.2 | 12.2 | 76.1 | 76.3 | 75.5 | 37.6 | 34.6 |
-| ss_wcs, 1.14 V | 0.85 VDD | 16.3 | 18.7 | 74.8 | 77.4 | 74.3 | 49.7 | 50.3 |
+| tt, 1.2 V | 0.15 VDD | 24.8 | 24.1 | 73.8 | 75.1 | 78.6 | 55.2 | 50.6 |
+| tt, 1.2 V | 0.5 VDD | 12.5 | 13.1 | 76.9 | 77.5 | 85.0 | 40.8 | 39.5 |
+| tt, 1.2 V | 0.85 VDD | 16.9 | 21.1 | 77.3 | 77.5 | 102.6 | 61.2 | 54.7 |
+| ss_wcs, 1.14 V | 0.15 VDD | 24.0 | 22.2 | 72.2 | 74.1 | 75.5 | 51.1 | 45.2 |
+| ss_wcs, 1.14 V | 0.5 VDD | 12.3 | 12.3 | 77.6 | 77.1 | 90.4 | 41.6 | 36.2 |
+| ss_wcs, 1.14 V | 0.85 VDD | 16.2 | 18.7 | 77.9 | 77.7 | 101.5 | 61.7 | 50.3 |
 
 Frequencies are in MHz and phase margins in degrees, RL 10 kOhm. The bench figures come
 from the loop bench with the -135 deg point read in a copy of its deck
 (tests/test_loop_bench.py, which holds the nodal UGF within 20 %, the phase margin within
-6 deg and the -135 deg point within 30 % at these six points). The nodal UGF reads 20 %
-low at 0.85 VDD, tt, and the phase margin up to 4.6 deg low, both on the safe side.
+6 deg and the -135 deg point within 30 % at these six points). The nodal UGF reads 20.0 %
+low at 0.85 VDD, tt, just past the test's bar, a listed miss (henlay:sizing:loop_ugf);
+the phase margin reads up to 1.9 deg low, and the -135 deg point up to 23 % high.
+
+## The class-AB loop
+
+Each output device carries one of its 30 fingers as a sense device (MSN on NG, MSP1 to MSP3
+on PG), so In' and Ip' are a thirtieth of the output currents. Two stacks of nmos diodes
+hold Vgs(MT1 at In') + Vgs(MT2 at Ip') and Vgs(MT3 at In' + Ip' + Ih) + Vgs(MT4 at Ih); MT1
+with MT3 and MT2 with MT4 are matched. In weak inversion that is In' Ip' = Ih (In' + Ip' +
+Ih): at quiescent In' = Ip' = (1 + sqrt 2) Ih, and as one device takes the load the other
+falls towards Ih. The pair MCL/MCR compares the stacks and, through its mirror load, sets
+tcd, which drives MVNS (the nmos replica's feed) and through MCX and MCND MVPS (the pmos
+replica's feed); the replica stacks set the floating pair's gates. Ih comes from MIH on the
+bias line pb. The stacks sit in moderate inversion, so the quiescent current is above
+the weak-inversion law's (77 uA against about 62 uA at tt, 1.14 V) and the least output
+current stays near 60 % of it.
+
+The loop's own gain is 25 dB to 28 dB and its phase margin 62 deg or more (sizing's nodal
+analysis at every corner, supply and common mode). A 2 nA step into tcd on the schematic
+overshoots by 2.8 % (tt, 1.14 V), 4.4 % (ss_wcs, 1.14 V) and 2.3 % (ff_bcs, 1.26 V). The
+pair's tail is 0.25 uA: at 4 uA the loop crossed unity near 12 MHz and a step overshot by
+49 %. With the mirror load the loop, not the replica feeds, sets the quiescent current:
+MIH 20 % wider raised it by 21 %, MVNS 20 % wider by 0.6 %.
+
+## thd bench
+
+`blocks/rr_opamp/benches/thd.sp` runs the inverting unity-gain amplifier (10 kOhm and
+10 kOhm, INP at mid-supply) with RL = 10 kOhm and CL = 5 pF to mid-supply and a 0.8 Vpp
+sine at 10 kHz, and writes one coherent record of OUT: 2 us of settling, then one cycle at
+1,024 points. signoff's post script `blocks/rr_opamp/benches/fft.py` checks that the record
+is coherent and prints thd_db and hd2_dbc to hd9_dbc from a single-bin DFT at each
+harmonic. The record agrees with one of 8 cycles after 1 ms within 0.001 dB, and with
+ngspice's own fourier within 0.003 dB; a run takes about 2 s on the schematic. The deck
+reads only its sources and OUT.
+
+From `signoff run signoff/rr_opamp.toml` on the schematic, THD is -98.8 dB to -100.5 dB at
+the 18 points against the table's -60 dB. The fault classab_min_removed
+(tests/faults/classab_min_removed.patch) removes MIH: the loop then drives In' Ip' to 0,
+the output stage loses its bias and THD rises to between 0.2 dB and 20.4 dB at all 18
+points, so the row fails.
+
+## The class-AB study
+
+`make classab-study` (outside CI) runs the thd bench, the schematic-only
+`blocks/rr_opamp/benches/schematic/thd_currents.sp` (the least output-device current over
+the record) and a quiescent operating point, with and without MIH at every point and
+without each other device of the loop at tt and ss_wcs, 1.14 V. From its run on the
+committed netlist:
+
+| case | point | THD (dB) | quiescent (uA) | least output current (uA) |
+|---|---|---|---|---|
+| intact | tt, 1.14 V | -99.1 | 77.1 | 47.04 |
+| without MIH | tt, 1.14 V | 2.9 | 0.0 | 0.00 |
+| intact | tt, 1.26 V | -99.6 | 79.4 | 49.73 |
+| without MIH | tt, 1.26 V | 3.9 | 0.0 | 0.00 |
+| intact | ss_wcs, 1.14 V | -99.8 | 79.0 | 47.67 |
+| without MIH | ss_wcs, 1.14 V | 1.2 | 0.0 | 0.00 |
+| intact | ss_wcs, 1.26 V | -100.4 | 81.5 | 50.65 |
+| without MIH | ss_wcs, 1.26 V | 1.4 | 0.0 | 0.00 |
+| intact | ss_bcs, 1.14 V | -99.8 | 79.0 | 47.67 |
+| without MIH | ss_bcs, 1.14 V | 1.2 | 0.0 | 0.00 |
+| intact | ss_bcs, 1.26 V | -100.5 | 81.5 | 50.64 |
+| without MIH | ss_bcs, 1.26 V | 1.5 | 0.0 | 0.00 |
+| intact | ff_wcs, 1.14 V | -99.2 | 75.9 | 46.80 |
+| without MIH | ff_wcs, 1.14 V | 7.9 | 0.0 | 0.01 |
+| intact | ff_wcs, 1.26 V | -100.0 | 78.0 | 49.23 |
+| without MIH | ff_wcs, 1.26 V | 12.9 | 0.0 | 0.01 |
+| intact | ff_bcs, 1.14 V | -99.3 | 75.9 | 46.80 |
+| without MIH | ff_bcs, 1.14 V | 7.9 | 0.0 | 0.01 |
+| intact | ff_bcs, 1.26 V | -100.1 | 78.0 | 49.23 |
+| without MIH | ff_bcs, 1.26 V | 12.9 | 0.0 | 0.01 |
+| intact | sf_wcs, 1.14 V | -99.5 | 79.0 | 48.80 |
+| without MIH | sf_wcs, 1.14 V | 19.5 | 0.0 | 0.00 |
+| intact | sf_wcs, 1.26 V | -100.2 | 81.3 | 51.50 |
+| without MIH | sf_wcs, 1.26 V | 12.6 | 0.0 | 0.00 |
+| intact | sf_bcs, 1.14 V | -99.5 | 79.0 | 48.79 |
+| without MIH | sf_bcs, 1.14 V | 20.4 | 0.0 | 0.00 |
+| intact | sf_bcs, 1.26 V | -100.3 | 81.3 | 51.50 |
+| without MIH | sf_bcs, 1.26 V | 12.9 | 0.0 | 0.00 |
+| intact | fs_wcs, 1.14 V | -98.8 | 75.6 | 45.54 |
+| without MIH | fs_wcs, 1.14 V | 0.2 | 0.1 | 0.00 |
+| intact | fs_wcs, 1.26 V | -99.2 | 77.8 | 48.20 |
+| without MIH | fs_wcs, 1.26 V | 0.4 | 0.1 | 0.00 |
+| intact | fs_bcs, 1.14 V | -98.9 | 75.6 | 45.54 |
+| without MIH | fs_bcs, 1.14 V | 0.2 | 0.1 | 0.00 |
+| intact | fs_bcs, 1.26 V | -99.3 | 77.8 | 48.20 |
+| without MIH | fs_bcs, 1.26 V | 0.4 | 0.1 | 0.00 |
+
+With each other device of the loop removed in turn (28 devices, at tt and ss_wcs, 1.14 V):
+
+| removed | THD | quiescent | what happens |
+|---|---|---|---|
+| MSN, MSNA, MSP1, MSPD, MT3, MT4, MCL, MCD, MNR1, MNR2, MPR1 | -91 dB to -96 dB | 280 uA to 520 uA | the loop loses its sense of one side and runs the stage up |
+| MCND | -95.6 dB, -97.2 dB | 213 uA, 164 uA | MVPS loses the diode that sets its gate |
+| MSNB, MSP3 | -65 dB to -82 dB | 41 uA to 42 uA | MT3 loses part of its current; the least output current falls to 0.3 uA to 3.6 uA |
+| MSND, MSP2, MSPA, MT1, MT2, MCR, MCT, MCM | -48 dB to +4 dB | 0 uA to 36 uA | the loop cuts the output stage's bias |
+| MABN, MABP, MCX, MVPS, MVNS (ss_wcs) | -97.7 dB to -99.7 dB | 76 uA to 79 uA | the loop still holds the output through the other feed |
+
+Three runs found no operating point: without MVNS at tt, without MT1 and without MPR2 at
+ss_wcs. The study writes its table to build/classab_study/table.md.
 
 ## startup and interlock benches
 
@@ -309,8 +417,8 @@ From `signoff run signoff/rr_opamp.toml` on the schematic, all 36 runs finish:
 | figure | least | greatest | row |
 |---|---|---|---|
 | iref_ua | 10.41 uA | 11.35 uA | 5 to 20 uA |
-| vout_dev_mv | 0.005 mV | 0.154 mV | within 50 mV |
-| idd_dev_pct | -0.008 % | +0.021 % | within 5 % |
+| vout_dev_mv | 0.005 mV | 0.203 mV | within 50 mV |
+| idd_dev_pct | -0.033 % | +0.044 % | within 5 % |
 | tail_dev_pct | -0.001 % | +0.000 % | within 10 % |
 | wrong_switch_ua | 0.00001 uA | 0.230 uA (0.5 VDD, ss_bcs, 1 ms) | at most 0.35 uA |
 
@@ -319,24 +427,24 @@ and 0.9 VDD:
 
 | corner | VDD (V) | 1 us: 0.1 / 0.5 / 0.9 VDD (uA) | 1 ms: 0.1 / 0.5 / 0.9 VDD (uA) |
 |---|---|---|---|
-| tt | 1.14 | 0.0001 / 0.0023 / 0.0024 | 0.0003 / 0.0977 / 0.0034 |
-| tt | 1.26 | 0.0001 / 0.0014 / 0.0024 | 0.0003 / 0.0977 / 0.0034 |
-| ss_wcs | 1.14 | 0.0000 / 0.0050 / 0.0006 | 0.0001 / 0.1997 / 0.0063 |
-| ss_wcs | 1.26 | 0.0000 / 0.0015 / 0.0006 | 0.0001 / 0.1997 / 0.0067 |
-| ss_bcs | 1.14 | 0.0000 / 0.0050 / 0.0006 | 0.0001 / 0.2304 / 0.0079 |
-| ss_bcs | 1.26 | 0.0000 / 0.0016 / 0.0006 | 0.0001 / 0.2303 / 0.0085 |
-| ff_wcs | 1.14 | 0.0002 / 0.0027 / 0.0075 | 0.0014 / 0.0354 / 0.0080 |
-| ff_wcs | 1.26 | 0.0002 / 0.0016 / 0.0077 | 0.0014 / 0.0354 / 0.0082 |
-| ff_bcs | 1.14 | 0.0002 / 0.0027 / 0.0075 | 0.0014 / 0.0436 / 0.0080 |
-| ff_bcs | 1.26 | 0.0002 / 0.0017 / 0.0077 | 0.0014 / 0.0436 / 0.0081 |
-| sf_wcs | 1.14 | 0.0001 / 0.0067 / 0.0013 | 0.0007 / 0.1256 / 0.0014 |
-| sf_wcs | 1.26 | 0.0001 / 0.0041 / 0.0013 | 0.0007 / 0.1256 / 0.0015 |
-| sf_bcs | 1.14 | 0.0001 / 0.0068 / 0.0013 | 0.0007 / 0.1490 / 0.0014 |
-| sf_bcs | 1.26 | 0.0001 / 0.0042 / 0.0013 | 0.0007 / 0.1490 / 0.0015 |
-| fs_wcs | 1.14 | 0.0000 / 0.0012 / 0.0042 | 0.0001 / 0.0650 / 0.0071 |
-| fs_wcs | 1.26 | 0.0000 / 0.0005 / 0.0043 | 0.0001 / 0.0650 / 0.0071 |
-| fs_bcs | 1.14 | 0.0000 / 0.0012 / 0.0042 | 0.0001 / 0.0795 / 0.0071 |
-| fs_bcs | 1.26 | 0.0000 / 0.0005 / 0.0043 | 0.0001 / 0.0795 / 0.0071 |
+| tt | 1.14 | 0.0001 / 0.0053 / 0.0024 | 0.0003 / 0.0977 / 0.0034 |
+| tt | 1.26 | 0.0001 / 0.0033 / 0.0024 | 0.0003 / 0.0977 / 0.0034 |
+| ss_wcs | 1.14 | 0.0000 / 0.0063 / 0.0006 | 0.0001 / 0.1997 / 0.0062 |
+| ss_wcs | 1.26 | 0.0000 / 0.0038 / 0.0006 | 0.0001 / 0.1997 / 0.0067 |
+| ss_bcs | 1.14 | 0.0000 / 0.0064 / 0.0006 | 0.0001 / 0.2304 / 0.0078 |
+| ss_bcs | 1.26 | 0.0000 / 0.0039 / 0.0006 | 0.0001 / 0.2304 / 0.0084 |
+| ff_wcs | 1.14 | 0.0002 / 0.0057 / 0.0075 | 0.0014 / 0.0355 / 0.0080 |
+| ff_wcs | 1.26 | 0.0002 / 0.0036 / 0.0076 | 0.0014 / 0.0355 / 0.0082 |
+| ff_bcs | 1.14 | 0.0002 / 0.0059 / 0.0075 | 0.0014 / 0.0436 / 0.0080 |
+| ff_bcs | 1.26 | 0.0002 / 0.0038 / 0.0076 | 0.0014 / 0.0436 / 0.0081 |
+| sf_wcs | 1.14 | 0.0001 / 0.0152 / 0.0013 | 0.0007 / 0.1256 / 0.0014 |
+| sf_wcs | 1.26 | 0.0001 / 0.0098 / 0.0013 | 0.0007 / 0.1256 / 0.0015 |
+| sf_bcs | 1.14 | 0.0001 / 0.0157 / 0.0013 | 0.0007 / 0.1490 / 0.0014 |
+| sf_bcs | 1.26 | 0.0001 / 0.0101 / 0.0013 | 0.0007 / 0.1490 / 0.0015 |
+| fs_wcs | 1.14 | 0.0000 / 0.0018 / 0.0042 | 0.0001 / 0.0650 / 0.0071 |
+| fs_wcs | 1.26 | 0.0000 / 0.0011 / 0.0043 | 0.0001 / 0.0650 / 0.0071 |
+| fs_bcs | 1.14 | 0.0000 / 0.0018 / 0.0042 | 0.0001 / 0.0796 / 0.0071 |
+| fs_bcs | 1.26 | 0.0000 / 0.0011 / 0.0043 | 0.0001 / 0.0795 / 0.0071 |
 
 `blocks/rr_opamp/benches/schematic/interlock.sp` ramps VDD from 0 V to 1.26 V over 1 ms with the
 inputs at 0.1, 0.5 and 0.9 VDD and prints, for each, the largest current both 3x-mirror
@@ -370,6 +478,6 @@ schematic; tests/test_switch_hold.py repeats the tt row.
 
 ## Not built yet
 
-The thd, offset, gmcm, noise, psrr and swing benches, the block's own xschem symbol, its
-layout and its extraction, the crossings of its dc and startup benches, and the faults
-half_width_input and classab_min_removed are rows of `signoff/pending`.
+The offset, gmcm, noise, psrr and swing benches, the block's own xschem symbol, its
+layout and its extraction, the crossings of its dc and startup benches, and the fault
+half_width_input are rows of `signoff/pending`.
