@@ -382,7 +382,7 @@ and you then remove its pending row.
        together at most 0.23 uA at mid-supply (ss_bcs, VDD 0.78 V) against 0.35 uA.
      - signoff's startup bench (wrong_switch row, 0.35 uA) and interlock bench (now at
        0.1, 0.5 and 0.9 VDD) on the schematic at every point; tests/test_sizing.py (the
-       references off under their enable, the Vbe step of a larger enable npn by hand, the
+       references off under their enable, the Vbe step of a larger enable npn against its closed form, the
        one-sided interlock lowering the loop gain); tests/test_switch_hold.py (the
        references start at 0.722 V in a ramp at tt against sizing's 0.726 V, the pairs
        before them); tests/test_startup_interlock.py (the wrong switch picked in both
@@ -566,8 +566,8 @@ and you then remove its pending row.
        phase margin within 4.6 deg; the UGF and phase-margin requirements read the nodal
        figures (least 12.15 MHz and 68.4 deg).
      - tests/test_sizing.py (the GBW line and the slopes between the tabled Vds against
-       hand formulas, the pole estimate's phase by hand, the nodal solver on a
-       transconductor into an RC node by hand, one crossing at the quick points, a
+       hand formulas, the pole estimate's phase and the nodal solver on a
+       transconductor into an RC node against their closed forms, one crossing at the quick points, a
        doubled and a quartered Miller array failing the two requirements);
        tests/test_loop_bench.py (UGF within 20 %, phase margin within 6 deg and the
        -135 deg point within 30 % of the bench at tt, 1.2 V and ss_wcs, 1.14 V, three
