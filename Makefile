@@ -9,7 +9,7 @@ BUILD := build
 JOBS ?= 2
 
 .PHONY: all gds spice cdl xschem config views klvs pytest signoff-primitives \
-	signoff-rr_opamp crossings tables sizing classab-study check-placement rules test pending clean
+	signoff-rr_opamp crossings tables sizing classab-study mc netlist check-placement rules test pending clean
 
 all: $(VENV)/stamp
 	$(PYTHON) -m henlay.build $(SWEEPS) $(SIZES) --out $(BUILD)
@@ -80,6 +80,17 @@ crossings: all
 # and without Ih at every point, and without each other device of the loop at two.
 classab-study: $(VENV)/stamp
 	$(PYTHON) -m blocks.rr_opamp.benches.classab_study --build $(BUILD)/classab_study --jobs $(JOBS)
+
+# The op-amp's offset Monte Carlo, outside CI: 500 samples at tt 1.2 V and at sizing's
+# worst point; writes build/mc (table, histogram, samples) and the figures in doc/rr_opamp.md.
+mc: $(VENV)/stamp
+	$(PYTHON) -m blocks.rr_opamp.benches.montecarlo --samples 500 --build $(BUILD)/mc --jobs $(JOBS)
+
+# The op-amp's sized variants and its netlist into views/spice, without the venv's
+# stamp: the build of a planted fault that changes a primitive's source.
+netlist:
+	$(PYTHON) -m henlay.build $(SIZES) --out $(BUILD)
+	$(PYTHON) -m blocks.rr_opamp.netlist --build $(BUILD) --out views/spice
 
 # The op-amp's gm/Id and npn13G2 tables from the kit's models, written beside their
 # generator in blocks/rr_opamp/gmid and committed.

@@ -10,7 +10,7 @@ and rule script added PR-5, PR-6, MR-6, RR-4 to RR-6 and UR-1, and raised PR-3. 
 cascode mirrors' benches added MR-7 to MR-10, the npn13G2 cells BR-1 to BR-5 and
 SC-1, the rppd string RS-1 to RS-5 and the cap_cmim array CA-1 to CA-7. The review of
 the op-amp plan before sizing added DR-17 to DR-20, its closed-loop probe DR-21 to
-DR-23, and the op-amp's sizing and benches OA-1 to OA-11, and the review after the first sizing DR-24 to DR-28. A finding is high when a binding row, a bench or CI fails. It is medium when a check is weakened or fails only for
+DR-23, and the op-amp's sizing and benches OA-1 to OA-14, and the review after the first sizing DR-24 to DR-28. A finding is high when a binding row, a bench or CI fails. It is medium when a check is weakened or fails only for
 some cases, draws or settings, and low when nothing fails. The last column names the
 test or run that covers the finding now, or the row of signoff/pending that waits for it.
 You close a row only by naming a test or run that exists in the repository and passes,
@@ -135,20 +135,30 @@ and you then remove its pending row.
      - Sizing sums (gm_i / gm_in)^2 sigma^2(VT,i) over every device and gives the sinks
        area or strong inversion. The target is 3 sigma <= 4.9 mV.
      - tests/test_sizing.py (the three offset requirements at their limits, the nmos
-       pair's term against a hand calculation, a pair a quarter as wide failing); the
-       committed design gives 4.34 mV at mid-supply. Pending: henlay:bench:offset,
-       rr_opamp:spec:offset.
+       pair's term against its closed form, a pair a quarter as wide failing); the
+       committed design gives 4.34 mV at mid-supply. The offset bench
+       (blocks/rr_opamp/benches/offset.sp) holds the row: in signoff's run mean +- 3
+       sigma of 40 samples lies within -4.66 mV to +4.47 mV at all 18 points, and the
+       planted fault half_width_input fails it. tests/test_offset_bench.py holds sizing's
+       sigma against 40 samples at tt 1.2 V (1.387 against 1.455 mV) and at ff_wcs 1.26 V
+       (1.448 against 1.521 mV), and the gm ratio of each of its three largest terms
+       against a second simulation with mismatch on that pair alone (within 4 %).
+       Pending until the layout: rr_opamp:spec:offset.
    * - DR-10
      - Every bench starts from .op, so a dead start-up passes, and a mismatch sample in
        the zero-current state reads as hundreds of mV of offset.
      - high
      - A startup bench ramps VDD from 0 V in 1 us and in 1 ms with uic at every corner,
        with bounds on the reference current and the output. The offset bench prints each
-       sample's reference current.
-     - In part by the startup bench (blocks/rr_opamp/benches/startup.sp), which starts
-       from 0 V since OA-10: all 36 runs finish and start (reference 10.41 uA to
-       11.35 uA, V(OUT) within 0.16 mV of its input, supply current within 0.021 % and
-       tails within 0.001 % of the operating point). Pending: henlay:bench:offset.
+       sample's supply current from its own source, since a reference current is a
+       device read that extraction voids (DR-27), and the row offset_bias_live wants
+       60 uA or more of each sample.
+     - The startup bench (blocks/rr_opamp/benches/startup.sp), which starts from 0 V
+       since OA-10: all 36 runs finish and start (reference 10.41 uA to 11.35 uA, V(OUT)
+       within 0.16 mV of its input, supply current within 0.021 % and tails within
+       0.001 % of the operating point); offset_bias_live in signoff's run: all 720
+       offset samples draw 119.9 uA to 190.9 uA. Pending until the layout:
+       rr_opamp:spec:offset_bias_live.
    * - DR-11
      - About 1,650 op-amp runs take CI to about 64 min on 2 cores, past the planned
        60 min, and steps 5 and 6 are several items each.
@@ -595,6 +605,39 @@ and you then remove its pending row.
      - The startup benches resolve the ramp in 200 steps (a step limit of tramp / 200,
        5 ns for the 1 us ramp) instead of 100. All 36 runs of both benches finish.
      - signoff's startup and startup_currents benches on the schematic.
+   * - OA-12
+     - The first offset bench printed the offset at 0.15 and 0.85 VDD as well, by alter
+       and a second and third .op in the same run. At fs_wcs, 1.14 V, sample 5 the
+       second .op failed: the first had left the kit's resistors' nodes at NaN, and the
+       whole sample was void, so the row was not measured.
+     - medium
+     - The offset bench runs one .op. The offsets near the rails moved to
+       blocks/rr_opamp/benches/offset_rails.sp, which make mc runs from the same seed,
+       with reset between its two .op runs, so each starts afresh; they would also more
+       than double the row's time in CI.
+     - signoff's run: the offset row measured at all 18 points, 720 samples, none void.
+   * - OA-13
+     - The supply current spreads under mismatch: make mc gives sigma 21.1 uA about
+       160.1 uA at tt 1.2 V, and 10 of 500 samples pass the supply row's 220 uA at tt
+       1.2 V and at ff_wcs 1.26 V. With mismatch on the class-AB loop and its replicas
+       alone the sigma is 23.0 uA, on the six L = 0.2 um sense and replica devices (MSN,
+       MNR1, MSP1, MSP2, MSP3, MPR1) alone 15.8 uA, on the bias core alone 2.0 uA (60
+       samples each, tt, 1.2 V).
+     - medium
+     - None yet. The supply row is judged without mismatch and is met; a remedy is more
+       area for the sense and replica devices, whose Vgs mismatch sets the output
+       devices' quiescent current through the translinear loop.
+     - Pending: henlay:mismatch:quiescent_spread.
+   * - OA-14
+     - One of make mc's 1,000 samples (seed 147 at tt, 1.2 V) finds no operating point:
+       the first Newton iteration ends with every node at NaN, ngspice reports "the
+       temperature limiting function received NaN", and gmin and source stepping do not
+       recover.
+       signoff's 720 samples all converge.
+     - low
+     - make mc keeps the sample in its file with its error and counts it as a miss
+       against the yield; its table names the count.
+     - Pending: henlay:mc:no_operating_point.
    * - MR-1
      - The reference is diode-connected only at the left end, through an 11.4 um long,
        0.21 um wide Metal1 jumper with single Via1 cuts, and IN sits on the gate bus, so

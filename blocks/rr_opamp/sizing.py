@@ -1478,26 +1478,34 @@ def sections(s: Sizes, folder=tables.FOLDER, corners=SPEC_CORNERS, supplies=SUPP
     avt = {"n": kit_mismatch("nmos")[0] * 1000, "p": kit_mismatch("pmos")[0] * 1000}
     say(f"  A_VT {avt['n']:.2f} mV um (nmos), {avt['p']:.2f} mV um (pmos), the kit's mismatch library")
     for point in points:
-        f = figures[point.where]
-        k = f["k"]
-        sink = f["i_float"] + f["ib"] / 2
-        gm_top = point.point("p", sink, s.top_w, s.top[1]).gm_id * sink
-        gm_bottom = point.point("n", sink, s.bottom_w, s.bottom[1]).gm_id * sink
-        for label, gm_n, gm_p in (("mid", f["gm_n_mid"], f["gm_p_mid"]),
-                                  ("0.05 V", 0.0, f["gm_p_alone"]),
-                                  ("1.15 V", f["gm_n_alone"], 0.0)):
-            gm_in = gm_n + gm_p
-            terms = {
-                "nmos pair": (gm_n / gm_in) ** 2 * avt["n"] ** 2 / (s.width_n * s.input_n[1]),
-                "pmos pair": (gm_p / gm_in) ** 2 * avt["p"] ** 2 / (s.width_p * s.input_p[1]),
-                "top sources": (gm_top / gm_in) ** 2 * avt["p"] ** 2 / (s.top_w * s.top[1]),
-                "bottom sinks": (gm_bottom / gm_in) ** 2 * avt["n"] ** 2 / (s.bottom_w * s.bottom[1])}
+        for label, terms in offset_terms(s, point, figures[point.where]).items():
             sigma = math.sqrt(2 * sum(terms.values()))
             say(f"  {point.where}, {label}: 3 sigma = 3 sqrt(2 (" + " + ".join(
                 f"{v:.3f}" for v in terms.values()) + f")) = {3 * sigma:.2f} mV")
             report.hold(Check(f"offset 3 sigma ({label})", point.where, 3 * sigma,
                               OFFSET_3SIGMA_MV, "max", "mV"))
     return report
+
+
+def offset_terms(s: Sizes, d: Devices, f: dict) -> dict:
+    """Each device's share of the input offset variance, (gm_i / gm_in)^2 A_VT^2 / (W L)
+    in mV^2, for one device of each matched pair (the pair doubles it), at mid-supply and
+    with one pair alone near each rail (labels mid, 0.05 V, 1.15 V)."""
+    avt = {"n": kit_mismatch("nmos")[0] * 1000, "p": kit_mismatch("pmos")[0] * 1000}
+    sink = f["i_float"] + f["ib"] / 2
+    gm_top = d.point("p", sink, s.top_w, s.top[1]).gm_id * sink
+    gm_bottom = d.point("n", sink, s.bottom_w, s.bottom[1]).gm_id * sink
+    found = {}
+    for label, gm_n, gm_p in (("mid", f["gm_n_mid"], f["gm_p_mid"]),
+                              ("0.05 V", 0.0, f["gm_p_alone"]),
+                              ("1.15 V", f["gm_n_alone"], 0.0)):
+        gm_in = gm_n + gm_p
+        found[label] = {
+            "nmos pair": (gm_n / gm_in) ** 2 * avt["n"] ** 2 / (s.width_n * s.input_n[1]),
+            "pmos pair": (gm_p / gm_in) ** 2 * avt["p"] ** 2 / (s.width_p * s.input_p[1]),
+            "top sources": (gm_top / gm_in) ** 2 * avt["p"] ** 2 / (s.top_w * s.top[1]),
+            "bottom sinks": (gm_bottom / gm_in) ** 2 * avt["n"] ** 2 / (s.bottom_w * s.bottom[1])}
+    return found
 
 
 def summary(report: Report) -> None:

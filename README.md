@@ -63,6 +63,11 @@ requirement at its worst point, fails on any that fails, and rewrites the sized 
 `make views` netlists the schematic with xschem (see "rr_opamp: design description").
 `make classab-study` runs the op-amp's thd bench with and without each device of its
 class-AB loop, outside CI.
+`make mc` runs the op-amp's offset bench on 500 mismatch samples at tt 1.2 V and at
+sizing's worst point, outside CI, and writes its table and histogram into build/mc and
+its figures into doc/rr_opamp.md.
+`make netlist` remakes the op-amp's sized variants and its netlist in views/spice; it is
+the build of the planted fault half_width_input.
 
 `.ci/run` installs the system packages it needs and calls `make test`.
 

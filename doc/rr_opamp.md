@@ -141,6 +141,7 @@ in any other deck, and on a schematic-only row whose pending row does not name i
 | supply_current | dc (its own supply) | the block |
 | dc_gain, unity_gain_frequency, phase_margin | loop (sources, OUT) | the block |
 | startup_vout, startup_idd | startup (sources, OUT) | the block |
+| offset, offset_bias_live | offset (sources, OUT) | the block |
 | switch_share_n, switch_share_p | schematic/switches | the input part's bench |
 | startup_iref | schematic/startup_currents | the bias part's bench |
 | startup_tails, wrong_switch | schematic/startup_currents | the input part's bench |
@@ -476,8 +477,120 @@ the folding stage's gate stack and each pair's Vgs plus its tail's knee over 0.9
 the folding stage everywhere. The ramp figures come from single-buffer runs of the
 schematic; tests/test_switch_hold.py repeats the tt row.
 
+## offset bench and make mc
+
+`blocks/rr_opamp/benches/offset.sp` runs the unity-gain buffer at mid-supply with RL =
+10 kOhm and CL = 5 pF to mid-supply, one .op a mismatch sample, and prints:
+
+| figure | meaning |
+|---|---|
+| offset_mv | V(OUT) - V(INP), mV: the offset row judges mean +- 3 sigma of 40 samples |
+| idd_ua | supply current from the bench's own source, uA: the row offset_bias_live wants each sample at 60 uA or more |
+
+A sample whose bias did not start draws well under 10 uA, against about 110 to 250 uA
+live, so it fails offset_bias_live by name instead of reading as an offset of hundreds
+of mV. The deck reads no device and no inner net, so it runs on the extracted block
+unchanged.
+
+`blocks/rr_opamp/benches/offset_rails.sp` prints the offset at 0.15 VDD (offset_low_mv)
+and 0.85 VDD (offset_high_mv) from the same seed, for information: there one pair carries
+the input at four times its tail. It is not a signoff bench: it would more than double
+the offset row's time in CI, and no row of the table reads it. make mc runs it.
+
+signoff's run of the schematic (40 samples a point, seeds 1 to 40, the kit's mismatch
+libraries at each corner) meets the offset row at all 18 points; the three-sigma figure
+is about the mean:
+
+| point | mean (mV) | 3 sigma (mV) | mean - 3 sigma (mV) | mean + 3 sigma (mV) |
+|---|---|---|---|---|
+| tt, 1.14 V | -0.145 | 4.32 | -4.47 | +4.18 |
+| tt, 1.26 V | -0.146 | 4.39 | -4.54 | +4.25 |
+| ss_wcs, 1.14 V | -0.149 | 4.09 | -4.24 | +3.95 |
+| ss_wcs, 1.26 V | -0.157 | 4.21 | -4.37 | +4.05 |
+| ss_bcs, 1.14 V | -0.150 | 4.09 | -4.24 | +3.94 |
+| ss_bcs, 1.26 V | -0.157 | 4.21 | -4.37 | +4.05 |
+| ff_wcs, 1.14 V | -0.097 | 4.52 | -4.62 | +4.43 |
+| ff_wcs, 1.26 V | -0.090 | 4.56 | -4.65 | +4.47 |
+| ff_bcs, 1.14 V | -0.102 | 4.52 | -4.63 | +4.42 |
+| ff_bcs, 1.26 V | -0.094 | 4.56 | -4.66 | +4.47 |
+| sf_wcs, 1.14 V | -0.154 | 4.37 | -4.52 | +4.21 |
+| sf_wcs, 1.26 V | -0.152 | 4.42 | -4.57 | +4.27 |
+| sf_bcs, 1.14 V | -0.155 | 4.37 | -4.52 | +4.21 |
+| sf_bcs, 1.26 V | -0.153 | 4.42 | -4.57 | +4.26 |
+| fs_wcs, 1.14 V | -0.125 | 4.27 | -4.39 | +4.14 |
+| fs_wcs, 1.26 V | -0.130 | 4.37 | -4.50 | +4.24 |
+| fs_bcs, 1.14 V | -0.128 | 4.27 | -4.39 | +4.14 |
+| fs_bcs, 1.26 V | -0.133 | 4.37 | -4.50 | +4.23 |
+
+Every one of the 720 samples drew 119.9 uA to 190.9 uA (offset_bias_live). The
+planted fault half_width_input (one device of the nmos pair at half width, in the pair
+primitive's source) fails the row at all 18 points in signoff's run: the mean offset
+moves to -10.8 mV to -11.5 mV (-11.13 mV at tt, 1.14 V and 1.26 V), mean - 3 sigma to
+-15.1 mV to -16.1 mV. By hand, the narrow device needs n UT ln 2 = 1.28 x 25.85 mV x
+0.693 = 23.0 mV more Vgs for the same current in weak inversion (n from the pair's
+gm/Id of 30.1 /V at tt), and the nmos pair gives gm_n / gm_in = 0.496 of the input at
+mid-supply: 11.4 mV, against the bench's shift of 11.0 mV from the intact mean. INP is
+the gate of the narrow half, so V(OUT) sits below V(INP). The patch makes the schematic
+and the layout alike, so the kit's LVS passes it (tests/test_half_width_fault.py).
+
+The supply current spreads widely under mismatch: make mc's samples give a sigma of
+about 21 uA about a mean of 160 uA, and 10 of 500 pass 220 uA at each of its points. The
+class-AB loop's sense and replica devices (L = 0.2 um) hold most of it (review table,
+OA-13); the supply row of the table is judged without mismatch, and the spread is a
+row of signoff/pending.
+
+### Sizing against the bench
+
+Sizing's offset (review table, DR-9) sums (gm_i / gm_in)^2 A_VT^2 / (W L) over the
+two pairs, the top sources and the bottom sinks, two devices a pair.
+tests/test_offset_bench.py holds it against the bench on 40 samples, and against a
+second simulation for its three largest terms:
+
+| check | sizing | bench | bar |
+|---|---|---|---|
+| sigma at tt, 1.2 V | 1.387 mV | 1.455 mV (mean -0.146 mV) | ratio 0.65 to 1.38 (chi-square, 99.9 %) |
+| sigma at ff_wcs, 1.26 V (sizing's worst) | 1.448 mV | 1.521 mV (mean -0.090 mV) | as above |
+| bottom sinks alone: offset against dVT(A) - dVT(B) | gm ratio 0.955 | slope 0.921 | within 15 % |
+| top sources alone | 0.587 | 0.585 | within 15 % |
+| nmos pair alone | 0.496 | 0.499 | within 15 % |
+
+For the second simulation the kit's mismatch is off (mm_ok=0) on every MOS device but
+the two halves of one pair, and the test reads the threshold shift the kit drew for each
+half: the offset against their difference is a straight line whose slope is that pair's
+gm over gm_in. A term wrong by a factor of 2 moves its slope by a factor of 1.4.
+
+Devices outside sizing's four terms add little: mismatch on all 62 MOS devices of the top
+cell alone gave a sigma of 0.036 mV, and on the npns, resistors and capacitors alone
+0.095 mV (40 samples each at tt, 1.2 V). On 40 samples a sigma is known to about 11 %:
+seeds 41 to 120 gave 1.148 mV at tt, 1.2 V, and make mc's 500 give 1.281 mV.
+
+### make mc
+
+You run `make mc` outside CI (JOBS=N sets the workers). It draws 500 samples, seeds 1 to
+500, at tt 1.2 V and at sizing's worst point, ff_wcs 1.26 V, and writes build/mc/table.md,
+build/mc/histogram.svg and each point's samples.csv (every sample, a failed one with its
+error). The table below is its own output.
+
+<!-- make mc: begin (written by blocks/rr_opamp/benches/montecarlo.py) -->
+
+Made by make mc (500 samples a point, seeds 1 to 500, on rr_opamp.spice); the histogram is build/mc/histogram.svg.
+
+| point | samples | mean (mV) | sigma (mV) | mean - 3 sigma (mV) | mean + 3 sigma (mV) | yield within 6 mV | worst sample (mV) | dead or failed | 0.15 VDD: mean, sigma (mV) | 0.85 VDD: mean, sigma (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.2 V | 500 | +0.013 | 1.281 | -3.83 | +3.86 | 99.8 % | -4.25 (seed 17) | 1 | -0.023, 0.994 | +0.104, 1.075 |
+| ff_wcs, 1.26 V | 500 | +0.082 | 1.337 | -3.93 | +4.09 | 100.0 % | -4.40 (seed 17) | 0 | -0.005, 1.015 | +0.203, 1.087 |
+
+<!-- make mc: end -->
+
+The one failed sample at tt, 1.2 V (seed 147) finds no operating point (review table,
+OA-14); it counts as a miss, so the yield is 499 of 500, and every live sample lies within
+the limit. Near the rails the sigma is lower than at mid-supply, since the pair that
+carries the input there runs at four times its tail and gm_in is 1.7 to 1.9 times the
+mid-supply figure; sizing's 0.05 V and 1.15 V labels give 0.75 and 1.15 mV against make
+mc's 0.99 and 1.08 mV at tt, 1.2 V.
+
 ## Not built yet
 
-The offset, gmcm, noise, psrr and swing benches, the block's own xschem symbol, its
-layout and its extraction, the crossings of its dc and startup benches, and the fault
-half_width_input are rows of `signoff/pending`.
+The gmcm, noise, psrr and swing benches, the block's own xschem symbol, its layout and
+its extraction, and the crossings of its dc and startup benches are rows of
+`signoff/pending`.
