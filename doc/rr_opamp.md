@@ -526,10 +526,11 @@ Every one of the 720 samples drew 119.9 uA to 190.9 uA (offset_bias_live). The
 planted fault half_width_input (one device of the nmos pair at half width, in the pair
 primitive's source) fails the row at all 18 points in signoff's run: the mean offset
 moves to -10.8 mV to -11.5 mV (-11.13 mV at tt, 1.14 V and 1.26 V), mean - 3 sigma to
--15.1 mV to -16.1 mV. By hand, the narrow device needs n UT ln 2 = 1.28 x 25.85 mV x
-0.693 = 23.0 mV more Vgs for the same current in weak inversion (n from the pair's
-gm/Id of 30.1 /V at tt), and the nmos pair gives gm_n / gm_in = 0.496 of the input at
-mid-supply: 11.4 mV, against the bench's shift of 11.0 mV from the intact mean. INP is
+-15.1 mV to -16.1 mV. In closed form, the narrow device needs n UT ln 2 = 1.28 x
+25.85 mV x 0.693 = 23.0 mV more Vgs for the same current in weak inversion (n from the
+pair's gm/Id of 30.1 /V at tt), and the nmos pair gives gm_n / gm_in = 0.496 of the
+input at mid-supply: 11.4 mV, against the bench's shift of 11.0 mV from the intact
+mean. INP is
 the gate of the narrow half, so V(OUT) sits below V(INP). The patch makes the schematic
 and the layout alike, so the kit's LVS passes it (tests/test_half_width_fault.py).
 
