@@ -105,6 +105,12 @@ def test_sample_file_keeps_every_sample(tmp_path):
     assert back == samples
 
 
+def test_sample_file_without_the_rails(tmp_path):
+    samples = [{"seed": 1, "offset_mv": 0.5, "idd_ua": 150.0}]
+    montecarlo.write_samples(tmp_path / "samples.csv", samples)
+    assert montecarlo.read_samples(tmp_path / "samples.csv") == samples
+
+
 def test_missing_sample_file_fails(tmp_path):
     with pytest.raises(montecarlo.SampleError, match="no sample file"):
         montecarlo.read_samples(tmp_path / "absent.csv")
@@ -118,6 +124,7 @@ def test_missing_sample_file_fails(tmp_path):
     ("seed,offset_mv,idd_ua,offset_low_mv,offset_high_mv,error\n1,0.5x,150,0.1,0.2,\n", "read"),
     ("seed,offset_mv,idd_ua,offset_low_mv,offset_high_mv,error\n1,nan,150,0.1,0.2,\n", "read"),
     ("seed,offset_mv,idd_ua,offset_low_mv,offset_high_mv,error\n1,,150,0.1,0.2,\n", "read"),
+    ("seed,offset_mv,idd_ua,offset_low_mv,offset_high_mv,error\n1,0.5,,0.1,0.2,\n", "read"),
     ("seed,offset_mv,idd_ua,offset_low_mv,offset_high_mv,error\n"
      "1,0.5,150,0.1,0.2,\n1,0.6,150,0.1,0.2,\n", "again")])
 def test_garbled_sample_file_fails(tmp_path, text, message):

@@ -126,7 +126,8 @@ def write_samples(path: Path, rows: list) -> None:
 
 def read_samples(path: Path) -> list:
     """The samples of a file that write_samples made. A missing file, a wrong header, a
-    short or unparsed line, a repeated seed or no sample at all fails."""
+    short or unparsed line, a missing row figure, a repeated seed or no sample at all
+    fails; the rails' offsets may be missing."""
     path = Path(path)
     if not path.is_file():
         raise SampleError(f"no sample file {path}")
@@ -146,6 +147,9 @@ def read_samples(path: Path) -> list:
                 row["error"] = line[-1]
             else:
                 for name, text in zip(FIGURES, line[1:-1]):
+                    # Leave out the rails' offsets of a run without them
+                    if not text and name in RAIL_FIGURES:
+                        continue
                     row[name] = float(text)
                     if not math.isfinite(row[name]):
                         raise ValueError(f"{name} = {text}")
