@@ -154,10 +154,11 @@ and you then remove its pending row.
        device read that extraction voids (DR-27), and the row offset_bias_live wants
        60 uA or more of each sample.
      - The startup bench (blocks/rr_opamp/benches/startup.sp), which starts from 0 V
-       since OA-10: all 36 runs finish and start (reference 10.41 uA to 11.35 uA, V(OUT)
-       within 0.16 mV of its input, supply current within 0.021 % and tails within
-       0.001 % of the operating point); offset_bias_live in signoff's run: all 720
-       offset samples draw 119.9 uA to 190.9 uA. Pending until the layout:
+       since OA-10: all 36 runs finish and start (in signoff's run since the class-AB
+       loop, reference 10.41 uA to 11.35 uA, V(OUT) within 0.203 mV of its input, supply
+       current within 0.044 % and tails within 0.001 % of the operating point, as
+       signoff/pending gives them); offset_bias_live in signoff's run: all 720
+       offset samples draw 115.1 uA to 194.6 uA. Pending until the layout:
        rr_opamp:spec:offset_bias_live.
    * - DR-11
      - About 1,650 op-amp runs take CI to about 64 min on 2 cores, past the planned
@@ -233,7 +234,7 @@ and you then remove its pending row.
        bench (a 1 ms VDD ramp at 0.1, 0.5 and 0.9 VDD) gives at most 0.230 uA in both
        switches at once (mid-supply, ss_bcs, 0.78 V) against the row's 0.35 uA; the
        startup bench's supply and tail currents after the ramps equal their operating
-       points within 0.021 %. Pending: rr_opamp:spec:interlock (no layout),
+       points within 0.044 %. Pending: rr_opamp:spec:interlock (no layout),
        rr_opamp:spec:startup_idd, rr_opamp:spec:startup_tails.
    * - SR-2
      - The locked table has no start-up row and the plan adds none, so a reference left

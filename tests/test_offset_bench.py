@@ -138,12 +138,14 @@ def test_garbled_sample_file_fails(tmp_path, text, message):
 
 def test_mismatch_kept_on_named_devices_only():
     text = montecarlo.only(NETLIST.read_text(), {"rr_opamp_input_n": ("XMA", "XMB")})
-    lines = [line for line in text.splitlines() if "sg13_lv_" in line and line.startswith("X")]
+    lines = [line for line in text.splitlines() if line.startswith("X")
+             and set(line.split()) & set(montecarlo.KIT_DEVICES)]
     kept = [line for line in lines if "mm_ok=0" not in line]
     print(kept)
     assert len(kept) == 2 and all(line.startswith(("XMA DA GA S VSS", "XMB DB GB S VSS"))
                                   for line in kept)
-    assert len(lines) > 60
+    for device in montecarlo.KIT_DEVICES:
+        assert any(device in line for line in lines), device
 
 
 def test_mismatch_on_a_missing_device_fails():
@@ -192,9 +194,8 @@ def worst_point():
     return max(found)[1]
 
 
-def bench_sigma(tmp_path, mos, hbt, vdd, netlist=NETLIST, mismatch=True):
-    samples = montecarlo.sample(mos, hbt, vdd, range(1, SAMPLES + 1), netlist, tmp_path,
-                                JOBS, mismatch)
+def bench_sigma(tmp_path, mos, hbt, vdd):
+    samples = montecarlo.sample(mos, hbt, vdd, range(1, SAMPLES + 1), NETLIST, tmp_path, JOBS)
     failed = [row for row in samples if "error" in row]
     assert not failed, f"{len(failed)} samples failed: {failed[0]['error']}"
     return montecarlo.summarise(samples)
@@ -230,9 +231,9 @@ def with_thresholds(text, instance, device):
 
 @pytest.mark.parametrize("term", largest_terms())
 def test_largest_contributors_alone(tmp_path, term):
-    """Mismatch on one matched pair alone (the kit's mm_ok=0 on every other MOS device,
-    resistors, capacitors and npns typical): the offset against the drawn threshold
-    difference of its halves is a line whose slope is the pair's gm over gm_in."""
+    """Mismatch on one matched pair alone (the kit's mm_ok=0 on every other device): the
+    offset against the drawn threshold difference of its halves is a line whose slope is
+    the pair's gm over gm_in."""
     instance, name, device = CONTRIBUTORS[term]
     netlist = tmp_path / "only.spice"
     netlist.write_text(montecarlo.only(NETLIST.read_text(), {name: ("XMA", "XMB")}))
@@ -247,8 +248,8 @@ def test_largest_contributors_alone(tmp_path, term):
     print(f"running {len(GAIN_SEEDS)} offset samples at tt, 1.2 V with mismatch on {term} alone")
     shifts, offsets = [], []
     for seed in GAIN_SEEDS:
-        head = montecarlo.header("tt", "typ", 1.2, netlist, seed, mismatch=False)
-        found = ngspice.run(montecarlo.deck(head, deck), tmp_path / f"seed_{seed}",
+        head = montecarlo.header("tt", "typ", 1.2, netlist, seed)
+        found = ngspice.run(benches.deck(deck, head), tmp_path / f"seed_{seed}",
                             ["offset_mv", "dva", "dvb"])
         shifts.append(found["dva"][0] - found["dvb"][0])
         offsets.append(found["offset_mv"][0])
@@ -277,3 +278,14 @@ def test_contributors_named_in_sizing():
     text = NETLIST.read_text()
     for instance, name, _ in CONTRIBUTORS.values():
         assert re.search(rf"^{instance} .* {name}$", text, re.M | re.I), instance
+
+
+def test_mismatch_off_everywhere_gives_one_offset(tmp_path):
+    """With mm_ok=0 on every kit device, two seeds draw nothing and agree."""
+    netlist = tmp_path / "none.spice"
+    netlist.write_text(montecarlo.only(NETLIST.read_text(), {}))
+    found = [ngspice.run(benches.deck(BENCH, montecarlo.header("tt", "typ", 1.2, netlist, seed)),
+                         tmp_path / f"seed_{seed}", ["offset_mv"])["offset_mv"][0]
+             for seed in (1, 2)]
+    print(f"offsets without mismatch, seeds 1 and 2: {found[0]:+.6f}, {found[1]:+.6f} mV")
+    assert found[0] == found[1]

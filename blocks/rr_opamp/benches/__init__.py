@@ -1,11 +1,27 @@
 """rr_opamp benches."""
 
-# The kit's models at tt and 27 C, as signoff sets them at the corner tt.
-TT_MODELS = (".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ",
-             ".lib cornerCAP.lib cap_typ", ".lib cornerHBT.lib hbt_typ", ".temp 27")
-
 import re
 from pathlib import Path
+
+
+def models(mos: str = "tt", hbt: str = "typ", mismatch: bool = False) -> list:
+    """The kit's libraries at a MOS and an HBT corner and 27 C, as signoff sets them; with
+    mismatch, the mismatch section of each."""
+    tail = "_mismatch" if mismatch else ""
+    return [f".lib cornerMOSlv.lib mos_{mos}{tail}", f".lib cornerRES.lib res_typ{tail}",
+            f".lib cornerCAP.lib cap_typ{tail}", f".lib cornerHBT.lib hbt_{hbt}{tail}",
+            ".temp 27"]
+
+
+# The kit's models at tt and 27 C, as signoff sets them at the corner tt.
+TT_MODELS = tuple(models())
+
+
+def deck(bench: Path, head: str) -> str:
+    """A bench deck as signoff runs it: its title line, the header, then its body."""
+    title, body = Path(bench).read_text().split("\n", 1)
+    return "\n".join([title, head, body])
+
 
 FOLDER = Path(__file__).resolve().parent
 # Decks here read the schematic's devices; signoff renumbers them after extraction.

@@ -8,7 +8,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from blocks.rr_opamp import sizing
+from blocks.rr_opamp import benches, sizing
 from blocks.rr_opamp.benches import fft
 from henlay import ngspice
 
@@ -52,14 +52,7 @@ def without(netlist: str, device: str) -> str:
 
 
 def header(mos: str, hbt: str, vdd: float, netlist: Path) -> str:
-    return "\n".join([f".lib cornerMOSlv.lib mos_{mos}", ".lib cornerRES.lib res_typ",
-                      ".lib cornerCAP.lib cap_typ", f".lib cornerHBT.lib hbt_{hbt}", ".temp 27",
-                      f".param vdd={vdd}", f".include {netlist}"])
-
-
-def deck(bench: Path, head: str) -> str:
-    title, body = bench.read_text().split("\n", 1)
-    return "\n".join([title, head, body])
+    return "\n".join(benches.models(mos, hbt) + [f".param vdd={vdd}", f".include {netlist}"])
 
 
 def run(case: tuple) -> dict:
@@ -69,11 +62,11 @@ def run(case: tuple) -> dict:
     head = header(mos, hbt, vdd, netlist)
     found = {"case": name, "where": sizing.Devices(mos, hbt, vdd).where}
     try:
-        ngspice.run(deck(BENCHES / "thd.sp", head), folder / "thd", [])
+        ngspice.run(benches.deck(BENCHES / "thd.sp", head), folder / "thd", [])
         record, times, values = fft.read(folder / "thd" / fft.RECORD)
         cycles = fft.check(record, times)
         found["thd_db"] = fft.figures(fft.harmonics(values, cycles))["thd_db"]
-        least = ngspice.run(deck(BENCHES / "schematic" / "thd_currents.sp", head),
+        least = ngspice.run(benches.deck(BENCHES / "schematic" / "thd_currents.sp", head),
                             folder / "currents", ["imin_out_ua"])
         found["imin_out_ua"] = least["imin_out_ua"][0]
         quiescent = ngspice.run(f"rr_opamp quiescent current\n{head}\n{QUIESCENT}",

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy
 
-from blocks.rr_opamp import sizing
+from blocks.rr_opamp import benches, sizing
 from henlay import ngspice
 
 ROOT = Path(__file__).resolve().parents[3]
@@ -30,7 +30,8 @@ FIELDS = ("seed", "offset_mv", "idd_ua", "offset_low_mv", "offset_high_mv")
 FIGURES = FIELDS[1:]
 ROW_FIGURES = ("offset_mv", "idd_ua")
 RAIL_FIGURES = ("offset_low_mv", "offset_high_mv")
-MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+# The kit's devices whose mismatch an instance's mm_ok=0 turns off.
+KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "npn13G2", "cap_cmim")
 DOC_BEGIN = "<!-- make mc: begin (written by blocks/rr_opamp/benches/montecarlo.py) -->"
 DOC_END = "<!-- make mc: end -->"
 
@@ -39,27 +40,14 @@ class SampleError(RuntimeError):
     """A sample file that is missing, garbled or empty, or a netlist that can't be read."""
 
 
-def header(mos: str, hbt: str, vdd: float, netlist: Path, seed: int,
-           mismatch: bool = True) -> str:
-    """The kit's models at a corner, the sample's seed and the block's netlist. The MOS
-    models always come from their mismatch section, so that a device's mm_ok=0 can turn
-    its mismatch off; the others only when mismatch is set."""
-    tail = "_mismatch" if mismatch else ""
-    res = "res_typ_mismatch" if mismatch else "res_typ"
-    cap = "cap_typ_mismatch" if mismatch else "cap_typ"
-    return "\n".join([f".lib cornerMOSlv.lib mos_{mos}_mismatch", f".lib cornerRES.lib {res}",
-                      f".lib cornerCAP.lib {cap}", f".lib cornerHBT.lib hbt_{hbt}{tail}",
-                      f".option seed={seed}", ".temp 27", f".param vdd={vdd}",
-                      f".include {netlist}"])
-
-
-def deck(head: str, bench: Path = BENCH) -> str:
-    title, body = bench.read_text().split("\n", 1)
-    return "\n".join([title, head, body])
+def header(mos: str, hbt: str, vdd: float, netlist: Path, seed: int) -> str:
+    """The kit's mismatch models at a corner, the sample's seed and the block's netlist."""
+    return "\n".join(benches.models(mos, hbt, mismatch=True)
+                     + [f".option seed={seed}", f".param vdd={vdd}", f".include {netlist}"])
 
 
 def only(netlist: str, keep: dict) -> str:
-    """The netlist with the kit's mismatch off (mm_ok=0) on every MOS device but those
+    """The netlist with the kit's mismatch off (mm_ok=0) on every kit device but those
     that keep names, as {subcircuit: instances}. A kept device that is not found fails."""
     found = set()
     lines = []
@@ -70,7 +58,7 @@ def only(netlist: str, keep: dict) -> str:
             subcircuit = words[1]
         elif words and words[0].lower() == ".ends":
             subcircuit = ""
-        elif words and words[0][0] in "xX" and any(word in MOS_MODELS for word in words):
+        elif words and words[0][0] in "xX" and any(word in KIT_DEVICES for word in words):
             if words[0] in keep.get(subcircuit, ()):
                 found.add((subcircuit, words[0]))
             else:
@@ -79,20 +67,21 @@ def only(netlist: str, keep: dict) -> str:
     wanted = {(name, device) for name, devices in keep.items() for device in devices}
     if wanted - found:
         missing = ", ".join(f"{device} in {name}" for name, device in sorted(wanted - found))
-        raise SampleError(f"no MOS instance {missing} in the netlist")
+        raise SampleError(f"no kit device {missing} in the netlist")
     return "\n".join(lines) + "\n"
 
 
 def run(case: tuple) -> dict:
     """One sample: the offset bench at one point and seed, and with rails set the offsets
     near the rails from the same seed; an error is kept, not raised."""
-    mos, hbt, vdd, seed, netlist, folder, mismatch, rails = case
-    head = header(mos, hbt, vdd, netlist, seed, mismatch)
+    mos, hbt, vdd, seed, netlist, folder, rails = case
+    head = header(mos, hbt, vdd, netlist, seed)
     found = {"seed": seed}
     try:
-        figures = ngspice.run(deck(head), folder, list(ROW_FIGURES))
+        figures = ngspice.run(benches.deck(BENCH, head), folder, list(ROW_FIGURES))
         if rails:
-            figures.update(ngspice.run(deck(head, RAILS), folder / "rails", list(RAIL_FIGURES)))
+            figures.update(ngspice.run(benches.deck(RAILS, head), folder / "rails",
+                                       list(RAIL_FIGURES)))
         found.update({name: values[0] for name, values in figures.items()})
     except RuntimeError as error:
         found = {"seed": seed, "error": str(error).splitlines()[0]}
@@ -100,9 +89,9 @@ def run(case: tuple) -> dict:
 
 
 def sample(mos: str, hbt: str, vdd: float, seeds, netlist: Path, build: Path,
-           jobs: int = 2, mismatch: bool = True, rails: bool = False, report=print) -> list:
+           jobs: int = 2, rails: bool = False, report=print) -> list:
     """Run the bench for each seed, one folder and one ngspice thread a worker."""
-    cases = [(mos, hbt, vdd, seed, netlist, Path(build) / f"seed_{seed}", mismatch, rails)
+    cases = [(mos, hbt, vdd, seed, netlist, Path(build) / f"seed_{seed}", rails)
              for seed in seeds]
     rows = []
     with ThreadPoolExecutor(max_workers=jobs) as pool:

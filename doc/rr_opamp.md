@@ -522,7 +522,8 @@ is about the mean:
 | fs_bcs, 1.14 V | -0.128 | 4.27 | -4.39 | +4.14 |
 | fs_bcs, 1.26 V | -0.133 | 4.37 | -4.50 | +4.23 |
 
-Every one of the 720 samples drew 119.9 uA to 190.9 uA (offset_bias_live). The
+Every one of the 720 samples drew 115.1 uA to 194.6 uA (offset_bias_live, judged at
+every corner as the offset row is). The
 planted fault half_width_input (one device of the nmos pair at half width, in the pair
 primitive's source) fails the row at all 18 points in signoff's run: the mean offset
 moves to -10.8 mV to -11.5 mV (-11.13 mV at tt, 1.14 V and 1.26 V), mean - 3 sigma to
@@ -555,10 +556,11 @@ second simulation for its three largest terms:
 | top sources alone | 0.587 | 0.585 | within 15 % |
 | nmos pair alone | 0.496 | 0.499 | within 15 % |
 
-For the second simulation the kit's mismatch is off (mm_ok=0) on every MOS device but
+For the second simulation the kit's mismatch is off (mm_ok=0) on every kit device but
 the two halves of one pair, and the test reads the threshold shift the kit drew for each
 half: the offset against their difference is a straight line whose slope is that pair's
-gm over gm_in. A term wrong by a factor of 2 moves its slope by a factor of 1.4.
+gm over gm_in. A term wrong by a factor of 2 moves its slope by a factor of 1.4. With
+mm_ok=0 on every device, two seeds give the same offset, +0.043 mV at tt, 1.2 V.
 
 Devices outside sizing's four terms add little: mismatch on all 62 MOS devices of the top
 cell alone gave a sigma of 0.036 mV, and on the npns, resistors and capacitors alone
