@@ -10,7 +10,7 @@ and rule script added PR-5, PR-6, MR-6, RR-4 to RR-6 and UR-1, and raised PR-3. 
 cascode mirrors' benches added MR-7 to MR-10, the npn13G2 cells BR-1 to BR-5 and
 SC-1, the rppd string RS-1 to RS-5 and the cap_cmim array CA-1 to CA-7. The review of
 the op-amp plan before sizing added DR-17 to DR-20, its closed-loop probe DR-21 to
-DR-23, and the op-amp's sizing and benches OA-1 to OA-14, and the review after the first sizing DR-24 to DR-28. A finding is high when a binding row, a bench or CI fails. It is medium when a check is weakened or fails only for
+DR-23, and the op-amp's sizing and benches OA-1 to OA-15, and the review after the first sizing DR-24 to DR-28. A finding is high when a binding row, a bench or CI fails. It is medium when a check is weakened or fails only for
 some cases, draws or settings, and low when nothing fails. The last column names the
 test or run that covers the finding now, or the row of signoff/pending that waits for it.
 You close a row only by naming a test or run that exists in the repository and passes,
@@ -113,10 +113,11 @@ and you then remove its pending row.
        p2 >= 2.5 GBW at the worst corner. The cc_quarter fault quarters both arrays.
      - tests/test_sizing.py ("p2 over the largest GBW" at its limit, the GBW and p2 line
        against a hand calculation with Cc,p + Cc,n and C1, a halved array failing); the
-       loop bench on the schematic (UGF 12.2 MHz to 26.0 MHz, phase margin 67.1 deg to
-       79.5 deg at 108 points); signoff's fault cc_quarter (both arrays at a quarter:
-       phase margin -1.0 deg to 27.3 deg, caught at all 108 points). Pending until the
-       layout: rr_opamp:spec:unity_gain_frequency, rr_opamp:spec:phase_margin.
+       loop bench on the schematic in signoff's run (UGF 12.5 MHz to 26.6 MHz, phase
+       margin 65.6 deg to 76.5 deg at 108 points); signoff's fault cc_quarter (both arrays
+       at a quarter: phase margin -4.0 deg to 23.3 deg, caught at all 108 points).
+       Pending until the layout: rr_opamp:spec:unity_gain_frequency,
+       rr_opamp:spec:phase_margin.
    * - DR-8
      - At ff_wcs with the nmos output gate at 0.25 V to 0.35 V, the folding npn reaches
        Vbc of 0.55 V to 0.65 V and its reverse current loads the summing node, so
@@ -126,8 +127,8 @@ and you then remove its pending row.
        that gate or moving the collector one Vgs up. The loop and thd benches print the
        npn reverse current.
      - Replaced by DR-17's conductance bound, held by tests/test_sizing.py; the loop
-       bench's dc gain on the schematic is 84.0 dB to 91.0 dB at 18 points. Pending:
-       henlay:bench:thd (the npn reverse current).
+       bench's dc gain on the schematic is 82.7 dB to 91.7 dB at 18 points in signoff's
+       run. Pending: henlay:bench:thd (the npn reverse current).
    * - DR-9
      - The offset budget leaves out the folding sinks, which in weak inversion add about
        10 mV 3 sigma to the 4 mV of the input pairs.
@@ -277,8 +278,8 @@ and you then remove its pending row.
        GBW_max is 2.60 at its worst (ss_wcs, 1.14 V).
      - tests/test_sizing.py ("GBW at mid-supply" and "p2 over the largest GBW" at their
        limits, the GBW and p2 line against a hand calculation, a halved Miller array
-       failing); the loop bench at 0.15, 0.5 and 0.85 VDD (UGF 12.2 MHz at mid,
-       ss_wcs, 1.14 V, to 26.0 MHz at 0.15 VDD, ff_bcs, 1.26 V), its probe against a
+       failing); the loop bench at 0.15, 0.5 and 0.85 VDD (UGF 12.5 MHz at mid,
+       ss_wcs, 1.14 V, to 26.6 MHz at 0.15 VDD, ff_bcs, 1.26 V), its probe against a
        broken-loop ac run and a two-pole model in tests/test_loop_bench.py.
    * - DR-19
      - At ss and 1.14 V a switch takes 0.15 V of common mode from 10 % to 90 %; with
@@ -316,8 +317,8 @@ and you then remove its pending row.
        Miller arrays and output stage are sized for that peak. The GBW spread over common
        mode is 1.93 against the stretch row's 1.15, which stays open.
      - tests/test_sizing.py ("mid-supply inside the window" at its limit, the design
-       passing); the loop bench: near the rails UGF reaches 26.0 MHz and the phase margin
-       stays at 67.1 deg or more. Pending: henlay:stretch:gbw_over_cm.
+       passing); the loop bench: near the rails UGF reaches 26.6 MHz and the phase margin
+       stays at 65.6 deg or more. Pending: henlay:stretch:gbw_over_cm.
    * - DR-22
      - With cap_cmim alone from OUT to each output gate the right-half-plane zero sat
        near 53 MHz and phase margin was 48 deg at tt.
@@ -563,8 +564,8 @@ and you then remove its pending row.
      - Sizing now estimates the loop at the loop bench's common modes from each pair's
        signal share, A2 at OUT = Vcm, the fold nodes' and fold mirrors' poles, p2, the Rz
        zero and the Rz / 2 C1 pole, and holds the estimated UGF (>= 10 MHz) and phase
-       margin (>= 55 deg) at all 18 points. That pole estimate put the -135 deg point
-       1.26 to 2.11 times the bench's at tt, 1.2 V. Attempt 1, in a copy of sizing: the
+       margin (>= 55 deg) at all 18 points. That pole estimate puts the -135 deg point
+       1.55 to 2.06 times the bench's at tt, 1.2 V. Attempt 1, in a copy of sizing: the
        junction capacitances of the fold and mirror nodes (from the kit's op points) and
        each cascoded mirror as a two-pole loop brought it to 0.99, 1.52 and 1.11 times at
        0.15, 0.5 and 0.85 VDD; mid-supply stayed out. Attempt 2: a nodal analysis of the
@@ -572,10 +573,11 @@ and you then remove its pending row.
        41.1 MHz at mid-supply), which showed the structure right. The mend: the tables
        carry the drain and source junctions (Cjd/W, Cjs/W, PSP103 cjd and cjs), and
        sizing solves the signal path by nodal analysis from the tables (each npn side
-       counted as its two devices). The -135 deg point now agrees within 9 % at tt,
-       1.2 V and ss_wcs, 1.14 V at the three common modes, the UGF within 20 % and the
-       phase margin within 4.6 deg; the UGF and phase-margin requirements read the nodal
-       figures (least 12.15 MHz and 68.4 deg).
+       counted as its two devices). At tt, 1.2 V and ss_wcs, 1.14 V at the three common
+       modes the -135 deg point now agrees within 19 % and the phase margin within
+       2.3 deg, and the UGF within 16 % but at tt, 0.85 VDD, where it reads 22.5 % low
+       (henlay:sizing:loop_ugf). The UGF and phase-margin requirements read the nodal
+       figures ("rr_opamp: design description", section "Sizing at the worst points").
      - tests/test_sizing.py (the GBW line and the slopes between the tabled Vds against
        hand formulas, the pole estimate's phase and the nodal solver on a
        transconductor into an RC node against their closed forms, one crossing at the quick points, a
@@ -639,6 +641,12 @@ and you then remove its pending row.
      - make mc keeps the sample in its file with its error and counts it as a miss
        against the yield; its table names the count.
      - Pending: henlay:mc:no_operating_point.
+   * - OA-15
+     - Ti = -i_y/i_x in the loop bench read the phase margin about 3 deg high wherever
+       INN draws current.
+     - high
+     - Ti = i_y/i_x, each current into its own side.
+     - tests/test_loop_bench.py (a stand-in loaded on both sides of the break).
    * - MR-1
      - The reference is diode-connected only at the left end, through an 11.4 um long,
        0.21 um wide Metal1 jumper with single Via1 cuts, and IN sits on the gate bus, so

@@ -1,5 +1,6 @@
 """rr_opamp loop bench tests."""
 
+import cmath
 import math
 import re
 from pathlib import Path
@@ -180,8 +181,13 @@ def model(resonant):
 
 
 def model_bench(resonant):
+    return stand_in_bench(model(resonant))
+
+
+def stand_in_bench(subcircuit, rl="10k"):
+    """The loop bench with a stand-in rr_opamp in place of the block's netlist."""
     title, body = (BENCHES / "loop.sp").read_text().split("\n", 1)
-    head = header().replace(f".include {NETLIST}", model(resonant))
+    head = header(rl=rl).replace(f".include {NETLIST}", subcircuit)
     return "\n".join([title, head, body])
 
 
@@ -215,3 +221,53 @@ def test_a_second_unity_crossing_fails_the_phase_margin(tmp_path):
     print(f"resonant loop: crossings {found['crossings']}, pm_deg {found['pm_deg']}")
     assert all(count >= 3 for count in found["crossings"])
     assert found["pm_deg"] == [0.0, 0.0, 0.0]
+
+
+# The bench's reading of a loop loaded on both sides of the break
+
+GM_STAGE, R_STAGE, C_INNER, C_OUT = 1e-3, 1e4, 10e-12, 1e-12
+R_INN, C_INN = 1e4, 0.5e-12
+
+
+def loaded_model():
+    """A stand-in rr_opamp of two 1 mS stages whose INN draws current through 10 kOhm and
+    0.5 pF, so that the current injection splits between both sides at every frequency."""
+    return "\n".join([
+        ".subckt rr_opamp VDD VSS INP INN OUT",
+        f"G1 VSS n1 INP INN {GM_STAGE}", f"R1 n1 VSS {R_STAGE}", f"C1 n1 VSS {C_INNER}",
+        f"G2 VSS OUT n1 VSS {GM_STAGE}", f"R2 OUT VSS {R_STAGE}", f"C2 OUT VSS {C_OUT}",
+        f"RIN INN VSS {R_INN}", f"CIN INN VSS {C_INN}",
+        ".ends rr_opamp"])
+
+
+def loaded_loop(f, rl):
+    """The exact loop gain of the loaded stand-in in the bench: INN's load and the bench's
+    RL and CL all sit on OUT once the loop is closed."""
+    s = 2j * math.pi * f
+    inner = R_STAGE / (1 + s * R_STAGE * C_INNER)
+    out = 1 / (1 / R_STAGE + 1 / rl + 1 / R_INN + s * (C_OUT + CL + C_INN))
+    return GM_STAGE * inner * GM_STAGE * out
+
+
+@pytest.mark.parametrize("rl", ["10k", "1e12"])
+def test_loop_loaded_on_both_sides_against_a_hand_calculation(tmp_path, rl):
+    found = ngspice.run(stand_in_bench(loaded_model(), rl), tmp_path,
+                        ["gain_db", "ugf_mhz", "pm_deg"])
+
+    # Solve |T| = 1 by bisection in log f, then read the phase there
+    load = float(rl.replace("k", "e3"))
+    low, high = 1e5, 1e9
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(loaded_loop(middle, load)) > 1 else (low, middle)
+    ugf = math.sqrt(low * high)
+    pm = 180 + math.degrees(cmath.phase(loaded_loop(ugf, load)))
+    gain = 20 * math.log10(abs(loaded_loop(0.1, load)))
+    print(f"RL {rl}: gain {found['gain_db'][0]:.3f} dB (hand {gain:.3f}), UGF "
+          f"{found['ugf_mhz']} MHz (hand {ugf / 1e6:.4f}), PM {found['pm_deg']} deg "
+          f"(hand {pm:.3f})")
+    assert found["gain_db"][0] == pytest.approx(gain, abs=0.01)
+    for value in found["ugf_mhz"]:
+        assert value == pytest.approx(ugf / 1e6, rel=0.005)
+    for value in found["pm_deg"]:
+        assert value == pytest.approx(pm, abs=0.3)

@@ -46,22 +46,23 @@ CLi3 yi3 0 5p
 optran 1 1 1 0 0 0
 ac dec 40 0.1 1g
 
-* Take the loop gain of each common mode
+* Take the loop gain of each common mode. Ti = i_y/i_x takes each current into its own
+* side of the break: ix into INN and 100u - ix into OUT
 let tv = -v(yv1)/v(xv1)
 let ix = -i(vi1)
-let ti = -(100u - ix)/ix
+let ti = (100u - ix)/ix
 let t1 = (tv*ti - 1)/(tv + ti + 2)
 let tdb1 = db(t1)
 let tph1 = 180/pi*cph(t1)
 let tv = -v(yv2)/v(xv2)
 let ix = -i(vi2)
-let ti = -(100u - ix)/ix
+let ti = (100u - ix)/ix
 let t2 = (tv*ti - 1)/(tv + ti + 2)
 let tdb2 = db(t2)
 let tph2 = 180/pi*cph(t2)
 let tv = -v(yv3)/v(xv3)
 let ix = -i(vi3)
-let ti = -(100u - ix)/ix
+let ti = (100u - ix)/ix
 let t3 = (tv*ti - 1)/(tv + ti + 2)
 let tdb3 = db(t3)
 let tph3 = 180/pi*cph(t3)

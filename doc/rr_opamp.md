@@ -243,27 +243,34 @@ interlock, so the stepping stalled at the fold (0.43 V to 0.55 V by MOS corner).
 
 `blocks/rr_opamp/benches/loop.sp` measures the loop gain of the unity-gain buffer by
 Middlebrook's double injection at the feedback wire, which breaks no dc path: six buffers,
-a voltage and a current injection at each of 0.15, 0.5 and 0.85 VDD, with T = (Tv Ti - 1) /
-(Tv + Ti + 2). It prints gain_db (at 0.1 Hz, mid-supply), and ugf_mhz and pm_deg at each
-common mode; a loop gain that crosses unity more than once prints pm_deg = 0. signoff runs
-it with RL = 10 kOhm and open.
+a voltage and a current injection at each of 0.15, 0.5 and 0.85 VDD. With Tv = -v(OUT) /
+v(INN) from the voltage injection and Ti = i(OUT) / i(INN) from the current injection, each
+current taken into its own side of the break, T = (Tv Ti - 1) / (Tv + Ti + 2). It prints
+gain_db (at 0.1 Hz, mid-supply), and ugf_mhz and pm_deg at each common mode; a loop gain
+that crosses unity more than once prints pm_deg = 0. signoff runs it with RL = 10 kOhm
+and open.
 
 | figure | points | least | greatest | row |
 |---|---|---|---|---|
 | gain_db (RL 10 kOhm) | 18 | 82.7 dB (ff_wcs, 1.26 V) | 91.7 dB | >= 65 dB |
-| ugf_mhz | 108 | 12.3 MHz (mid, ss_wcs, 1.14 V, RL 10 kOhm) | 25.5 MHz (0.15 VDD, ff_bcs, 1.26 V) | >= 10 MHz |
-| pm_deg | 108 | 68.5 deg (0.15 VDD, fs_wcs, 1.14 V, RL open) | 78.1 deg | >= 55 deg |
+| ugf_mhz | 108 | 12.5 MHz (mid, ss_wcs, 1.14 V, RL 10 kOhm) | 26.6 MHz (0.15 VDD, ff_bcs, 1.26 V, RL 10 kOhm) | >= 10 MHz |
+| pm_deg | 108 | 65.6 deg (0.15 VDD, fs_wcs, 1.14 V, RL open) | 76.5 deg (mid, sf_bcs, 1.26 V, RL 10 kOhm) | >= 55 deg |
 
-Every point crosses unity once. The cross-check (tests/test_loop_bench.py) sets the probe
-beside a broken-loop ac run at tt, 1.2 V (the loop opened at INN by a 1 GH inductor, the ac
-source fed through 1 F, both elements of the test): 87.94 dB against 87.94 dB, UGF within
-4.2 % and phase margin within 2.6 % at the three common modes. A two-pole stand-in gives
-the hand figures (UGF within 0.07 %, phase margin within 0.03 deg), and a resonant one
-prints pm_deg = 0.
+The figures are from `signoff run signoff/rr_opamp.toml` on the schematic. Every point
+crosses unity once. The cross-check (tests/test_loop_bench.py) sets the probe beside a
+broken-loop ac run at tt, 1.2 V (the loop opened at INN by a 1 GH inductor, the ac source
+fed through 1 F, both elements of the test): 88.33 dB against 88.33 dB, UGF within 0.5 %
+and phase margin within 1.2 deg at the three common modes. The broken loop leaves INN's
+load off OUT, so it reads the phase margin slightly high. A two-pole stand-in gives the
+hand figures (UGF within 0.02 %, phase margin within 0.04 deg), and a resonant one prints
+pm_deg = 0. A stand-in whose INN draws current (10 kOhm and 0.5 pF) and whose output
+stage has 10 kOhm gives its closed-form loop gain with RL 10 kOhm and open, within
+0.01 dB, 0.04 % and 0.01 deg. Ti must be taken with each current into its own side,
+since with the opposite sign the same stand-in reads 74.15 dB for 33.98 dB with RL open.
 
 The fault cc_quarter (tests/faults/cc_quarter.patch) keeps one of the four units of each
-Miller array: the phase margin falls to -5.2 deg to 25.6 deg, and the row fails at all 108
-points.
+Miller array: the phase margin falls to -4.0 deg to 23.3 deg in signoff's run, and the row
+fails at all 108 points.
 
 ## Sizing against the loop bench
 
@@ -277,29 +284,31 @@ pair joins, the class-AB pair, the output devices, both Miller paths and the loa
 device with its gm, gds, gmb and gate and junction capacitances from the tables (review
 table, OA-9). The UGF and phase-margin requirements read the nodal figures.
 
-The pole estimate put the -135 deg point 1.3 to 2.1 times too high: it left out the
+The pole estimate puts the -135 deg point 1.5 to 2.4 times too high: it left out the
 junction capacitances (the pmos pair's drains alone add 28 fF a side), it took each
 cascoded mirror as one pole where its diode closes a loop through the cascode, and it left
 out the signal that crosses from one mirror to the other through the floating pair. The
-nodal analysis holds the bench's -135 deg point within 23 % at six points; it also
+nodal analysis holds the bench's -135 deg point within 19 % at six points; it also
 carries the class-AB loop, whose own gain and phase margin it gives by breaking that loop
 at tcd (see "The class-AB loop"):
 
 | point | Vcm | UGF, nodal | UGF, bench | PM, nodal | PM, bench | -135 deg, poles | -135 deg, nodal | -135 deg, bench |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.2 V | 0.15 VDD | 24.8 | 24.1 | 73.8 | 75.1 | 78.6 | 55.2 | 50.6 |
-| tt, 1.2 V | 0.5 VDD | 12.5 | 13.1 | 76.9 | 77.5 | 85.0 | 40.8 | 39.5 |
-| tt, 1.2 V | 0.85 VDD | 16.9 | 21.1 | 77.3 | 77.5 | 102.6 | 61.2 | 54.7 |
-| ss_wcs, 1.14 V | 0.15 VDD | 24.0 | 22.2 | 72.2 | 74.1 | 75.5 | 51.1 | 45.2 |
-| ss_wcs, 1.14 V | 0.5 VDD | 12.3 | 12.3 | 77.6 | 77.1 | 90.4 | 41.6 | 36.2 |
-| ss_wcs, 1.14 V | 0.85 VDD | 16.2 | 18.7 | 77.9 | 77.7 | 101.5 | 61.7 | 50.3 |
+| tt, 1.2 V | 0.15 VDD | 24.8 | 25.1 | 73.8 | 72.0 | 78.6 | 55.2 | 50.7 |
+| tt, 1.2 V | 0.5 VDD | 12.5 | 13.4 | 76.9 | 76.0 | 85.0 | 40.8 | 41.2 |
+| tt, 1.2 V | 0.85 VDD | 16.9 | 21.8 | 77.3 | 75.0 | 102.6 | 61.2 | 55.6 |
+| ss_wcs, 1.14 V | 0.15 VDD | 24.0 | 23.1 | 72.2 | 71.4 | 75.5 | 51.1 | 45.5 |
+| ss_wcs, 1.14 V | 0.5 VDD | 12.3 | 12.5 | 77.6 | 75.8 | 90.4 | 41.6 | 37.8 |
+| ss_wcs, 1.14 V | 0.85 VDD | 16.2 | 19.2 | 77.9 | 75.6 | 101.5 | 61.7 | 51.6 |
 
-Frequencies are in MHz and phase margins in degrees, RL 10 kOhm. The bench figures come
-from the loop bench with the -135 deg point read in a copy of its deck
-(tests/test_loop_bench.py, which holds the nodal UGF within 20 %, the phase margin within
-6 deg and the -135 deg point within 30 % at these six points). The nodal UGF reads 20.0 %
-low at 0.85 VDD, tt, just past the test's bar, a listed miss (henlay:sizing:loop_ugf);
-the phase margin reads up to 1.9 deg low, and the -135 deg point up to 23 % high.
+Frequencies are in MHz and phase margins in degrees, RL 10 kOhm. The bench's UGF and
+phase margin are signoff's: `signoff sim signoff/rr_opamp.toml loop --corner tt
+--schematic --at vdd=1.2 --at rl=10k` at tt, 1.2 V, and signoff's run at ss_wcs, 1.14 V.
+Its -135 deg point is read in a copy of the deck by tests/test_loop_bench.py, which gives
+the same UGF and phase margin and holds the nodal UGF within 20 %, the phase margin within
+6 deg and the -135 deg point within 30 % at these six points. The nodal UGF reads 22.5 %
+low at 0.85 VDD, tt, past the test's bar, a listed miss (henlay:sizing:loop_ugf); the
+phase margin reads up to 2.3 deg high, and the -135 deg point up to 19 % high.
 
 ## The class-AB loop
 
