@@ -10,7 +10,7 @@ and rule script added PR-5, PR-6, MR-6, RR-4 to RR-6 and UR-1, and raised PR-3. 
 cascode mirrors' benches added MR-7 to MR-10, the npn13G2 cells BR-1 to BR-5 and
 SC-1, the rppd string RS-1 to RS-5 and the cap_cmim array CA-1 to CA-7. The review of
 the op-amp plan before sizing added DR-17 to DR-20, its closed-loop probe DR-21 to
-DR-23, and the op-amp's sizing and benches OA-1 to OA-15, and the review after the first sizing DR-24 to DR-28. A finding is high when a binding row, a bench or CI fails. It is medium when a check is weakened or fails only for
+DR-23, and the op-amp's sizing and benches OA-1 to OA-16, and the review after the first sizing DR-24 to DR-28. A finding is high when a binding row, a bench or CI fails. It is medium when a check is weakened or fails only for
 some cases, draws or settings, and low when nothing fails. The last column names the
 test or run that covers the finding now, or the row of signoff/pending that waits for it.
 You close a row only by naming a test or run that exists in the repository and passes,
@@ -647,6 +647,12 @@ and you then remove its pending row.
      - high
      - Ti = i_y/i_x, each current into its own side.
      - tests/test_loop_bench.py (a stand-in loaded on both sides of the break).
+   * - OA-16
+     - With the primitives extracted, the loop misses the unity-gain-frequency row at ss
+       with rppd and MIM at wcs, 1.14 V.
+     - medium
+     - Not mended yet.
+     - Pending: henlay:crossings:rr_opamp.
    * - MR-1
      - The reference is diode-connected only at the left end, through an 11.4 um long,
        0.21 um wide Metal1 jumper with single Via1 cuts, and IN sits on the gate bus, so

@@ -20,6 +20,9 @@ table, whose ids are given in parentheses.
 | INN | input | inverting input, 0 V to VDD |
 | OUT | output | class-AB output; the table's load is 10 kOhm and 5 pF |
 
+The specification's table holds at 27 C only. Hot, the block fails the gain row at the
+fast corners from 85 C, and at 125 C also the supply-current row.
+
 ## Making the block
 
 | step | command | writes |
@@ -604,5 +607,9 @@ mc's 0.99 and 1.08 mV at tt, 1.2 V.
 ## Not built yet
 
 The gmcm, noise, psrr and swing benches, the block's own xschem symbol, its layout and
-its extraction, and the crossings of its dc and startup benches are rows of
-`signoff/pending`.
+its extraction are rows of `signoff/pending`. The block fails the stretch row on
+input-referred noise, and has no noise bench yet.
+
+With the primitives extracted, the loop fails the unity-gain-frequency row at ss with
+rppd and MIM at wcs, 1.14 V. The dc and startup benches are not yet run at the
+crossings.
