@@ -191,22 +191,17 @@ def stand_in_bench(subcircuit, rl="10k"):
     return "\n".join([title, head, body])
 
 
-def test_two_pole_loop_against_a_hand_calculation(tmp_path):
-    found = ngspice.run(model_bench(False), tmp_path, ["gain_db", "ugf_mhz", "pm_deg"])
-
-    # Solve |T| = 1 by bisection in log f, then read the phase there
-    a0 = GM * R1 * RL / (RL + ROUT)
-    p3 = 1 / (2 * math.pi * (ROUT * RL / (ROUT + RL)) * CL)
-
-    def loop(f):
-        return a0 / ((1 + 1j * f / P1_HZ) * (1 + 1j * f / P2_HZ) * (1 + 1j * f / p3))
+def unity_crossing(loop):
+    """The frequency where |T| = 1, by bisection in log f between 100 kHz and 1 GHz."""
     low, high = 1e5, 1e9
     for _ in range(60):
         middle = math.sqrt(low * high)
         low, high = (middle, high) if abs(loop(middle)) > 1 else (low, middle)
-    ugf = math.sqrt(low * high)
-    pm = 180 - sum(math.degrees(math.atan(ugf / pole)) for pole in (P1_HZ, P2_HZ, p3))
-    gain = 20 * math.log10(abs(loop(0.1)))
+    return math.sqrt(low * high)
+
+
+def hold_to_hand(found, gain, ugf, pm):
+    """The bench's figures at every common mode against the hand figures."""
     print(f"gain {found['gain_db'][0]:.3f} dB (hand {gain:.3f}), UGF {found['ugf_mhz']} MHz "
           f"(hand {ugf / 1e6:.4f}), PM {found['pm_deg']} deg (hand {pm:.3f})")
     assert found["gain_db"][0] == pytest.approx(gain, abs=0.01)
@@ -214,6 +209,20 @@ def test_two_pole_loop_against_a_hand_calculation(tmp_path):
         assert value == pytest.approx(ugf / 1e6, rel=0.005)
     for value in found["pm_deg"]:
         assert value == pytest.approx(pm, abs=0.3)
+
+
+def test_two_pole_loop_against_a_hand_calculation(tmp_path):
+    found = ngspice.run(model_bench(False), tmp_path, ["gain_db", "ugf_mhz", "pm_deg"])
+
+    # Find the crossing, then read the phase there
+    a0 = GM * R1 * RL / (RL + ROUT)
+    p3 = 1 / (2 * math.pi * (ROUT * RL / (ROUT + RL)) * CL)
+
+    def loop(f):
+        return a0 / ((1 + 1j * f / P1_HZ) * (1 + 1j * f / P2_HZ) * (1 + 1j * f / p3))
+    ugf = unity_crossing(loop)
+    pm = 180 - sum(math.degrees(math.atan(ugf / pole)) for pole in (P1_HZ, P2_HZ, p3))
+    hold_to_hand(found, 20 * math.log10(abs(loop(0.1))), ugf, pm)
 
 
 def test_a_second_unity_crossing_fails_the_phase_margin(tmp_path):
@@ -254,20 +263,9 @@ def test_loop_loaded_on_both_sides_against_a_hand_calculation(tmp_path, rl):
     found = ngspice.run(stand_in_bench(loaded_model(), rl), tmp_path,
                         ["gain_db", "ugf_mhz", "pm_deg"])
 
-    # Solve |T| = 1 by bisection in log f, then read the phase there
+    # Find the crossing, then read the phase there
     load = float(rl.replace("k", "e3"))
-    low, high = 1e5, 1e9
-    for _ in range(60):
-        middle = math.sqrt(low * high)
-        low, high = (middle, high) if abs(loaded_loop(middle, load)) > 1 else (low, middle)
-    ugf = math.sqrt(low * high)
+    ugf = unity_crossing(lambda f: loaded_loop(f, load))
     pm = 180 + math.degrees(cmath.phase(loaded_loop(ugf, load)))
-    gain = 20 * math.log10(abs(loaded_loop(0.1, load)))
-    print(f"RL {rl}: gain {found['gain_db'][0]:.3f} dB (hand {gain:.3f}), UGF "
-          f"{found['ugf_mhz']} MHz (hand {ugf / 1e6:.4f}), PM {found['pm_deg']} deg "
-          f"(hand {pm:.3f})")
-    assert found["gain_db"][0] == pytest.approx(gain, abs=0.01)
-    for value in found["ugf_mhz"]:
-        assert value == pytest.approx(ugf / 1e6, rel=0.005)
-    for value in found["pm_deg"]:
-        assert value == pytest.approx(pm, abs=0.3)
+    print(f"RL {rl}")
+    hold_to_hand(found, 20 * math.log10(abs(loaded_loop(0.1, load))), ugf, pm)
